@@ -1,0 +1,786 @@
+#!/usr/bin/env python3
+"""AUTERN Class-E sizing: element values, switch width, shunt budget and trim bank.
+
+Steps (each a section below):
+  1. Class-E closed form for any duty D (Choi and Long, "The Effect of Transistor Feedback
+     Capacitance in Class-E Power Amplifiers", equations 4, 12-14, peak voltage from 3 and 7).
+  2. Miller correction of the feedback capacitance (same paper, equations 9 and 10), with the
+     V_in,max(1 + cos pi D) of its sinusoidal drive (equation 8) replaced, for a rail-to-rail square
+     gate drive, by the depth of the off gate below threshold: V_th.
+  3. Periodic steady state of the real board network with an ideal switch (R_on when on, open when
+     off): piecewise-linear state space, x(T) = x(0) solved with matrix exponentials. It sets the
+     total shunt capacitance and the series inductor for zero voltage and zero slope at turn-on, the
+     switch width for the conduction budget, and the bank.
+  4. Switch capacitances and R_on from the ngspice block run benches/sw_caps.spice.
+
+Usage:
+  python3 model/sizing.py --report model/sizing_report.md          (runs ngspice once or twice, about 7-12 s)
+  python3 model/sizing.py --sw-lines FILE --report OUT.md           (takes the deck's printed lines
+                                                                     from FILE instead of running it)
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+# the matrices are tiny: one thread, the cores are shared
+for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")
+
+import numpy as np  # noqa: E402
+import scipy.linalg  # noqa: E402
+import scipy.optimize  # noqa: E402
+
+# ---------------------------------------------------------------------------------------------
+# Design constants (architecture sections 3-5)
+# ---------------------------------------------------------------------------------------------
+F0 = 400e6            # carrier, Hz
+D_NOM = 0.5           # conduction duty
+V_SIZING = 0.7        # drain supply the load is sized at (minimum supply), V
+P_SIZING = 1.0e-3     # output power at the sizing supply, W (0 dBm)
+V_TYP = 0.8           # typical drain supply, V
+R_LOAD = 50.0         # antenna port, ohm
+C_PAD = 100e-15       # drain pad, ESD and package, F (fixed in every bench)
+C_WIRE = 10e-15       # drain wiring estimate, F
+COIL_CP = 120e-15     # self-capacitance of every chip coil, F
+COIL_Q = 30.0         # coil Q at 400 MHz on its effective reactance
+L_MAX = 560e-9        # largest chip coil, H
+L_CHOKE = 560e-9      # choke: the largest coil, for the least reactive load on the drain
+C_SERIES = 10e-12     # series DC block (C0G, ideal); 40 ohm at 400 MHz, so Ls stays near L_X
+COND_BUDGET = 0.08    # switch conduction loss, fraction of drain supply power
+FINGER_MAX_UM = 20.0  # longest switch finger, um
+W_STEP_UM = 10.0      # switch width grid, um
+BANK_BITS = 4
+BANK_RANGE = 0.25     # bank range, each side of mid-code, fraction of the total shunt
+BANK_LSB_MAX = 0.04   # LSB, fraction of the total shunt
+SW_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "sw_caps.spice")
+
+
+def _positive(name, value):
+    """A physical input that must be a finite number > 0; anything else is a clear error."""
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(v) or v <= 0.0:
+        raise ValueError(f"{name} must be finite and > 0, got {value!r}")
+    return v
+
+
+def _duty(D):
+    d = _positive("duty D", D)
+    if not d < 1.0:
+        raise ValueError(f"duty D must lie in (0, 1), got {D!r}")
+    return d
+
+
+# ---------------------------------------------------------------------------------------------
+# 1. Class-E closed form (Choi and Long, section III, equations 12-14; alpha from equation 4)
+#    y = pi (1 - D) is half the non-conduction angle (their equation 1).
+# ---------------------------------------------------------------------------------------------
+def _y(D):
+    return math.pi * (1.0 - _duty(D))
+
+
+def alpha(D):
+    """Equation 4: alpha(y) = y cot(y) - 1 (-1 at D = 0.5)."""
+    y = _y(D)
+    return y / math.tan(y) - 1.0
+
+
+def k_load(D=D_NOM):
+    """Equation 13 as R_L = k_load V^2 / P: k_load = 2 sin^2(y) / (y^2 + alpha^2); 0.5768 at D = 0.5,
+    the 2 / (1 + pi^2/4) of Lee and Perrott, "ABC's of Power Amplifiers", Class E section."""
+    y, a = _y(D), alpha(D)
+    return 2.0 * math.sin(y) ** 2 / (y * y + a * a)
+
+
+def k_shunt(D=D_NOM):
+    """Equations 12 and 13 as C_out = k_shunt / (omega R_L): k_shunt = alpha^2 k_load / pi; 0.1836."""
+    return alpha(D) ** 2 * k_load(D) / math.pi
+
+
+def k_series(D=D_NOM):
+    """Equation 14 as omega L_X = k_series R_L; 1.1525 at D = 0.5."""
+    y, a = _y(D), alpha(D)
+    return (y + (y / math.sin(y) ** 2 - 1.0 / math.tan(y)) / (2.0 * a) * (y * y + a * a)) / a
+
+
+def k_peak(D=D_NOM):
+    """Peak drain voltage over V_DD: equation 3 at the angle of equation 7; 3.562 at D = 0.5."""
+    y, a = _y(D), alpha(D)
+    th = math.pi + math.asin(math.sin(y) / math.hypot(y, a)) - math.atan(a / y)
+    return math.pi / a ** 2 * (th - 1.5 * math.pi
+                               + (a * (math.sin(th) + math.cos(y)) - y * math.cos(th)) / math.sin(y))
+
+
+def load_resistance(vdd, pout, D=D_NOM):
+    """R_L = k_load V_DD^2 / P_out (equation 13)."""
+    return k_load(D) * _positive("supply vdd", vdd) ** 2 / _positive("output power", pout)
+
+
+def shunt_capacitance(f, r_load, D=D_NOM):
+    """C_out = k_shunt / (omega R_L) (equation 12)."""
+    return k_shunt(D) / (2 * math.pi * _positive("frequency", f) * _positive("load resistance", r_load))
+
+
+def excess_inductance(f, r_load, D=D_NOM):
+    """L_X = k_series R_L / omega (equation 14)."""
+    return k_series(D) * _positive("load resistance", r_load) / (2 * math.pi * _positive("frequency", f))
+
+
+def closed_form(vdd, pout, f, D=D_NOM):
+    r = load_resistance(vdd, pout, D)
+    return {"R_L": r, "C_out": shunt_capacitance(f, r, D), "L_X": excess_inductance(f, r, D),
+            "X_Lx": k_series(D) * r, "vds_max": k_peak(D) * vdd}
+
+
+def raab_sokal_conduction(r_on, r_load):
+    """Conduction loss over output power at D = 0.5 with an infinite choke (Raab and Sokal,
+    "Transistor power losses in the Class-E tuned power amplifier"): (pi^2 + 28) / (2 (pi^2 + 4)) R_on/R_L."""
+    return (math.pi ** 2 + 28) / (2 * (math.pi ** 2 + 4)) * _positive("R_on", r_on) / _positive("R_L", r_load)
+
+
+# ---------------------------------------------------------------------------------------------
+# 2. Miller correction (Choi and Long, section II.B, equations 9 and 10)
+# ---------------------------------------------------------------------------------------------
+def miller_weight(v_in_max, vds_max, D=D_NOM):
+    """Equation 9 over C_gd: 1 + V_in,max (1 + cos pi D) / v_DS,max."""
+    return 1.0 + (_positive("V_in,max", v_in_max) * (1.0 + math.cos(math.pi * _duty(D)))
+                  / _positive("v_DS,max", vds_max))
+
+
+def cgd_equivalent(cgd, v_in_max, vds_max, D=D_NOM):
+    """Equation 9: C_gd,eq = C_gd [1 + V_in,max (1 + cos pi D) / v_DS,max]."""
+    return _positive("C_gd", cgd) * miller_weight(v_in_max, vds_max, D)
+
+
+def cds_from_cout(cout, cgd, v_in_max, vds_max, D=D_NOM):
+    """Equation 10 solved for C_ds: C_ds = C_out - C_gd,eq (an error if the budget is overspent)."""
+    cds = _positive("C_out", cout) - cgd_equivalent(cgd, v_in_max, vds_max, D)
+    if cds <= 0:
+        raise ValueError(f"C_gd,eq alone exceeds C_out ({cout:.4g} F): no room for C_ds")
+    return cds
+
+
+def square_drive_vin(vth, D=D_NOM):
+    """The V_in,max that makes V_in,max (1 + cos pi D) equal the off gate's depth below threshold.
+    Equation 8's gate falls V_in,max (1 + cos pi D) below V_th while off; a rail-to-rail square drive
+    parks the gate at 0 V, i.e. V_th below threshold."""
+    return _positive("V_th", vth) / (1.0 + math.cos(math.pi * _duty(D)))
+
+
+def square_drive_weight(vth, vds_max, D=D_NOM):
+    """Miller weight for the square drive: 1 + V_th / v_DS,max (about 1.3 here, not 1.6)."""
+    return miller_weight(square_drive_vin(vth, D), vds_max, D)
+
+
+# ---------------------------------------------------------------------------------------------
+# 3. Periodic steady state of a piecewise-linear network
+#    States: the voltages of the free nodes and the inductor currents.
+#      C dv/dt = -G v - A_L i + s_v        (KCL at each free node)
+#      L di/dt =  A_L^T v - R_s i + s_i     (each inductor, with an optional series resistance)
+#    Fixed nodes ("0" and the supply) enter as sources. The switch adds G_on from its node to
+#    ground during the conduction phase only.
+# ---------------------------------------------------------------------------------------------
+class Network:
+    def __init__(self, fixed):
+        self.fixed = dict(fixed)          # node -> fixed voltage
+        self.fixed.setdefault("0", 0.0)
+        self.nodes = []
+        self.R, self.C, self.L = [], [], []
+        self.switch = None
+
+    def _node(self, n):
+        if n not in self.fixed and n not in self.nodes:
+            self.nodes.append(n)
+
+    def res(self, name, a, b, r):
+        self._node(a), self._node(b)
+        self.R.append((name, a, b, _positive(f"{name} resistance", r)))
+
+    def cap(self, name, a, b, c):
+        self._node(a), self._node(b)
+        self.C.append((name, a, b, _positive(f"{name} capacitance", c)))
+
+    def ind(self, name, a, b, l, r_series=0.0):
+        self._node(a), self._node(b)
+        self.L.append((name, a, b, _positive(f"{name} inductance", l), float(r_series)))
+
+    def coil(self, name, a, b, l, f=F0, lossless=False):
+        """A chip coil: L || C_p || R_p, R_p for Q = 30 on the effective reactance of L || C_p."""
+        self.ind(name, a, b, l)
+        if not lossless:
+            self.cap(name + ".Cp", a, b, COIL_CP)
+            self.res(name + ".Rp", a, b, coil_rp(l, f))
+
+    def set_switch(self, node, r_on):
+        self._node(node)
+        self.switch = (node, _positive("R_on", r_on))
+
+    def matrices(self, on):
+        nv, nl = len(self.nodes), len(self.L)
+        idx = {n: k for k, n in enumerate(self.nodes)}
+        Cm, G = np.zeros((nv, nv)), np.zeros((nv, nv))
+        s = np.zeros(nv + nl)
+
+        def stamp(M, a, b, y, src):
+            for p, q in ((a, b), (b, a)):
+                if p in idx:
+                    M[idx[p], idx[p]] += y
+                    if q in idx:
+                        M[idx[p], idx[q]] -= y
+                    elif src:
+                        s[idx[p]] += y * self.fixed[q]
+        for _, a, b, c in self.C:
+            stamp(Cm, a, b, c, False)      # fixed nodes are DC: no source term
+        for _, a, b, r in self.R:
+            stamp(G, a, b, 1.0 / r, True)
+        if on and self.switch:
+            stamp(G, self.switch[0], "0", 1.0 / self.switch[1], True)
+        bare = [n for k, n in enumerate(self.nodes) if Cm[k, k] == 0.0]
+        if bare:
+            raise ValueError(f"nodes without capacitance make no state: {bare}")
+        E = np.zeros((nv + nl, nv + nl))
+        K = np.zeros((nv + nl, nv + nl))
+        E[:nv, :nv], K[:nv, :nv] = Cm, G
+        for k, (_, a, b, l, rs) in enumerate(self.L):
+            j = nv + k
+            E[j, j], K[j, j] = l, rs
+            for n, sign in ((a, 1.0), (b, -1.0)):
+                if n in idx:
+                    K[idx[n], j] += sign       # current leaves a, enters b
+                    K[j, idx[n]] -= sign       # L di/dt = v_a - v_b
+                else:
+                    s[j] += sign * self.fixed[n]
+        Ei = np.linalg.inv(E)
+        return -Ei @ K, Ei @ s
+
+
+def coil_rp(l, f=F0, q=COIL_Q, cp=COIL_CP):
+    """R_p = Q X_eff, X_eff = omega L / (1 - omega^2 L C_p): the reactance of L || C_p."""
+    w = 2 * math.pi * _positive("frequency", f)
+    l = _positive("coil inductance", l)
+    if l > L_MAX * (1 + 1e-9):
+        raise ValueError(f"coil {l * 1e9:.1f} nH exceeds the {L_MAX * 1e9:.0f} nH maximum")
+    den = 1.0 - w * w * l * cp
+    if den <= 0:
+        raise ValueError("coil is above its self-resonance at the carrier")
+    return q * w * l / den
+
+
+class SteadyState:
+    """Periodic steady state: the switch conducts for D T from t = 0 (turn-on), then is open.
+
+    With z = [x; 1] each phase is dz/dt = M z, so z(t + h) = expm(M h) z(t) exactly. Powers and
+    means are exact too: over a step, the integral of z z^T is expm-based (Kronecker form of
+    int_0^h e^(Ms) W e^(M^T s) ds) and the integral of z is int_0^h e^(Ms) ds z; the samples are
+    used only for the Fourier integral and the plots."""
+
+    def __init__(self, net, f, D, n_per_phase=400):
+        self.net, self.f, self.D = net, _positive("frequency", f), _duty(D)
+        T = 1.0 / self.f
+        self.T, self.A, self._phases = T, {}, []
+        for on, dur in ((True, self.D * T), (False, (1.0 - self.D) * T)):
+            A, b = net.matrices(on)
+            self.A[on] = (A, b)
+            n = A.shape[0]
+            M = np.zeros((n + 1, n + 1))
+            M[:n, :n], M[:n, n] = A, b
+            h = dur / n_per_phase
+            self._phases.append({"on": on, "M": M, "h": h, "k": n_per_phase,
+                                 "E": scipy.linalg.expm(M * h)})
+        # one-period map z(T) = Phi z(0); solve x0 from x0 = Phi_x x0 + g
+        n1 = self._phases[0]["M"].shape[0]
+        Phi = np.eye(n1)
+        for ph in self._phases:
+            Phi = np.linalg.matrix_power(ph["E"], ph["k"]) @ Phi
+        n = n1 - 1
+        x0 = np.linalg.solve(np.eye(n) - Phi[:n, :n], Phi[:n, n])
+        z, ts, zs, t = np.append(x0, 1.0), [0.0], [], 0.0
+        zs.append(z)
+        for ph in self._phases:
+            starts = []
+            for _ in range(ph["k"]):
+                starts.append(z)
+                z = ph["E"] @ z
+                t += ph["h"]
+                ts.append(t), zs.append(z)
+            ph["starts"] = np.array(starts)
+        self.t, self.x = np.array(ts), np.array(zs)[:, :n]
+        self.closure = np.max(np.abs(self.x[-1] - self.x[0])) / max(np.max(np.abs(self.x)), 1e-30)
+        self._gram = None
+
+    def _integrals(self):
+        """Per phase: int z dt (vector) and int z z^T dt (matrix), exact."""
+        if self._gram is None:
+            for ph in self._phases:
+                M, h = ph["M"], ph["h"]
+                n1 = M.shape[0]
+                # int_0^h e^(Ms) ds from expm([[M, I], [0, 0]] h)
+                B = np.zeros((2 * n1, 2 * n1))
+                B[:n1, :n1], B[:n1, n1:] = M, np.eye(n1)
+                Psi = scipy.linalg.expm(B * h)[:n1, n1:]
+                # int_0^h e^(Ms) W e^(M^T s) ds = unvec(int_0^h e^(K s) ds vec W), K = M (+) M (row-major vec)
+                K = np.kron(M, np.eye(n1)) + np.kron(np.eye(n1), M)
+                m = n1 * n1
+                B2 = np.zeros((2 * m, 2 * m))
+                B2[:m, :m], B2[:m, m:] = K, np.eye(m)
+                S = scipy.linalg.expm(B2 * h)[:m, m:]
+                Z = ph["starts"]
+                ph["zint"] = Psi @ Z.sum(axis=0)
+                ph["gram"] = (S @ (Z.T @ Z).reshape(m)).reshape(n1, n1)
+            self._gram = True
+        return self._phases
+
+    def _vec(self, coeffs):
+        """Row vector c with c . z the wanted quantity; coeffs: list of (sign, node or inductor)."""
+        n = len(self.net.nodes)
+        c = np.zeros(n + len(self.net.L) + 1)
+        inds = [e[0] for e in self.net.L]
+        for sign, name in coeffs:
+            if name in self.net.fixed:
+                c[-1] += sign * self.net.fixed[name]
+            elif name in self.net.nodes:
+                c[self.net.nodes.index(name)] += sign
+            else:
+                c[n + inds.index(name)] += sign
+        return c
+
+    def mean_of(self, coeffs, on_only=False):
+        c = self._vec(coeffs)
+        return sum(c @ ph["zint"] for ph in self._integrals() if ph["on"] or not on_only) / self.T
+
+    def mean_square_of(self, coeffs, on_only=False):
+        c = self._vec(coeffs)
+        return sum(c @ ph["gram"] @ c for ph in self._integrals() if ph["on"] or not on_only) / self.T
+
+    def v(self, node):
+        if node in self.net.fixed:
+            return np.full_like(self.t, self.net.fixed[node])
+        return self.x[:, self.net.nodes.index(node)]
+
+    def i(self, name):
+        names = [e[0] for e in self.net.L]
+        return self.x[:, len(self.net.nodes) + names.index(name)]
+
+    def mean(self, y):
+        """Mean of a sampled waveform (trapezoid); the exact means are mean_of / mean_square_of."""
+        return np.trapezoid(y, self.t) / self.T
+
+    def turn_on(self, node):
+        """Drain voltage and its slope just before turn-on (end of the off phase = start of the cycle)."""
+        A, b = self.A[False]
+        x0 = self.x[0]
+        k = self.net.nodes.index(node)
+        return x0[k], (A @ x0 + b)[k]
+
+    def fundamental_power(self, node, r):
+        w = 2 * math.pi * self.f
+        v = self.v(node)
+        a1 = 2 * self.mean(v * np.cos(w * self.t))
+        b1 = 2 * self.mean(v * np.sin(w * self.t))
+        return (a1 * a1 + b1 * b1) / (2 * r)
+
+    def supply_power(self, supply="vdd"):
+        """Mean power out of a fixed node: its voltage times the mean current of every branch leaving it."""
+        vs = self.net.fixed[supply]
+        p = 0.0
+        for name, a, b, l, rs in self.net.L:
+            if a == supply:
+                p += vs * self.mean_of([(1, name)])
+            elif b == supply:
+                p -= vs * self.mean_of([(1, name)])
+        for name, a, b, r in self.net.R:
+            if supply in (a, b):
+                other = b if a == supply else a
+                p += vs * self.mean_of([(1, supply), (-1, other)]) / r
+        return p
+
+    def switch_loss(self):
+        node, r_on = self.net.switch
+        return self.mean_square_of([(1, node)], on_only=True) / r_on
+
+    def losses(self):
+        """Mean power in every resistor, every inductor's series resistance and the switch."""
+        out = {}
+        for name, a, b, r in self.net.R:
+            out[name] = self.mean_square_of([(1, a), (-1, b)]) / r
+        for name, a, b, l, rs in self.net.L:
+            if rs > 0:
+                out[name + ".Rs"] = self.mean_square_of([(1, name)]) * rs
+        out["switch"] = self.switch_loss()
+        return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The two networks: the ideal Class-E circuit of Choi and Long's Fig. 1 (test of the solver) and
+# the board (architecture section 3).
+# ---------------------------------------------------------------------------------------------
+def ideal_network(vdd, r_load, c_shunt, l_x, f=F0, r_on=0.05, l_choke=1e-3, q_loaded=1000.0):
+    """Very large choke, shunt C, switch, series L_X + resonator L = Q_L R_L / omega (equation 15),
+    C = 1 / (omega^2 L) (equation 16), load R_L; all lossless but a small R_on."""
+    w = 2 * math.pi * f
+    l0 = q_loaded * r_load / w
+    net = Network({"vdd": vdd})
+    net.ind("Lch", "vdd", "d", l_choke)
+    net.cap("Csh", "d", "0", c_shunt)
+    net.set_switch("d", r_on)
+    net.cap("C0", "d", "x", 1.0 / (w * w * l0))
+    net.ind("Lx+L0", "x", "0", l_x + l0, r_series=r_load)   # the load in series with the resonator
+    return net
+
+
+def board_network(vdd, c_shunt, l_s, l_m, c_m, r_on, f=F0, l_choke=L_CHOKE, c_s=C_SERIES):
+    """Choke (coil) to DRAIN; DRAIN: on-chip shunt C (pad + switch + wiring + bank) and the switch;
+    series coil Ls and Cs to M; shunt Cm at M; series coil Lm to OUT; 50 ohm load."""
+    net = Network({"vdd": vdd})
+    net.coil("Lch", "vdd", "d", l_choke, f)
+    net.cap("Csh", "d", "0", c_shunt)
+    net.set_switch("d", r_on)
+    net.coil("Ls", "d", "x", l_s, f)
+    net.cap("Cs", "x", "m", c_s)
+    net.cap("Cm", "m", "0", c_m)
+    net.coil("Lm", "m", "out", l_m, f)
+    net.res("Rload", "out", "0", R_LOAD)
+    return net
+
+
+def coil_impedance(l, f, lossless=False):
+    w = 2 * math.pi * f
+    y = 1.0 / (1j * w * l)
+    if not lossless:
+        y += 1j * w * COIL_CP + 1.0 / coil_rp(l, f)
+    return 1.0 / y
+
+
+def l_match(r_target, f=F0):
+    """Shunt Cm at M, series coil Lm (with its C_p and R_p) to 50 ohm, solved so that M presents
+    exactly r_target + j0 at the carrier. Start: the lossless L-match, Q_m = sqrt(R/50 - 1)."""
+    w = 2 * math.pi * f
+    qm = math.sqrt(_positive("match resistance", r_target) / R_LOAD - 1.0)
+    x0 = np.array([qm * R_LOAD / w * 1e9, qm / (w * r_target) * 1e12])   # nH, pF
+
+    def resid(p):
+        z = 1.0 / (1j * w * p[1] * 1e-12 + 1.0 / (coil_impedance(p[0] * 1e-9, f) + R_LOAD))
+        return [z.real / r_target - 1.0, z.imag / r_target]
+    sol, info, ok, msg = scipy.optimize.fsolve(resid, x0, full_output=True, xtol=1e-12)
+    if ok != 1 or max(abs(np.array(resid(sol)))) > 1e-9:
+        raise RuntimeError(f"L-match did not solve: {msg}")
+    return {"Q_m": qm, "Lm": sol[0] * 1e-9, "Cm": sol[1] * 1e-12,
+            "Lm_lossless": x0[0] * 1e-9, "Cm_lossless": x0[1] * 1e-12}
+
+
+def tune_zvs(build, guess, vdd, f=F0, D=D_NOM):
+    """Find (C_shunt, L) with zero drain voltage and zero slope at turn-on. build(c, l) -> Network."""
+    w = 2 * math.pi * f
+    scale = np.array(guess, float)
+
+    def resid(p):
+        ss = SteadyState(build(*(p * scale)), f, D)
+        v, dv = ss.turn_on("d")
+        return [v / vdd, dv / (w * vdd)]
+    sol, info, ok, msg = scipy.optimize.fsolve(resid, np.ones(2), full_output=True, xtol=1e-10)
+    r = resid(sol)
+    if ok != 1 or max(abs(r[0]), abs(r[1])) > 1e-6:
+        raise RuntimeError(f"no zero-voltage, zero-slope solution near {guess}: {msg}")
+    return tuple(sol * scale)
+
+
+def ideal_classe_constants(vdd=1.0, r_load=100.0, f=F0, D=D_NOM):
+    """omega R_L C and omega L_X / R_L from the steady state of the ideal network (R6 test)."""
+    w = 2 * math.pi * f
+    c, l = tune_zvs(lambda c, l: ideal_network(vdd, r_load, c, l, f),
+                    (shunt_capacitance(f, r_load, D) * 1.05, excess_inductance(f, r_load, D) * 0.95),
+                    vdd, f, D)
+    return w * r_load * c, w * l / r_load
+
+
+# ---------------------------------------------------------------------------------------------
+# 4. The switch: ngspice block run and its strict parser
+# ---------------------------------------------------------------------------------------------
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+_LINES = {
+    "SWDEV": re.compile(rf"^SWDEV w_um={_NUM} nf={_NUM} l_um={_NUM} f_ac={_NUM}$"),
+    "SWOFF": re.compile(rf"^SWOFF vd={_NUM} cgd={_NUM} cds={_NUM} cdd={_NUM}$"),
+    "SWGATE": re.compile(rf"^SWGATE vg={_NUM} cgg={_NUM}$"),
+    "SWRON": re.compile(rf"^SWRON vgs={_NUM} vds={_NUM} ron={_NUM}$"),
+    "SWVTH": re.compile(rf"^SWVTH vds={_NUM} icrit={_NUM} vth={_NUM}$"),
+    "SWDONE": re.compile(r"^SWDONE$"),
+}
+
+
+def parse_sw_lines(text):
+    """Parse the deck's printed lines. Any line starting with a key that does not match its pattern,
+    a missing key, a short sweep or a non-physical value is an error."""
+    rec = {k: [] for k in _LINES}
+    for raw in text.splitlines():
+        line = raw.strip()
+        key = line.split(" ", 1)[0]
+        if key in _LINES:
+            m = _LINES[key].match(line)
+            if not m:
+                raise ValueError(f"garbled line from the switch deck: {line!r}")
+            rec[key].append([float(g) for g in m.groups()])
+    for key in ("SWDEV", "SWRON", "SWVTH", "SWDONE"):
+        if len(rec[key]) != 1:
+            raise ValueError(f"switch deck output: expected one {key} line, found {len(rec[key])}")
+    w, nf, l, fac = rec["SWDEV"][0]
+    off = np.array(rec["SWOFF"])
+    gate = np.array(rec["SWGATE"])
+    if off.shape[0] < 5 or off[0, 0] != 0.0 or off[-1, 0] < 3.0 or np.any(np.diff(off[:, 0]) <= 0):
+        raise ValueError("switch deck output: off-state sweep must rise from 0 V to >= 3 V")
+    if gate.shape[0] < 5 or gate[0, 0] != 0.0 or gate[-1, 0] < 2.5 or np.any(np.diff(gate[:, 0]) <= 0):
+        raise ValueError("switch deck output: gate sweep must rise from 0 V to >= 2.5 V")
+    if np.any(off[:, 1:3] <= 0) or np.any(gate[:, 1] <= 0):
+        raise ValueError("switch deck output: non-positive capacitance")
+    ron, vth = rec["SWRON"][0][2], rec["SWVTH"][0][2]
+    if not (0 < ron < 1e4) or not (0.1 < vth < 2.0) or w <= 0 or nf < 2:
+        raise ValueError(f"switch deck output out of range: R_on {ron}, V_th {vth}, W {w}, nf {nf}")
+    return {"w_um": w, "nf": int(round(nf)), "l_um": l, "f_ac": fac, "vd": off[:, 0],
+            "cgd": off[:, 1], "cds": off[:, 2], "vg": gate[:, 0], "cgg": gate[:, 1],
+            "ron": ron, "vth": vth, "ron_w": ron * w}
+
+
+_DECK_PARAM = re.compile(r"^\.param w_sw=(\S+) nf_sw=(\S+) l_sw=0\.5$", re.M)
+
+
+def deck_switch(deck=SW_DECK):
+    """The width (um) and finger count written in the deck's '.param w_sw=... nf_sw=... l_sw=0.5' line."""
+    found = _DECK_PARAM.findall(open(deck).read())
+    if len(found) != 1:
+        raise RuntimeError(f"{deck}: expected one '.param w_sw=... nf_sw=... l_sw=0.5' line")
+    return float(found[0][0]), int(found[0][1])
+
+
+def run_sw_deck(w_um, nf, deck=SW_DECK):
+    """Run the deck with the given width and finger count in a temporary folder; return its stdout."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH: the switch block run cannot run")
+    deck_switch(deck)
+    text = open(deck).read()
+    pat = _DECK_PARAM
+    text = pat.sub(f".param w_sw={w_um:g} nf_sw={nf:d} l_sw=0.5", text)
+    with tempfile.TemporaryDirectory(prefix="sw_caps_") as tmp:
+        path = os.path.join(tmp, "sw_caps.spice")
+        open(path, "w").write(text)
+        p = subprocess.run(["ngspice", "-b", path], cwd=tmp, capture_output=True, text=True, timeout=300)
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice failed ({p.returncode}): {p.stderr[-2000:]}")
+    return p.stdout
+
+
+def charge_average(v, c, v_max):
+    """Large-signal (charge) capacitance over 0..v_max: Q(v_max) / v_max."""
+    if v_max > v[-1] * (1 + 1e-9):
+        raise ValueError(f"capacitance sweep ends at {v[-1]} V, below the {v_max:.3f} V needed")
+    vv = np.linspace(0.0, v_max, 401)
+    return np.trapezoid(np.interp(vv, v, c), vv) / v_max
+
+
+def fingers(w_um):
+    nf = 2 * math.ceil(w_um / FINGER_MAX_UM / 2.0)
+    return max(nf, 2)
+
+
+# ---------------------------------------------------------------------------------------------
+# The whole sizing
+# ---------------------------------------------------------------------------------------------
+def size(sw, f=F0):
+    """sw: parsed switch data (per-um values taken from it). Returns every reported figure."""
+    w = 2 * math.pi * f
+    out = {"sw": sw}
+    cf = closed_form(V_SIZING, P_SIZING, f)
+    out["cf"] = cf
+    r_l = cf["R_L"]
+    match = l_match(r_l, f)
+    out["match"] = match
+    ron_w = sw["ron_w"]            # ohm*um
+
+    def design(w_um):
+        r_on = ron_w / w_um
+        build = lambda c, l: board_network(V_SIZING, c, l, match["Lm"], match["Cm"], r_on, f)
+        l_guess = (cf["X_Lx"] + 1.0 / (w * C_SERIES)) / w
+        c_guess = cf["C_out"] + 1.0 / (w * coil_impedance(L_CHOKE, f).imag)
+        c, l = tune_zvs(build, (c_guess, l_guess), V_SIZING, f)
+        if l > L_MAX:
+            raise ValueError(f"series coil {l * 1e9:.0f} nH exceeds {L_MAX * 1e9:.0f} nH")
+        ss = SteadyState(build(c, l), f, D_NOM)
+        return r_on, c, l, ss
+
+    # smallest switch on the width grid whose conduction loss meets the budget
+    w_um = W_STEP_UM * math.ceil(ron_w / (0.5 * r_l) / W_STEP_UM)
+    while True:
+        r_on, c_sh, l_s, ss = design(w_um)
+        p_dc = ss.supply_power()
+        if ss.switch_loss() / p_dc <= COND_BUDGET:
+            break
+        w_um += W_STEP_UM
+        if w_um > 2000:
+            raise RuntimeError("no switch width up to 2 mm meets the conduction budget")
+    out.update(w_um=w_um, nf=fingers(w_um), r_on=r_on, c_sh=c_sh, l_s=l_s, ss_sizing=ss)
+
+    # split of the shunt budget: pad, switch (C_ds and Miller-weighted C_gd), wiring, bank
+    vds_max = float(np.max(ss.v("d")))
+    vth = sw["vth"]
+    weight = square_drive_weight(vth, vds_max)
+    cds_um = charge_average(sw["vd"], sw["cds"], vds_max) / sw["w_um"]
+    cgd_um = charge_average(sw["vd"], sw["cgd"], vds_max) / sw["w_um"]
+    c_sw = (cds_um + weight * cgd_um) * w_um
+    bank_nom = c_sh - C_PAD - C_WIRE - c_sw
+    lsb_lo = BANK_RANGE * c_sh / (2 ** (BANK_BITS - 1) - 1)   # code 15 must reach +25 %
+    lsb_hi = BANK_LSB_MAX * c_sh
+    if lsb_lo > lsb_hi:
+        raise ValueError("no 4-bit LSB gives the range with the LSB limit")
+    lsb = round(0.5 * (lsb_lo + lsb_hi) * 1e16) / 1e16      # middle of the window, 0.1 fF grid
+    bank_fixed = bank_nom - 2 ** (BANK_BITS - 1) * lsb          # code 0; nominal at code 8
+    if bank_fixed <= 0:
+        raise ValueError(f"bank's code-0 capacitance is {bank_fixed * 1e15:.1f} fF: shunt budget overspent")
+    qg = np.trapezoid(sw["cgg"][sw["vg"] <= 2.5 + 1e-9], sw["vg"][sw["vg"] <= 2.5 + 1e-9])
+    out.update(vds_max=vds_max, vth=vth, vin_eq=square_drive_vin(vth), weight=weight,
+               cds_um=cds_um, cgd_um=cgd_um, c_ds=cds_um * w_um, c_gd=cgd_um * w_um,
+               c_gd_eq=weight * cgd_um * w_um, c_sw=c_sw, bank_nom=bank_nom, lsb=lsb,
+               bank_min=bank_fixed, bank_max=bank_fixed + (2 ** BANK_BITS - 1) * lsb,
+               cgg_um=qg / 2.5 / sw["w_um"])
+
+    # the design at the typical supply: output power and loss split
+    net = board_network(V_TYP, c_sh, l_s, match["Lm"], match["Cm"], r_on, f)
+    st = SteadyState(net, f, D_NOM)
+    p_dc = st.supply_power()
+    losses = st.losses()
+    p_out1 = st.fundamental_power("out", R_LOAD)
+    p_load = losses.pop("Rload")
+    v_on, _ = st.turn_on("d")
+    c_node = c_sh + 2 * COIL_CP                     # charge removed at turn-on (choke and Ls C_p)
+    discharge = 0.5 * c_node * v_on ** 2 * f
+    out.update(p_dc=p_dc, p_out=p_out1, p_load=p_load, losses=losses, discharge=discharge,
+               balance=(p_load + sum(losses.values())) / p_dc - 1.0, vpk_typ=float(np.max(st.v("d"))),
+               ss_typ=st)
+    out["p_out_sizing"] = ss.fundamental_power("out", R_LOAD)
+
+    # sensitivities of the turn-on voltage, relative to the peak (signed)
+    def von(D=D_NOM, c=c_sh):
+        s = SteadyState(board_network(V_TYP, c, l_s, match["Lm"], match["Cm"], r_on, f), f, D)
+        return s.turn_on("d")[0] / np.max(s.v("d"))
+    out["sens"] = {"duty -5 points": von(D=0.45), "duty +5 points": von(D=0.55),
+                   "shunt C +10 %": von(c=1.1 * c_sh), "shunt C -10 %": von(c=0.9 * c_sh)}
+    # the same design with an ideal (very large, lossless) choke, to show what the choke moves
+    ideal_c, ideal_k = ideal_classe_constants(V_SIZING, r_l, f)
+    out["ideal"] = (ideal_c, ideal_k)
+    return out
+
+
+def report(res, source):
+    cf, m, sw = res["cf"], res["match"], res["sw"]
+    fF, pF, nH = 1e15, 1e12, 1e9
+    dbm = lambda p: 10 * math.log10(p / 1e-3)
+    los = res["losses"]
+    pdc = res["p_dc"]
+    coil = lambda n: los[n + ".Rp"] / pdc * 100
+    L = []
+    a = L.append
+    a("Generated by model/sizing.py; do not edit by hand "
+      "(regenerate: `python3 model/sizing.py --report model/sizing_report.md`).")
+    a("")
+    a("# AUTERN sizing report")
+    a("")
+    a(f"Sources: **[CF]** Class-E closed form (Choi and Long, \"The Effect of Transistor Feedback Capacitance "
+      f"in Class-E Power Amplifiers\", eqs. 9, 10, 12-14); **[SS]** numerical periodic steady state of the board "
+      f"with an ideal switch (R_on on, open off), D = {D_NOM}, {F0 / 1e6:.0f} MHz; **[NG]** {source}.")
+    a("")
+    a("| quantity | value | from |")
+    a("|---|---|---|")
+    a(f"| R_L (0.7 V, 1.0 mW) | {cf['R_L']:.1f} ohm | CF |")
+    a(f"| C_out = 0.1836/(omega R_L), infinite choke | {cf['C_out'] * fF:.1f} fF | CF |")
+    a(f"| L_X = 1.1525 R_L/omega | {cf['L_X'] * nH:.1f} nH | CF |")
+    a(f"| ideal network check: omega R_L C, omega L_X/R_L | {res['ideal'][0]:.4f}, {res['ideal'][1]:.4f} | SS |")
+    a(f"| switch R_on*W (tt, 27 C, V_GS 2.5 V, V_DS 20 mV) | {sw['ron_w']:.0f} ohm*um | NG |")
+    a(f"| switch V_th (0.1 uA*W/L at V_DS 0.1 V) | {res['vth']:.3f} V | NG |")
+    a(f"| switch W, fingers, finger width | {res['w_um']:.0f} um, nf = {res['nf']}, "
+      f"{res['w_um'] / res['nf']:.1f} um (L = 0.5 um) | SS+NG |")
+    a(f"| R_on at W | {res['r_on']:.2f} ohm | NG |")
+    a(f"| C_ds, C_gd per um (off, charge average 0-{res['vds_max']:.2f} V) | "
+      f"{res['cds_um'] * fF:.4f}, {res['cgd_um'] * fF:.4f} fF/um | NG |")
+    a(f"| C_ds, C_gd at W | {res['c_ds'] * fF:.1f}, {res['c_gd'] * fF:.1f} fF | NG |")
+    a(f"| V_in,max (equivalent) = V_th/(1 + cos pi D): square drive, gate parked at 0 V, V_th below "
+      f"threshold | {res['vin_eq']:.3f} V | NG |")
+    a(f"| v_DS,max at 0.7 V | {res['vds_max']:.3f} V ({res['vds_max'] / V_SIZING:.2f} V_DD; CF "
+      f"{cf['vds_max']:.3f} V) | SS |")
+    a(f"| Miller weight 1 + V_th/v_DS,max; C_gd,eq | {res['weight']:.3f}; {res['c_gd_eq'] * fF:.1f} fF | CF+NG |")
+    a(f"| switch load on the drain C_ds + C_gd,eq | {res['c_sw'] * fF:.1f} fF | CF+NG |")
+    a(f"| gate capacitance (Q_g/2.5 V, drain 0.8 V) | {res['cgg_um'] * fF:.3f} fF/um, "
+      f"{res['cgg_um'] * res['w_um'] * fF:.0f} fF at W | NG |")
+    a(f"| **total on-chip shunt C** (pad + switch + wiring + bank) | **{res['c_sh'] * fF:.1f} fF** | SS |")
+    a(f"| pad, wiring | {C_PAD * fF:.0f} fF, {C_WIRE * fF:.0f} fF | fixed |")
+    a(f"| bank nominal (code 8) / LSB / code 0..15 | {res['bank_nom'] * fF:.1f} / {res['lsb'] * fF:.1f} "
+      f"({res['lsb'] / res['c_sh'] * 100:.2f} % of total) / {res['bank_min'] * fF:.1f}..{res['bank_max'] * fF:.1f} fF"
+      f" (total shunt {(res['c_sh'] - 8 * res['lsb']) / res['c_sh'] * 100 - 100:+.1f} %.."
+      f"{(res['c_sh'] + 7 * res['lsb']) / res['c_sh'] * 100 - 100:+.1f} %) | SS |")
+    a(f"| Lch (choke) | {L_CHOKE * nH:.0f} nH, R_p {coil_rp(L_CHOKE) / 1e3:.1f} kohm | fixed (max coil) |")
+    a(f"| Ls (series) | {res['l_s'] * nH:.1f} nH, R_p {coil_rp(res['l_s']) / 1e3:.2f} kohm | SS |")
+    a(f"| Cs (series DC block, ideal) | {C_SERIES * pF:.1f} pF | fixed |")
+    a(f"| Q_m = sqrt(R_L/50 - 1); Cm; Lm | {m['Q_m']:.3f}; {m['Cm'] * pF:.3f} pF; {m['Lm'] * nH:.2f} nH, "
+      f"R_p {coil_rp(m['Lm']) / 1e3:.2f} kohm (lossless L-match {m['Cm_lossless'] * pF:.3f} pF, "
+      f"{m['Lm_lossless'] * nH:.2f} nH) | SS (match solved with its coil) |")
+    a(f"| coils: C_p {COIL_CP * fF:.0f} fF each, R_p = {COIL_Q:.0f} X(L‖C_p) at 400 MHz | | fixed |")
+    a("")
+    a(f"At the typical supply {V_TYP} V (tt R_on), [SS]: fundamental into 50 ohm "
+      f"**{res['p_out'] * 1e3:.3f} mW ({dbm(res['p_out']):+.2f} dBm)**; drain supply {pdc * 1e3:.3f} mW; "
+      f"drain efficiency {res['p_out'] / pdc * 100:.1f} %; peak drain {res['vpk_typ']:.2f} V. At 0.7 V: "
+      f"{res['p_out_sizing'] * 1e3:.3f} mW ({dbm(res['p_out_sizing']):+.2f} dBm).")
+    a("")
+    a("Loss split, % of drain supply power [SS]: "
+      f"switch conduction {(los['switch'] - res['discharge']) / pdc * 100:.2f} "
+      f"(Raab and Sokal's 1.365 R_on/R_L, infinite choke: "
+      f"{raab_sokal_conduction(res['r_on'], cf['R_L']) * 100:.2f} % of output power); "
+      f"discharge at turn-on {res['discharge'] / pdc * 100:.2f}; coil Ls {coil('Ls'):.2f}; coil Lm {coil('Lm'):.2f}; "
+      f"choke {coil('Lch'):.2f}; harmonics in the load {(res['p_load'] - res['p_out']) / pdc * 100:.2f}. "
+      f"Energy balance closes to {res['balance'] * 100:+.3f} %.")
+    a("")
+    s = res["sens"]
+    a("Turn-on drain voltage over its peak (signed) [SS]: "
+      + "; ".join(f"{k} {v * 100:+.1f} %" for k, v in s.items()) + ". Nominal: 0 by construction.")
+    a("")
+    a("Not in this report: the driver's edges (the steady state switches instantly), the nonlinearity of "
+      "C_ds and C_gd (taken as their charge averages), corners other than tt.")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--report", help="write the markdown report here")
+    ap.add_argument("--sw-lines", help="take the switch deck's printed lines from this file (no ngspice run)")
+    args = ap.parse_args(argv)
+    deck_name = "benches/sw_caps.spice"
+    if args.sw_lines:
+        sw = parse_sw_lines(open(args.sw_lines).read())
+        res = size(sw)
+        source = f"switch values read from {args.sw_lines} (lines printed by {deck_name}; no ngspice run here)"
+    else:
+        # run at the deck's first estimate, then again at the chosen width until W and nf hold
+        (w_um, nf), seen = deck_switch(), set()
+        while (w_um, nf) not in seen:
+            seen.add((w_um, nf))
+            sw = parse_sw_lines(run_sw_deck(w_um, nf))
+            res = size(sw)
+            w_um, nf = float(res["w_um"]), res["nf"]
+        source = (f"ngspice run of {deck_name} at tt, 27 C, W = {sw['w_um']:g} um, nf = {sw['nf']}, "
+                  f"run by this script")
+    text = report(res, source)
+    if args.report:
+        with open(args.report, "w") as fh:
+            fh.write(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

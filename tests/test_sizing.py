@@ -1,0 +1,256 @@
+"""Tests of model/sizing.py: hand cases, the steady-state solver against the closed form, the switch
+deck parser and bad inputs. The switch values come from a committed copy of the deck's printed lines
+(tests/cases/sizing/), so no test runs ngspice."""
+
+import math
+import os
+import sys
+
+for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")     # tiny matrices; the cores are shared
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import sizing  # noqa: E402
+
+SW_LINES = os.path.join(HERE, "cases", "sizing", "sw_caps_tt_w180.txt")
+pF, fF = 1e-12, 1e-15
+
+
+# --- step 2: Choi and Long's hand case (equations 9 and 10, Table I) -------------------------------
+def test_hand_case_miller_weighted_cgd():
+    assert sizing.cgd_equivalent(0.251 * pF, 20.0, 32.60, 0.5) == pytest.approx(0.405 * pF, abs=1 * fF)
+
+
+def test_hand_case_cds_from_cout():
+    assert sizing.cds_from_cout(1.251 * pF, 0.251 * pF, 20.0, 32.60, 0.5) == pytest.approx(0.846 * pF, abs=1 * fF)
+
+
+def test_miller_weight_depends_on_duty():
+    # 1 + cos(pi D): D = 0.5 gives 1, D = 0.25 gives 1.707; the weight must follow
+    w50 = sizing.miller_weight(20.0, 32.6, 0.5)
+    w25 = sizing.miller_weight(20.0, 32.6, 0.25)
+    assert w50 == pytest.approx(1 + 20 / 32.6, rel=1e-12)
+    assert w25 == pytest.approx(1 + 20 * (1 + math.cos(math.pi / 4)) / 32.6, rel=1e-12)
+
+
+def test_square_drive_weight():
+    w = sizing.square_drive_weight(0.76, 3.56 * 0.7)
+    assert w == pytest.approx(1.305, abs=0.003)
+    assert sizing.square_drive_vin(0.76) == pytest.approx(0.76, rel=1e-12)   # D = 0.5: V_in,max = V_th
+    assert w < sizing.miller_weight(20.0, 32.6)                               # not the paper's 1.61
+
+
+# --- step 1: closed form --------------------------------------------------------------------------
+def test_constants_at_half_duty():
+    assert sizing.alpha(0.5) == pytest.approx(-1.0, abs=1e-12)
+    assert sizing.k_load() == pytest.approx(0.5768, abs=1e-4)
+    assert sizing.k_shunt() == pytest.approx(0.1836, abs=1e-4)
+    assert sizing.k_series() == pytest.approx(1.1525, abs=1e-4)
+    assert sizing.k_peak() == pytest.approx(3.562, abs=2e-3)
+
+
+def test_shunt_258fF_at_400MHz_283ohm():
+    assert sizing.shunt_capacitance(400e6, 283.0) == pytest.approx(258 * fF, abs=1 * fF)
+
+
+def test_load_283ohm_at_0v7_1mW():
+    assert sizing.load_resistance(0.7, 1.0e-3) == pytest.approx(283.0, abs=1.0)
+    cf = sizing.closed_form(0.7, 1.0e-3, 400e6)
+    assert cf["L_X"] == pytest.approx(130e-9, abs=1e-9)
+    assert cf["vds_max"] == pytest.approx(3.562 * 0.7, abs=0.01)
+
+
+# --- step 3: the steady-state solver against the closed form (R6) ----------------------------------
+def test_steady_state_ideal_network_gives_classe_constants():
+    c, l = sizing.ideal_classe_constants(vdd=0.7, r_load=283.0)
+    assert c == pytest.approx(0.1836, rel=0.01)
+    assert l == pytest.approx(1.1525, rel=0.01)
+
+
+@pytest.mark.parametrize("D", [0.3, 0.7])
+def test_steady_state_agrees_with_general_duty_equations(D):
+    # equations 12-14 for D other than 0.5 against the independent numerical solution
+    c, l = sizing.ideal_classe_constants(vdd=1.0, r_load=100.0, D=D)
+    assert c == pytest.approx(sizing.k_shunt(D), rel=0.01)
+    assert l == pytest.approx(sizing.k_series(D), rel=0.01)
+
+
+def test_steady_state_of_a_known_network():
+    # switch always off, RC-fed drain through a choke: DC steady state v = V_DD, i_L = 0;
+    # with the switch on for half the cycle and a large choke the mean drain voltage is V_DD
+    net = sizing.Network({"vdd": 1.0})
+    net.ind("Lch", "vdd", "d", 1e-6)
+    net.cap("C", "d", "0", 1e-12)
+    net.res("R", "d", "0", 1e3)
+    net.set_switch("d", 10.0)
+    ss = sizing.SteadyState(net, 400e6, 0.5)
+    assert ss.closure < 1e-9
+    assert ss.mean(ss.v("d")) == pytest.approx(1.0, rel=1e-3)       # no DC drop across the choke
+    p_dc = ss.supply_power()
+    assert p_dc == pytest.approx(1.0 * ss.mean(ss.i("Lch")), rel=1e-3)   # exact against sampled
+    losses = ss.losses()
+    assert (losses["R"] + losses["switch"]) == pytest.approx(p_dc, rel=1e-6)
+    # 50 % duty into 1 kohm with the mean at V_DD: more than V_DD^2/R of the resistor alone
+    assert losses["R"] > 1.0 ** 2 / 1e3
+
+
+# --- the switch deck's output --------------------------------------------------------------------
+def _lines():
+    with open(SW_LINES) as fh:
+        return fh.read()
+
+
+def test_parse_committed_switch_lines():
+    sw = sizing.parse_sw_lines(_lines())
+    assert sw["w_um"] == 180 and sw["nf"] == 10
+    assert 2000 < sw["ron_w"] < 3500          # ohm*um, tt 2.5 V gate
+    assert 0.6 < sw["vth"] < 0.95
+    assert sw["vd"][0] == 0 and sw["vd"][-1] >= 3.0
+
+
+def test_parse_rejects_missing_line():
+    text = "\n".join(l for l in _lines().splitlines() if not l.startswith("SWRON"))
+    with pytest.raises(ValueError, match="SWRON"):
+        sizing.parse_sw_lines(text)
+
+
+def test_parse_rejects_garbled_line():
+    text = _lines().replace("SWVTH vds=0.1", "SWVTH vds=zero", 1)
+    with pytest.raises(ValueError, match="garbled"):
+        sizing.parse_sw_lines(text)
+
+
+def test_parse_rejects_failed_measurement():
+    # ngspice prints the unevaluated name when a vector is missing
+    text = "\n".join(("SWVTH vds=0.1 icrit=3.6E-05 vth=$&vth" if l.startswith("SWVTH") else l)
+                     for l in _lines().splitlines())
+    with pytest.raises(ValueError):
+        sizing.parse_sw_lines(text)
+
+
+def test_parse_rejects_empty_and_short_sweep():
+    with pytest.raises(ValueError):
+        sizing.parse_sw_lines("")
+    text = "\n".join(l for l in _lines().splitlines() if not l.startswith("SWOFF vd=3.0"))
+    with pytest.raises(ValueError, match="off-state"):
+        sizing.parse_sw_lines(text)
+
+
+def test_charge_average_of_known_curve():
+    v = np.array([0.0, 1.0, 2.0, 3.0])
+    c = np.array([30.0, 20.0, 10.0, 0.0]) * fF          # linear: average over 0..2 V is 20 fF
+    assert sizing.charge_average(v, c, 2.0) == pytest.approx(20 * fF, rel=1e-9)
+    with pytest.raises(ValueError):
+        sizing.charge_average(v, c, 3.5)
+
+
+# --- the whole sizing from the committed switch numbers ------------------------------------------
+@pytest.fixture(scope="module")
+def sized():
+    return sizing.size(sizing.parse_sw_lines(_lines()))
+
+
+def test_sizing_meets_budgets(sized):
+    r = sized
+    assert r["cf"]["R_L"] == pytest.approx(283.0, abs=1.0)
+    assert r["nf"] % 2 == 0 and r["w_um"] / r["nf"] <= sizing.FINGER_MAX_UM
+    assert 140 <= r["w_um"] <= 220 and r["r_on"] <= 16.0
+    pdc = r["ss_sizing"].supply_power()
+    assert r["ss_sizing"].switch_loss() / pdc <= sizing.COND_BUDGET
+    for l in (sizing.L_CHOKE, r["l_s"], r["match"]["Lm"]):
+        assert l <= 560e-9
+    assert abs(r["balance"]) < 1e-6                    # supply power = load + losses
+    v_on, slope = r["ss_sizing"].turn_on("d")
+    assert abs(v_on) < 1e-5 and abs(slope) / (2 * math.pi * 400e6) < 1e-5
+
+
+def test_finite_choke_moves_the_shunt_and_bank_range(sized):
+    r = sized
+    # the finite choke's inductance needs more on-chip capacitance than 0.1836/(omega R_L)
+    assert r["c_sh"] > r["cf"]["C_out"] + 50 * fF
+    c = r["c_sh"]
+    assert r["lsb"] <= 0.04 * c
+    assert 7 * r["lsb"] >= 0.25 * c and 8 * r["lsb"] >= 0.25 * c
+    assert r["bank_min"] > 0
+    assert r["bank_nom"] == pytest.approx(c - 100 * fF - 10 * fF - r["c_sw"], abs=1e-18)
+    assert r["c_sw"] == pytest.approx(r["c_ds"] + r["weight"] * r["c_gd"], rel=1e-12)
+
+
+def test_match_presents_r_load(sized):
+    m = sized["match"]
+    assert m["Q_m"] == pytest.approx(2.16, abs=0.01)
+    assert m["Cm"] == pytest.approx(3.0 * pF, rel=0.06)
+    assert m["Lm"] == pytest.approx(43e-9, rel=0.05)
+
+
+def test_power_at_typical_supply(sized):
+    r = sized
+    assert 0.8e-3 < r["p_out"] < 1.3e-3                 # below the lossless 1.30 mW, near 0 dBm
+    assert r["p_out"] / r["p_out_sizing"] == pytest.approx((0.8 / 0.7) ** 2, rel=1e-3)   # linear network
+
+
+def test_report_first_line_and_source(sized):
+    text = sizing.report(sized, "test numbers")
+    assert text.splitlines()[0].startswith("Generated by model/sizing.py; do not edit by hand")
+    assert "test numbers" in text
+
+
+# --- bad inputs -----------------------------------------------------------------------------------
+def test_negative_supply_raises():
+    with pytest.raises(ValueError, match="supply"):
+        sizing.load_resistance(-0.7, 1e-3)
+    with pytest.raises(ValueError):
+        sizing.closed_form(-0.7, 1e-3, 400e6)
+
+
+@pytest.mark.parametrize("D", [0.0, 1.0, -0.1, 1.2, float("nan")])
+def test_duty_outside_0_1_raises(D):
+    with pytest.raises(ValueError, match="duty"):
+        sizing.shunt_capacitance(400e6, 283.0, D)
+    with pytest.raises(ValueError, match="duty"):
+        sizing.miller_weight(20.0, 32.6, D)
+
+
+def test_missing_capacitance_raises():
+    with pytest.raises(ValueError, match="C_gd is missing"):
+        sizing.cgd_equivalent(None, 20.0, 32.6)
+    with pytest.raises(ValueError, match="C_out is missing"):
+        sizing.cds_from_cout(None, 0.251 * pF, 20.0, 32.6)
+
+
+def test_overspent_budget_raises():
+    with pytest.raises(ValueError, match="exceeds C_out"):
+        sizing.cds_from_cout(0.3 * pF, 0.251 * pF, 20.0, 32.6)
+
+
+@pytest.mark.parametrize("f", [0.0, -400e6])
+def test_bad_frequency_raises(f):
+    with pytest.raises(ValueError, match="frequency"):
+        sizing.shunt_capacitance(f, 283.0)
+    with pytest.raises(ValueError, match="frequency"):
+        sizing.coil_rp(100e-9, f)
+
+
+def test_coil_above_maximum_raises():
+    with pytest.raises(ValueError, match="560"):
+        sizing.coil_rp(600e-9)
+
+
+def test_cli_fails_on_garbled_input(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text(_lines().replace("SWRON vgs=2.5", "SWRON vgs=2..5"))
+    with pytest.raises(ValueError):
+        sizing.main(["--sw-lines", str(bad), "--report", str(tmp_path / "r.md")])
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_node_without_capacitance_raises():
+    net = sizing.Network({"vdd": 1.0})
+    net.ind("L", "vdd", "d", 1e-6)
+    net.res("R", "d", "0", 50.0)
+    with pytest.raises(ValueError, match="without capacitance"):
+        sizing.SteadyState(net, 400e6, 0.5)
