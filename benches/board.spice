@@ -19,7 +19,7 @@ R1 a b {30*xeff}
 * ---- The amplifier's load network (architecture: resonator merged with the L-match).
 * DRAIN: the macro's drain pad. VPA: the drain supply. OUT: the 50 ohm load.
 .subckt board DRAIN OUT VPA
-.param lch = 560n
+.param lch = 420n
 .param ls  = 127.6n
 .param cs  = 10p
 .param cm  = 2.907p

@@ -67,6 +67,11 @@ meas dc vth find v(rg) when i(vrd)=-36u
 set vthv = "$&vth"
 save v(drain) v(xpa.g) v(out) v(vpa) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff)
 tran 2p 70n 0 5p
+* PD released (from 4 ns) while the carrier still rests low (until 8 ns): the gate must stay parked
+meas tran g_idle_max_v max v(xpa.g) from=4.5n to=8n
+meas tran idle_ivdd avg vvdd#branch from=7n to=8n
+let ivdd_idle_na = -idle_ivdd*1e9
+print ivdd_idle_na
 let d = v(drain)
 let g = v(xpa.g)
 let out = v(out)

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {drv_pre: three tapered inverters on VDDG (OUT = NOT IN), g5v0d10v5, L = 0.5 um, fan-out about 3.5 a stage.
+T {drv_pre: three tapered inverters on VDDG (OUT = NOT IN), g5v0d10v5, L = 0.5 um, fan-out 2-4 a stage,
+largest where the capacitance is: VDDG power is mostly C V^2 f of the last nodes.
 With drv_out's one inversion, G is in phase with Y, so G is high when A is high.
 The first two stages are skewed to speed G's slow rising path (Y rise in ls25, the small output pfet)
 and delay the falling one, which centres conduction duty at 50 % with the threshold crossing
@@ -13,8 +14,8 @@ C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} -120 -300 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=VDDG}
 C {iopin.sym} -200 -220 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=M2 L=0.5 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=M1 L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=M2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=M1 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -20 -100 -20 100 {lab=IN}
 N 20 -70 20 70 {lab=o1}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=IN}
@@ -23,11 +24,11 @@ C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=VDDG}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDDG}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l6 lab=VSS}
-T {stage 1, ls25's only load (about 3 fF).
-n 1.5 strong, p 0.7 weak: fast o1 fall
+T {stage 1, ls25's only load (about 2.5 fF).
+n 1.2 strong, p 0.5 weak: fast o1 fall
 on Y's late rise, later o1 rise} -40 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 -100 0 0 {name=M4 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 100 0 0 {name=M3 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 -100 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 100 0 0 {name=M3 L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 230 -100 230 100 {lab=o1}
 N 270 -70 270 70 {lab=o2}
 C {lab_pin.sym} 230 100 0 0 {name=l7 lab=o1}
@@ -36,11 +37,11 @@ C {lab_pin.sym} 270 -130 0 1 {name=l9 lab=VDDG}
 C {lab_pin.sym} 270 -100 0 1 {name=l10 lab=VDDG}
 C {lab_pin.sym} 270 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 270 100 0 1 {name=l12 lab=VSS}
-T {stage 2, fan-out 3.5 from stage 1.
-p 5 strong for o2's rise (G-rise path),
-n 2.5 for its fall} 210 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -100 0 0 {name=M6 L=0.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 100 0 0 {name=M5 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {stage 2, fan-out 3 from stage 1.
+p 4 strong for o2's rise (G-rise path),
+n 1.5 for its fall} 210 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -100 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 100 0 0 {name=M5 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 480 -100 480 100 {lab=o2}
 N 520 -70 520 70 {lab=OUT}
 C {lab_pin.sym} 480 100 0 0 {name=l13 lab=o2}
@@ -49,7 +50,7 @@ C {lab_pin.sym} 520 -130 0 1 {name=l15 lab=VDDG}
 C {lab_pin.sym} 520 -100 0 1 {name=l16 lab=VDDG}
 C {lab_pin.sym} 520 130 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 520 100 0 1 {name=l18 lab=VSS}
-T {stage 3 drives drv_out's 92 um (about 145 fF).
-p 24 (4 x 6 um): OUT's rise is G's fall, the
-turn-off edge (<= 200 ps at ss_hot).
-n 14 (2 x 7 um): OUT's fall, G's slow rise} 460 170 0 0 0.2 0.2 {}
+T {stage 3 drives drv_out's 48 um (about 70 fF),
+fan-out 4 from stage 2.
+p 8 (2 x 4 um): OUT's rise is G's fall, the
+turn-off edge. n 5: OUT's fall, G's slow rise} 460 170 0 0 0.2 0.2 {}
