@@ -4,6 +4,9 @@
 *   - gate capacitance C_gg against gate voltage with the drain held at 0.8 V (the script integrates it)
 *   - R_on at V_GS = 2.5 V and V_DS = 20 mV
 *   - threshold by the constant-current criterion I_D = 0.1 uA * W/L at V_DS = 0.1 V
+*   - edge charge: the charge the gate pushes into the drain (held at 0 V) as it rises from 0 V to
+*     the threshold, a transient run. Near turn-on and turn-off the drain sits near 0 V and the
+*     switch is open while the gate is below threshold, so this charge lands on the drain node.
 * Every result is one line "KEY name=value ..." that the script parses strictly.
 * Run: ngspice -b benches/sw_caps.spice  (single-threaded; one run took about 6 s here)
 
@@ -39,7 +42,7 @@ let w2pi = 2*pi*fac
 echo "SWDEV w_um=$&wv nf=$&nfv l_um=$&lv f_ac=$&fac"
 
 * off state: gate at 0 V, small signal on the drain
-foreach vdv 0 0.25 0.5 0.75 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0
+foreach vdv 0 0.25 0.5 0.75 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5
   alter vd dc = $vdv
   alter vd acmag = 1
   alter vg acmag = 0
@@ -76,6 +79,17 @@ let idn = -i(vd)
 let icr = 0.1e-6 * wv / lv
 meas dc vth find v(g) when idn=icr
 echo "SWVTH vds=0.1 icrit=$&icr vth=$&vth"
+set vths = "$&vth"
+
+* edge charge: drain held at 0 V, gate ramped 0 -> 2.5 V in 1 ns (slow against the device's own
+* time constants, so the charge is quasi-static); integrate the drain current to the threshold
+alter vd dc = 0
+alter vg pwl = [ 0 0 0.2n 0 1.2n 2.5 ]
+tran 1p 1.3n
+let qd = integ(i(vd))
+meas tran qk find qd when v(g)=$vths
+let ck = qk / $vths
+echo "SWKICK vds=0 vth=$vths qk=$&qk ck=$&ck"
 echo "SWDONE"
 quit
 .endc

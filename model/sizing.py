@@ -225,7 +225,8 @@ class Network:
         self._node(node)
         self.switch = (node, _positive("R_on", r_on))
 
-    def matrices(self, on):
+    def matrices(self, on, inject=0.0):
+        """inject: a constant current (A) into the switch node, for the gate's edge charge."""
         nv, nl = len(self.nodes), len(self.L)
         idx = {n: k for k, n in enumerate(self.nodes)}
         Cm, G = np.zeros((nv, nv)), np.zeros((nv, nv))
@@ -245,6 +246,10 @@ class Network:
             stamp(G, a, b, 1.0 / r, True)
         if on and self.switch:
             stamp(G, self.switch[0], "0", 1.0 / self.switch[1], True)
+        if inject:
+            if not self.switch:
+                raise ValueError("an edge current needs the switch node")
+            s[idx[self.switch[0]]] += inject
         bare = [n for k, n in enumerate(self.nodes) if Cm[k, k] == 0.0]
         if bare:
             raise ValueError(f"nodes without capacitance make no state: {bare}")
