@@ -41,7 +41,8 @@ def main():
     ax.set_ylabel("V")
     ax.set_title(args.label or "pa bench", fontsize=9)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=8, loc="upper right")
+    ax.set_ylim(top=1.3 * max(d[m].max(), g[m].max()))
+    ax.legend(fontsize=8, loc="upper center", ncol=3)
     fig.tight_layout()
     fig.savefig(args.out)
 

@@ -50,14 +50,22 @@ C_WIRE = 10e-15       # drain wiring estimate, F
 COIL_CP = 120e-15     # self-capacitance of every chip coil, F
 COIL_Q = 30.0         # coil Q at 400 MHz on its effective reactance
 L_MAX = 560e-9        # largest chip coil, H
-L_CHOKE = 560e-9      # choke: the largest coil, for the least reactive load on the drain
+L_STEP = 10e-9        # choke value grid, H (the choke is chosen by the script: section 5)
 C_SERIES = 10e-12     # series DC block (C0G, ideal); 40 ohm at 400 MHz, so Ls stays near L_X
 COND_BUDGET = 0.08    # switch conduction loss, fraction of drain supply power
 FINGER_MAX_UM = 20.0  # longest switch finger, um
 W_STEP_UM = 10.0      # switch width grid, um
 BANK_BITS = 4
-BANK_RANGE = 0.25     # bank range, each side of mid-code, fraction of the total shunt
+BANK_RANGE = 0.25     # bank range wanted, each side of mid-code, fraction of the total shunt
 BANK_LSB_MAX = 0.04   # LSB, fraction of the total shunt
+BANK_CODE0 = 49.4e-15  # the bank cell at code 0: its fixed unit and the off bits' series capacitance, F
+BANK_LSB = 13.6e-15    # the bank cell's step per code, F; the choke is chosen to need mid-code (8)
+# The gate as the switch sees it, measured on transistors by the pa bench at tt, 0.8 V (benches/pa.spice,
+# figures duty_pct, gate_rise_ps, gate_fall_ps of model/measure.py): the driver cells on the 2.5 V rail.
+VDDG = 2.5            # gate rail, V
+D_GATE = 0.513        # conduction duty, the gate above V_th
+T_RISE = 510e-12      # gate rise 10-90 %, s
+T_FALL = 233e-12      # gate fall 90-10 %, s
 SW_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "sw_caps.spice")
 
 
@@ -281,26 +289,56 @@ def coil_rp(l, f=F0, q=COIL_Q, cp=COIL_CP):
     return q * w * l / den
 
 
+class GateEdges:
+    """The gate's edges as the drain sees them while the switch is open (section 2b).
+
+    q: the charge the gate pushes into the drain (held near 0 V) as it rises from 0 V to V_th,
+    C; t_fall: the time the gate takes to fall from V_th to 0 V after turn-off; t_rise: the time it
+    takes to rise from 0 V to V_th before turn-on, s. During those two intervals the drain node
+    receives the constant currents -q/t_fall and +q/t_rise."""
+
+    def __init__(self, q, t_fall, t_rise):
+        self.q = _positive("edge charge", q)
+        self.t_fall = _positive("gate fall time below V_th", t_fall)
+        self.t_rise = _positive("gate rise time below V_th", t_rise)
+
+    def scaled(self, k):
+        return GateEdges(self.q * _positive("edge charge scale", k), self.t_fall, self.t_rise)
+
+
 class SteadyState:
     """Periodic steady state: the switch conducts for D T from t = 0 (turn-on), then is open.
 
+    With edges (a GateEdges), the open interval is split in three: the gate's fall below V_th
+    (current -q/t_fall into the drain), the quiet gate, the gate's rise to V_th (+q/t_rise).
     With z = [x; 1] each phase is dz/dt = M z, so z(t + h) = expm(M h) z(t) exactly. Powers and
     means are exact too: over a step, the integral of z z^T is expm-based (Kronecker form of
     int_0^h e^(Ms) W e^(M^T s) ds) and the integral of z is int_0^h e^(Ms) ds z; the samples are
     used only for the Fourier integral and the plots."""
 
-    def __init__(self, net, f, D, n_per_phase=400):
+    def __init__(self, net, f, D, n_per_phase=400, edges=None):
         self.net, self.f, self.D = net, _positive("frequency", f), _duty(D)
+        self.edges = edges
         T = 1.0 / self.f
-        self.T, self.A, self._phases = T, {}, []
-        for on, dur in ((True, self.D * T), (False, (1.0 - self.D) * T)):
-            A, b = net.matrices(on)
-            self.A[on] = (A, b)
+        t_off = (1.0 - self.D) * T
+        plan = [(True, self.D * T, 0.0)]
+        if edges is None:
+            plan.append((False, t_off, 0.0))
+        else:
+            t_quiet = t_off - edges.t_fall - edges.t_rise
+            if t_quiet <= 0:
+                raise ValueError("the gate's edges below V_th outlast the open interval")
+            plan += [(False, edges.t_fall, -edges.q / edges.t_fall), (False, t_quiet, 0.0),
+                     (False, edges.t_rise, edges.q / edges.t_rise)]
+        self.T, self._phases = T, []
+        for on, dur, inject in plan:
+            A, b = net.matrices(on, inject)
             n = A.shape[0]
             M = np.zeros((n + 1, n + 1))
             M[:n, :n], M[:n, n] = A, b
-            h = dur / n_per_phase
-            self._phases.append({"on": on, "M": M, "h": h, "k": n_per_phase,
+            k = n_per_phase if dur >= 0.25 * t_off else max(60, int(n_per_phase * dur / t_off) + 1)
+            h = dur / k
+            self._phases.append({"on": on, "inject": inject, "M": M, "h": h, "k": k, "A": (A, b),
                                  "E": scipy.linalg.expm(M * h)})
         # one-period map z(T) = Phi z(0); solve x0 from x0 = Phi_x x0 + g
         n1 = self._phases[0]["M"].shape[0]
@@ -381,8 +419,9 @@ class SteadyState:
         return np.trapezoid(y, self.t) / self.T
 
     def turn_on(self, node):
-        """Drain voltage and its slope just before turn-on (end of the off phase = start of the cycle)."""
-        A, b = self.A[False]
+        """Drain voltage and its slope just before turn-on (end of the last open phase = start of the
+        cycle); with edges the slope includes the gate's edge current."""
+        A, b = self._phases[-1]["A"]
         x0 = self.x[0]
         k = self.net.nodes.index(node)
         return x0[k], (A @ x0 + b)[k]
@@ -408,6 +447,11 @@ class SteadyState:
                 other = b if a == supply else a
                 p += vs * self.mean_of([(1, supply), (-1, other)]) / r
         return p
+
+    def edge_power(self):
+        """Mean power that the gate's edge currents deliver into the switch node (0 without edges)."""
+        c = self._vec([(1, self.net.switch[0])])
+        return sum(ph["inject"] * (c @ ph["zint"]) for ph in self._integrals() if ph["inject"]) / self.T
 
     def switch_loss(self):
         node, r_on = self.net.switch
@@ -443,7 +487,7 @@ def ideal_network(vdd, r_load, c_shunt, l_x, f=F0, r_on=0.05, l_choke=1e-3, q_lo
     return net
 
 
-def board_network(vdd, c_shunt, l_s, l_m, c_m, r_on, f=F0, l_choke=L_CHOKE, c_s=C_SERIES):
+def board_network(vdd, c_shunt, l_s, l_m, c_m, r_on, f=F0, l_choke=L_MAX, c_s=C_SERIES):
     """Choke (coil) to DRAIN; DRAIN: on-chip shunt C (pad + switch + wiring + bank) and the switch;
     series coil Ls and Cs to M; shunt Cm at M; series coil Lm to OUT; 50 ohm load."""
     net = Network({"vdd": vdd})
@@ -483,13 +527,13 @@ def l_match(r_target, f=F0):
             "Lm_lossless": x0[0] * 1e-9, "Cm_lossless": x0[1] * 1e-12}
 
 
-def tune_zvs(build, guess, vdd, f=F0, D=D_NOM):
+def tune_zvs(build, guess, vdd, f=F0, D=D_NOM, edges=None):
     """Find (C_shunt, L) with zero drain voltage and zero slope at turn-on. build(c, l) -> Network."""
     w = 2 * math.pi * f
     scale = np.array(guess, float)
 
     def resid(p):
-        ss = SteadyState(build(*(p * scale)), f, D)
+        ss = SteadyState(build(*(p * scale)), f, D, edges=edges)
         v, dv = ss.turn_on("d")
         return [v / vdd, dv / (w * vdd)]
     sol, info, ok, msg = scipy.optimize.fsolve(resid, np.ones(2), full_output=True, xtol=1e-10)
@@ -518,6 +562,7 @@ _LINES = {
     "SWGATE": re.compile(rf"^SWGATE vg={_NUM} cgg={_NUM}$"),
     "SWRON": re.compile(rf"^SWRON vgs={_NUM} vds={_NUM} ron={_NUM}$"),
     "SWVTH": re.compile(rf"^SWVTH vds={_NUM} icrit={_NUM} vth={_NUM}$"),
+    "SWKICK": re.compile(rf"^SWKICK vds={_NUM} vth={_NUM} qk={_NUM} ck={_NUM}$"),
     "SWDONE": re.compile(r"^SWDONE$"),
 }
 
@@ -534,7 +579,7 @@ def parse_sw_lines(text):
             if not m:
                 raise ValueError(f"garbled line from the switch deck: {line!r}")
             rec[key].append([float(g) for g in m.groups()])
-    for key in ("SWDEV", "SWRON", "SWVTH", "SWDONE"):
+    for key in ("SWDEV", "SWRON", "SWVTH", "SWKICK", "SWDONE"):
         if len(rec[key]) != 1:
             raise ValueError(f"switch deck output: expected one {key} line, found {len(rec[key])}")
     w, nf, l, fac = rec["SWDEV"][0]
@@ -549,9 +594,13 @@ def parse_sw_lines(text):
     ron, vth = rec["SWRON"][0][2], rec["SWVTH"][0][2]
     if not (0 < ron < 1e4) or not (0.1 < vth < 2.0) or w <= 0 or nf < 2:
         raise ValueError(f"switch deck output out of range: R_on {ron}, V_th {vth}, W {w}, nf {nf}")
+    _, kvth, qk, ck = rec["SWKICK"][0]
+    if abs(kvth - vth) > 1e-6 * vth or not (0 < qk < 1e-9) or abs(ck * kvth - qk) > 1e-3 * qk:
+        raise ValueError(f"switch deck output: edge charge {qk} C at {kvth} V is not physical or "
+                         f"not taken at V_th {vth} V")
     return {"w_um": w, "nf": int(round(nf)), "l_um": l, "f_ac": fac, "vd": off[:, 0],
             "cgd": off[:, 1], "cds": off[:, 2], "vg": gate[:, 0], "cgg": gate[:, 1],
-            "ron": ron, "vth": vth, "ron_w": ron * w}
+            "ron": ron, "vth": vth, "ron_w": ron * w, "qk": qk}
 
 
 _DECK_PARAM = re.compile(r"^\.param w_sw=(\S+) nf_sw=(\S+) l_sw=0\.5$", re.M)
@@ -598,8 +647,23 @@ def fingers(w_um):
 # ---------------------------------------------------------------------------------------------
 # The whole sizing
 # ---------------------------------------------------------------------------------------------
-def size(sw, f=F0):
-    """sw: parsed switch data (per-um values taken from it). Returns every reported figure."""
+def gate_edges(sw, w_um):
+    """Section 2b: the gate's edge charge at width w_um (the block run's Q_k scaled by width) and the
+    times the gate spends below V_th on its fall and rise, on straight edges of the measured 10-90 %
+    rise and 90-10 % fall times: t = V_th / (0.8 VDDG / t_10-90)."""
+    vth = sw["vth"]
+    return GateEdges(sw["qk"] * _positive("switch width", w_um) / sw["w_um"],
+                     vth * T_FALL / (0.8 * VDDG), vth * T_RISE / (0.8 * VDDG))
+
+
+def bank_code(c_bank):
+    """The bank cell's code (continuous) that gives c_bank."""
+    return (c_bank - BANK_CODE0) / BANK_LSB
+
+
+def size(sw, f=F0, l_choke=None):
+    """sw: parsed switch data (per-um values taken from it). l_choke: None to let the script choose the
+    choke that needs the bank at mid-code, or a given choke (H). Returns every reported figure."""
     w = 2 * math.pi * f
     out = {"sw": sw}
     cf = closed_form(V_SIZING, P_SIZING, f)
@@ -608,74 +672,122 @@ def size(sw, f=F0):
     match = l_match(r_l, f)
     out["match"] = match
     ron_w = sw["ron_w"]            # ohm*um
+    mid = 2 ** (BANK_BITS - 1)
 
-    def design(w_um):
+    def design(w_um, lch, edges=True, D=D_GATE):
+        """ZVS design at the trim point (typical supply, where the trim code is chosen)."""
         r_on = ron_w / w_um
-        build = lambda c, l: board_network(V_SIZING, c, l, match["Lm"], match["Cm"], r_on, f)
+        e = gate_edges(sw, w_um) if edges else None
+        build = lambda c, l: board_network(V_TYP, c, l, match["Lm"], match["Cm"], r_on, f, l_choke=lch)
         l_guess = (cf["X_Lx"] + 1.0 / (w * C_SERIES)) / w
-        c_guess = cf["C_out"] + 1.0 / (w * coil_impedance(L_CHOKE, f).imag)
-        c, l = tune_zvs(build, (c_guess, l_guess), V_SIZING, f)
+        c_guess = cf["C_out"] + 1.0 / (w * coil_impedance(lch, f).imag)
+        c, l = tune_zvs(build, (c_guess, l_guess), V_TYP, f, D, e)
         if l > L_MAX:
             raise ValueError(f"series coil {l * 1e9:.0f} nH exceeds {L_MAX * 1e9:.0f} nH")
-        ss = SteadyState(build(c, l), f, D_NOM)
-        return r_on, c, l, ss
+        return r_on, c, l, SteadyState(build(c, l), f, D, edges=e), e
 
-    # smallest switch on the width grid whose conduction loss meets the budget
-    w_um = W_STEP_UM * math.ceil(ron_w / (0.5 * r_l) / W_STEP_UM)
-    while True:
-        r_on, c_sh, l_s, ss = design(w_um)
-        p_dc = ss.supply_power()
-        if ss.switch_loss() / p_dc <= COND_BUDGET:
-            break
-        w_um += W_STEP_UM
-        if w_um > 2000:
-            raise RuntimeError("no switch width up to 2 mm meets the conduction budget")
-    out.update(w_um=w_um, nf=fingers(w_um), r_on=r_on, c_sh=c_sh, l_s=l_s, ss_sizing=ss)
+    def switch_load(ss, w_um):
+        """C_ds + C_gd, charge averages over 0..v_DS,max; the gate is quiet while the switch is open,
+        so C_gd counts once: the gate's swing enters as the edge charge, not as a Miller weight."""
+        vds_max = float(np.max(ss.v("d")))
+        cds_um = charge_average(sw["vd"], sw["cds"], vds_max) / sw["w_um"]
+        cgd_um = charge_average(sw["vd"], sw["cgd"], vds_max) / sw["w_um"]
+        return vds_max, cds_um, cgd_um, (cds_um + cgd_um) * w_um
 
-    # split of the shunt budget: pad, switch (C_ds and Miller-weighted C_gd), wiring, bank
-    vds_max = float(np.max(ss.v("d")))
+    def code_at(w_um, lch, **kw):
+        r_on, c, l, ss, e = design(w_um, lch, **kw)
+        c_sw = switch_load(ss, w_um)[3]
+        return bank_code(c - C_PAD - C_WIRE - c_sw)
+
+    def width(lch):
+        """Smallest switch on the width grid whose conduction loss meets the budget."""
+        w_um = W_STEP_UM * math.ceil(ron_w / (0.5 * r_l) / W_STEP_UM)
+        while True:
+            ss = design(w_um, lch)[3]
+            if ss.switch_loss() / ss.supply_power() <= COND_BUDGET:
+                return w_um
+            w_um += W_STEP_UM
+            if w_um > 2000:
+                raise RuntimeError("no switch width up to 2 mm meets the conduction budget")
+
+    def choose_choke(w_um):
+        """The choke on the L_STEP grid whose ZVS design needs the bank nearest mid-code."""
+        lo = 250e-9
+        c_hi, c_lo = code_at(w_um, L_MAX) - mid, code_at(w_um, lo) - mid
+        if c_hi > 0:
+            raise ValueError(f"even a {L_MAX * 1e9:.0f} nH choke needs bank code {c_hi + mid:.1f} > {mid}: "
+                             "the bank is too small for the shunt budget")
+        if c_lo < 0:
+            raise ValueError(f"even a {lo * 1e9:.0f} nH choke needs bank code {c_lo + mid:.1f} < {mid}")
+        exact = scipy.optimize.brentq(lambda l: code_at(w_um, l) - mid, lo, L_MAX, xtol=1e-12)
+        grid = [L_STEP * math.floor(exact / L_STEP), L_STEP * math.ceil(exact / L_STEP)]
+        grid = [min(g, L_MAX) for g in grid]
+        return exact, min(grid, key=lambda l: abs(code_at(w_um, l) - mid))
+
+    if l_choke is None:
+        lch, seen = L_MAX, set()
+        while lch not in seen:              # width and choke: two rounds at most in practice
+            seen.add(lch)
+            w_um = width(lch)
+            l_exact, lch = choose_choke(w_um)
+        out.update(l_choke_exact=l_exact, choke_chosen=True)
+    else:
+        lch = _positive("choke", l_choke)
+        if lch > L_MAX * (1 + 1e-9):
+            raise ValueError(f"choke {lch * 1e9:.1f} nH exceeds the {L_MAX * 1e9:.0f} nH maximum")
+        w_um = width(lch)
+        out.update(l_choke_exact=None, choke_chosen=False)
+    r_on, c_sh, l_s, st, edges = design(w_um, lch)
+    out.update(l_choke=lch, w_um=w_um, nf=fingers(w_um), r_on=r_on, c_sh=c_sh, l_s=l_s, ss_typ=st,
+               edges=edges, D=D_GATE)
+
+    # split of the shunt budget: pad, switch (C_ds and C_gd), wiring, bank
+    vds_max, cds_um, cgd_um, c_sw = switch_load(st, w_um)
     vth = sw["vth"]
-    weight = square_drive_weight(vth, vds_max)
-    cds_um = charge_average(sw["vd"], sw["cds"], vds_max) / sw["w_um"]
-    cgd_um = charge_average(sw["vd"], sw["cgd"], vds_max) / sw["w_um"]
-    c_sw = (cds_um + weight * cgd_um) * w_um
     bank_nom = c_sh - C_PAD - C_WIRE - c_sw
-    lsb_lo = BANK_RANGE * c_sh / (2 ** (BANK_BITS - 1) - 1)   # code 15 must reach +25 %
-    lsb_hi = BANK_LSB_MAX * c_sh
-    if lsb_lo > lsb_hi:
-        raise ValueError("no 4-bit LSB gives the range with the LSB limit")
-    lsb = round(0.5 * (lsb_lo + lsb_hi) * 1e16) / 1e16      # middle of the window, 0.1 fF grid
-    bank_fixed = bank_nom - 2 ** (BANK_BITS - 1) * lsb          # code 0; nominal at code 8
-    if bank_fixed <= 0:
-        raise ValueError(f"bank's code-0 capacitance is {bank_fixed * 1e15:.1f} fF: shunt budget overspent")
+    code = bank_code(bank_nom)
+    lsb_lo = BANK_RANGE * c_sh / (mid - 1)                    # code 15 reaches +25 % of the total
     qg = np.trapezoid(sw["cgg"][sw["vg"] <= 2.5 + 1e-9], sw["vg"][sw["vg"] <= 2.5 + 1e-9])
-    out.update(vds_max=vds_max, vth=vth, vin_eq=square_drive_vin(vth), weight=weight,
+    out.update(vds_max=vds_max, vth=vth, weight=square_drive_weight(vth, vds_max),
                cds_um=cds_um, cgd_um=cgd_um, c_ds=cds_um * w_um, c_gd=cgd_um * w_um,
-               c_gd_eq=weight * cgd_um * w_um, c_sw=c_sw, bank_nom=bank_nom, lsb=lsb,
-               bank_min=bank_fixed, bank_max=bank_fixed + (2 ** BANK_BITS - 1) * lsb,
-               cgg_um=qg / 2.5 / sw["w_um"])
+               c_sw=c_sw, bank_nom=bank_nom, code=code, code_nom=int(round(code)),
+               lsb=BANK_LSB, lsb_lo=lsb_lo, bank_min=BANK_CODE0,
+               bank_max=BANK_CODE0 + (2 ** BANK_BITS - 1) * BANK_LSB, cgg_um=qg / 2.5 / sw["w_um"])
+    if not 0 <= code <= 2 ** BANK_BITS - 1:
+        raise ValueError(f"the ZVS design needs bank code {code:.2f}, outside the bank")
+
+    # the same board with the earlier method: no edge charge, D = 0.5 (what the edges move)
+    r0 = design(w_um, lch, edges=False, D=D_NOM)
+    out["no_edges"] = {"c_sh": r0[1], "l_s": r0[2], "code": bank_code(r0[1] - C_PAD - C_WIRE - c_sw),
+                       "p_out": r0[3].fundamental_power("out", R_LOAD)}
 
     # the design at the typical supply: output power and loss split
-    net = board_network(V_TYP, c_sh, l_s, match["Lm"], match["Cm"], r_on, f)
-    st = SteadyState(net, f, D_NOM)
     p_dc = st.supply_power()
     losses = st.losses()
     p_out1 = st.fundamental_power("out", R_LOAD)
     p_load = losses.pop("Rload")
+    p_edge = st.edge_power()
     v_on, _ = st.turn_on("d")
     c_node = c_sh + 2 * COIL_CP                     # charge removed at turn-on (choke and Ls C_p)
     discharge = 0.5 * c_node * v_on ** 2 * f
-    out.update(p_dc=p_dc, p_out=p_out1, p_load=p_load, losses=losses, discharge=discharge,
-               balance=(p_load + sum(losses.values())) / p_dc - 1.0, vpk_typ=float(np.max(st.v("d"))),
-               ss_typ=st)
-    out["p_out_sizing"] = ss.fundamental_power("out", R_LOAD)
+    out.update(p_dc=p_dc, p_out=p_out1, p_load=p_load, losses=losses, discharge=discharge, p_edge=p_edge,
+               balance=(p_load + sum(losses.values())) / (p_dc + p_edge) - 1.0,
+               vpk_typ=float(np.max(st.v("d"))), vmin_typ=float(np.min(st.v("d"))))
+    ss7 = SteadyState(board_network(V_SIZING, c_sh, l_s, match["Lm"], match["Cm"], r_on, f, l_choke=lch),
+                      f, D_GATE, edges=edges)
+    out["ss_sizing"] = ss7
+    out["p_out_sizing"] = ss7.fundamental_power("out", R_LOAD)
+    out["von_sizing"] = ss7.turn_on("d")[0] / np.max(ss7.v("d"))
 
     # sensitivities of the turn-on voltage, relative to the peak (signed)
-    def von(D=D_NOM, c=c_sh):
-        s = SteadyState(board_network(V_TYP, c, l_s, match["Lm"], match["Cm"], r_on, f), f, D)
+    def von(D=D_GATE, c=c_sh, e=edges):
+        s = SteadyState(board_network(V_TYP, c, l_s, match["Lm"], match["Cm"], r_on, f, l_choke=lch),
+                        f, D, edges=e)
         return s.turn_on("d")[0] / np.max(s.v("d"))
-    out["sens"] = {"duty -5 points": von(D=0.45), "duty +5 points": von(D=0.55),
-                   "shunt C +10 %": von(c=1.1 * c_sh), "shunt C -10 %": von(c=0.9 * c_sh)}
+    out["sens"] = {"duty -5 points": von(D=D_GATE - 0.05), "duty +5 points": von(D=D_GATE + 0.05),
+                   "shunt C +10 %": von(c=1.1 * c_sh), "shunt C -10 %": von(c=0.9 * c_sh),
+                   "edge charge x 1.2": von(e=edges.scaled(1.2)), "edge charge x 0.8": von(e=edges.scaled(0.8)),
+                   "one bank code up": von(c=c_sh + BANK_LSB)}
     # the same design with an ideal (very large, lossless) choke, to show what the choke moves
     ideal_c, ideal_k = ideal_classe_constants(V_SIZING, r_l, f)
     out["ideal"] = (ideal_c, ideal_k)

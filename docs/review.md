@@ -1,0 +1,27 @@
+# AUTERN — design-review table
+
+Each finding of the reviews of the plan, the test or run that answers it, its result, and where it still stands
+open. Results are from the sign-off run named in the README (schematic view, 2026-12-23) unless another run is
+named; "model" marks figures from the sizing script's steady state, not from transistors.
+
+## First review of the plan (findings R1-R11)
+
+| # | finding | test or run | result | open |
+|---|---|---|---|---|
+| R1 | switch conduction budget contradicted the switch row (R_on 30-50 ohm) | model/sizing_report.md (W, R_on, conduction loss); pa at tt and ss_hot | model: W = 180 um, nf = 10, R_on 15.6 ohm, conduction 7.8 % of drain power; schematic: pout 0.49 dBm at tt, -1.53 dBm at ss_hot, drain efficiency 73.1 / 68.6 % | no |
+| R2 | a separate Q = 2 resonator costs 19 % in coils | benches/board.spice topology (resonator merged with the L-match); loss split in the sizing report; pa pout at tt | merged: only Ls and Lm carry the output current; model loss split in the sizing report; schematic pout at tt 0.49 dBm (row: 0 dBm) | no |
+| R3 | 80 ps gate edges would cost 1.3-3 mW of gate drive | gate rise and fall printed by pa at every corner; eta_total at fs_cold | rise/fall 510/233 (tt), 673/312 (ss_hot), 479/242 (ff_hot), 373/180 ps (fs_cold); eta_total 33.6 % at fs_cold, 32.9 % at ss_hot. The plan's 200 ps fall target was traded for gate-rail power: rows met, the plan's edge targets are not (design notes) | no |
+| R4 | turn-on voltage read at mid-rail reads low; its sign was open | tests/test_measure.py: both signs, a drain that discharges between threshold and mid-rail, worst cycle in either order; every deck finds the threshold on a replica of sw | tests pass; thresholds 0.79 / 0.76 / 0.66 / 0.99 V (tt / ss_hot / ff_hot / fs_cold), |v_on| used by the trim search | no |
+| R5 | the corner meant as slow-n/fast-p was fast-n/slow-p | corner fs_cold with process fs in every sign-off run: pa and duty there | duty 49.2 % at fs_cold; level-shifter pull-down/pull-up 2.3 at fs, -40 C (DC block run while sizing ls25, not a committed bench) | no |
+| R6 | the finite choke moves the optimum by more than a trim range | tests/test_sizing.py: steady state with an infinite choke gives back 0.1836 and 1.1525; trim sweeps on transistors | test passes; on transistors the least turn-on voltage fell at code 0 with a 560 nH choke (the steady state's nominal was code 8): the choke is 420 nH, which centres it at code 8 (design notes) | see design notes |
+| R7 | two of three planned faults would not be caught | `signoff run` faults: tests/cases/faults/buf18_gate_parallel.patch (fails ipd), bank_unit_mim_small.patch (fails trim_at_typical) | both caught (ipd 2.9 mA at ff_hot; the search picks code 9). Fault 1 is the NAND's gating nfet in parallel with the carrier's, as buf18 is NAND-type (second review, case 1) | layout fault and the model's part of fault 2 pending |
+| R8 | gate undefined with VDDL missing | pd bench case 2: VDDG ramped with VDDL at 0; project row gate_parked_vddl_off (≤ 0.5 V) | gate peaks at 0.16 / 0.20 / 0.20 / 0.19 V (tt / ss_hot / ff_hot / fs_cold), below every threshold | no |
+| R9 | off trim bits forward-biased their switch's junction | pa prints the lowest and highest bottom-plate voltage of an off bit | 1.05-3.60 V (tt), 1.10-3.01 (ss_hot), 1.07-4.08 (ff_hot), 0.87-3.28 V (fs_cold): never below 0 V | no |
+| R10 | a full trim search on transistors overran CI's time | trim bench: committed code and its two neighbours in parallel; `make sweep-trim` for all 16 | about 12 s in the sign-off run; the 16-code sweep about 40 s | no |
+| R11 | the Miller weight assumed a sinusoidal drive | tests/test_sizing.py: hand case (0.405 pF, 0.846 pF) and the square-drive weight | tests pass; the sizing report states V_in,max = V_th and the weight it gives | no |
+
+## Second review of the plan
+
+| # | case | test or run | result | state |
+|---|---|---|---|---|
+| 1 | with PD low, an idle-low carrier held the switch on (NOR-type gating), so the choke current built up and the first carrier edge overvolted the drain | buf18 is NAND-type with a static inverted PD: an idle-low IN parks the gate low, as PD does. The pa bench releases PD at 3 ns and starts the carrier at 8 ns; project row gate_parked_idle (gate ≤ 0.1 V in that interval); vds_peak over the whole run | gate stays at nV levels while the carrier idles; drain-supply current in that interval 2.9 nA at ff_hot (0.9 V); vds_peak 3.96 V at ff_hot | fixed |
