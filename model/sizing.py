@@ -4,17 +4,27 @@
 Steps (each a section below):
   1. Class-E closed form for any duty D (Choi and Long, "The Effect of Transistor Feedback
      Capacitance in Class-E Power Amplifiers", equations 4, 12-14, peak voltage from 3 and 7).
-  2. Miller correction of the feedback capacitance (same paper, equations 9 and 10), with the
-     V_in,max(1 + cos pi D) of its sinusoidal drive (equation 8) replaced, for a rail-to-rail square
-     gate drive, by the depth of the off gate below threshold: V_th.
+  2. Miller correction of the feedback capacitance (same paper, equations 9 and 10), kept for their
+     hand case. Their weight assumes a sinusoidal gate (equation 8). This switch has a square gate,
+     quiet while the switch is open, so 2b replaces the weight:
+  2b. The gate's edge charge: C_gd loads the drain once, and while the gate is below V_th on its
+     edges (switch open, drain near 0 V) it moves a charge Q_k out of the drain after turn-off and
+     into it before turn-on. Q_k is measured by a large-signal charge run of the device (about
+     2 C_gd V_th: the forming channel adds to the overlap charge); the edge times and the duty are
+     the driver's, measured on transistors by the pa bench.
   3. Periodic steady state of the real board network with an ideal switch (R_on when on, open when
-     off): piecewise-linear state space, x(T) = x(0) solved with matrix exponentials. It sets the
-     total shunt capacitance and the series inductor for zero voltage and zero slope at turn-on, the
-     switch width for the conduction budget, and the bank.
-  4. Switch capacitances and R_on from the ngspice block run benches/sw_caps.spice.
+     off) and the edge currents: piecewise-linear state space, x(T) = x(0) solved with matrix
+     exponentials. It sets the total shunt capacitance and the series inductor for zero voltage and
+     zero slope at turn-on, at the typical supply where the trim code is chosen, and the switch width
+     for the conduction budget.
+  4. Switch capacitances, R_on, V_th and Q_k from the ngspice block run benches/sw_caps.spice.
+  5. The choke: the bank cell is fixed (code 0 and step), so the choke is the free element; the
+     script takes the coil on a 10 nH grid whose zero-voltage design needs the bank nearest mid-code.
+     It also reports the bank code that the committed board (benches/board.spice) needs.
 
 Usage:
-  python3 model/sizing.py --report model/sizing_report.md          (runs ngspice once or twice, about 7-12 s)
+  python3 model/sizing.py --report model/sizing_report.md          (runs ngspice once or twice, about 8-15 s)
+  python3 model/sizing.py --choke 420 --report OUT.md               (the choke given in nH, not chosen)
   python3 model/sizing.py --sw-lines FILE --report OUT.md           (takes the deck's printed lines
                                                                      from FILE instead of running it)
 """
@@ -188,6 +198,17 @@ def square_drive_vin(vth, D=D_NOM):
 def square_drive_weight(vth, vds_max, D=D_NOM):
     """Miller weight for the square drive: 1 + V_th / v_DS,max (about 1.3 here, not 1.6)."""
     return miller_weight(square_drive_vin(vth, D), vds_max, D)
+
+
+# ---------------------------------------------------------------------------------------------
+# 2b. The gate's edge charge (replaces the Miller weight for a square gate; see GateEdges below).
+#    Choi and Long's equation 9 weights C_gd by the gate's sinusoidal swing. A square gate is quiet
+#    while the switch is open, so C_gd counts once, and the gate's swing reaches the drain only on
+#    its edges: below V_th (switch open, drain near 0 V) the gate moves Q_k out of the drain after
+#    turn-off and into it just before turn-on. A zero turn-on voltage then needs a drain that falls
+#    below 0 V by about Q_k / C before the rising edge: less shunt capacitance than ideal switching.
+#    Q_k is measured (benches/sw_caps.spice, gate 0 -> V_th with the drain held at 0 V).
+# ---------------------------------------------------------------------------------------------
 
 
 # ---------------------------------------------------------------------------------------------
@@ -585,8 +606,8 @@ def parse_sw_lines(text):
     w, nf, l, fac = rec["SWDEV"][0]
     off = np.array(rec["SWOFF"])
     gate = np.array(rec["SWGATE"])
-    if off.shape[0] < 5 or off[0, 0] != 0.0 or off[-1, 0] < 3.0 or np.any(np.diff(off[:, 0]) <= 0):
-        raise ValueError("switch deck output: off-state sweep must rise from 0 V to >= 3 V")
+    if off.shape[0] < 5 or off[0, 0] != 0.0 or off[-1, 0] < 3.5 or np.any(np.diff(off[:, 0]) <= 0):
+        raise ValueError("switch deck output: off-state sweep must rise from 0 V to >= 3.5 V")
     if gate.shape[0] < 5 or gate[0, 0] != 0.0 or gate[-1, 0] < 2.5 or np.any(np.diff(gate[:, 0]) <= 0):
         raise ValueError("switch deck output: gate sweep must rise from 0 V to >= 2.5 V")
     if np.any(off[:, 1:3] <= 0) or np.any(gate[:, 1] <= 0):
@@ -661,9 +682,24 @@ def bank_code(c_bank):
     return (c_bank - BANK_CODE0) / BANK_LSB
 
 
-def size(sw, f=F0, l_choke=None):
+BOARD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "board.spice")
+_BOARD_PARAM = re.compile(r"^\.param\s+(lch|ls)\s*=\s*([0-9.]+)n\s*$", re.M)
+
+
+def board_values(path=BOARD):
+    """The choke and series coil committed in the board deck ('.param lch = 420n', '.param ls = 127.6n')."""
+    found = _BOARD_PARAM.findall(open(path).read())
+    names = [n for n, _ in found]
+    if sorted(names) != ["lch", "ls"]:
+        raise ValueError(f"{path}: expected one '.param lch = ...n' and one '.param ls = ...n', found {names}")
+    return {n: _positive(f"board {n}", v) * 1e-9 for n, v in found}
+
+
+def size(sw, f=F0, l_choke=None, board=None):
     """sw: parsed switch data (per-um values taken from it). l_choke: None to let the script choose the
-    choke that needs the bank at mid-code, or a given choke (H). Returns every reported figure."""
+    choke that needs the bank at mid-code, or a given choke (H). board: None, or the committed board's
+    {"lch", "ls"} (H) to check: the bank code that gives zero turn-on voltage there. Returns every
+    reported figure."""
     w = 2 * math.pi * f
     out = {"sw": sw}
     cf = closed_form(V_SIZING, P_SIZING, f)
@@ -673,6 +709,7 @@ def size(sw, f=F0, l_choke=None):
     out["match"] = match
     ron_w = sw["ron_w"]            # ohm*um
     mid = 2 ** (BANK_BITS - 1)
+    warm = {}                      # last solution per method: the start of the next, nearby solve
 
     def design(w_um, lch, edges=True, D=D_GATE):
         """ZVS design at the trim point (typical supply, where the trim code is chosen)."""
@@ -681,7 +718,8 @@ def size(sw, f=F0, l_choke=None):
         build = lambda c, l: board_network(V_TYP, c, l, match["Lm"], match["Cm"], r_on, f, l_choke=lch)
         l_guess = (cf["X_Lx"] + 1.0 / (w * C_SERIES)) / w
         c_guess = cf["C_out"] + 1.0 / (w * coil_impedance(lch, f).imag)
-        c, l = tune_zvs(build, (c_guess, l_guess), V_TYP, f, D, e)
+        c, l = tune_zvs(build, warm.get((edges, D), (c_guess, l_guess)), V_TYP, f, D, e)
+        warm[(edges, D)] = (c, l)
         if l > L_MAX:
             raise ValueError(f"series coil {l * 1e9:.0f} nH exceeds {L_MAX * 1e9:.0f} nH")
         return r_on, c, l, SteadyState(build(c, l), f, D, edges=e), e
@@ -712,14 +750,19 @@ def size(sw, f=F0, l_choke=None):
 
     def choose_choke(w_um):
         """The choke on the L_STEP grid whose ZVS design needs the bank nearest mid-code."""
-        lo = 250e-9
-        c_hi, c_lo = code_at(w_um, L_MAX) - mid, code_at(w_um, lo) - mid
+        hi = L_MAX
+        c_hi = code_at(w_um, hi) - mid
         if c_hi > 0:
             raise ValueError(f"even a {L_MAX * 1e9:.0f} nH choke needs bank code {c_hi + mid:.1f} > {mid}: "
                              "the bank is too small for the shunt budget")
-        if c_lo < 0:
-            raise ValueError(f"even a {lo * 1e9:.0f} nH choke needs bank code {c_lo + mid:.1f} < {mid}")
-        exact = scipy.optimize.brentq(lambda l: code_at(w_um, l) - mid, lo, L_MAX, xtol=1e-12)
+        while True:                # step down (warm starts) until the needed code passes mid-code
+            lo = hi - 4 * L_STEP
+            if lo < 100e-9:
+                raise ValueError("no choke down to 100 nH needs the bank at mid-code")
+            if code_at(w_um, lo) - mid >= 0:
+                break
+            hi = lo
+        exact = scipy.optimize.brentq(lambda l: code_at(w_um, l) - mid, lo, hi, xtol=1e-12)
         grid = [L_STEP * math.floor(exact / L_STEP), L_STEP * math.ceil(exact / L_STEP)]
         grid = [min(g, L_MAX) for g in grid]
         return exact, min(grid, key=lambda l: abs(code_at(w_um, l) - mid))
@@ -788,6 +831,21 @@ def size(sw, f=F0, l_choke=None):
                    "shunt C +10 %": von(c=1.1 * c_sh), "shunt C -10 %": von(c=0.9 * c_sh),
                    "edge charge x 1.2": von(e=edges.scaled(1.2)), "edge charge x 0.8": von(e=edges.scaled(0.8)),
                    "one bank code up": von(c=c_sh + BANK_LSB)}
+    # the committed board: its choke and series coil as they are; only the bank moves (as the trim does)
+    if board is not None:
+        def v_on_board(c):
+            return SteadyState(board_network(V_TYP, c, board["ls"], match["Lm"], match["Cm"], r_on, f,
+                                             l_choke=board["lch"]), f, D_GATE, edges=edges).turn_on("d")[0]
+        lo_c = C_PAD + C_WIRE + c_sw + BANK_CODE0
+        hi_c = lo_c + (2 ** BANK_BITS - 1) * BANK_LSB
+        if v_on_board(lo_c) * v_on_board(hi_c) > 0:
+            raise ValueError("on the committed board no bank code gives zero turn-on voltage")
+        cb = 1e-15 * scipy.optimize.brentq(lambda c: v_on_board(c * 1e-15), lo_c * 1e15, hi_c * 1e15, xtol=1e-6)
+        sb = SteadyState(board_network(V_TYP, cb, board["ls"], match["Lm"], match["Cm"], r_on, f,
+                                       l_choke=board["lch"]), f, D_GATE, edges=edges)
+        out["board"] = dict(board, c_sh=cb, code=bank_code(cb - C_PAD - C_WIRE - c_sw),
+                            p_out=sb.fundamental_power("out", R_LOAD), eta=sb.fundamental_power("out", R_LOAD)
+                            / sb.supply_power())
     # the same design with an ideal (very large, lossless) choke, to show what the choke moves
     ideal_c, ideal_k = ideal_classe_constants(V_SIZING, r_l, f)
     out["ideal"] = (ideal_c, ideal_k)
@@ -795,12 +853,13 @@ def size(sw, f=F0, l_choke=None):
 
 
 def report(res, source):
-    cf, m, sw = res["cf"], res["match"], res["sw"]
-    fF, pF, nH = 1e15, 1e12, 1e9
+    cf, m, sw, e = res["cf"], res["match"], res["sw"], res["edges"]
+    fF, pF, nH, ps = 1e15, 1e12, 1e9, 1e12
     dbm = lambda p: 10 * math.log10(p / 1e-3)
     los = res["losses"]
     pdc = res["p_dc"]
     coil = lambda n: los[n + ".Rp"] / pdc * 100
+    ne = res["no_edges"]
     L = []
     a = L.append
     a("Generated by model/sizing.py; do not edit by hand "
@@ -809,8 +868,12 @@ def report(res, source):
     a("# AUTERN sizing report")
     a("")
     a(f"Sources: **[CF]** Class-E closed form (Choi and Long, \"The Effect of Transistor Feedback Capacitance "
-      f"in Class-E Power Amplifiers\", eqs. 9, 10, 12-14); **[SS]** numerical periodic steady state of the board "
-      f"with an ideal switch (R_on on, open off), D = {D_NOM}, {F0 / 1e6:.0f} MHz; **[NG]** {source}.")
+      f"in Class-E Power Amplifiers\", eqs. 9, 10, 12-14), D = 0.5; **[SS]** numerical periodic steady state "
+      f"of the board with an ideal switch (R_on on, open off) at the gate's duty D = {res['D']:.3f}, with the "
+      f"gate's edge charge injected into the drain while the gate is below V_th, {F0 / 1e6:.0f} MHz, tuned at "
+      f"the typical supply {V_TYP} V where the trim code is chosen; **[NG]** {source}; **[PA]** gate duty and "
+      f"edges measured on transistors by the pa bench at tt, {V_TYP} V (driver cells, {VDDG} V rail), "
+      f"constants in the script; **[BK]** the bank cell's code-0 capacitance and step, constants in the script.")
     a("")
     a("| quantity | value | from |")
     a("|---|---|---|")
@@ -825,22 +888,34 @@ def report(res, source):
     a(f"| R_on at W | {res['r_on']:.2f} ohm | NG |")
     a(f"| C_ds, C_gd per um (off, charge average 0-{res['vds_max']:.2f} V) | "
       f"{res['cds_um'] * fF:.4f}, {res['cgd_um'] * fF:.4f} fF/um | NG |")
-    a(f"| C_ds, C_gd at W | {res['c_ds'] * fF:.1f}, {res['c_gd'] * fF:.1f} fF | NG |")
-    a(f"| V_in,max (equivalent) = V_th/(1 + cos pi D): square drive, gate parked at 0 V, V_th below "
-      f"threshold | {res['vin_eq']:.3f} V | NG |")
-    a(f"| v_DS,max at 0.7 V | {res['vds_max']:.3f} V ({res['vds_max'] / V_SIZING:.2f} V_DD; CF "
-      f"{cf['vds_max']:.3f} V) | SS |")
-    a(f"| Miller weight 1 + V_th/v_DS,max; C_gd,eq | {res['weight']:.3f}; {res['c_gd_eq'] * fF:.1f} fF | CF+NG |")
-    a(f"| switch load on the drain C_ds + C_gd,eq | {res['c_sw'] * fF:.1f} fF | CF+NG |")
+    a(f"| C_ds, C_gd at W; switch load on the drain C_ds + C_gd (gate quiet while open) | "
+      f"{res['c_ds'] * fF:.1f}, {res['c_gd'] * fF:.1f}; {res['c_sw'] * fF:.1f} fF | NG |")
+    a(f"| edge charge Q_k: gate 0 -> V_th, drain held at 0 V (per um; at W) | {sw['qk'] / sw['w_um'] * fF:.3f} "
+      f"fC/um; {e.q * fF:.1f} fC = {e.q / res['vth'] * fF:.1f} fF x V_th (C_gd x V_th would give "
+      f"{res['c_gd'] * res['vth'] * fF:.1f} fC) | NG |")
+    a(f"| gate duty above V_th; rise 10-90 %, fall 90-10 % | {res['D'] * 100:.1f} %; {T_RISE * ps:.0f} ps, "
+      f"{T_FALL * ps:.0f} ps | PA |")
+    a(f"| gate below V_th on straight edges: after turn-off, before turn-on | {e.t_fall * ps:.0f} ps, "
+      f"{e.t_rise * ps:.0f} ps | PA+NG |")
+    a(f"| Choi and Long's Miller weight for this drive, 1 + V_th/v_DS,max (eq. 9; not used, see below) | "
+      f"{res['weight']:.3f} | CF+NG |")
     a(f"| gate capacitance (Q_g/2.5 V, drain 0.8 V) | {res['cgg_um'] * fF:.3f} fF/um, "
       f"{res['cgg_um'] * res['w_um'] * fF:.0f} fF at W | NG |")
     a(f"| **total on-chip shunt C** (pad + switch + wiring + bank) | **{res['c_sh'] * fF:.1f} fF** | SS |")
     a(f"| pad, wiring | {C_PAD * fF:.0f} fF, {C_WIRE * fF:.0f} fF | fixed |")
-    a(f"| bank nominal (code 8) / LSB / code 0..15 | {res['bank_nom'] * fF:.1f} / {res['lsb'] * fF:.1f} "
-      f"({res['lsb'] / res['c_sh'] * 100:.2f} % of total) / {res['bank_min'] * fF:.1f}..{res['bank_max'] * fF:.1f} fF"
-      f" (total shunt {(res['c_sh'] - 8 * res['lsb']) / res['c_sh'] * 100 - 100:+.1f} %.."
-      f"{(res['c_sh'] + 7 * res['lsb']) / res['c_sh'] * 100 - 100:+.1f} %) | SS |")
-    a(f"| Lch (choke) | {L_CHOKE * nH:.0f} nH, R_p {coil_rp(L_CHOKE) / 1e3:.1f} kohm | fixed (max coil) |")
+    a(f"| bank needed; bank cell code 0 / step | {res['bank_nom'] * fF:.1f} fF; {BANK_CODE0 * fF:.1f} / "
+      f"{BANK_LSB * fF:.1f} fF | SS; BK |")
+    a(f"| **bank code needed** (nominal) | **{res['code']:.2f} ({res['code_nom']})** | SS+BK |")
+    a(f"| bank step over the total shunt (at most {BANK_LSB_MAX * 100:.0f} %); code 0..15 over the total | "
+      f"{BANK_LSB / res['c_sh'] * 100:.2f} %; "
+      f"{(res['c_sh'] - res['code'] * BANK_LSB) / res['c_sh'] * 100 - 100:+.1f} %.."
+      f"{(res['c_sh'] + (15 - res['code']) * BANK_LSB) / res['c_sh'] * 100 - 100:+.1f} % | SS+BK |")
+    if res["choke_chosen"]:
+        a(f"| **Lch (choke)**: the coil on the {L_STEP * nH:.0f} nH grid whose design needs the bank nearest "
+          f"code {2 ** (BANK_BITS - 1)} (exact {res['l_choke_exact'] * nH:.1f} nH) | **{res['l_choke'] * nH:.0f} nH**, "
+          f"R_p {coil_rp(res['l_choke']) / 1e3:.1f} kohm | SS+BK |")
+    else:
+        a(f"| Lch (choke), given | {res['l_choke'] * nH:.0f} nH, R_p {coil_rp(res['l_choke']) / 1e3:.1f} kohm | input |")
     a(f"| Ls (series) | {res['l_s'] * nH:.1f} nH, R_p {coil_rp(res['l_s']) / 1e3:.2f} kohm | SS |")
     a(f"| Cs (series DC block, ideal) | {C_SERIES * pF:.1f} pF | fixed |")
     a(f"| Q_m = sqrt(R_L/50 - 1); Cm; Lm | {m['Q_m']:.3f}; {m['Cm'] * pF:.3f} pF; {m['Lm'] * nH:.2f} nH, "
@@ -850,8 +925,9 @@ def report(res, source):
     a("")
     a(f"At the typical supply {V_TYP} V (tt R_on), [SS]: fundamental into 50 ohm "
       f"**{res['p_out'] * 1e3:.3f} mW ({dbm(res['p_out']):+.2f} dBm)**; drain supply {pdc * 1e3:.3f} mW; "
-      f"drain efficiency {res['p_out'] / pdc * 100:.1f} %; peak drain {res['vpk_typ']:.2f} V. At 0.7 V: "
-      f"{res['p_out_sizing'] * 1e3:.3f} mW ({dbm(res['p_out_sizing']):+.2f} dBm).")
+      f"drain efficiency {res['p_out'] / pdc * 100:.1f} %; peak drain {res['vpk_typ']:.2f} V, least "
+      f"{res['vmin_typ']:+.3f} V. At 0.7 V (same network): {res['p_out_sizing'] * 1e3:.3f} mW "
+      f"({dbm(res['p_out_sizing']):+.2f} dBm), turn-on voltage {res['von_sizing'] * 100:+.1f} % of the peak.")
     a("")
     a("Loss split, % of drain supply power [SS]: "
       f"switch conduction {(los['switch'] - res['discharge']) / pdc * 100:.2f} "
@@ -859,14 +935,38 @@ def report(res, source):
       f"{raab_sokal_conduction(res['r_on'], cf['R_L']) * 100:.2f} % of output power); "
       f"discharge at turn-on {res['discharge'] / pdc * 100:.2f}; coil Ls {coil('Ls'):.2f}; coil Lm {coil('Lm'):.2f}; "
       f"choke {coil('Lch'):.2f}; harmonics in the load {(res['p_load'] - res['p_out']) / pdc * 100:.2f}. "
-      f"Energy balance closes to {res['balance'] * 100:+.3f} %.")
+      f"The gate's edge current delivers {res['p_edge'] / pdc * 100:+.3f} % into the drain. Energy balance "
+      f"closes to {res['balance'] * 100:+.3f} %.")
+    a("")
+    a("Why the edge charge and not a Miller weight: with a square drive the gate is quiet while the switch is "
+      "open, so C_gd loads the drain once; the gate's swing reaches the drain only at the edges. Below V_th "
+      "the switch is open and the drain sits near 0 V, so the charge the gate moves into the drain then lands "
+      "on the drain node: -Q_k after turn-off, +Q_k just before turn-on. Near threshold the forming channel "
+      "adds to the overlap charge, so Q_k is about twice C_gd x V_th. The +Q_k before turn-on must meet a "
+      "drain still falling below 0 V, which a smaller shunt capacitance gives.")
+    a("")
+    a(f"What the gate moves [SS, same choke and switch]: without the edge charge and at D = 0.5 (ideal "
+      f"switching, the earlier method) the zero-voltage design needs {ne['c_sh'] * fF:.1f} fF in all and Ls "
+      f"{ne['l_s'] * nH:.1f} nH, bank code {ne['code']:.2f}, {dbm(ne['p_out']):+.2f} dBm; with them "
+      f"{res['c_sh'] * fF:.1f} fF, code {res['code']:.2f}.")
+    if "board" in res:
+        bd = res["board"]
+        a("")
+        a(f"The committed board (benches/board.spice: Lch {bd['lch'] * nH:.0f} nH, Ls {bd['ls'] * nH:.1f} nH) "
+          f"[SS]: zero turn-on voltage at {bd['c_sh'] * fF:.1f} fF in all, bank code {bd['code']:.2f}; "
+          f"{dbm(bd['p_out']):+.2f} dBm, drain efficiency {bd['eta'] * 100:.1f} % at {V_TYP} V.")
     a("")
     s = res["sens"]
     a("Turn-on drain voltage over its peak (signed) [SS]: "
       + "; ".join(f"{k} {v * 100:+.1f} %" for k, v in s.items()) + ". Nominal: 0 by construction.")
     a("")
-    a("Not in this report: the driver's edges (the steady state switches instantly), the nonlinearity of "
-      "C_ds and C_gd (taken as their charge averages), corners other than tt.")
+    a("Not in this report: corners other than tt; the nonlinearity of C_ds and C_gd (charge averages; an "
+      "ideal switch with the device's own nonlinear capacitances moves the zero-voltage shunt by about 1 fF); "
+      "the edges' true shapes (straight edges here); the charge the gate still moves after V_th while the "
+      "channel is weak; the bank's on bits' series switch resistance, which makes the bank act larger than "
+      "its capacitance at the turn-on edge. All three make the bank act larger at turn-on "
+      "than this report assumes; on transistors at tt the trim sweep (make sweep-trim) finds its least "
+      "|v_on| about 3 codes below the code reported here, on the committed board and on this design.")
     return "\n".join(L) + "\n"
 
 
@@ -874,11 +974,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--report", help="write the markdown report here")
     ap.add_argument("--sw-lines", help="take the switch deck's printed lines from this file (no ngspice run)")
+    ap.add_argument("--choke", type=float, help="use this choke (nH) instead of choosing it")
     args = ap.parse_args(argv)
+    l_choke = None if args.choke is None else args.choke * 1e-9
+    board = board_values()
     deck_name = "benches/sw_caps.spice"
     if args.sw_lines:
         sw = parse_sw_lines(open(args.sw_lines).read())
-        res = size(sw)
+        res = size(sw, l_choke=l_choke, board=board)
         source = f"switch values read from {args.sw_lines} (lines printed by {deck_name}; no ngspice run here)"
     else:
         # run at the deck's first estimate, then again at the chosen width until W and nf hold
@@ -886,7 +989,7 @@ def main(argv=None):
         while (w_um, nf) not in seen:
             seen.add((w_um, nf))
             sw = parse_sw_lines(run_sw_deck(w_um, nf))
-            res = size(sw)
+            res = size(sw, l_choke=l_choke, board=board)
             w_um, nf = float(res["w_um"]), res["nf"]
         source = (f"ngspice run of {deck_name} at tt, 27 C, W = {sw['w_um']:g} um, nf = {sw['nf']}, "
                   f"run by this script")

@@ -85,7 +85,7 @@ transistors at typical into docs/trim-sweep.md), `make sizing` (regenerates mode
 | benches/pa.spice, pd.spice, duty.spice | ngspice benches: whole amplifier, power-down, conduction duty |
 | benches/trim.py | trim bench: committed code and its neighbours on transistors, in parallel |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
-| model/sizing.py, sizing_report.md | Class-E sizing (closed form, Miller correction, board steady state) and its generated report |
+| model/sizing.py, sizing_report.md | Class-E sizing (closed form, feedback-capacitance correction, board steady state with the gate's edge charge) and its generated report |
 | model/measure.py | the pa bench's measurement: output power, efficiencies, turn-on voltage, peaks, edges |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | docs/ | design notes (failures, causes, fixes), the design-review table, plots |

@@ -23,6 +23,27 @@ them and say whether they come from the sizing model or the schematic (no layout
   Cause: coils take 12.6 % (Ls 5.7, Lm 5.9, choke 1.0) and conduction 7.8 % of the drain power in the ideal-switch
   steady state. Not fixed: the +1 dBm row is a stretch row; the load stays near 283 ohm as specified.
 
+- **The ideal-switch steady state put the shunt optimum 45-60 fF (3-6 codes) above the transistors'** (tt,
+  420 nH choke). Cause: it switched instantly at D = 0.5 and weighted C_gd with Choi and Long's Miller factor
+  (their equation 9), which assumes a sinusoidal gate. This switch has a square gate that is quiet while the switch
+  is open; its swing reaches the drain only on its edges. While the gate is below V_th (switch open, drain near 0 V)
+  it pulls a charge Q_k out of the drain after turn-off and pushes it back just before turn-on: a charge run of the
+  device (gate 0 to V_th, drain held at 0 V) gives Q_k = 77 fC at W = 180 um, about 1.8 C_gd V_th (the forming
+  channel adds to the overlap charge). Runs at tt on the 420 nH board, with a linear bank swept to the zero of v_on
+  (bank needed): ideal switch, linear C_ds and C_gd, 243 fF; with the device's nonlinear capacitances 242 fF (ruled
+  out); at the real gate's 51.3 % duty 234 fF; plus C_gd to the real gate waveform 210 fF; plus Q_k below V_th
+  190 fF; real device with the real gate waveform 182 fF; whole macro 185 fF. Fix: model/sizing.py counts C_gd once
+  and injects -Q_k after turn-off and +Q_k before turn-on over the straight-edge times below V_th (from the pa
+  bench's measured edges), at the measured duty; benches/sw_caps.spice measures Q_k. The committed board's needed
+  code went from 14.3 to 10.7 (transistors: 8). The Choi and Long weight is still computed and reported.
+- **The bank cell acts larger than its capacitance at the turn-on edge (open).** At code 8 the bank gives 164 fF by
+  AC and by a charge run, but on the macro it moves v_on as a linear 181-185 fF would; a model of 51.6 fF fixed plus
+  112 fF in series with 100 ohm (the on bits' switches) reproduces it. With the gate's charge after V_th (about
+  8 fF) and the straight-edge approximation (about 5 fF), the script still sits about 3 codes above the transistors:
+  its own choice of choke (490 nH) gives the least v_on at code 5 on transistors. Not fixed yet: the on bits' RC
+  from a block run of the bank switch belongs in the steady state. Until then the board keeps the 420 nH choke
+  chosen by the transistor sweeps, and the report states the residual.
+
 ## Switch and bank (cells/sw.sch, cells/bank.sch)
 
 - **Bank bottom plates floated in the first netlist.** Cause: in the hand-written schematic the bottom-plate wire
@@ -62,3 +83,29 @@ them and say whether they come from the sizing model or the schematic (no layout
 - **Level-shifter default state (R8): a weak pull-down of 0.42/20 um let G reach the threshold.** With VDDL at 0
   and VDDG ramped over 1 us, Y floated to 0.6 V and G to 0.79 V near VDDG = 1.2 V. Cause: the pull-down's gate is
   VDDG, so it is weakest while the rail is low. Fix: 0.84/4 um; G now peaks well below threshold (pd bench).
+- **The gate rail drew 1.4-2.1 mW and overall efficiency fell to 26.6 % at ss_hot and 26.9 % at fs_cold** (pa
+  bench, schematic). Cause: the driver tapered at fan-out 2 into the switch gate (drv_out 56/36 um, about 130 fF
+  input), so its own input and drv_pre's last stage cost as much as the switch gate; the 56 um pull-down had been
+  sized for a 200 ps fall at ss_hot, a first estimate that no row asks for. Fix: drv_out 26/22 um (fan-out 5.5 into
+  the gate), drv_pre 1.2/0.5, 1.5/4, 5/8 um, ls25 4/1.0 um at the same 2.3 strength ratio: the gate rail draws
+  1.28 mW at tt and 1.47 mW at fs_cold, overall efficiency 32.9-39.8 % over the corners. The gate edges are slower
+  than the plan's targets (fall 312 ps at ss_hot); the rows are met.
+- **Conduction duty was 45 % at ss_hot, turn-on voltage 15 %.** Cause: the slow gate rise (weak pull-up path) delays
+  turn-on more at ss than the fall delays turn-off. Fix: re-balanced skew of drv_pre's first two stages: duty
+  50.3 % at ss_hot against 51.3 % at tt.
+- **A break-before-make drive of drv_out was tried and dropped.** Separately driven pull-up and pull-down gates saved
+  nothing (1.44 against 1.45 mW at tt) and slowed the edges: crowbar is a small part; the rail power is C V² f.
+
+## Load network and trim (benches/board.spice, benches/trim_code.spice)
+
+- **On transistors the trim optimum fell off the bottom of the bank.** With the 560 nH choke of the first sizing,
+  a sweep of all 16 codes at tt (`make sweep-trim`, schematic) found the least turn-on voltage at code 0 (0.40 %),
+  still falling towards lower codes, while the ideal-switch steady state put the nominal at code 8: the transistor
+  circuit wants at least 110 fF less added shunt capacitance than the steady state. At ss_hot the committed code 8
+  then gave a turn-on voltage of 12.5 % (row: 10 %); no duty of an ideal gate source brought it under 10.1 %.
+  Cause: the steady state's switch model (linear charge-average capacitances, ideal switching at D = 0.5) does not
+  hold for the real device and gate drive; the sizing notes above give what the script now takes into account and what is still open. Fix:
+  the choke, the one free element of the board, was lowered: sweeps at tt with 330, 420 and 560 nH (and Ls of 115 and
+  140 nH with 560 nH) put the least turn-on voltage at code 8 with 420 nH (0.32 %), with turn-on voltage under 2.1 %
+  from code 0 to 10 and +0.49 dBm at code 8; a larger Ls moved the optimum up too but cost output power (-0.09 dBm).
+  With 420 nH every binding row holds at every corner (turn-on voltage 6.6 % at ss_hot).

@@ -13,12 +13,12 @@ named; "model" marks figures from the sizing script's steady state, not from tra
 | R3 | 80 ps gate edges would cost 1.3-3 mW of gate drive | gate rise and fall printed by pa at every corner; eta_total at fs_cold | rise/fall 510/233 (tt), 673/312 (ss_hot), 479/242 (ff_hot), 373/180 ps (fs_cold); eta_total 33.6 % at fs_cold, 32.9 % at ss_hot. The plan's 200 ps fall target was traded for gate-rail power: rows met, the plan's edge targets are not (design notes) | no |
 | R4 | turn-on voltage read at mid-rail reads low; its sign was open | tests/test_measure.py: both signs, a drain that discharges between threshold and mid-rail, worst cycle in either order; every deck finds the threshold on a replica of sw | tests pass; thresholds 0.79 / 0.76 / 0.66 / 0.99 V (tt / ss_hot / ff_hot / fs_cold), |v_on| used by the trim search | no |
 | R5 | the corner meant as slow-n/fast-p was fast-n/slow-p | corner fs_cold with process fs in every sign-off run: pa and duty there | duty 49.2 % at fs_cold; level-shifter pull-down/pull-up 2.3 at fs, -40 C (DC block run while sizing ls25, not a committed bench) | no |
-| R6 | the finite choke moves the optimum by more than a trim range | tests/test_sizing.py: steady state with an infinite choke gives back 0.1836 and 1.1525; trim sweeps on transistors | test passes; on transistors the least turn-on voltage fell at code 0 with a 560 nH choke (the steady state's nominal was code 8): the choke is 420 nH, which centres it at code 8 (design notes) | see design notes |
+| R6 | the finite choke moves the optimum by more than a trim range | tests/test_sizing.py: steady state with an infinite choke gives back 0.1836 and 1.1525; trim sweeps on transistors | test passes; the steady state now chooses the choke to centre the bank (490 nH). On transistors the least turn-on voltage fell at code 0 with a 560 nH choke; the board uses 420 nH, which centres it at code 8 on transistors; the script still sits about 3 codes above the transistors (design notes) | residual 3 codes between script and transistors |
 | R7 | two of three planned faults would not be caught | `signoff run` faults: tests/cases/faults/buf18_gate_parallel.patch (fails ipd), bank_unit_mim_small.patch (fails trim_at_typical) | both caught (ipd 2.9 mA at ff_hot; the search picks code 9). Fault 1 is the NAND's gating nfet in parallel with the carrier's, as buf18 is NAND-type (second review, case 1) | layout fault and the model's part of fault 2 pending |
 | R8 | gate undefined with VDDL missing | pd bench case 2: VDDG ramped with VDDL at 0; project row gate_parked_vddl_off (≤ 0.5 V) | gate peaks at 0.16 / 0.20 / 0.20 / 0.19 V (tt / ss_hot / ff_hot / fs_cold), below every threshold | no |
 | R9 | off trim bits forward-biased their switch's junction | pa prints the lowest and highest bottom-plate voltage of an off bit | 1.05-3.60 V (tt), 1.10-3.01 (ss_hot), 1.07-4.08 (ff_hot), 0.87-3.28 V (fs_cold): never below 0 V | no |
 | R10 | a full trim search on transistors overran CI's time | trim bench: committed code and its two neighbours in parallel; `make sweep-trim` for all 16 | about 12 s in the sign-off run; the 16-code sweep about 40 s | no |
-| R11 | the Miller weight assumed a sinusoidal drive | tests/test_sizing.py: hand case (0.405 pF, 0.846 pF) and the square-drive weight | tests pass; the sizing report states V_in,max = V_th and the weight it gives | no |
+| R11 | the Miller weight assumed a sinusoidal drive | tests/test_sizing.py: hand case (0.405 pF, 0.846 pF) and the square-drive weight | tests pass; the sizing report states V_in,max = V_th and the weight it gives (1.27). Runs on transistors showed that with a square drive C_gd loads the drain once and the gate's swing reaches it as an edge charge below threshold; the steady state models that and reports the weight alongside | no |
 
 ## Second review of the plan
 
