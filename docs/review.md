@@ -8,7 +8,7 @@ named; "model" marks figures from the sizing script's steady state, not from tra
 
 | # | finding | test or run | result | open |
 |---|---|---|---|---|
-| R1 | switch conduction budget contradicted the switch row (R_on 30-50 ohm) | model/sizing_report.md (W, R_on, conduction loss); pa at tt and ss_hot | model: W = 180 um, nf = 10, R_on 15.6 ohm, conduction 7.8 % of drain power; schematic: pout 0.49 dBm at tt, -1.53 dBm at ss_hot, drain efficiency 73.1 / 68.6 % | no |
+| R1 | switch conduction budget contradicted the switch row (R_on 30-50 ohm) | model/sizing_report.md (W, R_on, conduction loss); pa at tt and ss_hot | model: W = 180 um, nf = 10, R_on 15.6 ohm, conduction 7.95 % of drain power; schematic: pout 0.49 dBm at tt, -1.53 dBm at ss_hot, drain efficiency 73.1 / 68.6 % | no |
 | R2 | a separate Q = 2 resonator costs 19 % in coils | benches/board.spice topology (resonator merged with the L-match); loss split in the sizing report; pa pout at tt | merged: only Ls and Lm carry the output current; model loss split in the sizing report; schematic pout at tt 0.49 dBm (row: 0 dBm) | no |
 | R3 | 80 ps gate edges would cost 1.3-3 mW of gate drive | gate rise and fall printed by pa at every corner; eta_total at fs_cold | rise/fall 510/233 (tt), 673/312 (ss_hot), 479/242 (ff_hot), 373/180 ps (fs_cold); eta_total 33.6 % at fs_cold, 32.9 % at ss_hot. The plan's 200 ps fall target was traded for gate-rail power: rows met, the plan's edge targets are not (design notes) | no |
 | R4 | turn-on voltage read at mid-rail reads low; its sign was open | tests/test_measure.py: both signs, a drain that discharges between threshold and mid-rail, worst cycle in either order; every deck finds the threshold on a replica of sw | tests pass; thresholds 0.79 / 0.76 / 0.66 / 0.99 V (tt / ss_hot / ff_hot / fs_cold), |v_on| used by the trim search | no |
