@@ -66,6 +66,7 @@ dc vrg 0 2.7 2m
 meas dc vth find v(rg) when i(vrd)=-36u
 set vthv = "$&vth"
 save v(drain) v(xpa.g) v(out) v(vpa) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff)
+* braces are not evaluated here: 70 ns = t_pd + 9 ns, and the window below is t_win to t_stop
 tran 2p 70n 0 5p
 * PD released (from 4 ns) while the carrier still rests low (until 8 ns): the gate must stay parked
 meas tran g_idle_max_v max v(xpa.g) from=4.5n to=8n

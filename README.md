@@ -2,7 +2,7 @@
 
 AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a switching (Class-E) power
 amplifier macro on SKY130 that delivers 0 dBm and more into 50 ohms at typical from under 3 mW in total, gate
-drive included. A 1.8 V carrier enters a CMOS buffer with power-down gating, a cross-coupled level shifter lifts it
+drive included (0.49 dBm from 2.89 mW at tt, schematic, in the sign-off run of the Results below). A 1.8 V carrier enters a CMOS buffer with power-down gating, a cross-coupled level shifter lifts it
 to a 2.5 V gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch,
 and a binary MIM bank with static trim pins sets the drain's shunt capacitance. The choke, the series branch and
 the L-match to 50 ohms are off-chip chip inductors (Q = 30). The elements are sized with the Class-E equations
