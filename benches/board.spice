@@ -19,8 +19,8 @@ R1 a b {30*xeff}
 * ---- The amplifier's load network (architecture: resonator merged with the L-match).
 * DRAIN: the macro's drain pad. VPA: the drain supply. OUT: the 50 ohm load.
 .subckt board DRAIN OUT VPA
-.param lch = 420n
-.param ls  = 127.6n
+.param lch = 240n
+.param ls  = 108n
 .param cs  = 10p
 .param cm  = 2.907p
 .param lm  = 42.73n

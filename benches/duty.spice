@@ -5,39 +5,16 @@
 .include board.spice
 .include trim_code.spice
 
-Vvdd  VPA 0 {vdd}
-Vvddg VDDG_S 0 {vddg}
-Vvddl VDDL_S 0 {vddl}
-Xsg   VDDG_S VDDG supply
-Xsl   VDDL_S VDDL supply
-Vin  IN_S 0 PULSE(0 {vddl} 2n 100p 100p {tper/2-100p} {tper})
-Rin  IN_S IN 100
-Vpd  PD_S 0 PWL(0 {vddl} 1n {vddl} 2n 0)
-Rpd  PD_S PD 10k
-.param tb0 = 'trim_code - 2*floor(trim_code/2)'
-.param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
-.param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'
-.param tb3 = 'floor(trim_code/8) - 2*floor(trim_code/16)'
-Vt0 T0_S 0 {vddl*tb0}
-Vt1 T1_S 0 {vddl*tb1}
-Vt2 T2_S 0 {vddl*tb2}
-Vt3 T3_S 0 {vddl*tb3}
-Rt0 T0_S TRIM0 10k
-Rt1 T1_S TRIM1 10k
-Rt2 T2_S TRIM2 10k
-Rt3 T3_S TRIM3 10k
-Xpa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
-Xb  DRAIN OUT VPA board
-
-* replica of the switch: threshold at I_D = 100 nA * W/L (W/L of sw: 180 um / 0.5 um), V_DS = 0.1 V
-Xrep RD RG 0 sw
-Vrd  RD 0 0.1
-Vrg  RG 0 0
+.param t_car = 2n
+.param t_rel = 1n
+.param t_pd  = 1
+.include sources.spice
 
 .control
 set num_threads=1
 dc vrg 0 2.7 2m
-meas dc vth find v(rg) when i(vrd)=-36u
+let icrit = v(icrit)[0]
+meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"
 save v(xpa.g)
 tran 2p 40n 0 5p

@@ -16,36 +16,7 @@
 .param t_stop = 't_win + n_win*tper'
 .param t_pd   = 't_stop + 1n'
 
-* ---- supplies: drain supply through the choke, VDDG and VDDL through bond wire and package
-Vvdd  VPA 0 {vdd}
-Vvddg VDDG_S 0 {vddg}
-Vvddl VDDL_S 0 {vddl}
-Xsg   VDDG_S VDDG supply
-Xsl   VDDL_S VDDL supply
-
-* ---- carrier: 400 MHz, 0 to VDDL, 50 % at mid-swing, 100 ps edges, through 100 ohm; idle low
-Vin  IN_S 0 PULSE(0 {vddl} {t_car} 100p 100p {tper/2-100p} {tper})
-Rin  IN_S IN 100
-* ---- PD through 10 kohm, 1 ns edges: high at start, released at t_rel, asserted at t_pd
-Vpd  PD_S 0 PWL(0 {vddl} {t_rel} {vddl} {t_rel+1n} 0 {t_pd} 0 {t_pd+1n} {vddl})
-Rpd  PD_S PD 10k
-* ---- TRIM pins through 10 kohm from VDDL or VSS, from the committed code
-.param tb0 = 'trim_code - 2*floor(trim_code/2)'
-.param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
-.param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'
-.param tb3 = 'floor(trim_code/8) - 2*floor(trim_code/16)'
-Vt0 T0_S 0 {vddl*tb0}
-Vt1 T1_S 0 {vddl*tb1}
-Vt2 T2_S 0 {vddl*tb2}
-Vt3 T3_S 0 {vddl*tb3}
-Rt0 T0_S TRIM0 10k
-Rt1 T1_S TRIM1 10k
-Rt2 T2_S TRIM2 10k
-Rt3 T3_S TRIM3 10k
-
-* ---- the macro and its board
-Xpa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
-Xb  DRAIN OUT VPA board
+.include sources.spice
 
 * ---- probe (measurement only): the bottom plate of the lowest bank bit that is off at this code
 .param wb0 = '1 - tb0'
@@ -54,16 +25,11 @@ Xb  DRAIN OUT VPA board
 .param wb3 = 'tb0*tb1*tb2*(1 - tb3)'
 Bbp BPOFF 0 V = {wb0}*v(xpa.xbank.bp0) + {wb1}*v(xpa.xbank.bp1) + {wb2}*v(xpa.xbank.bp2) + {wb3}*v(xpa.xbank.bp3)
 
-* ---- replica of the switch: its threshold at this corner, by a constant-current criterion
-* I_D = 100 nA * W/L at V_DS = 0.1 V, with W/L of the sw cell (180 um / 0.5 um)
-Xrep RD RG 0 sw
-Vrd  RD 0 0.1
-Vrg  RG 0 0
-
 .control
 set num_threads=1
 dc vrg 0 2.7 2m
-meas dc vth find v(rg) when i(vrd)=-36u
+let icrit = v(icrit)[0]
+meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"
 save v(drain) v(xpa.g) v(out) v(vpa) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff)
 * braces are not evaluated here: 70 ns = t_pd + 9 ns, and the window below is t_win to t_stop

@@ -10,29 +10,11 @@
 .include trim_code.spice
 
 * ---- case 1
-Vvdd  VPA 0 {vdd}
-Vvddg VDDG_S 0 {vddg}
-Vvddl VDDL_S 0 {vddl}
-Xsg   VDDG_S VDDG supply
-Xsl   VDDL_S VDDL supply
-Vin  IN_S 0 PULSE(0 {vddl} 1n 100p 100p {tper/2-100p} {tper})
-Rin  IN_S IN 100
-Vpd  PD_S 0 {vddl}
-Rpd  PD_S PD 10k
-.param tb0 = 'trim_code - 2*floor(trim_code/2)'
-.param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
-.param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'
-.param tb3 = 'floor(trim_code/8) - 2*floor(trim_code/16)'
-Vt0 T0_S 0 {vddl*tb0}
-Vt1 T1_S 0 {vddl*tb1}
-Vt2 T2_S 0 {vddl*tb2}
-Vt3 T3_S 0 {vddl*tb3}
-Rt0 T0_S TRIM0 10k
-Rt1 T1_S TRIM1 10k
-Rt2 T2_S TRIM2 10k
-Rt3 T3_S TRIM3 10k
-Xpa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
-Xb  DRAIN OUT VPA board
+* PD held high for the whole run (released past its end), carrier running from 1 ns
+.param t_car = 1n
+.param t_rel = 1
+.param t_pd  = 2
+.include sources.spice
 
 * ---- case 2: VDDL missing; VDDG ramps up in 20 ns with the drain supply already up
 Vvdd2  VPA2 0 {vdd}
