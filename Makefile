@@ -5,6 +5,7 @@
 #   make sizing      regenerate model/sizing_report.md from the Class-E equations and a switch run
 #   make sweep-trim  all 16 trim codes on transistors at typical -> docs/trim-sweep.md
 #   make plots       docs/pa_tt.png: drain and gate at typical (pa bench, schematic)
+#   make crossings   each bench once at the crossings beyond the four corners -> docs/crossings.md
 #   make signoff     the whole sign-off run (what CI runs)
 
 CELLS   := buf18 ls25 drv_pre drv_out sw bank
@@ -13,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
 
-.PHONY: all netlists sim test sizing sweep-trim plots signoff clean
+.PHONY: all netlists sim test sizing sweep-trim plots crossings signoff clean
 
 all: netlists
 
@@ -49,6 +50,9 @@ plots: netlists
 	signoff sim signoff/autern.toml pa --corner tt --out build/plots
 	$(PYTHON) model/plot_pa.py build/plots/spec/pa/tt docs/pa_tt.png \
 	    --label "AUTERN at tt (0.8 V drain, 27 C), schematic, pa bench: last 3 cycles"
+
+crossings: netlists
+	$(PYTHON) benches/crossings.py --table docs/crossings.md
 
 signoff: netlists
 	signoff run signoff/autern.toml

@@ -62,9 +62,29 @@ COIL_Q = 30.0         # coil Q at 400 MHz on its effective reactance
 L_MAX = 560e-9        # largest chip coil, H
 L_STEP = 10e-9        # choke value grid, H (the choke is chosen by the script: section 5)
 C_SERIES = 10e-12     # series DC block (C0G, ideal); 40 ohm at 400 MHz, so Ls stays near L_X
-COND_BUDGET = 0.08    # switch conduction loss, fraction of drain supply power
-FINGER_MAX_UM = 20.0  # longest switch finger, um
-W_STEP_UM = 10.0      # switch width grid, um
+FINGER_MAX_UM = 16.0  # longest switch finger, um: short fingers, each gate contacted at both ends (gate resistance)
+# The design point (section 6): switch width and choke chosen together for the best overall
+# efficiency with the headline output at tt, on these grids.
+W_GRID_UM = tuple(range(100, 230, 10))               # switch width, um
+L_GRID = tuple(n * 1e-9 for n in range(200, 430, 10))  # choke, H
+P_HEADLINE = 10 ** 0.1 * 1e-3  # +1 dBm into 50 ohm at tt, W
+HEADLINE_MARGIN_DB = 0.05      # kept above the headline for the drawn core's buses
+# What the transistors give against the steady state on the same board, from the pa bench at tt on the
+# first circuit (420 nH, 180 um, code 8): output +0.49 dBm against +0.59 dBm, drain supply 1.531
+# against 1.472 mW. The design point applies both to the steady state's figures.
+SS_POUT_OFFSET_DB = 0.10
+SS_PDRAIN_FACTOR = 1.040
+# The gate rail: the switch's own gate charge Q_g VDDG f (block run) times (1 + DRIVER_OVERHEAD) for
+# the driver stages that scale with it, plus the level shifter; and the logic supply. Measured on
+# transistors by the pa bench at tt (pgate_mw, plogic_mw) with the drive sized for the 160 um switch.
+DRIVER_OVERHEAD = 0.40
+P_SHIFTER = 0.06e-3   # W
+P_LOGIC = 0.08e-3     # W
+MIM_SPREAD = 0.17     # cap_mim_m3_1 between the kit's capacitance corners (about +-17 %)
+# Turn-on voltage that the bank's corner spread may cost at one code, of the peak: the 10 % row less
+# what the duty and drive moved between corners on the first circuit (ss_hot: 6.6 % in all, 4.0 % of it
+# the bank's spread by this steady state, so 2.6 points besides) and 1.4 points of margin.
+SPREAD_VON_MAX = 0.06
 BANK_BITS = 4
 BANK_RANGE = 0.25     # bank range wanted, each side of mid-code, fraction of the total shunt
 BANK_LSB_MAX = 0.04   # LSB, fraction of the total shunt
@@ -695,91 +715,117 @@ def board_values(path=BOARD):
     return {n: _positive(f"board {n}", v) * 1e-9 for n, v in found}
 
 
-def size(sw, f=F0, l_choke=None, board=None):
-    """sw: parsed switch data (per-um values taken from it). l_choke: None to let the script choose the
-    choke that needs the bank at mid-code, or a given choke (H). board: None, or the committed board's
-    {"lch", "ls"} (H) to check: the bank code that gives zero turn-on voltage there. Returns every
-    reported figure."""
-    w = 2 * math.pi * f
-    out = {"sw": sw}
-    cf = closed_form(V_SIZING, P_SIZING, f)
-    out["cf"] = cf
-    r_l = cf["R_L"]
-    match = l_match(r_l, f)
-    out["match"] = match
-    ron_w = sw["ron_w"]            # ohm*um
-    mid = 2 ** (BANK_BITS - 1)
-    warm = {}                      # last solution per method: the start of the next, nearby solve
+def gate_rail_power(sw, w_um, vddg=VDDG, f=F0):
+    """The gate rail at width w_um: the switch's gate charge Q_g VDDG f, the driver stages that scale
+    with it (DRIVER_OVERHEAD) and the level shifter (P_SHIFTER)."""
+    return gate_charge_um(sw, vddg) * _positive("switch width", w_um) * vddg * f * (1.0 + DRIVER_OVERHEAD) \
+        + P_SHIFTER
 
-    def design(w_um, lch, edges=True, D=D_GATE):
-        """ZVS design at the trim point (typical supply, where the trim code is chosen)."""
-        r_on = ron_w / w_um
-        e = gate_edges(sw, w_um) if edges else None
-        build = lambda c, l: board_network(V_TYP, c, l, match["Lm"], match["Cm"], r_on, f, l_choke=lch)
-        l_guess = (cf["X_Lx"] + 1.0 / (w * C_SERIES)) / w
-        c_guess = cf["C_out"] + 1.0 / (w * coil_impedance(lch, f).imag)
-        c, l = tune_zvs(build, warm.get((edges, D), (c_guess, l_guess)), V_TYP, f, D, e)
-        warm[(edges, D)] = (c, l)
+
+def gate_charge_um(sw, vddg=VDDG):
+    """The switch's gate charge per um from 0 V to vddg (drain at 0.8 V), the integral of C_gg."""
+    sel = sw["vg"] <= vddg + 1e-9
+    if np.max(sw["vg"][sel]) < vddg - 1e-6:
+        raise ValueError(f"the gate sweep stops below {vddg} V")
+    return float(np.trapezoid(sw["cgg"][sel], sw["vg"][sel])) / sw["w_um"]
+
+
+class Designer:
+    """Zero-voltage, zero-slope designs of the board at the trim point (typical supply), for any switch
+    width and choke, each solve started from the nearest earlier solution."""
+
+    def __init__(self, sw, f=F0):
+        self.sw, self.f = sw, f
+        self.cf = closed_form(V_SIZING, P_SIZING, f)
+        self.match = l_match(self.cf["R_L"], f)
+        self._warm = {}
+
+    def network(self, vdd, c, l_s, r_on, lch):
+        m = self.match
+        return board_network(vdd, c, l_s, m["Lm"], m["Cm"], r_on, self.f, l_choke=lch)
+
+    def design(self, w_um, lch, edges=True, D=D_GATE):
+        """(R_on, total shunt C, Ls, steady state, edges) of the ZVS design at the typical supply."""
+        w = 2 * math.pi * self.f
+        r_on = self.sw["ron_w"] / w_um
+        e = gate_edges(self.sw, w_um) if edges else None
+        build = lambda c, l: self.network(V_TYP, c, l, r_on, lch)
+        key = (edges, D)
+        near = [k for k in self._warm if k[:2] == key]
+        if near:
+            k = min(near, key=lambda k: abs(k[2] - w_um) / 100.0 + abs(k[3] - lch) / 100e-9)
+            guess = self._warm[k]
+        else:
+            # a first start: the choke's susceptance offsets about a third of its C = 1/(omega^2 L)
+            guess = (self.cf["C_out"] + 0.35 / (w * w * lch), (self.cf["X_Lx"] + 1.0 / (w * C_SERIES)) / w)
+        c, l = tune_zvs(build, guess, V_TYP, self.f, D, e)
+        self._warm[key + (w_um, lch)] = (c, l)
         if l > L_MAX:
             raise ValueError(f"series coil {l * 1e9:.0f} nH exceeds {L_MAX * 1e9:.0f} nH")
-        return r_on, c, l, SteadyState(build(c, l), f, D, edges=e), e
+        return r_on, c, l, SteadyState(build(c, l), self.f, D, edges=e), e
 
-    def switch_load(ss, w_um):
+    def switch_load(self, ss, w_um):
         """C_ds + C_gd, charge averages over 0..v_DS,max; the gate is quiet while the switch is open,
         so C_gd counts once: the gate's swing enters as the edge charge, not as a Miller weight."""
+        sw = self.sw
         vds_max = float(np.max(ss.v("d")))
         cds_um = charge_average(sw["vd"], sw["cds"], vds_max) / sw["w_um"]
         cgd_um = charge_average(sw["vd"], sw["cgd"], vds_max) / sw["w_um"]
         return vds_max, cds_um, cgd_um, (cds_um + cgd_um) * w_um
 
-    def code_at(w_um, lch, **kw):
-        r_on, c, l, ss, e = design(w_um, lch, **kw)
-        c_sw = switch_load(ss, w_um)[3]
-        return bank_code(c - C_PAD - C_WIRE - c_sw)
+    def point(self, w_um, lch):
+        """Figures of one candidate: output and drain power as the transistors would give them (the
+        steady state with the measured offsets), gate rail and logic, overall efficiency, and the
+        turn-on voltage that the bank's corner spread costs at a fixed code."""
+        r_on, c, l, ss, e = self.design(w_um, lch)
+        p_out = ss.fundamental_power("out", R_LOAD) * 10 ** (-SS_POUT_OFFSET_DB / 10)
+        p_drain = ss.supply_power() * SS_PDRAIN_FACTOR
+        p_gate = gate_rail_power(self.sw, w_um)
+        c_bank = c - C_PAD - C_WIRE - self.switch_load(ss, w_um)[3]
+        spread = 0.0
+        for k in (+MIM_SPREAD, -MIM_SPREAD):
+            s2 = SteadyState(self.network(V_TYP, c + k * c_bank, l, r_on, lch), self.f, D_GATE, edges=e)
+            spread = max(spread, abs(s2.turn_on("d")[0]) / float(np.max(s2.v("d"))))
+        return {"w_um": w_um, "lch": lch, "c_sh": c, "l_s": l, "c_bank": c_bank, "p_out": p_out,
+                "p_drain": p_drain, "p_gate": p_gate, "eta_total": p_out / (p_drain + p_gate + P_LOGIC),
+                "von_spread": spread}
 
-    def width(lch):
-        """Smallest switch on the width grid whose conduction loss meets the budget."""
-        w_um = W_STEP_UM * math.ceil(ron_w / (0.5 * r_l) / W_STEP_UM)
-        while True:
-            ss = design(w_um, lch)[3]
-            if ss.switch_loss() / ss.supply_power() <= COND_BUDGET:
-                return w_um
-            w_um += W_STEP_UM
-            if w_um > 2000:
-                raise RuntimeError("no switch width up to 2 mm meets the conduction budget")
 
-    def choose_choke(w_um):
-        """The choke on the L_STEP grid whose ZVS design needs the bank nearest mid-code."""
-        hi = L_MAX
-        c_hi = code_at(w_um, hi) - mid
-        if c_hi > 0:
-            raise ValueError(f"even a {L_MAX * 1e9:.0f} nH choke needs bank code {c_hi + mid:.1f} > {mid}: "
-                             "the bank is too small for the shunt budget")
-        while True:                # step down (warm starts) until the needed code passes mid-code
-            lo = hi - 4 * L_STEP
-            if lo < 100e-9:
-                raise ValueError("no choke down to 100 nH needs the bank at mid-code")
-            if code_at(w_um, lo) - mid >= 0:
-                break
-            hi = lo
-        exact = scipy.optimize.brentq(lambda l: code_at(w_um, l) - mid, lo, hi, xtol=1e-12)
-        grid = [L_STEP * math.floor(exact / L_STEP), L_STEP * math.ceil(exact / L_STEP)]
-        grid = [min(g, L_MAX) for g in grid]
-        return exact, min(grid, key=lambda l: abs(code_at(w_um, l) - mid))
+def design_point(designer, widths=W_GRID_UM, chokes=L_GRID):
+    """Section 6: the switch width and choke chosen together, for the best overall efficiency subject
+    to the headline output at tt and the bank's corner spread costing at most SPREAD_VON_MAX of turn-on
+    voltage. Returns (the chosen point, every point of the grid)."""
+    grid = []
+    for w_um in widths:
+        for lch in sorted(chokes, reverse=True):        # large to small: warm starts follow the shunt
+            grid.append(designer.point(w_um, lch))
+    p_min = P_HEADLINE * 10 ** (HEADLINE_MARGIN_DB / 10)
+    ok = [p for p in grid if p["p_out"] >= p_min and p["von_spread"] <= SPREAD_VON_MAX]
+    if not ok:
+        raise ValueError("no width and choke on the grid meets the headline with the bank's spread")
+    best = max(ok, key=lambda p: (round(p["eta_total"], 6), -p["w_um"]))
+    return best, grid
 
-    if l_choke is None:
-        lch, seen = L_MAX, set()
-        while lch not in seen:              # width and choke: two rounds at most in practice
-            seen.add(lch)
-            w_um = width(lch)
-            l_exact, lch = choose_choke(w_um)
-        out.update(l_choke_exact=l_exact, choke_chosen=True)
-    else:
-        lch = _positive("choke", l_choke)
-        if lch > L_MAX * (1 + 1e-9):
-            raise ValueError(f"choke {lch * 1e9:.1f} nH exceeds the {L_MAX * 1e9:.0f} nH maximum")
-        w_um = width(lch)
-        out.update(l_choke_exact=None, choke_chosen=False)
+
+def size(sw, f=F0, l_choke=None, board=None):
+    """sw: parsed switch data (per-um values taken from it). l_choke: None to let the design point choose
+    the switch width and the choke together, or a given choke (H), for which the width is chosen.
+    board: None, or the committed board's {"lch", "ls"} (H) to check: the bank code that gives zero
+    turn-on voltage there. Returns every reported figure."""
+    w = 2 * math.pi * f
+    out = {"sw": sw}
+    dz = Designer(sw, f)
+    cf, match = dz.cf, dz.match
+    out["cf"], out["match"] = cf, match
+    r_l = cf["R_L"]
+    mid = 2 ** (BANK_BITS - 1)
+    design, switch_load = dz.design, dz.switch_load
+    chokes = L_GRID if l_choke is None else (_positive("choke", l_choke),)
+    if chokes[0] > L_MAX * (1 + 1e-9):
+        raise ValueError(f"choke {chokes[0] * 1e9:.1f} nH exceeds the {L_MAX * 1e9:.0f} nH maximum")
+    best, grid = design_point(dz, chokes=chokes)
+    w_um, lch = best["w_um"], best["lch"]
+    out.update(point=best, grid=grid, choke_chosen=l_choke is None, qg_um=gate_charge_um(sw, VDDG))
     r_on, c_sh, l_s, st, edges = design(w_um, lch)
     out.update(l_choke=lch, w_um=w_um, nf=fingers(w_um), r_on=r_on, c_sh=c_sh, l_s=l_s, ss_typ=st,
                edges=edges, D=D_GATE)
@@ -790,14 +836,13 @@ def size(sw, f=F0, l_choke=None, board=None):
     bank_nom = c_sh - C_PAD - C_WIRE - c_sw
     code = bank_code(bank_nom)
     lsb_lo = BANK_RANGE * c_sh / (mid - 1)                    # code 15 reaches +25 % of the total
-    qg = np.trapezoid(sw["cgg"][sw["vg"] <= 2.5 + 1e-9], sw["vg"][sw["vg"] <= 2.5 + 1e-9])
+    qg = gate_charge_um(sw, 2.5) * sw["w_um"]
     out.update(vds_max=vds_max, vth=vth, weight=square_drive_weight(vth, vds_max),
                cds_um=cds_um, cgd_um=cgd_um, c_ds=cds_um * w_um, c_gd=cgd_um * w_um,
                c_sw=c_sw, bank_nom=bank_nom, code=code, code_nom=int(round(code)),
                lsb=BANK_LSB, lsb_lo=lsb_lo, bank_min=BANK_CODE0,
                bank_max=BANK_CODE0 + (2 ** BANK_BITS - 1) * BANK_LSB, cgg_um=qg / 2.5 / sw["w_um"])
-    if not 0 <= code <= 2 ** BANK_BITS - 1:
-        raise ValueError(f"the ZVS design needs bank code {code:.2f}, outside the bank")
+    out["code_in_bank"] = 0 <= code <= 2 ** BANK_BITS - 1
 
     # the same board with the earlier method: no edge charge, D = 0.5 (what the edges move)
     r0 = design(w_um, lch, edges=False, D=D_NOM)
@@ -910,12 +955,10 @@ def report(res, source):
       f"{BANK_LSB / res['c_sh'] * 100:.2f} %; "
       f"{(res['c_sh'] - res['code'] * BANK_LSB) / res['c_sh'] * 100 - 100:+.1f} %.."
       f"{(res['c_sh'] + (15 - res['code']) * BANK_LSB) / res['c_sh'] * 100 - 100:+.1f} % | SS+BK |")
-    if res["choke_chosen"]:
-        a(f"| **Lch (choke)**: the coil on the {L_STEP * nH:.0f} nH grid whose design needs the bank nearest "
-          f"code {2 ** (BANK_BITS - 1)} (exact {res['l_choke_exact'] * nH:.1f} nH) | **{res['l_choke'] * nH:.0f} nH**, "
-          f"R_p {coil_rp(res['l_choke']) / 1e3:.1f} kohm | SS+BK |")
-    else:
-        a(f"| Lch (choke), given | {res['l_choke'] * nH:.0f} nH, R_p {coil_rp(res['l_choke']) / 1e3:.1f} kohm | input |")
+    pt = res["point"]
+    how = "chosen with the width (design point below)" if res["choke_chosen"] else "given"
+    a(f"| **Lch (choke)**, {how} | **{res['l_choke'] * nH:.0f} nH**, R_p {coil_rp(res['l_choke']) / 1e3:.1f} kohm "
+      f"| SS+PA |")
     a(f"| Ls (series) | {res['l_s'] * nH:.1f} nH, R_p {coil_rp(res['l_s']) / 1e3:.2f} kohm | SS |")
     a(f"| Cs (series DC block, ideal) | {C_SERIES * pF:.1f} pF | fixed |")
     a(f"| Q_m = sqrt(R_L/50 - 1); Cm; Lm | {m['Q_m']:.3f}; {m['Cm'] * pF:.3f} pF; {m['Lm'] * nH:.2f} nH, "
@@ -937,6 +980,29 @@ def report(res, source):
       f"choke {coil('Lch'):.2f}; harmonics in the load {(res['p_load'] - res['p_out']) / pdc * 100:.2f}. "
       f"The gate's edge current delivers {res['p_edge'] / pdc * 100:+.3f} % into the drain. Energy balance "
       f"closes to {res['balance'] * 100:+.3f} %.")
+    a("")
+    a(f"**The design point** [SS+PA]: the switch width and the choke chosen together for the best overall "
+      f"efficiency, with the output at tt at least {dbm(P_HEADLINE) + HEADLINE_MARGIN_DB:+.2f} dBm (the "
+      f"+1 dBm headline and {HEADLINE_MARGIN_DB} dB for the drawn core) and the bank's +-{MIM_SPREAD * 100:.0f} % "
+      f"corner spread costing at most {SPREAD_VON_MAX * 100:.0f} % of turn-on voltage at one code. Output and "
+      f"drain power are the steady state's less the offsets that the pa bench showed on the first circuit "
+      f"({SS_POUT_OFFSET_DB} dB, x{SS_PDRAIN_FACTOR}); the gate rail is the switch's gate charge Q_g VDDG f "
+      f"({res['qg_um'] * fF:.3f} fC/um at {VDDG} V) times {1 + DRIVER_OVERHEAD:.2f} for the stages that scale "
+      f"with it, plus {P_SHIFTER * 1e3:.2f} mW for the level shifter and {P_LOGIC * 1e3:.2f} mW of logic. "
+      f"Chosen: W = {pt['w_um']:.0f} um, Lch = {pt['lch'] * nH:.0f} nH: {dbm(pt['p_out']):+.2f} dBm, drain "
+      f"{pt['p_drain'] * 1e3:.2f} mW, gate rail {pt['p_gate'] * 1e3:.2f} mW, overall "
+      f"{pt['eta_total'] * 100:.1f} %, bank spread {pt['von_spread'] * 100:.1f} %.")
+    a("")
+    chokes = sorted({p["lch"] for p in res["grid"]})
+    show = [l for l in chokes if abs(l - pt["lch"]) < 1e-12 or abs(l - max(chokes)) < 1e-12]
+    a("| W (um) | " + " | ".join(f"Lch {l * nH:.0f} nH: dBm, overall %, spread %" for l in show) + " |")
+    a("|---|" + "---|" * len(show))
+    for w_um in sorted({p["w_um"] for p in res["grid"]}):
+        cells = []
+        for l in show:
+            q = next(p for p in res["grid"] if p["w_um"] == w_um and abs(p["lch"] - l) < 1e-12)
+            cells.append(f"{dbm(q['p_out']):+.2f}, {q['eta_total'] * 100:.1f}, {q['von_spread'] * 100:.1f}")
+        a(f"| {w_um:.0f} | " + " | ".join(cells) + " |")
     a("")
     a("Why the edge charge and not a Miller weight: with a square drive the gate is quiet while the switch is "
       "open, so C_gd loads the drain once; the gate's swing reaches the drain only at the edges. Below V_th "

@@ -169,9 +169,7 @@ def test_sizing_meets_budgets(sized):
     r = sized
     assert r["cf"]["R_L"] == pytest.approx(283.0, abs=1.0)
     assert r["nf"] % 2 == 0 and r["w_um"] / r["nf"] <= sizing.FINGER_MAX_UM
-    assert 140 <= r["w_um"] <= 220 and r["r_on"] <= 16.0
-    pdc = r["ss_typ"].supply_power()
-    assert r["ss_typ"].switch_loss() / pdc <= sizing.COND_BUDGET
+    assert 100 <= r["w_um"] <= 220
     for l in (r["l_choke"], r["l_s"], r["match"]["Lm"]):
         assert l <= 560e-9
     assert abs(r["balance"]) < 1e-6                    # supply + edge power = load + losses
@@ -179,13 +177,49 @@ def test_sizing_meets_budgets(sized):
     assert abs(v_on) < 1e-5 and abs(slope) / (2 * math.pi * 400e6) < 1e-5
 
 
-def test_choke_chosen_to_need_the_bank_at_mid_code(sized):
-    r = sized
-    assert r["choke_chosen"]
-    assert r["l_choke"] <= 560e-9 and r["l_choke"] / 10e-9 == pytest.approx(round(r["l_choke"] / 10e-9), abs=1e-9)
-    assert abs(r["l_choke"] - r["l_choke_exact"]) <= 5e-9 + 1e-15
-    assert r["code"] == pytest.approx(8, abs=0.5)
-    assert r["bank_nom"] == pytest.approx(sizing.BANK_CODE0 + r["code"] * sizing.BANK_LSB, rel=1e-12)
+def test_design_point_is_the_best_feasible_point_of_the_grid(sized):
+    r, pt = sized, sized["point"]
+    assert r["choke_chosen"] and r["w_um"] == pt["w_um"] and r["l_choke"] == pt["lch"]
+    p_min = sizing.P_HEADLINE * 10 ** (sizing.HEADLINE_MARGIN_DB / 10)
+    assert pt["p_out"] >= p_min and pt["von_spread"] <= sizing.SPREAD_VON_MAX
+    ok = [p for p in r["grid"] if p["p_out"] >= p_min and p["von_spread"] <= sizing.SPREAD_VON_MAX]
+    assert max(p["eta_total"] for p in ok) == pytest.approx(pt["eta_total"], abs=1e-6)
+    assert len(r["grid"]) == len(sizing.W_GRID_UM) * len(sizing.L_GRID)
+    # a smaller choke gives more output at the same width and load (finite dc-feed Class-E)
+    at_w = sorted((p for p in r["grid"] if p["w_um"] == pt["w_um"]), key=lambda p: p["lch"])
+    assert all(a["p_out"] > b["p_out"] for a, b in zip(at_w, at_w[1:]))
+
+
+def _tiny_sw():
+    return sizing.parse_sw_lines(_lines())
+
+
+@pytest.mark.parametrize("per_um, expect", [(0.0, "widest"), (1e-4, "narrowest")])
+def test_design_point_follows_the_gate_cost(monkeypatch, per_um, expect):
+    # with a free gate the widest feasible switch wins (least conduction loss); with a very costly
+    # one (0.1 mW/um) the narrowest that still meets the headline; either order of the grid gives the same
+    monkeypatch.setattr(sizing, "gate_rail_power", lambda sw, w_um, **kw: per_um * w_um)
+    widths, chokes = (140, 170, 200), (250e-9,)
+    for order in (widths, tuple(reversed(widths))):
+        best, grid = sizing.design_point(sizing.Designer(_tiny_sw()), widths=order, chokes=chokes)
+        p_min = sizing.P_HEADLINE * 10 ** (sizing.HEADLINE_MARGIN_DB / 10)
+        feasible = sorted(p["w_um"] for p in grid if p["p_out"] >= p_min)
+        assert best["w_um"] == (feasible[-1] if expect == "widest" else feasible[0])
+
+
+def test_design_point_without_a_feasible_point_raises(monkeypatch):
+    monkeypatch.setattr(sizing, "P_HEADLINE", 10e-3)   # +10 dBm: out of reach of a 0.8 V supply
+    with pytest.raises(ValueError, match="headline"):
+        sizing.design_point(sizing.Designer(_tiny_sw()), widths=(160,), chokes=(250e-9,))
+
+
+def test_gate_rail_power_known_answer():
+    sw = _tiny_sw()
+    qg = sizing.gate_charge_um(sw, 2.5)
+    assert qg * 160 == pytest.approx(160 * 1.42e-15 * 2.5, rel=0.05)   # about 1.4 fF/um at 2.5 V
+    p = sizing.gate_rail_power(sw, 160)
+    assert p == pytest.approx(qg * 160 * 2.5 * 400e6 * (1 + sizing.DRIVER_OVERHEAD) + sizing.P_SHIFTER, rel=1e-12)
+    assert sizing.gate_rail_power(sw, 320) - sizing.P_SHIFTER == pytest.approx(2 * (p - sizing.P_SHIFTER), rel=1e-12)
 
 
 def test_finite_choke_moves_the_shunt_and_bank_range(sized):
@@ -209,7 +243,7 @@ def test_match_presents_r_load(sized):
 
 def test_power_at_typical_supply(sized):
     r = sized
-    assert 0.8e-3 < r["p_out"] < 1.3e-3                 # below the lossless 1.30 mW, near 0 dBm
+    assert r["p_out"] > sizing.P_HEADLINE               # the finite choke's headline, steady state
     # nearly quadratic in the supply: the edge charge does not scale with it
     assert r["p_out"] / r["p_out_sizing"] == pytest.approx((0.8 / 0.7) ** 2, rel=0.02)
 
