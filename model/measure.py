@@ -17,8 +17,12 @@ It reads two files that the deck wrote there:
                   other names are ignored.
 
 and prints lines "name = number". The window is the whole carrier cycles from
-t_start_s that fit before t_stop_s (at least 2). Any missing or garbled input
-exits with status 1, a message on stderr and no figures.
+t_start_s that fit before t_stop_s (at least 2). Powers, efficiencies, turn-on
+voltage, edges and duty are taken over the window; the stress figures over the
+whole run, start-up and power-down included: vds_peak_v, vdg_peak_v, and the off
+bank bit's bottom plate bp_min_v and bp_max_v (bp_win_min_v and bp_win_max_v are
+the same plate over the window). Any missing or garbled input exits with status 1,
+a message on stderr and no figures.
 """
 import os
 import sys
@@ -240,8 +244,10 @@ def measure(wave, sc):
         "gate_rise_ps": rise * 1e12,
         "gate_fall_ps": fall * 1e12,
         "duty_pct": 100 * time_above(t, wave["g"], vth, a, b) / (b - a),
-        "bp_min_v": np.min(bpc),
-        "bp_max_v": np.max(bpc),
+        "bp_min_v": np.min(wave["bp"]),
+        "bp_max_v": np.max(wave["bp"]),
+        "bp_win_min_v": np.min(bpc),
+        "bp_win_max_v": np.max(bpc),
     }
 
 

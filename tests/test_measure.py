@@ -27,9 +27,11 @@ def gate_times(tr, tf):
     return G_UP + tr * VTH / VDDG, G_UP + tr / 2, G_DN + tf * (1 - VTH / VDDG)
 
 
-def synth(von=None, tr=400 * PS, tf=150 * PS, seed=1):
+def synth(von=None, tr=400 * PS, tf=150 * PS, seed=1, bp_kick=None):
     """A Class-E-like run: trapezoid gate, piecewise-linear drain that is at von[k]
-    when the gate crosses vth in cycle k and discharges to 0 V by mid-rail."""
+    when the gate crosses vth in cycle k and discharges to 0 V by mid-rail. The off
+    plate bp rides 0.8 of the drain on 1.2 V (-0.5 V before the first cycle ends);
+    bp_kick = (time, volts) adds a 40 ps spike of the plate to that level."""
     von = [0.2] * NCYC if von is None else von
     t_on, t_mid, _ = gate_times(tr, tf)
     gk, gv, dk, dv = [], [], [], []
@@ -43,21 +45,25 @@ def synth(von=None, tr=400 * PS, tf=150 * PS, seed=1):
     t_spike = 11 * T + 1000 * PS       # power-down: drain spike to 4.2 V, gate high
     rng = np.random.default_rng(seed)
     t = np.cumsum(rng.uniform(1, 5, 20000) * PS)
-    t = np.unique(np.concatenate(([0], t[t < NCYC * T], gk, dk, [t_glitch, t_spike,
-                                                                   NCYC * T])))
+    kicks = [bp_kick[0]] if bp_kick else []
+    t = np.unique(np.concatenate(([0], t[t < NCYC * T], gk, dk, kicks, [t_glitch, t_spike,
+                                                                          NCYC * T])))
     g = np.interp(t, gk, gv)
     g = np.minimum(g, -1.5 + np.abs(t - t_glitch) * 1.5 / (20 * PS)).clip(-1.5, None)
     d = np.interp(t, dk, dv)
     d = np.maximum(d, 4.2 - np.abs(t - t_spike) * 4.2 / (50 * PS))
     w = 2 * np.pi * F0
     on = (t >= 3 * T).astype(float)     # supplies draw from cycle 3 on
+    bp = np.where(t < T, -0.5, 1.2 + 0.8 * d)
+    if bp_kick:
+        bp = np.maximum(bp, bp_kick[1] - np.abs(t - bp_kick[0]) * bp_kick[1] / (40 * PS))
     return {
         "time": t, "d": d, "g": g,
         "out": 0.1 + 0.3 * np.cos(w * t + 0.7) + 0.2 * np.cos(2 * w * t),
         "i_vdd": on * (2e-3 + 1e-3 * np.cos(w * t)), "v_vdd": 0.8 + 0 * t,
         "i_vddg": on * 2e-4, "v_vddg": VDDG + 0 * t,
         "i_vddl": on * 5e-5, "v_vddl": 1.8 + 0 * t,
-        "bp": np.where(t < T, -0.5, 1.2 + 0.8 * d),
+        "bp": bp,
     }
 
 
@@ -136,11 +142,27 @@ def test_duty(base):
     assert base["duty_pct"] == pytest.approx(100 * (t_off - t_on) / T, abs=0.05)
 
 
-def test_peaks_over_whole_file_window_for_bottom_plate(base):
+def test_peaks_over_whole_file(base):
     assert base["vds_peak_v"] == pytest.approx(4.2, abs=1e-6)   # power-down spike
     assert base["vdg_peak_v"] == pytest.approx(3.5, abs=1e-6)   # wake-up gate glitch
-    assert base["bp_max_v"] == pytest.approx(1.2 + 0.8 * VP, abs=1e-6)
-    assert base["bp_min_v"] == pytest.approx(1.2, abs=1e-6)     # not the -0.5 V at wake-up
+
+
+def test_bottom_plate_over_whole_run_and_window(base):
+    # whole run: the plate rides the 4.2 V power-down spike, and sits at -0.5 V at wake-up
+    assert base["bp_max_v"] == pytest.approx(1.2 + 0.8 * 4.2, abs=1e-6)
+    assert base["bp_min_v"] == pytest.approx(-0.5, abs=1e-6)
+    # window: the steady cycles only
+    assert base["bp_win_max_v"] == pytest.approx(1.2 + 0.8 * VP, abs=1e-6)
+    assert base["bp_win_min_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("kick, peak", [(5.1, 5.1), (3.9, 1.2 + 0.8 * 4.2)])
+def test_bottom_plate_peak_at_start_up_or_power_down(tmp_path, kick, peak):
+    # a start-up spike of the plate (cycle 2, before the window) against the power-down
+    # one (4.56 V, after it): the larger is found in either order, the window ignores both
+    f = figures(write(tmp_path, synth(bp_kick=(2 * T + 500 * PS, kick))))
+    assert f["bp_max_v"] == pytest.approx(peak, abs=1e-6)
+    assert f["bp_win_max_v"] == pytest.approx(1.2 + 0.8 * VP, abs=1e-6)
 
 
 def test_columns_found_by_name(tmp_path):
@@ -223,7 +245,7 @@ def test_cli_prints_figures(tmp_path):
         assert r.returncode == 0, r.stderr
         figs = dict(ln.split(" = ") for ln in r.stdout.splitlines())
         assert float(figs["pout_mw"]) == pytest.approx(0.9, rel=1e-3)
-        assert len(figs) == 16
+        assert len(figs) == 18
 
 
 @pytest.mark.parametrize("case", ["garbled_row", "missing_column", "missing_scalars"])
