@@ -20,8 +20,8 @@ R1 a b {30*xeff}
 * DRAIN: the macro's drain pad. VPA: the drain supply. OUT: the 50 ohm load.
 .subckt board DRAIN OUT VPA
 .param lch = 240n
-.param ls  = 110n
-* Ls: the sizing script's 108 nH raised to 110 nH on a 1 nH grid so that the transistors' least |v_on| at tt
+.param ls  = 109n
+* Ls: the sizing script's 108 nH raised to 109 nH on a 1 nH grid so that the transistors' least |v_on| at tt
 * falls on code 8 of the bank (make sweep-trim; 1 nH moves the optimum about 0.54 codes)
 .param cs  = 10p
 .param cm  = 2.907p

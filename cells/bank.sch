@@ -28,7 +28,7 @@ C {lab_pin.sym} -300 -200 0 0 {name=l1 sig_type=std_logic lab=D}
 N -300 -200 -300 -180 {lab=D}
 C {lab_pin.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=VSS}
 N -300 -120 -300 -100 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -320 200 0 0 {name=MLV L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -320 200 0 0 {name=MLV L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -300 150 -300 170 {lab=VDDL}
 C {lab_pin.sym} -300 150 0 0 {name=l3 sig_type=std_logic lab=VDDL}
 N -380 200 -340 200 {lab=VDDL}
@@ -37,7 +37,7 @@ N -300 230 -300 260 {lab=VL}
 C {lab_pin.sym} -300 260 2 0 {name=l5 sig_type=std_logic lab=VL}
 N -300 200 -260 200 {lab=VSS}
 C {lab_pin.sym} -260 200 2 0 {name=l6 sig_type=std_logic lab=VSS}
-T {VL: nfet_01v8 0.42/4 from VDDL, gate and drain at VDDL.} -560 280 0 0 0.2 0.2 {}
+T {VL: nfet_01v8 0.42/16 from VDDL, gate and drain at VDDL.} -560 280 0 0 0.2 0.2 {}
 T {It carries only the off bits' junction leakage (pA to nA),} -560 300 0 0 0.2 0.2 {}
 T {so VL sits a body-raised threshold in weak inversion below} -560 320 0 0 0.2 0.2 {}
 T {VDDL: about 1.2 V at tt, 1.3 V at ff_hot, 1.0 V at ss_hot.} -560 340 0 0 0.2 0.2 {}
