@@ -6,14 +6,15 @@ S {}
 E {}
 T {bank: binary shunt trim bank on the switch drain (D TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL).} -600 -560 0 0 0.3 0.3 {}
 T {Unit: cap_mim_m3_1 W = L = 3.3 um, 23.8 fF at tt, every MIM here the same unit (bit k = 2^k units as MF, fixed part MF units).} -600 -530 0 0 0.2 0.2 {}
-T {Unit size from the step: on-off step 18.6 fF at tt = 3.7 % of the 505 fF total at code 8 (limit 4 %), 3.9 % at ss_hot} -600 -510 0 0 0.2 0.2 {}
-T {where the MIM is +16 %; range code 0 / code 15 against code 8 about -29 / +26 % (at least 25 %). A larger unit spreads less} -600 -490 0 0 0.2 0.2 {}
+T {Unit size from the step: on-off step 18.3 fF at tt = 3.7 % of the 500 fF total at code 8 (limit 4 %), 3.96 % at ss_hot} -600 -510 0 0 0.2 0.2 {}
+T {where the MIM is +16 %; range code 0 / code 15 against code 8 -29.4 / +25.7 % (at least 25 %). A larger unit spreads less} -600 -490 0 0 0.2 0.2 {}
 T {(perimeter and edge tolerance: +-16 % at 3.3 um against +-17 % at 2.7 um) but a larger step would pass 4 % at ss_hot.} -600 -470 0 0 0.2 0.2 {}
-T {Every part of bit k scales with its 2^k units, so the off-state ratio and the steps stay binary: switch W = 13 um x units} -600 -450 0 0 0.2 0.2 {}
-T {(nf = 2 x units), bias resistor 4 widths of one length (res_xhigh_po 0p35, 0p69, 1p41, 2p85: area x1, 2, 4, 8), pass pfet W x units.} -600 -430 0 0 0.2 0.2 {}
-T {Off bit: BPk follows about 0.8 of the drain swing; Rk holds its mean at VL (about 1.0-1.3 V), low enough that the plate stays} -600 -410 0 0 0.2 0.2 {}
-T {under 5.0 V with a 5 V drain and high enough that it never goes below 0 V. On bit: Mk grounds BPk and the pfet is off:} -600 -390 0 0 0.2 0.2 {}
-T {TBk falls to 0 V through Rk. No static current in either state: VL is loaded by junction leakage only.} -600 -370 0 0 0.2 0.2 {}
+T {Every part of bit k scales with its 2^k units, so the off-state ratio and the steps stay binary: switch 13 um per unit} -600 -450 0 0 0.2 0.2 {}
+T {(nf = 2 x units; bits 2 and 3 54 and 112 um, since their wide resistors have less edge per unit: 7.1 fF off per unit in every bit),} -600 -430 0 0 0.2 0.2 {}
+T {bias resistor 4 widths of one length (res_xhigh_po 0p35, 0p69, 1p41, 2p85: area x1, 2, 4, 8), pass pfet W x units.} -600 -410 0 0 0.2 0.2 {}
+T {Off bit: BPk follows about 0.8 of the drain swing; Rk holds its mean at VL (about 1.0-1.3 V), low enough that the plate stays} -600 -390 0 0 0.2 0.2 {}
+T {under 5.0 V with a 5 V drain and high enough that it never goes below 0 V. On bit: Mk grounds BPk and the pfet is off:} -600 -370 0 0 0.2 0.2 {}
+T {TBk falls to 0 V through Rk. No static current in either state: VL is loaded by junction leakage only.} -600 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=D}
 C {ipin.sym} -600 -140 0 0 {name=p2 lab=TRIM3}
 C {ipin.sym} -600 -110 0 0 {name=p3 lab=TRIM2}
@@ -23,7 +24,8 @@ C {iopin.sym} -600 0 0 0 {name=p6 lab=VSS}
 C {iopin.sym} -600 30 0 0 {name=p7 lab=VDDL}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -150 0 0 {name=CF model=cap_mim_m3_1 W=3.3 L=3.3 MF=4 spiceprefix=X}
 T {fixed part, always on: MF = 4 units. The one size to change when} -440 -80 0 0 0.2 0.2 {}
-T {the optimum code moves: one unit = 23.8 fF, about 1.3 codes.} -440 -60 0 0 0.2 0.2 {}
+T {the optimum code moves: one unit = 23.8 fF, about 1.3 codes (with} -440 -60 0 0 0.2 0.2 {}
+T {the unit size or Ls: the step budget, design notes).} -440 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -200 0 0 {name=l1 sig_type=std_logic lab=D}
 N -300 -200 -300 -180 {lab=D}
 C {lab_pin.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -40,7 +42,7 @@ C {lab_pin.sym} -260 200 2 0 {name=l6 sig_type=std_logic lab=VSS}
 T {VL: nfet_01v8 0.42/16 from VDDL, gate and drain at VDDL.} -560 280 0 0 0.2 0.2 {}
 T {It carries only the off bits' junction leakage (pA to nA),} -560 300 0 0 0.2 0.2 {}
 T {so VL sits a body-raised threshold in weak inversion below} -560 320 0 0 0.2 0.2 {}
-T {VDDL: about 1.2 V at tt, 1.3 V at ff_hot, 1.0 V at ss_hot.} -560 340 0 0 0.2 0.2 {}
+T {VDDL: 1.24 V at tt, 1.31 V at ff_hot, 1.02-1.03 V at ss_hot, fs_cold.} -560 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -320 440 0 0 {name=MCL L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -380 440 -340 440 {lab=VL}
 C {lab_pin.sym} -380 440 0 0 {name=l7 sig_type=std_logic lab=VL}
@@ -51,7 +53,7 @@ C {lab_pin.sym} -300 490 0 0 {name=l9 sig_type=std_logic lab=VSS}
 N -300 440 -260 440 {lab=VSS}
 C {lab_pin.sym} -260 440 2 0 {name=l10 sig_type=std_logic lab=VSS}
 T {MOS decoupling of VL, 100 um^2, about 0.8 pF: the off plates'} -560 520 0 0 0.2 0.2 {}
-T {ripple current (up to 30 uA at code 0) moves VL by about 15 mV,} -560 540 0 0 0.2 0.2 {}
+T {ripple current (up to 30 uA at code 0) moves VL by under 20 mV,} -560 540 0 0 0.2 0.2 {}
 T {so the follower, which only sources, does not pump VL up.} -560 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=C0 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
 T {bit 0: 1 unit} 220 -170 0 0 0.2 0.2 {}

@@ -55,15 +55,73 @@ them and say whether they come from the sizing model or the schematic (no layout
   16.2 fF), the span fell to 194 fF and the step at code 7->8 was 2.4 LSB. Fix: res_xhigh_po_0p35, 90 um for the
   same 0.51 Mohm (a sixth of the area): off-state 3.1 fF on the LSB, largest step 1.34 LSB. Its operating point
   was checked at all four corners (bottom plates at VDDL or 0 V, no false solution).
-- **Residual non-binary steps (open).** Cause: the bias resistor is the same for every bit while the MIM and
-  switch scale by 2^k, so the off-state ratio falls from 19 % (LSB) to 12 % (MSB) and the step at 7->8 is 17.5 fF
-  against a 13.1 fF LSB. Monotonic as it stands; a scaled resistor per bit would even it out.
+- **Residual non-binary steps (fixed in the resized bank, below).** Cause: the bias resistor was the same for
+  every bit while the MIM and switch scaled by 2^k, so the off-state ratio fell from 19 % (LSB) to 12 % (MSB) and
+  the step at 7->8 was 17.5 fF against a 13.1 fF LSB.
 - **A static bias current in power-down would have broken the power-down row.** Cause: a bias resistor from an on
   bit's grounded bottom plate to VDDL draws 1.8 V / 0.5 Mohm = 3.6 uA. Fix: each bit's resistor goes to that bit's
   inverted trim level (a small 1.8 V inverter per bit), so no static current flows in either state.
 - **The first bank had 6 fixed units (98 fF), sized before the board steady state was known.** Cause: the first
   estimate of the total shunt (420 fF) counted the infinite-choke value plus the choke correction by hand. Fix: the
   sizing script's steady state gives 359.5 fF in all; the fixed part is now 1 unit, so code 8 sits at the nominal.
+
+### The bank resized for the 160 um switch and 240 nH choke (schematic, 2026-12-23)
+
+Figures: core_bank bench (AC at 400 MHz, drain at 0.8 V, pad, drain-bus estimate and the off switch as loads)
+and pa bench at code 8, schematic, each named where it is quoted.
+
+- **A resistor multiplier that did nothing.** Scaling each bit's bias resistor as `mult = 2^k` copies of one
+  res_xhigh_po_0p35 gave the same 664 kohm at mult = 2 as at mult = 1 in ngspice (block run, tt), so the bits'
+  bias parts would not have scaled at all. Cause: the kit's res_xhigh_po subcircuit takes `mult` and xschem also
+  writes `m`; in this ngspice neither divides the resistance. Fix: one resistor per bit in the kit's width steps
+  at one length, res_xhigh_po 0p35, 0p69, 1p41, 2p85 x 120 um (areas x1, 1.97, 4.03, 8.14; 885, 379, 177, 86 kohm
+  at tt), so each bit's substrate capacitance and conductance scale with it, with no extra devices.
+- **The first resized bank missed the 4 % step at ss_hot (4.13 %).** Unit 3.3 um, 13 um of switch per unit,
+  MSB switch 104 um: steps 18.3-19.5 fF at tt, the 7->8 step 1.06 LSB. Cause: the bits' off-state capacitance
+  per unit fell from 7.10 fF (LSB) to 6.71 fF (MSB), because the narrow 0p35 resistor has more edge per unit area
+  than the wide ones, so bit 3 weighed 8.10 LSB; and at ss_hot the MIM is 16 % larger while pad and switch are
+  not, which raises every step's share of the total by 7 %. With the range held at +25 % of the code-8 total,
+  the largest step must lie within 3.57-3.72 % of it at tt: a window of 2 %, which a 5 % heavy step misses.
+  Fix: bits 2 and 3 switches widened to 54 and 112 um (off-state 7.1 fF per unit in every bit): steps
+  18.32-18.48 fF at tt; 3.69 % at tt and 3.96 % at ss_hot (core_bank), range -29.4 / +25.7 % at tt.
+- **Budget conflict (recorded, not a design failure): a 4 % step against the total at its own code is out of
+  reach with a +-25 % range.** In a binary bank the LSB step recurs at codes 0->1 and 14->15; with 7 steps
+  above code 8 making +25 % the step is at least 3.57 % of the code-8 total, and code 0 then holds at most
+  71 % of it, so the step there is at least 5.0 % of its own total (core_bank: 5.18 % at tt, 5.77 % at
+  ss_hot). The bank bench's row therefore takes the step over the code-8 total, as the architecture's budget
+  states it ("LSB at most 4 % of the total shunt around mid-code"); the step over its own code's total is
+  printed beside it (bank_step_local_max_pct).
+- **One fixed unit moves the trim by 1.3 codes, and the step budget with it.** The first resized bank (fixed
+  part 4 units, Ls 108 nH) put the least |v_on| at code 7 at tt (trim bench: 0.09 / 0.49 / 1.15 % at codes 7 /
+  8 / 9; signed, the zero lies at code 7.1). Cause: centring on code 8 needed about 18 fF (one code) less bank, but a
+  fixed part of 3 units would lower the code-8 total to about 476 fF and raise the largest step to about 4.15 % at
+  ss_hot (scaled from the measured steps); a smaller
+  unit with 4 fixed units instead cuts the range below 25 %. Fix: Ls, the board's free element, on the 1 nH grid:
+  1 nH moves the zero by about 0.54 codes (108 nH: 7.1, 111 nH: 8.7); 109 nH puts it at about 7.8, and the
+  16-code sweep finds code 8 best (0.14 %, neighbours 0.48 and 0.83 %; +1.14 dBm). When the driver moves the
+  optimum by a code or two, change CF's MF (one value) only together with the unit size, or retune Ls.
+- **The 16-code sweep's least |v_on| has a second, false minimum at the lowest codes.** At codes 0-1 the
+  drain reaches 0 V early, swings to -0.53 to -0.59 V through the switch's body diode and comes back near 0 V at
+  turn-on (code 8: -0.10 V at its lowest, +4 mV at turn-on),
+  so |v_on| is small (0.17 % at code 1 with Ls 109 nH, 0.28 % at code 0 with 110 nH) although the switching is
+  not zero-voltage (drain efficiency 64 % against 70 % at code 8). The trim bench (codes 7, 8, 9) never sees it;
+  the sweep picked code 8 with a margin of 0.02-0.04 points. Open: a signed turn-on voltage with the diode
+  clamp flagged would separate the two.
+- **Off plates held at VDDL reached 4.44 V at ff_hot (P4).** Cause: the plate rides 0.77-0.85 of the drain swing
+  about its DC level, and that level was the bit's inverted trim signal at VDDL (1.98 V). Fix: the level is a
+  rail VL inside the bank: an nfet_01v8 0.42/16 um from VDDL with gate and drain at VDDL, decoupled by a
+  100 um^2 MOS capacitor; each bit's pass pfet (body at VL, W scaled with the bit) connects VL to the bit's
+  resistor when its TRIM is low, and is off when it is high (the bit's own switch then grounds BPk, and TBk falls
+  to 0 V through Rk). VL carries only the off plates' junction leakage, so it sits where the follower's weak
+  inversion current meets that leakage: 1.24 / 1.03 / 1.31 / 1.02 V at tt / ss_hot / ff_hot / fs_cold (pa runs,
+  code 8); the follower draws 0.63 nA at ff_hot in power-down (ipd 16.3 nA in all). Whole-run plate: 0.38-3.20,
+  0.40-2.47, 0.30-3.66, 0.24-2.89 V. A follower per bit was not used: with only the plate's resistor as its load
+  it rectifies the ripple that reaches it and pumps its level up; the decoupled shared rail holds VL within
+  17 mV over the run.
+- **The first level device put VL at 1.36 V at ff_hot,** above the 1.1-1.3 V band (nfet_01v8 0.42/4 um).
+  Cause: its weak-inversion current at the off plates' leakage (pA to nA) leaves only a body-raised threshold
+  minus about 0.3 V between VDDL and VL. Fix: L = 16 um, a quarter of the current, about 50 mV lower: 1.31 V at
+  ff_hot, 1.02 V at fs_cold, where the plate's lowest point (0.24 V) is the least margin to 0 V.
 
 ## Gate drive (cells/buf18.sch, ls25.sch, drv_pre.sch, drv_out.sch)
 

@@ -16,7 +16,7 @@ named; "model" marks figures from the sizing script's steady state, not from tra
 | R6 | the finite choke moves the optimum by more than a trim range | tests/test_sizing.py: steady state with an infinite choke gives back 0.1836 and 1.1525; trim sweeps on transistors | test passes; the steady state now chooses the choke to centre the bank (490 nH). On transistors the least turn-on voltage fell at code 0 with a 560 nH choke; the board uses 420 nH, which centres it at code 8 on transistors; the script still sits about 3 codes above the transistors (design notes) | residual 3 codes between script and transistors |
 | R7 | two of three planned faults would not be caught | `signoff run` faults: tests/cases/faults/buf18_gate_parallel.patch (fails ipd), bank_unit_mim_small.patch (fails trim_at_typical) | both caught (ipd 2.9 mA at ff_hot; the search picks code 9). Fault 1 is the NAND's gating nfet in parallel with the carrier's, as buf18 is NAND-type (second review, case 1) | layout fault and the model's part of fault 2 pending |
 | R8 | gate undefined with VDDL missing | pd bench case 2: VDDG ramped with VDDL at 0; project row gate_parked_vddl_off (≤ 0.5 V) | gate peaks at 0.16 / 0.20 / 0.20 / 0.19 V (tt / ss_hot / ff_hot / fs_cold), below every threshold | no |
-| R9 | off trim bits forward-biased their switch's junction | pa prints the lowest and highest bottom-plate voltage of an off bit | 1.05-3.60 V (tt), 1.10-3.01 (ss_hot), 1.07-4.08 (ff_hot), 0.87-3.28 V (fs_cold): never below 0 V | no |
+| R9 | off trim bits forward-biased their switch's junction | pa prints the lowest and highest bottom-plate voltage of an off bit over the whole run (bp_min_v, bp_max_v; the window's as bp_win_min_v, bp_win_max_v); project row bp_off_peak (≤ 5.0 V, P4) | resized bank, plates held at VL (1.02-1.31 V), code 8, Ls 109 nH, `signoff sim ... pa` at each corner: whole run 0.38-3.20 V (tt), 0.40-2.47 (ss_hot), 0.30-3.66 (ff_hot), 0.24-2.89 V (fs_cold): never below 0 V | no |
 | R10 | a full trim search on transistors overran CI's time | trim bench: committed code and its two neighbours in parallel; `make sweep-trim` for all 16 | about 12 s in the sign-off run; the 16-code sweep about 40 s | no |
 | R11 | the Miller weight assumed a sinusoidal drive | tests/test_sizing.py: hand case (0.405 pF, 0.846 pF) and the square-drive weight | tests pass; the sizing report states V_in,max = V_th and the weight it gives (1.27). Runs on transistors showed that with a square drive C_gd loads the drain once and the gate's swing reaches it as an edge charge below threshold; the steady state models that and reports the weight alongside | no |
 
