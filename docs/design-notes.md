@@ -122,6 +122,23 @@ and pa bench at code 8, schematic, each named where it is quoted.
   Cause: its weak-inversion current at the off plates' leakage (pA to nA) leaves only a body-raised threshold
   minus about 0.3 V between VDDL and VL. Fix: L = 16 um, a quarter of the current, about 50 mV lower: 1.31 V at
   ff_hot, 1.02 V at fs_cold, where the plate's lowest point (0.24 V) is the least margin to 0 V.
+- **The resized bank still acts larger on the macro than its AC capacitance (open, measured).** At tt with Ls
+  108 nH the transistors' zero of v_on lies at code 7.1, where the bank alone is 307 fF by AC (core_bank less
+  its 177 fF of pad, drain bus and off switch); a linear capacitor in its place (scratch runs at 300 and 400 fF)
+  puts the zero at about 335 fF: about 28 fF, 1.5 codes, more (the first bank: 17-21 fF). The on bits' switches
+  have Q = 55 at tt, so their series resistance alone does not explain it; what else does (the off plates'
+  nonlinear junctions, the gate's charge after V_th) is not yet separated. The sizing script's bank constants
+  ([BK]: code 0 and step) are still the first bank's; the resized one gives 176.4 fF at code 0 and 18.4 fF a
+  step (bank alone, tt, AC).
+- **At code 0 and ff_hot the off plates dip below 0 V (open).** With every bit off (15 units) the drain peaks at
+  4.65 V (far below the tuned shunt), the plates swing -0.19 to +4.18 V and VL sags from 1.28 to 1.15 V over
+  the run: the plates' mean falls below VL during start-up (BP3 1.03 V against VL 1.18 V over 50-60 ns), and
+  the follower, which only sources, sags while it recharges 15 units through their resistors. At the committed code the lowest plate is 0.30 V (ff_hot) to 0.24 V
+  (fs_cold). Not fixed: the rows hold the committed code; a stiffer VL (a wider follower) would raise VL at
+  ff_hot above its band.
+- **ss at -40 C still misses the turn-on row on the resized bank (10.2 %, row 10 %)** (scratch copy of the
+  ss_hot pa run at -40 C, code 8: duty 45.8 %, -0.61 dBm). Cause: the late turn-on of the slow, cold driver
+  (duty 45.8 %); the bank's +16 % MIM at ss adds to it. Left to the driver's redesign (P5's cause).
 
 ## Gate drive (cells/buf18.sch, ls25.sch, drv_pre.sch, drv_out.sch)
 
