@@ -88,8 +88,10 @@ SPREAD_VON_MAX = 0.06
 BANK_BITS = 4
 BANK_RANGE = 0.25     # bank range wanted, each side of mid-code, fraction of the total shunt
 BANK_LSB_MAX = 0.04   # LSB, fraction of the total shunt
-BANK_CODE0 = 49.4e-15  # the bank cell at code 0: its fixed unit and the off bits' series capacitance, F
-BANK_LSB = 13.6e-15    # the bank cell's step per code, F; the choke is chosen to need mid-code (8)
+# The bank cell alone at tt (benches/core_bank.spice, AC at 400 MHz, drain at 0.8 V): code 0 (its fixed part
+# and the off bits' series capacitance) and the mean step per code, F
+BANK_CODE0 = 176e-15
+BANK_LSB = 18.4e-15
 # The gate as the switch sees it, measured on transistors by the pa bench at tt, 0.8 V (benches/pa.spice,
 # figures duty_pct, gate_rise_ps, gate_fall_ps of model/measure.py): the driver cells on the 2.5 V rail.
 VDDG = 2.5            # gate rail, V

@@ -228,7 +228,9 @@ def test_finite_choke_moves_the_shunt_and_bank_range(sized):
     assert r["c_sh"] > r["cf"]["C_out"] + 50 * fF
     c = r["c_sh"]
     assert r["lsb"] <= 0.04 * c
-    assert 7 * r["lsb"] >= 0.25 * c and 8 * r["lsb"] >= 0.25 * c
+    # the bank cell about its mid-code: +-25 % of the total it gives there, LSB at most 4 % of it
+    mid = 100 * fF + 10 * fF + r["c_sw"] + r["bank_min"] + 8 * r["lsb"]
+    assert 7 * r["lsb"] >= 0.25 * mid and 8 * r["lsb"] >= 0.25 * mid and r["lsb"] <= 0.04 * mid
     assert r["bank_min"] > 0
     assert r["bank_nom"] == pytest.approx(c - 100 * fF - 10 * fF - r["c_sw"], abs=1e-18)
     assert r["c_sw"] == pytest.approx(r["c_ds"] + r["c_gd"], rel=1e-12)   # gate quiet while open: weight 1
