@@ -6,6 +6,8 @@
 #   make sweep-trim  all 16 trim codes on transistors at typical -> docs/trim-sweep.md
 #   make plots       docs/pa_tt.png: drain and gate at typical (pa bench, schematic)
 #   make signoff     the whole sign-off run (what CI runs)
+#   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
+#   make layout-plot docs/layout.png: the four drawn cells from their GDS
 
 CELLS   := buf18 ls25 drv_pre drv_out sw bank
 NETDIR  := build/netlist
@@ -13,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
 
-.PHONY: all netlists sim test sizing sweep-trim plots signoff clean
+.PHONY: all netlists sim test sizing sweep-trim plots signoff layout layout-plot clean
 
 all: netlists
 
@@ -49,6 +51,19 @@ plots: netlists
 	signoff sim signoff/autern.toml pa --corner tt --out build/plots
 	$(PYTHON) model/plot_pa.py build/plots/spec/pa/tt docs/pa_tt.png \
 	    --label "AUTERN at tt (0.8 V drain, 27 C), schematic, pa bench: last 3 cycles"
+
+CORE   := sw drv_out drv_pre bank
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CORE)))
+	@mkdir -p build/gds && rm -f $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
+	@! grep -A20 'LAYOUT ERROR' build/layout.log
+	@grep '^CELL ' build/layout.log
+	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds"; exit 1; }; done
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py docs/layout.png $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
 
 signoff: netlists
 	signoff run signoff/autern.toml

@@ -1,0 +1,30 @@
+* core_sw: the drawn switch (sw) alone, on its extracted netlist: off-state drain capacitance and
+* on-resistance. Each copy's gate is held through 50 ohm, about drv_out's output resistance, from a
+* rail: 0 V for the off state, {vddg} (the corner's gate rail) for R_on. signoff supplies the models,
+* the temperature and the sw cell.
+*   cdrain_ff  C_dd at 400 MHz, drain biased at 0.8 V (the drain supply, where the drain spends the
+*              on-part of the cycle's edges), gate at 0 V: C_db + C_gd, the switch's share of the shunt
+*   ron_ohm    R_on at V_DS = 20 mV, gate at {vddg}
+
+* off: drain from a 0.8 V bias with a 1 V AC part; C_dd = -Im(I_D) / (2 pi f)
+Xoff DOFF GOFF 0 sw
+Vdoff DOFF 0 dc 0.8 ac 1
+Rgoff GOFF 0 50
+
+* on: 20 mV across the channel, gate at the rail
+Xon DON GON 0 sw
+Vdon DON 0 dc 0.02
+Vgon GRAIL 0 {vddg}
+Rgon GRAIL GON 50
+
+.control
+set num_threads=1
+op
+let ron = 0.02 / (-i(vdon))
+echo "ron_ohm = $&ron"
+ac lin 1 400meg 400meg
+let cdd = -imag(i(vdoff)) / (2 * pi * 400e6) * 1e15
+echo "cdrain_ff = $&cdd"
+quit
+.endc
+.end
