@@ -5,11 +5,18 @@
 *   cdrain_ff  C_dd at 400 MHz, drain biased at 0.8 V (the drain supply, where the drain spends the
 *              on-part of the cycle's edges), gate at 0 V: C_db + C_gd, the switch's share of the shunt
 *   ron_ohm    R_on at V_DS = 20 mV, gate at {vddg}
+*   cdrain_avg_ff  the same capacitance as a charge average over the drain's 0-3 V swing, Q(3 V) / 3 V
+*              (the large-signal share of the shunt; printed, not a row)
 
 * off: drain from a 0.8 V bias with a 1 V AC part; C_dd = -Im(I_D) / (2 pi f)
 Xoff DOFF GOFF 0 sw
 Vdoff DOFF 0 dc 0.8 ac 1
 Rgoff GOFF 0 50
+
+* charge: the drain ramped 0 -> 3 V in 20 ns (slow against every time constant here)
+Xq DQ GQ 0 sw
+Vdq DQ 0 PWL(0 0 1n 0 21n 3)
+Rgq GQ 0 50
 
 * on: 20 mV across the channel, gate at the rail
 Xon DON GON 0 sw
@@ -25,6 +32,10 @@ echo "ron_ohm = $&ron"
 ac lin 1 400meg 400meg
 let cdd = -imag(i(vdoff)) / (2 * pi * 400e6) * 1e15
 echo "cdrain_ff = $&cdd"
+tran 20p 21n
+let q = integ(-i(vdq))
+let cavg = q[length(q) - 1] / 3 * 1e15
+echo "cdrain_avg_ff = $&cavg"
 quit
 .endc
 .end

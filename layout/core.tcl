@@ -159,6 +159,7 @@ proc newcell {name} {
 proc finish {name} {
     global root
     select top cell
+    drc style drc(full)
     drc check
     drc catchup
     set n 0
@@ -294,7 +295,7 @@ proc draw_drv_pre {} {
         set out [lindex [nodes $n] 0]
         set prev [list [expr {$cx + $rx}] $yb]
         lappend stages [list $cx $rx $ybot $ytop_s]
-        set x [expr {$cx + $rx + 1.6}]
+        set x [expr {$cx + $rx + 2.2}]   ;# HV n-wells 2 um apart (nwell.8)
         set in $out
     }
     set xend [expr {$x - 1.0}]
