@@ -37,10 +37,10 @@ proc readnet {cell} {
 proc P {name key} {global devs; return [dict get [lindex $devs($name) 2] $key]}
 proc nodes {name} {global devs; return [lindex $devs($name) 0]}
 proc model {name} {global devs; return [lindex $devs($name) 1]}
-# the device of a model whose terminal number i is on net
+# the device of a model (a glob pattern) whose terminal number i is on net
 proc find {mod i net} {
     global order
-    foreach d $order {if {[model $d] eq $mod && [lindex [nodes $d] $i] eq $net} {return $d}}
+    foreach d $order {if {[string match $mod [model $d]] && [lindex [nodes $d] $i] eq $net} {return $d}}
     error "no $mod with terminal $i on $net"
 }
 
@@ -68,12 +68,13 @@ proc centre {inst cx cy} {
 # A MOS device from the netlist, every finger's gate contacted at both ends, in its own guard ring.
 # The offsets are the kit generator's (sky130A.tcl, mos_draw), beyond the finger's half width h
 # (y) or the outer source/drain stripe (x): gate pad inner edge, gate bus outer edge (kept 0.14 from
-# the ring's metal), guard-ring centre in y and in x. The S/D stripes lie at a pitch of L + 0.29.
+# the ring's metal), guard-ring centre in y and in x, and the least gate pitch of multi-finger
+# devices (the generator's min_effl): S/D stripes lie at a pitch of max(L, that) + 0.29.
 array set K {
-    nfet_g5v0d10v5 {0.16 0.65 0.965 0.67}
-    pfet_g5v0d10v5 {0.205 0.70 1.01 0.67}
-    nfet_01v8      {0.16 0.50 0.785 0.57}
-    pfet_01v8      {0.205 0.55 0.83 0.57}
+    nfet_g5v0d10v5 {0.16 0.65 0.965 0.67 0}
+    pfet_g5v0d10v5 {0.205 0.70 1.01 0.67 0}
+    nfet_01v8      {0.16 0.50 0.785 0.57 0.185}
+    pfet_01v8      {0.205 0.55 0.83 0.57 0.19}
 }
 proc dev {name cx cy args} {
     global K
@@ -85,10 +86,10 @@ proc dev {name cx cy args} {
     magic::gencell sky130::sky130_fd_pr__$mod $name w $wf l $L nf $nf m [P $name m] \
         guard 1 topc 1 botc 1 {*}$args
     centre $name $cx $cy
-    set p [expr {$L + 0.29}]
+    lassign $K($mod) gpi gbo ry rx effl
+    set p [expr {($nf > 1 ? max($L, $effl) : $L) + 0.29}]
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$cx + ($k - $nf / 2.0) * $p}]}
-    lassign $K($mod) gpi gbo ry rx
     set h [expr {$wf / 2.0}]
     return [dict create cx $cx cy $cy h $h L $L nf $nf p $p xs $xs gpi $gpi gbo $gbo \
                 ry [expr {$h + $ry}] rx [expr {$nf / 2.0 * $p + $rx}]]
@@ -112,20 +113,22 @@ proc sd {d ys yd {half 0} {w2 0.3}} {
         }
     }
 }
-# m1 buses over the gate pads at both ends, from x = xl (where a strap joins them) to the last pad
-proc gates {d xl} {
+# m1 buses over the gate pads at both ends, out to x = xs (where a strap joins them, either side)
+proc gates {d xs_} {
     dict with d {
-        set xr [expr {[lindex $xs end] - 0.165}]
-        rect m1 $xl [expr {$cy + $h + $gpi}] $xr [expr {$cy + $h + $gbo}]
-        rect m1 $xl [expr {$cy - $h - $gpi}] $xr [expr {$cy - $h - $gbo}]
+        set xa [expr {min($xs_, [lindex $xs 0] + 0.165)}]
+        set xb [expr {max($xs_, [lindex $xs end] - 0.165)}]
+        rect m1 $xa [expr {$cy + $h + $gpi}] $xb [expr {$cy + $h + $gbo}]
+        rect m1 $xa [expr {$cy - $h - $gpi}] $xb [expr {$cy - $h - $gbo}]
     }
 }
-# a via1 strip on the guard ring's metal side (drawn by the generator with viagt/viagb 100)
+# a via1 strip, with its m2, on the guard ring's metal side (drawn by the generator with viagt/viagb 100)
 proc ringvia {d side} {
     dict with d {
         set y [expr {$side eq "top" ? $cy + $ry : $cy - $ry}]
         rect m1 [expr {$cx - $rx + 0.34}] [expr {$y - 0.13}] [expr {$cx + $rx - 0.34}] [expr {$y + 0.13}]
         rect via1 [expr {$cx - $rx + 0.4}] [expr {$y - 0.13}] [expr {$cx + $rx - 0.4}] [expr {$y + 0.13}]
+        rect m2 [expr {$cx - $rx + 0.34}] [expr {$y - 0.2}] [expr {$cx + $rx - 0.34}] [expr {$y + 0.2}]
     }
 }
 proc top {d} {dict with d {return [expr {$cy + $ry}]}}
@@ -152,12 +155,17 @@ proc inverter {n p cx ybot rw} {
     return [list $xl $yb [bot $dn] [top $dp] $dn $dp]
 }
 
+# a new empty cell (created first, so that no cell of that name on Magic's search path is read)
 proc newcell {name} {
-    load $name -force
+    cellname create $name
+    load $name
     box values 0 0 0 0
 }
+# write the GDS first: Magic's full DRC rules load a CIF style that leaves the resistor implant
+# (RPM) out of any GDS written after them
 proc finish {name} {
     global root
+    gds write $root/build/gds/$name.gds
     select top cell
     drc style drc(full)
     drc check
@@ -165,7 +173,6 @@ proc finish {name} {
     set n 0
     foreach {why boxes} [drc listall why] {puts "DRC $name: $why ([llength $boxes]) [lrange $boxes 0 3]"; incr n [llength $boxes]}
     puts "CELL $name: Magic DRC errors $n"
-    gds write $root/build/gds/$name.gds
 }
 
 # ---- sw: the switch. One row of fingers; sources (outer stripes too) down to the VSS bus, drains
@@ -311,6 +318,219 @@ proc draw_drv_pre {} {
     pin VSS m2 0 [expr {$yv - $rw}] $xend $yv
     pin VDDG m2 0 $ytop $xend [expr {$ytop + $rw}]
     finish drv_pre
+}
+
+# ---- bank: the binary MIM bank. Every unit is the netlist's one MIM size, in one row: bit 0 at the
+# centre, the other bits and the fixed part in mirrored pairs spread outwards, a ring of dummy
+# units (both plates on VSS) around the row. Bottom plates drop on via2 to one m2 track per net
+# under the row; top plates rise on m4 to the drain bar above it (port D, right). Below the array,
+# one column a bit, left to right: pass pfet, TRIM strap, g5v0d10v5 switch (drain bus = BPk), bias
+# resistor in series segments; VL's follower and its MOS capacitor on the left.
+proc via12 {x y} {rect m1 [expr {$x - 0.16}] [expr {$y - 0.33}] [expr {$x + 0.16}] [expr {$y + 0.33}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.27}]}
+proc via12h {x y} {rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+proc via23 {x y} {rect m2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]}
+proc draw_bank {} {
+    global order
+    readnet bank
+    newcell bank
+    # units per bottom-plate net, from the MIMs' m; all must be the one unit size
+    set nets {}
+    foreach d $order {
+        if {[model $d] ne "cap_mim_m3_1"} continue
+        lassign [nodes $d] top bp
+        if {![info exists W]} {set W [P $d W]; set L [P $d L]; set unit $d}
+        if {$top ne "D" || [P $d W] != $W || [P $d L] != $L} {error "bank: $d is no unit on D"}
+        set cnt($bp) [P $d m]
+        lappend nets $bp
+    }
+    set tracks [lsort [concat [lsearch -all -inline -not $nets VSS] VSS]]
+    set n 0
+    foreach b $nets {incr n $cnt($b)}
+    # slots centre outwards; odd counts take the centre, then pairs, each net's spread evenly
+    set c [expr {($n - 1) / 2.0}]
+    set sl {}
+    for {set i 0} {$i < $n} {incr i} {lappend sl [list $i [expr {abs($i - $c) + ($i > $c ? 0.001 : 0)}]]}
+    set sl [lsort -real -index 1 $sl]
+    set k 0
+    foreach b $nets {if {$cnt($b) % 2} {set net([lindex $sl $k 0]) $b; incr k}; set left($b) [expr {$cnt($b) / 2}]}
+    while {$k < $n} {
+        set best ""
+        foreach b $nets {
+            if {$left($b) == 0} continue
+            set f [expr {double($left($b)) / ($cnt($b) / 2)}]
+            if {$best eq "" || $f > $bf} {set best $b; set bf $f}
+        }
+        set net([lindex $sl $k 0]) $best
+        set net([lindex $sl [expr {$k + 1}] 0]) $best
+        incr left($best) -1
+        incr k 2
+    }
+    # ---- the columns below the array: y of the bottom rail, resistor pads, VL track
+    set rows {}
+    foreach d $order {if {[model $d] eq "nfet_g5v0d10v5"} {lappend rows $d}}
+    set x 0.5
+    # VL: the follower (drain and gate at VDDL) and the MOS capacitor (gate VL) on the left
+    set mcl [find nfet_01v8 0 VSS]
+    set mlv [find nfet_01v8 2 VL]
+    set r0 [find res_xhigh_po_* 1 [lindex [nodes [lindex $rows 0]] 0]]
+    set lseg [expr {double([P $r0 L]) / (2 * max(1, round([P $r0 L] / 60.0)))}]
+    set ypad [expr {3.0 + 2 * ($lseg / 2 + 2.645) - 0.595 - 0.4}]
+    set wcl [expr {double([P $mcl W])}]
+    set dc [dev $mcl [expr {$x + ([P $mcl L] + 0.29) / 2 + 0.57}] [expr {3.0 + $wcl / 2 + 0.785}] viagb 100]
+    set xs1 [expr {[dict get $dc cx] + [dict get $dc rx] + 0.35}]
+    gates $dc [expr {$xs1 + 0.25}]
+    sd $dc 1.5 1.5
+    ringvia $dc bot
+    rect m2 [expr {[dict get $dc cx] - 1}] 1.0 [expr {[dict get $dc cx] + 1}] [bot $dc]
+    # the VL track sits under the pass pfets, which sit beside the switches
+    set m0 [lindex $rows end]
+    set hm [expr {double([P $m0 W]) / [P $m0 nf] / 2}]
+    set cym [expr {$ypad - 1.0 - $hm - 0.965}]
+    set yvl [expr {$cym - $hm - 2.5}]
+    rect m1 $xs1 [expr {[bot $dc] + 0.35}] [expr {$xs1 + 0.5}] $yvl
+    via12 [expr {$xs1 + 0.25}] $yvl
+    via23 [expr {$xs1 + 0.25}] $yvl
+    set dl [dev $mlv [expr {$xs1 + 2.5 + [dict get $dc p]}] [expr {$yvl - 3.0}] viagb 100]
+    set xs2 [expr {[dict get $dl cx] + [dict get $dl rx] + 0.35}]
+    gates $dl [expr {$xs2 + 0.25}]
+    sd $dl $yvl [expr {$yvl + 1.5}]
+    via23 [lindex [dict get $dl xs] 0] $yvl
+    rect m1 $xs2 [expr {[bot $dl] + 0.35}] [expr {$xs2 + 0.5}] [expr {$yvl + 1.8}]
+    via12 [expr {$xs2 + 0.25}] [expr {$yvl + 1.5}]
+    pin VDDL m2 [expr {[lindex [dict get $dl xs] 1] - 0.3}] [expr {$yvl + 1.2}] [expr {$xs2 + 0.5}] [expr {$yvl + 1.8}]
+    ringvia $dl bot
+    rect m2 [expr {[dict get $dl cx] - 0.5}] 1.0 [expr {[dict get $dl cx] + 0.5}] [bot $dl]
+    set x [expr {$xs2 + 2.5}]
+    # one column a bit
+    foreach m $rows {
+        set bp [lindex [nodes $m] 0]
+        set trim [lindex [nodes $m] 1]
+        set mp [find pfet_01v8 1 $trim]
+        set r [find res_xhigh_po_* 1 $bp]
+        set tb [lindex [nodes $mp] 0]
+        # pass pfet (body and source VL), then the TRIM strap, the switch, the resistor
+        set wp [expr {double([P $mp W]) / [P $mp nf]}]
+        set rxp [expr {([P $mp nf] / 2.0) * (([P $mp nf] > 1 ? max([P $mp L], 0.19) : [P $mp L]) + 0.29) + 0.57}]
+        set dp [dev $mp [expr {$x + $rxp + 0.3}] $cym viagb 100]
+        set xl [expr {$x + 2 * $rxp + 0.3 + 2.5}]
+        set rxm [expr {([P $m nf] / 2.0) * ([P $m L] + 0.29) + 0.67}]
+        set dm [dev $m [expr {$xl + 0.35 + $rxm + 0.5}] $cym viagb 100]
+        gates $dm [expr {$xl + 0.25}]
+        gates $dp [expr {$xl + 0.25}]
+        rect m1 $xl 0 [expr {$xl + 0.5}] [expr {max([top $dm], [top $dp]) - 0.35}]
+        pin $trim m1 $xl 0 [expr {$xl + 0.5}] 0.8
+        # switch: sources to its VSS rail and on down to the bottom rail, drains up to the BP bus
+        sd $dm [expr {[bot $dm] - 0.1}] $ypad [expr {$hm >= 1.0}]
+        ringvia $dm bot
+        set cx [dict get $dm cx]
+        set rx [dict get $dm rx]
+        rect m2 [expr {$cx - $rx}] [expr {[bot $dm] - 1.13}] [expr {$cx + $rx}] [expr {[bot $dm] + 0.13}]
+        rect m2 [expr {$cx - 0.5}] 1.0 [expr {$cx + 0.5}] [bot $dm]
+        # resistor: segments in series, both ends at the top (A = BPk, B = TBk)
+        set mod [model $r]
+        set w [string map {p .} [string range $mod end-3 end]]
+        set ns [expr {2 * max(1, round([P $r L] / 60.0))}]
+        set pr [expr {$w + 0.48}]
+        set rxr [expr {$ns * $w / 2 + ($ns - 1) * 0.24 + 0.565}]
+        set cr [expr {$cx + $rx + 1.5 + $rxr}]
+        set cyr [expr {3.0 + $lseg / 2 + 2.645}]
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$mod $r l $lseg nx $ns viagb 100
+        centre $r $cr $cyr
+        for {set j 0} {$j < $ns} {incr j} {lappend rxs [expr {$cr + ($j - ($ns - 1) / 2.0) * $pr}]}
+        for {set j 0} {$j < $ns - 1} {incr j} {
+            set y [expr {$j % 2 ? $cyr + $lseg / 2 + 0.2 : $cyr - $lseg / 2 - 0.2}]
+            rect m1 [lindex $rxs $j] $y [lindex $rxs [expr {$j + 1}]] [expr {$j % 2 ? $y + 0.6 : $y - 0.6}]
+        }
+        set xa [lindex $rxs 0]
+        set xb [lindex $rxs end]
+        unset rxs
+        ringvia [dict create cx $cr cy $cyr rx $rxr ry [expr {$lseg / 2 + 2.645}]] bot
+        rect m2 [expr {$cr - 0.5}] 1.0 [expr {$cr + 0.5}] 3.13
+        via12 $xa $ypad
+        via12 $xb $ypad
+        set xd1 [lindex [dict get $dm xs] 1]
+        rect m2 [expr {$xd1 - 0.15}] [expr {$ypad - 0.4}] [expr {$xa + 0.2}] [expr {$ypad + 0.4}]
+        set xdrop($bp) [expr {($xd1 + $xa) / 2}]
+        via12 $xdrop($bp) $ypad
+        # TB: resistor end B up to m3, left over the switch to the pass pfet's drain
+        rect m2 [expr {$xb - 0.2}] [expr {$ypad - 0.33}] [expr {$xb + 0.2}] [expr {$ypad + 1.3}]
+        rect via2 [expr {$xb - 0.15}] [expr {$ypad + 0.75}] [expr {$xb + 0.15}] [expr {$ypad + 1.15}]
+        set xpd [lindex [dict get $dp xs] 1]
+        set ypb [expr {[top $dp] + 0.5}]
+        sd $dp [expr {[bot $dp] - 0.1}] $ypb
+        rect m2 [expr {$xpd - 0.3}] [expr {$ypb - 0.3}] [expr {[lindex [dict get $dp xs] end] + 0.3}] [expr {$ypb + 0.3}]
+        via23 $xpd $ypb
+        rect m3 [expr {$xpd - 0.25}] [expr {$ypb - 0.25}] [expr {$xpd + 0.25}] [expr {$ypad + 1.2}]
+        rect m3 [expr {$xpd - 0.25}] [expr {$ypad + 0.7}] [expr {$xb + 0.25}] [expr {$ypad + 1.2}]
+        # VL: the pfet's ring and sources, down to the VL track
+        ringvia $dp bot
+        set cxp [dict get $dp cx]
+        rect m2 [expr {$cxp - [dict get $dp rx]}] [expr {[bot $dp] - 0.73}] [expr {$cxp + [dict get $dp rx]}] [expr {[bot $dp] + 0.13}]
+        rect m2 [expr {$cxp - 0.25}] $yvl [expr {$cxp + 0.25}] [bot $dp]
+        via23 $cxp $yvl
+        set x [expr {$cr + $rxr + 2.0}]
+    }
+    rect m3 $xs1 [expr {$yvl - 0.3}] [expr {$cxp + 0.5}] [expr {$yvl + 0.3}]
+    # ---- the array: rows 0 (dummies), 1 (end dummies and the n units), 2 (dummies)
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${unit}_0 w $W l $L
+    set px [expr {$W + 3.06}]   ;# capm 1.34 from another net's m3 (capm.11)
+    set py [expr {$L + 1.9}]
+    set uw [expr {$W + 1.86}]
+    set uh [expr {$L + 0.4}]
+    set y0 [expr {$ypad + 2.5}]
+    set ya [expr {$y0 + $py + $uh / 2}]
+    set xr [expr {($n + 2) * $px}]
+    set first 1
+    for {set r 0} {$r < 3} {incr r} {
+        for {set j 0} {$j < $n + 2} {incr j} {
+            set bx [expr {($j + 0.5) * $px}]
+            set by [expr {$y0 + $r * $py + $uh / 2}]
+            if {$first} {centre ${unit}_0 $bx $by; set first 0} else {
+                select cell ${unit}_0
+                copy to [g [expr {$bx - $uw / 2}]]um [g [expr {$by - $uh / 2}]]um
+                select clear
+            }
+            set cr [expr {$bx - 0.73 + $W / 2.0}]
+            if {$r != 1 || $j == 0 || $j == $n + 1} {
+                rect m4 [expr {$cr - 0.5}] [expr {$by - 0.5}] [expr {$cr + 1.4}] [expr {$by + 0.5}]
+                if {$r == 1 && $j == 0} {set b VSS} else continue
+            } else {
+                set b $net([expr {$j - 1}])
+                rect m4 [expr {$bx - 1.23}] [expr {$by + $L / 2.0 - 0.3}] [expr {$bx - 0.23}] [expr {$ya + $L / 2.0 + 1.0}]
+            }
+            via23 [expr {$cr + 0.55}] [expr {$ya + ([lsearch $tracks $b] - 2) * 0.7}]
+        }
+    }
+    rect m3 0 $y0 $xr [expr {$y0 + $uh}]
+    rect m3 0 [expr {$y0 + 2 * $py}] $xr [expr {$y0 + 2 * $py + $uh}]
+    foreach j [list 0 [expr {$n + 1}]] {
+        rect m3 [expr {($j + 0.5) * $px - $uw / 2}] $y0 [expr {($j + 0.5) * $px + $uw / 2}] [expr {$y0 + 2 * $py + $uh}]
+    }
+    set i 0
+    foreach b $tracks {
+        set yt [expr {$ya + ($i - 2) * 0.7}]
+        set xa [expr {$b eq "VSS" ? 0 : min($xdrop($b), $px)}]
+        rect m2 [expr {$xa - 0.3}] [expr {$yt - 0.2}] [expr {$b eq "VSS" ? $xr + 1.5 : $xr}] [expr {$yt + 0.2}]
+        if {$b ne "VSS"} {
+            via12h $xdrop($b) $yt
+            rect m1 [expr {$xdrop($b) - 0.2}] $ypad [expr {$xdrop($b) + 0.2}] $yt
+        } else {
+            via12h [expr {$xr + 1.2}] $yt
+            rect m1 [expr {$xr + 1.0}] 1.0 [expr {$xr + 1.4}] $yt
+            via12 [expr {$xr + 1.2}] 1.75
+        }
+        incr i
+    }
+    set yd [expr {$ya + $L / 2.0 + 0.54}]
+    rect m4 0.5 $yd $xr [expr {$yd + 0.8}]
+    pin D m4 $xr $yd [expr {$xr + 2}] [expr {$yd + 0.8}]
+    pin VSS m2 0 1.0 [expr {max($x, $xr + 1.5)}] 2.5
+    finish bank
 }
 
 if {[catch {foreach c $cells {draw_$c}} err]} {puts "LAYOUT ERROR: $err\n$errorInfo"}
