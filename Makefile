@@ -62,7 +62,8 @@ layout: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CORE)))
 	@grep '^CELL ' build/layout.log
 	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds"; exit 1; }; done
 
-layout-plot: layout
+layout-plot:
+	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds: make layout first"; exit 1; }; done
 	$${PYTHON_EXE:-python3} layout/plot.py docs/layout.png $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
 
 signoff: netlists

@@ -346,7 +346,16 @@ proc draw_bank {} {
         set cnt($bp) [P $d m]
         lappend nets $bp
     }
-    set tracks [lsort [concat [lsearch -all -inline -not $nets VSS] VSS]]
+    # tracks under the row: VSS in the middle, so that the long ones of the largest bits do not
+    # run beside each other
+    set lft {}
+    set rgt {}
+    set i 0
+    foreach b [lsort -decreasing [lsearch -all -inline -not $nets VSS]] {
+        if {$i % 2} {set rgt [concat $b $rgt]} else {lappend lft $b}
+        incr i
+    }
+    set tracks [concat $lft VSS $rgt]
     set n 0
     foreach b $nets {incr n $cnt($b)}
     # slots centre outwards; odd counts take the centre, then pairs, each net's spread evenly
@@ -369,8 +378,17 @@ proc draw_bank {} {
         incr k 2
     }
     # ---- the columns below the array: y of the bottom rail, resistor pads, VL track
-    set rows {}
-    foreach d $order {if {[model $d] eq "nfet_g5v0d10v5"} {lappend rows $d}}
+    # the bit switches, widest at the ends and the smallest in the middle, under the row's centre
+    set sws {}
+    foreach d $order {if {[model $d] eq "nfet_g5v0d10v5"} {lappend sws [list $d [P $d W]]}}
+    set lft {}
+    set rgt {}
+    set i 0
+    foreach e [lsort -real -decreasing -index 1 $sws] {
+        if {$i % 2} {lappend lft [lindex $e 0]} else {set rgt [concat [lindex $e 0] $rgt]}
+        incr i
+    }
+    set rows [concat $lft $rgt]
     set x 0.5
     # VL: the follower (drain and gate at VDDL) and the MOS capacitor (gate VL) on the left
     set mcl [find nfet_01v8 0 VSS]
@@ -503,7 +521,8 @@ proc draw_bank {} {
                 set b $net([expr {$j - 1}])
                 rect m4 [expr {$bx - 1.23}] [expr {$by + $L / 2.0 - 0.3}] [expr {$bx - 0.23}] [expr {$ya + $L / 2.0 + 1.0}]
             }
-            via23 [expr {$cr + 0.55}] [expr {$ya + ([lsearch $tracks $b] - 2) * 0.7}]
+            via23 [expr {$cr + 0.55}] [expr {$ya + ([lsearch $tracks $b] - ([llength $tracks] - 1) / 2.0) * 0.7}]
+            lappend ux($b) [expr {$cr + 0.55}]
         }
     }
     rect m3 0 $y0 $xr [expr {$y0 + $uh}]
@@ -513,9 +532,10 @@ proc draw_bank {} {
     }
     set i 0
     foreach b $tracks {
-        set yt [expr {$ya + ($i - 2) * 0.7}]
-        set xa [expr {$b eq "VSS" ? 0 : min($xdrop($b), $px)}]
-        rect m2 [expr {$xa - 0.3}] [expr {$yt - 0.2}] [expr {$b eq "VSS" ? $xr + 1.5 : $xr}] [expr {$yt + 0.2}]
+        set yt [expr {$ya + ($i - ([llength $tracks] - 1) / 2.0) * 0.7}]
+        # each track only as long as its units and its drop need
+        set ends [lsort -real [concat $ux($b) [expr {$b eq "VSS" ? $xr + 1.2 : $xdrop($b)}]]]
+        rect m2 [expr {[lindex $ends 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $ends end] + 0.3}] [expr {$yt + 0.2}]
         if {$b ne "VSS"} {
             via12h $xdrop($b) $yt
             rect m1 [expr {$xdrop($b) - 0.2}] $ypad [expr {$xdrop($b) + 0.2}] $yt
