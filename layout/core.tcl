@@ -227,9 +227,10 @@ proc mims {name count ncol x0 y0 {gap 1.0}} {
     return $cs
 }
 
-# ---- drv_out: the last inverter over its VDDG decoupling. The MIM units (top plate VDDG, bottom
-# plate VSS) share one m3 bottom-plate sheet; their top plates rise on m4 bars to a bar above the
-# array and on to the VDDG rail. The inverter sits above, G (to the switch's strap) on its right.
+# ---- drv_out: the last inverter beside its VDDG decoupling. The MIM units (top plate VDDG, bottom
+# plate VSS) fill a grid but its bottom-right slot, where the inverter sits; their bottom plates
+# share one m3 sheet, their top plates join on m4 bars above the grid and come down the last column
+# to the inverter's VDDG rail. G (to the switch's strap) leaves on the right, IN at the bottom.
 proc draw_drv_out {} {
     readnet drv_out
     newcell drv_out
@@ -237,40 +238,44 @@ proc draw_drv_out {} {
     set w [P $c W]
     set l [P $c L]
     set m [P $c m]
-    set ncol [expr {int(ceil(sqrt($m)))}]
-    set nrow [expr {($m + $ncol - 1) / $ncol}]
+    set ncol [expr {int(ceil(sqrt($m + 1)))}]
+    set nrow [expr {($m + $ncol) / $ncol}]
     set cs [mims $c $m $ncol 0 0]
-    set gw [expr {$ncol * ($w + 1.86)}]
+    set px [expr {$w + 1.86}]
+    set uh [expr {$l + 0.4}]
+    set gw [expr {$ncol * $px}]
     set gh [expr {$nrow * ($l + 1.4) - 1.0}]
-    rect m3 0 0 $gw $gh
+    rect m3 0 $uh $gw $gh
+    rect m3 0 0 [expr {($ncol - 1) * $px}] $uh
     set bw [expr {min($w / 2.0, 6.0)}]
     foreach xy $cs {
         lassign $xy x y
         rect m4 [expr {$x - $bw / 2}] $y [expr {$x + $bw / 2}] [expr {$gh + 2.5}]
     }
-    # the inverter, VSS rail 3 um above the array
+    rect m4 [expr {[lindex $cs 0 0] - $bw / 2}] [expr {$gh + 0.5}] [expr {[lindex $cs $ncol-1 0] + $bw / 2}] [expr {$gh + 2.5}]
+    # the inverter in the bottom-right slot
     set n [find nfet_g5v0d10v5 0 G]
     set p [find pfet_g5v0d10v5 0 G]
     set rw 1.5
     set rx [expr {max([P $n nf] / 2.0 * ([P $n L] + 0.29), [P $p nf] / 2.0 * ([P $p L] + 0.29)) + 0.67}]
     set cx [expr {$gw - $rx - 2.0}]
-    lassign [inverter $n $p $cx [expr {$gh + 3.0}] $rw] xl yb ybot ytop
-    pin IN m1 [expr {$xl - 0.5}] [expr {$yb - 0.4}] $xl [expr {$yb + 0.4}]
+    lassign [inverter $n $p $cx 1.0 $rw] xl yb ybot ytop
+    if {$ytop + $rw > $uh - 1.5} {error "drv_out: the inverter is taller than a MIM slot"}
+    rect m1 [expr {$xl - 0.5}] 0 $xl [expr {$ybot + 0.5}]
+    pin IN m1 [expr {$xl - 0.5}] 0 $xl 0.8
     pin G m2 [expr {$cx + $rx}] [expr {$yb - 0.4}] $gw [expr {$yb + 0.4}]
-    set x1 [expr {$xl - 0.5}]
-    pin VSS m2 $x1 [expr {$ybot - 0.13 - $rw}] $gw [expr {$ybot + 0.13}]
-    pin VDDG m2 $x1 [expr {$ytop - 0.13}] $gw [expr {$ytop + 0.13 + $rw}]
-    # VSS: the bottom-plate sheet up to the VSS rail
-    rect m3 $x1 $gh [expr {$x1 + 4}] [expr {$ybot + 0.13}]
-    rect via2 [expr {$x1 + 0.1}] [expr {$ybot - 0.03 - $rw}] [expr {$x1 + 3.9}] [expr {$ybot + 0.03}]
-    # VDDG: an m4 riser from the top-plate bar to the VDDG rail (via3, m3, via2)
-    set xv [expr {$x1 - 6}]
-    rect m4 [expr {[lindex $cs 0 0] - $bw / 2}] [expr {$gh + 0.5}] [expr {max($xv + 4, [lindex $cs $ncol-1 0] + $bw / 2)}] [expr {$gh + 2.5}]
-    rect m4 $xv [expr {$gh + 0.5}] [expr {$xv + 4}] [expr {$ytop + 0.13 + $rw}]
-    rect m3 $xv [expr {$ytop - 0.13}] [expr {$xv + 4}] [expr {$ytop + 0.13 + $rw}]
-    rect via3 [expr {$xv + 0.1}] [expr {$ytop - 0.03}] [expr {$xv + 1.8}] [expr {$ytop + 0.03 + $rw}]
-    rect m2 $xv [expr {$ytop - 0.13}] $x1 [expr {$ytop + 0.13 + $rw}]
-    rect via2 [expr {$xv + 2.2}] [expr {$ytop - 0.03}] [expr {$xv + 3.9}] [expr {$ytop + 0.03 + $rw}]
+    set xs [expr {($ncol - 1) * $px}]
+    pin VSS m2 [expr {$xs + 0.1}] [expr {$ybot - 0.13 - $rw}] $gw [expr {$ybot + 0.13}]
+    set xv [expr {[lindex $cs $ncol-1 0] - $bw / 2}]
+    pin VDDG m2 $xv [expr {$ytop - 0.13}] $gw [expr {$ytop + 0.13 + $rw}]
+    # VSS: a tab of the bottom-plate sheet onto the VSS rail
+    rect m3 [expr {$xs - 1}] [expr {$ybot - 0.13 - $rw}] [expr {$xs + 2.5}] [expr {$ybot + 0.13}]
+    rect via2 [expr {$xs + 0.3}] [expr {$ybot - 0.03 - $rw}] [expr {$xs + 2.4}] [expr {$ybot + 0.03}]
+    # VDDG: the last column's bar down to the rail (via3, m3, via2)
+    rect m4 $xv [expr {$ytop - 0.13}] [expr {$xv + $bw}] [lindex $cs $ncol-1 1]
+    rect m3 $xv [expr {$ytop - 0.13}] [expr {$xv + $bw}] [expr {$ytop + 0.13 + $rw}]
+    rect via3 [expr {$xv + 0.1}] [expr {$ytop - 0.03}] [expr {$xv + $bw / 2 - 0.2}] [expr {$ytop + 0.03 + $rw}]
+    rect via2 [expr {$xv + $bw / 2 + 0.2}] [expr {$ytop - 0.03}] [expr {$xv + $bw - 0.1}] [expr {$ytop + 0.03 + $rw}]
     finish drv_out
 }
 
