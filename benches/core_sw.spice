@@ -2,15 +2,15 @@
 * on-resistance. Each copy's gate is held through 50 ohm, about drv_out's output resistance, from a
 * rail: 0 V for the off state, {vddg} (the corner's gate rail) for R_on. signoff supplies the models,
 * the temperature and the sw cell.
-*   cdrain_ff  C_dd at 400 MHz, drain biased at 0.8 V (the drain supply, where the drain spends the
-*              on-part of the cycle's edges), gate at 0 V: C_db + C_gd, the switch's share of the shunt
+*   cdrain_ff  C_dd at 400 MHz, drain biased at {vdd} (the drain supply, the drain's mean voltage;
+*              0.8 V at tt), gate at 0 V: C_db + C_gd, the switch's share of the shunt
 *   ron_ohm    R_on at V_DS = 20 mV, gate at {vddg}
 *   cdrain_avg_ff  the same capacitance as a charge average over the drain's 0-3 V swing, Q(3 V) / 3 V
 *              (the large-signal share of the shunt; printed, not a row)
 
-* off: drain from a 0.8 V bias with a 1 V AC part; C_dd = -Im(I_D) / (2 pi f)
+* off: drain from the drain supply with a 1 V AC part; C_dd = -Im(I_D) / (2 pi f)
 Xoff DOFF GOFF 0 sw
-Vdoff DOFF 0 dc 0.8 ac 1
+Vdoff DOFF 0 dc {vdd} ac 1
 Rgoff GOFF 0 50
 
 * charge: the drain ramped 0 -> 3 V in 20 ns (slow against every time constant here)

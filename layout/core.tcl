@@ -113,13 +113,15 @@ proc sd {d ys yd {half 0} {w2 0.3}} {
         }
     }
 }
-# m1 buses over the gate pads at both ends, out to x = xs (where a strap joins them, either side)
-proc gates {d xs_} {
+# m1 buses over the gate pads at both ends, out to x = xs (where a strap joins them, either side):
+# as high as the pads, or with wide = 1 (the switch's bus) out to 0.14 from the ring's metal
+proc gates {d xs_ {wide 0}} {
     dict with d {
         set xa [expr {min($xs_, [lindex $xs 0] + 0.165)}]
         set xb [expr {max($xs_, [lindex $xs end] - 0.165)}]
-        rect m1 $xa [expr {$cy + $h + $gpi}] $xb [expr {$cy + $h + $gbo}]
-        rect m1 $xa [expr {$cy - $h - $gpi}] $xb [expr {$cy - $h - $gbo}]
+        set yo [expr {$wide ? $gbo : $gpi + 0.23}]
+        rect m1 $xa [expr {$cy + $h + $gpi}] $xb [expr {$cy + $h + $yo}]
+        rect m1 $xa [expr {$cy - $h - $gpi}] $xb [expr {$cy - $h - $yo}]
     }
 }
 # a via1 strip, with its m2, on the guard ring's metal side (drawn by the generator with viagt/viagb 100)
@@ -134,8 +136,9 @@ proc ringvia {d side} {
 proc top {d} {dict with d {return [expr {$cy + $ry}]}}
 proc bot {d} {dict with d {return [expr {$cy - $ry}]}}
 
-# An inverter stage centred at x = cx: nfet n below, pfet p above; gate strap on the left, the
-# drains on an m2 bus between the two devices (returned: {xl ybus}), supply rails of width rw.
+# An inverter stage centred at x = cx: nfet n below, pfet p above; a narrow gate strap on the left
+# (x up to xl), the drains on an m2 bus between the two devices, both lean to keep the stage's input
+# and output light; returns {xl ybus ybot ytop}, the rails (of width rw) are the caller's.
 proc inverter {n p cx ybot rw} {
     set wn [expr {double([P $n W]) / [P $n nf]}]
     set wp [expr {double([P $p W]) / [P $p nf]}]
@@ -145,13 +148,13 @@ proc inverter {n p cx ybot rw} {
     set xl [expr {$cx - max([dict get $dn rx], [dict get $dp rx]) - 0.35}]
     gates $dn $xl
     gates $dp $xl
-    rect m1 [expr {$xl - 0.5}] [expr {[bot $dn] + 0.35}] $xl [expr {[top $dp] - 0.35}]
+    rect m1 [expr {$xl - 0.3}] [expr {[bot $dn] + 0.35}] $xl [expr {[top $dp] - 0.35}]
     sd $dn [expr {[bot $dn] - 0.1}] $yb
     sd $dp [expr {[top $dp] + 0.1}] $yb
     ringvia $dn bot
     ringvia $dp top
     set xd [expr {min([lindex [dict get $dn xs] 1], [lindex [dict get $dp xs] 1])}]
-    rect m2 [expr {$xd - 0.15}] [expr {$yb - 0.4}] [expr {$cx + max([dict get $dn rx], [dict get $dp rx])}] [expr {$yb + 0.4}]
+    rect m2 [expr {$xd - 0.15}] [expr {$yb - 0.25}] [expr {$cx + max([dict get $dn rx], [dict get $dp rx])}] [expr {$yb + 0.25}]
     return [list $xl $yb [bot $dn] [top $dp] $dn $dp]
 }
 
@@ -183,7 +186,7 @@ proc draw_sw {} {
     newcell sw
     set d [dev M1 0 0 viagb 100]
     set xl [expr {-[dict get $d rx] - 0.35}]
-    gates $d $xl
+    gates $d $xl 1
     rect m1 [expr {$xl - 1.0}] [expr {[bot $d] + 0.35}] $xl [expr {[top $d] - 0.35}]
     rect via1 [expr {$xl - 0.9}] -2 [expr {$xl - 0.1}] 2
     pin G m2 [expr {$xl - 1.0}] -2.1 $xl 2.1
@@ -261,9 +264,9 @@ proc draw_drv_out {} {
     set cx [expr {$gw - $rx - 2.0}]
     lassign [inverter $n $p $cx 1.0 $rw] xl yb ybot ytop
     if {$ytop + $rw > $uh - 1.5} {error "drv_out: the inverter is taller than a MIM slot"}
-    rect m1 [expr {$xl - 0.5}] 0 $xl [expr {$ybot + 0.5}]
-    pin IN m1 [expr {$xl - 0.5}] 0 $xl 0.8
-    pin G m2 [expr {$cx + $rx}] [expr {$yb - 0.4}] $gw [expr {$yb + 0.4}]
+    rect m1 [expr {$xl - 0.3}] 0 $xl [expr {$ybot + 0.5}]
+    pin IN m1 [expr {$xl - 0.3}] 0 $xl 0.8
+    pin G m2 [expr {$cx + $rx}] [expr {$yb - 0.25}] $gw [expr {$yb + 0.25}]
     set xs [expr {($ncol - 1) * $px}]
     pin VSS m2 [expr {$xs + 0.1}] [expr {$ybot - 0.13 - $rw}] $gw [expr {$ybot + 0.13}]
     set xv [expr {[lindex $cs $ncol-1 0] - $bw / 2}]
@@ -297,11 +300,11 @@ proc draw_drv_pre {} {
         set cx [expr {$x + 0.85 + $rx}]
         lassign [inverter $n $p $cx 0 $rw] xl yb ybot ytop_s
         if {$prev eq ""} {
-            pin IN m1 [expr {$xl - 0.5}] [expr {$yb - 0.4}] $xl [expr {$yb + 0.4}]
+            pin IN m1 [expr {$xl - 0.3}] [expr {$yb - 0.4}] $xl [expr {$yb + 0.4}]
         } else {
             lassign $prev xp yp
-            rect m2 $xp [expr {$yp - 0.4}] $xl [expr {$yp + 0.4}]
-            rect via1 [expr {$xl - 0.5}] [expr {$yp - 0.35}] $xl [expr {$yp + 0.35}]
+            rect m2 $xp [expr {$yp - 0.25}] $xl [expr {$yp + 0.25}]
+            rect via1 [expr {$xl - 0.28}] [expr {$yp - 0.13}] [expr {$xl - 0.02}] [expr {$yp + 0.13}]
         }
         set ytop [expr {max($ytop, $ytop_s)}]
         set out [lindex [nodes $n] 0]
@@ -311,7 +314,7 @@ proc draw_drv_pre {} {
         set in $out
     }
     set xend [expr {$x - 1.0}]
-    pin OUT m2 [lindex $prev 0] [expr {$yb - 0.4}] $xend [expr {$yb + 0.4}]
+    pin OUT m2 [lindex $prev 0] [expr {$yb - 0.25}] $xend [expr {$yb + 0.25}]
     set ytop [expr {$ytop + 0.13}]
     # rails: each stage's ring side, widened to the rail width
     foreach s $stages {
@@ -507,11 +510,14 @@ proc draw_bank {} {
     set uh [expr {$L + 0.4}]
     set y0 [expr {$ypad + 2.5}]
     set ya [expr {$y0 + $py + $uh / 2}]
-    set xr [expr {($n + 2) * $px}]
+    # the row's centre over the centre unit's own drop, so that the smallest bits' tracks are short
+    set x0 [expr {$xdrop($net([lindex $sl 0 0])) - ($n + 2) * $px / 2.0}]
+    set xr [expr {$x0 + ($n + 2) * $px}]
+    set xv [expr {max($x, $xr) + 1.2}]
     set first 1
     for {set r 0} {$r < 3} {incr r} {
         for {set j 0} {$j < $n + 2} {incr j} {
-            set bx [expr {($j + 0.5) * $px}]
+            set bx [expr {$x0 + ($j + 0.5) * $px}]
             set by [expr {$y0 + $r * $py + $uh / 2}]
             if {$first} {centre ${unit}_0 $bx $by; set first 0} else {
                 select cell ${unit}_0
@@ -530,31 +536,31 @@ proc draw_bank {} {
             lappend ux($b) [expr {$cr + 0.55}]
         }
     }
-    rect m3 0 $y0 $xr [expr {$y0 + $uh}]
-    rect m3 0 [expr {$y0 + 2 * $py}] $xr [expr {$y0 + 2 * $py + $uh}]
+    rect m3 $x0 $y0 $xr [expr {$y0 + $uh}]
+    rect m3 $x0 [expr {$y0 + 2 * $py}] $xr [expr {$y0 + 2 * $py + $uh}]
     foreach j [list 0 [expr {$n + 1}]] {
-        rect m3 [expr {($j + 0.5) * $px - $uw / 2}] $y0 [expr {($j + 0.5) * $px + $uw / 2}] [expr {$y0 + 2 * $py + $uh}]
+        rect m3 [expr {$x0 + ($j + 0.5) * $px - $uw / 2}] $y0 [expr {$x0 + ($j + 0.5) * $px + $uw / 2}] [expr {$y0 + 2 * $py + $uh}]
     }
     set i 0
     foreach b $tracks {
         set yt [expr {$ya + ($i - ([llength $tracks] - 1) / 2.0) * 0.7}]
         # each track only as long as its units and its drop need
-        set ends [lsort -real [concat $ux($b) [expr {$b eq "VSS" ? $xr + 1.2 : $xdrop($b)}]]]
+        set ends [lsort -real [concat $ux($b) [expr {$b eq "VSS" ? $xv : $xdrop($b)}]]]
         rect m2 [expr {[lindex $ends 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $ends end] + 0.3}] [expr {$yt + 0.2}]
         if {$b ne "VSS"} {
             via12h $xdrop($b) $yt
             rect m1 [expr {$xdrop($b) - 0.2}] $ypad [expr {$xdrop($b) + 0.2}] $yt
         } else {
-            via12h [expr {$xr + 1.2}] $yt
-            rect m1 [expr {$xr + 1.0}] 1.0 [expr {$xr + 1.4}] $yt
-            via12 [expr {$xr + 1.2}] 1.75
+            via12h $xv $yt
+            rect m1 [expr {$xv - 0.2}] 1.0 [expr {$xv + 0.2}] $yt
+            via12 $xv 1.75
         }
         incr i
     }
     set yd [expr {$ya + $L / 2.0 + 0.54}]
-    rect m4 0.5 $yd $xr [expr {$yd + 0.8}]
+    rect m4 [expr {$x0 + 0.5}] $yd $xr [expr {$yd + 0.8}]
     pin D m4 $xr $yd [expr {$xr + 2}] [expr {$yd + 0.8}]
-    pin VSS m2 0 1.0 [expr {max($x, $xr + 1.5)}] 2.5
+    pin VSS m2 [expr {min(0, $x0)}] 1.0 [expr {$xv + 0.5}] 2.5
     finish bank
 }
 
