@@ -192,7 +192,8 @@ proc draw_sw {} {
     pin G m2 [expr {$xl - 1.0}] -2.1 $xl 2.1
     set x0 [expr {[lindex [dict get $d xs] 0] - 0.3}]
     set x1 [expr {[lindex [dict get $d xs] end] + 0.3}]
-    # drain bus: peak drain current about 25 mA; 4 um of m2 under 4 um of m3 (via2 between)
+    # drain bus for the drain's 25 mA peak: 4 um of m2 under 4 um of m3 (via2 between), about
+    # 3 mA/um in each at the peak; each drain stripe (m1, and m2 on its upper half) carries a fifth
     set yd [expr {[top $d] + 0.5}]
     sd $d [expr {[bot $d] - 0.1}] [expr {$yd + 1}] 1
     rect m2 $x0 $yd $x1 [expr {$yd + 4}]
