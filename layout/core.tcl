@@ -1,0 +1,569 @@
+# AUTERN core layout: the switch (sw), the final driver stages (drv_pre, drv_out) and the shunt bank
+# (bank), each a leaf cell of the kit's own Magic device generators, wired here by hand.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# Every device size (W, L, nf, m, MF, a resistor's L) is read from build/netlist/CELL.spice, the
+# netlist of cells/CELL.sch, so a size is set in one place. Units are um. Writes build/gds/CELL.gds.
+# CORE_CELLS (environment) limits the run to some cells.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cells {sw drv_out drv_pre bank}
+if {[info exists env(CORE_CELLS)]} {set cells $env(CORE_CELLS)}
+file mkdir $root/build/gds
+
+# ---- the netlist: devs(NAME) = {nodes model params}, numeric params only; order = names as listed
+proc readnet {cell} {
+    global root devs order
+    array unset devs
+    set order {}
+    set f [open $root/build/netlist/$cell.spice]
+    set txt [read $f]
+    close $f
+    regsub -all {\n\+} $txt { } txt
+    foreach line [split $txt \n] {
+        if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+        set nodes {}
+        set model ""
+        set pars [dict create]
+        foreach t [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^sky130_fd_pr__(\S+)$} $t -> model]} continue
+            if {$model eq ""} {lappend nodes $t} elseif {[regexp {^(\w+)=([-+0-9.eE]+)$} $t -> k v]} {
+                dict set pars $k $v
+            }
+        }
+        set devs($name) [list $nodes $model $pars]
+        lappend order $name
+    }
+}
+proc P {name key} {global devs; return [dict get [lindex $devs($name) 2] $key]}
+proc nodes {name} {global devs; return [lindex $devs($name) 0]}
+proc model {name} {global devs; return [lindex $devs($name) 1]}
+# the device of a model (a glob pattern) whose terminal number i is on net
+proc find {mod i net} {
+    global order
+    foreach d $order {if {[string match $mod [model $d]] && [lindex [nodes $d] $i] eq $net} {return $d}}
+    error "no $mod with terminal $i on $net"
+}
+
+# ---- drawing: coordinates in um, snapped to the 5 nm grid
+proc g {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \
+        [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+# place the selected instance with its bounding-box centre at (cx, cy)
+proc centre {inst cx cy} {
+    select cell $inst
+    lassign [box values] a b c d
+    move to [g [expr {$cx - [magic::i2u [expr {($c - $a) / 2.0}]]}]]um \
+        [g [expr {$cy - [magic::i2u [expr {($d - $b) / 2.0}]]}]]um
+    select clear
+}
+
+# A MOS device from the netlist, every finger's gate contacted at both ends, in its own guard ring.
+# The offsets are the kit generator's (sky130A.tcl, mos_draw), beyond the finger's half width h
+# (y) or the outer source/drain stripe (x): gate pad inner edge, gate bus outer edge (kept 0.14 from
+# the ring's metal), guard-ring centre in y and in x, and the least gate pitch of multi-finger
+# devices (the generator's min_effl): S/D stripes lie at a pitch of max(L, that) + 0.29.
+array set K {
+    nfet_g5v0d10v5 {0.16 0.65 0.965 0.67 0}
+    pfet_g5v0d10v5 {0.205 0.70 1.01 0.67 0}
+    nfet_01v8      {0.16 0.50 0.785 0.57 0.185}
+    pfet_01v8      {0.205 0.55 0.83 0.57 0.19}
+}
+proc dev {name cx cy args} {
+    global K
+    set L [P $name L]
+    set nf [P $name nf]
+    set wf [expr {double([P $name W]) / $nf}]
+    set mod [model $name]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$mod $name w $wf l $L nf $nf m [P $name m] \
+        guard 1 topc 1 botc 1 {*}$args
+    centre $name $cx $cy
+    lassign $K($mod) gpi gbo ry rx effl
+    set p [expr {($nf > 1 ? max($L, $effl) : $L) + 0.29}]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$cx + ($k - $nf / 2.0) * $p}]}
+    set h [expr {$wf / 2.0}]
+    return [dict create cx $cx cy $cy h $h L $L nf $nf p $p xs $xs gpi $gpi gbo $gbo \
+                ry [expr {$h + $ry}] rx [expr {$nf / 2.0 * $p + $rx}]]
+}
+# S/D stripes: a via1 along each, and an m2 strap from it to y = ys (sources: even stripes, the
+# outer ones included) or y = yd (drains: odd stripes, each shared by two fingers). With half = 1
+# each stripe is strapped only on the half that faces its rail, so that no m2 drain strap runs
+# beside a source strap (less drain capacitance, at a little more m1 resistance on the far half).
+proc sd {d ys yd {half 0} {w2 0.3}} {
+    dict with d {
+        set k 0
+        foreach x $xs {
+            set to [expr {$k % 2 ? $yd : $ys}]
+            set up [expr {$to > $cy}]
+            set y1 [expr {$half && $up ? $cy + 0.2 : $cy - $h}]
+            set y2 [expr {$half && !$up ? $cy - 0.2 : $cy + $h}]
+            rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+            rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+            rect m2 [expr {$x - $w2 / 2}] [expr {$up ? $y1 : $y2}] [expr {$x + $w2 / 2}] $to
+            incr k
+        }
+    }
+}
+# m1 buses over the gate pads at both ends, out to x = xs (where a strap joins them, either side):
+# as high as the pads, or with wide = 1 (the switch's bus) out to 0.14 from the ring's metal
+proc gates {d xs_ {wide 0}} {
+    dict with d {
+        set xa [expr {min($xs_, [lindex $xs 0] + 0.165)}]
+        set xb [expr {max($xs_, [lindex $xs end] - 0.165)}]
+        set yo [expr {$wide ? $gbo : $gpi + 0.23}]
+        rect m1 $xa [expr {$cy + $h + $gpi}] $xb [expr {$cy + $h + $yo}]
+        rect m1 $xa [expr {$cy - $h - $gpi}] $xb [expr {$cy - $h - $yo}]
+    }
+}
+# a via1 strip, with its m2, on the guard ring's metal side (drawn by the generator with viagt/viagb 100)
+proc ringvia {d side} {
+    dict with d {
+        set y [expr {$side eq "top" ? $cy + $ry : $cy - $ry}]
+        rect m1 [expr {$cx - $rx + 0.34}] [expr {$y - 0.13}] [expr {$cx + $rx - 0.34}] [expr {$y + 0.13}]
+        rect via1 [expr {$cx - $rx + 0.4}] [expr {$y - 0.13}] [expr {$cx + $rx - 0.4}] [expr {$y + 0.13}]
+        rect m2 [expr {$cx - $rx + 0.34}] [expr {$y - 0.2}] [expr {$cx + $rx - 0.34}] [expr {$y + 0.2}]
+    }
+}
+proc top {d} {dict with d {return [expr {$cy + $ry}]}}
+proc bot {d} {dict with d {return [expr {$cy - $ry}]}}
+
+# An inverter stage centred at x = cx: nfet n below, pfet p above; a narrow gate strap on the left
+# (x up to xl), the drains on an m2 bus between the two devices, both lean to keep the stage's input
+# and output light; returns {xl ybus ybot ytop}, the rails (of width rw) are the caller's.
+proc inverter {n p cx ybot rw} {
+    set wn [expr {double([P $n W]) / [P $n nf]}]
+    set wp [expr {double([P $p W]) / [P $p nf]}]
+    set dn [dev $n $cx [expr {$ybot + $rw + 0.2 + $wn / 2 + 0.965}] viagb 100]
+    set yb [expr {[top $dn] + 1.3}]
+    set dp [dev $p $cx [expr {$yb + 1.3 + $wp / 2 + 1.01}] viagt 100]
+    set xl [expr {$cx - max([dict get $dn rx], [dict get $dp rx]) - 0.35}]
+    gates $dn $xl
+    gates $dp $xl
+    rect m1 [expr {$xl - 0.3}] [expr {[bot $dn] + 0.35}] $xl [expr {[top $dp] - 0.35}]
+    sd $dn [expr {[bot $dn] - 0.1}] $yb
+    sd $dp [expr {[top $dp] + 0.1}] $yb
+    ringvia $dn bot
+    ringvia $dp top
+    set xd [expr {min([lindex [dict get $dn xs] 1], [lindex [dict get $dp xs] 1])}]
+    rect m2 [expr {$xd - 0.15}] [expr {$yb - 0.25}] [expr {$cx + max([dict get $dn rx], [dict get $dp rx])}] [expr {$yb + 0.25}]
+    return [list $xl $yb [bot $dn] [top $dp] $dn $dp]
+}
+
+# a new empty cell (created first, so that no cell of that name on Magic's search path is read)
+proc newcell {name} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+# write the GDS first: Magic's full DRC rules load a CIF style that leaves the resistor implant
+# (RPM) out of any GDS written after them
+proc finish {name} {
+    global root
+    gds write $root/build/gds/$name.gds
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {puts "DRC $name: $why ([llength $boxes]) [lrange $boxes 0 3]"; incr n [llength $boxes]}
+    puts "CELL $name: Magic DRC errors $n"
+}
+
+# ---- sw: the switch. One row of fingers; sources (outer stripes too) down to the VSS bus, drains
+# up over the gate bus to the drain bus (m2 and m3); gate pads at both ends of every finger on one
+# gate bus closed by a strap on the left, where drv_out drives it (port G).
+proc draw_sw {} {
+    readnet sw
+    newcell sw
+    set d [dev M1 0 0 viagb 100]
+    set xl [expr {-[dict get $d rx] - 0.35}]
+    gates $d $xl 1
+    rect m1 [expr {$xl - 1.0}] [expr {[bot $d] + 0.35}] $xl [expr {[top $d] - 0.35}]
+    rect via1 [expr {$xl - 0.9}] -2 [expr {$xl - 0.1}] 2
+    pin G m2 [expr {$xl - 1.0}] -2.1 $xl 2.1
+    set x0 [expr {[lindex [dict get $d xs] 0] - 0.3}]
+    set x1 [expr {[lindex [dict get $d xs] end] + 0.3}]
+    # drain bus for the drain's 25 mA peak: 4 um of m2 under 4 um of m3 (via2 between), about
+    # 3 mA/um in each at the peak; each drain stripe (m1, and m2 on its upper half) carries a fifth
+    set yd [expr {[top $d] + 0.5}]
+    sd $d [expr {[bot $d] - 0.1}] [expr {$yd + 1}] 1
+    rect m2 $x0 $yd $x1 [expr {$yd + 4}]
+    rect via2 [expr {$x0 + 0.1}] [expr {$yd + 0.1}] [expr {$x1 - 0.1}] [expr {$yd + 3.9}]
+    pin D m3 $x0 $yd $x1 [expr {$yd + 4}]
+    ringvia $d bot
+    pin VSS m2 [expr {-[dict get $d rx]}] [expr {[bot $d] - 2.13}] [dict get $d rx] [expr {[bot $d] + 0.13}]
+    finish sw
+}
+
+# MIM units of a netlist capacitor, in rows of ncol from the top row down, lower-left corner at
+# (x0, y0) and gap between rows: one generated cell, copied. The generator's unit: bottom plate m3
+# of (W + 1.86) x (L + 0.4), capm centred 0.73 left of it, top plate m4 inset 0.195 from capm, the
+# bottom plate's own m4 strip at its right. Returns the units' capm centres.
+proc mims {name count ncol x0 y0 {gap 1.0}} {
+    set w [P $name W]
+    set l [P $name L]
+    set px [expr {$w + 1.86}]
+    set py [expr {$l + 0.4 + $gap}]
+    set nrow [expr {($count + $ncol - 1) / $ncol}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_0 w $w l $l
+    set cs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set bx [expr {$x0 + ($i % $ncol) * $px + $px / 2}]
+        set by [expr {$y0 + ($nrow - 1 - $i / $ncol) * $py + ($l + 0.4) / 2}]
+        if {$i == 0} {centre ${name}_0 $bx $by} else {
+            select cell ${name}_0
+            lassign [box values] a b c d
+            copy to [g [expr {$bx - $px / 2}]]um [g [expr {$by - ($l + 0.4) / 2}]]um
+            select clear
+        }
+        lappend cs [list [expr {$bx - 0.73}] $by]
+    }
+    return $cs
+}
+
+# ---- drv_out: the last inverter beside its VDDG decoupling. The MIM units (top plate VDDG, bottom
+# plate VSS) fill a grid but its bottom-right slot, where the inverter sits; their bottom plates
+# share one m3 sheet, their top plates join on m4 bars above the grid and come down the last column
+# to the inverter's VDDG rail. G (to the switch's strap) leaves on the right, IN at the bottom.
+proc draw_drv_out {} {
+    readnet drv_out
+    newcell drv_out
+    set c [find cap_mim_m3_1 0 VDDG]
+    set w [P $c W]
+    set l [P $c L]
+    set m [P $c m]
+    set ncol [expr {int(ceil(sqrt($m + 1)))}]
+    set nrow [expr {($m + $ncol) / $ncol}]
+    set cs [mims $c $m $ncol 0 0]
+    set px [expr {$w + 1.86}]
+    set uh [expr {$l + 0.4}]
+    set gw [expr {$ncol * $px}]
+    set gh [expr {$nrow * ($l + 1.4) - 1.0}]
+    rect m3 0 $uh $gw $gh
+    rect m3 0 0 [expr {($ncol - 1) * $px}] $uh
+    set bw [expr {min($w / 2.0, 6.0)}]
+    foreach xy $cs {
+        lassign $xy x y
+        rect m4 [expr {$x - $bw / 2}] $y [expr {$x + $bw / 2}] [expr {$gh + 2.5}]
+    }
+    rect m4 [expr {[lindex $cs 0 0] - $bw / 2}] [expr {$gh + 0.5}] [expr {[lindex $cs $ncol-1 0] + $bw / 2}] [expr {$gh + 2.5}]
+    # the inverter in the bottom-right slot
+    set n [find nfet_g5v0d10v5 0 G]
+    set p [find pfet_g5v0d10v5 0 G]
+    set rw 1.5
+    set rx [expr {max([P $n nf] / 2.0 * ([P $n L] + 0.29), [P $p nf] / 2.0 * ([P $p L] + 0.29)) + 0.67}]
+    set cx [expr {$gw - $rx - 2.0}]
+    lassign [inverter $n $p $cx 1.0 $rw] xl yb ybot ytop
+    if {$ytop + $rw > $uh - 1.5} {error "drv_out: the inverter is taller than a MIM slot"}
+    rect m1 [expr {$xl - 0.3}] 0 $xl [expr {$ybot + 0.5}]
+    pin IN m1 [expr {$xl - 0.3}] 0 $xl 0.8
+    pin G m2 [expr {$cx + $rx}] [expr {$yb - 0.25}] $gw [expr {$yb + 0.25}]
+    set xs [expr {($ncol - 1) * $px}]
+    pin VSS m2 [expr {$xs + 0.1}] [expr {$ybot - 0.13 - $rw}] $gw [expr {$ybot + 0.13}]
+    set xv [expr {[lindex $cs $ncol-1 0] - $bw / 2}]
+    pin VDDG m2 $xv [expr {$ytop - 0.13}] $gw [expr {$ytop + 0.13 + $rw}]
+    # VSS: a tab of the bottom-plate sheet onto the VSS rail
+    rect m3 [expr {$xs - 1}] [expr {$ybot - 0.13 - $rw}] [expr {$xs + 2.5}] [expr {$ybot + 0.13}]
+    rect via2 [expr {$xs + 0.3}] [expr {$ybot - 0.03 - $rw}] [expr {$xs + 2.4}] [expr {$ybot + 0.03}]
+    # VDDG: the last column's bar down to the rail (via3, m3, via2)
+    rect m4 $xv [expr {$ytop - 0.13}] [expr {$xv + $bw}] [lindex $cs $ncol-1 1]
+    rect m3 $xv [expr {$ytop - 0.13}] [expr {$xv + $bw}] [expr {$ytop + 0.13 + $rw}]
+    rect via3 [expr {$xv + 0.1}] [expr {$ytop - 0.03}] [expr {$xv + $bw / 2 - 0.2}] [expr {$ytop + 0.03 + $rw}]
+    rect via2 [expr {$xv + $bw / 2 + 0.2}] [expr {$ytop - 0.03}] [expr {$xv + $bw - 0.1}] [expr {$ytop + 0.03 + $rw}]
+    finish drv_out
+}
+
+# ---- drv_pre: the chain of tapered inverters, IN -> o1 -> o2 ... -> OUT, read from the netlist
+# (each stage is the nfet and pfet whose gates share the stage's input). Stages side by side on
+# common rails, VSS below and VDDG above; each stage's output bus runs right to the next one's strap.
+proc draw_drv_pre {} {
+    readnet drv_pre
+    newcell drv_pre
+    set in IN
+    set x 0
+    set rw 1.0
+    set prev {}
+    set ytop 0
+    while {$in ne "OUT"} {
+        set n [find nfet_g5v0d10v5 1 $in]
+        set p [find pfet_g5v0d10v5 1 $in]
+        set rx [expr {max(([P $n nf] / 2.0) * ([P $n L] + 0.29), ([P $p nf] / 2.0) * ([P $p L] + 0.29)) + 0.67}]
+        set cx [expr {$x + 0.85 + $rx}]
+        lassign [inverter $n $p $cx 0 $rw] xl yb ybot ytop_s
+        if {$prev eq ""} {
+            pin IN m1 [expr {$xl - 0.3}] [expr {$yb - 0.4}] $xl [expr {$yb + 0.4}]
+        } else {
+            lassign $prev xp yp
+            rect m2 $xp [expr {$yp - 0.25}] $xl [expr {$yp + 0.25}]
+            rect via1 [expr {$xl - 0.28}] [expr {$yp - 0.13}] [expr {$xl - 0.02}] [expr {$yp + 0.13}]
+        }
+        set ytop [expr {max($ytop, $ytop_s)}]
+        set out [lindex [nodes $n] 0]
+        set prev [list [expr {$cx + $rx}] $yb]
+        lappend stages [list $cx $rx $ybot $ytop_s]
+        set x [expr {$cx + $rx + 2.2}]   ;# HV n-wells 2 um apart (nwell.8)
+        set in $out
+    }
+    set xend [expr {$x - 1.0}]
+    pin OUT m2 [lindex $prev 0] [expr {$yb - 0.25}] $xend [expr {$yb + 0.25}]
+    set ytop [expr {$ytop + 0.13}]
+    # rails: each stage's ring side, widened to the rail width
+    foreach s $stages {
+        lassign $s cx rx ybot ytop_s
+        rect m2 [expr {$cx - $rx}] [expr {$ybot - 0.13 - $rw}] [expr {$cx + $rx}] [expr {$ybot + 0.13}]
+        rect m2 [expr {$cx - $rx}] [expr {$ytop_s - 0.13}] [expr {$cx + $rx}] $ytop
+    }
+    set yv [expr {[lindex $stages 0 2] - 0.13}]
+    pin VSS m2 0 [expr {$yv - $rw}] $xend $yv
+    pin VDDG m2 0 $ytop $xend [expr {$ytop + $rw}]
+    finish drv_pre
+}
+
+# ---- bank: the binary MIM bank. Every unit is the netlist's one MIM size, in one row: bit 0 at the
+# centre, the other bits and the fixed part in mirrored pairs spread outwards, a ring of dummy
+# units (both plates on VSS) around the row. Bottom plates drop on via2 to one m2 track per net
+# under the row; top plates rise on m4 to the drain bar above it (port D, right). Below the array,
+# one column a bit, left to right: pass pfet, TRIM strap, g5v0d10v5 switch (drain bus = BPk), bias
+# resistor in series segments; VL's follower and its MOS capacitor on the left.
+proc via12 {x y} {rect m1 [expr {$x - 0.16}] [expr {$y - 0.33}] [expr {$x + 0.16}] [expr {$y + 0.33}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.27}]}
+proc via12h {x y} {rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+proc via23 {x y} {rect m2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]}
+proc draw_bank {} {
+    global order
+    readnet bank
+    newcell bank
+    # units per bottom-plate net, from the MIMs' m; all must be the one unit size
+    set nets {}
+    foreach d $order {
+        if {[model $d] ne "cap_mim_m3_1"} continue
+        lassign [nodes $d] top bp
+        if {![info exists W]} {set W [P $d W]; set L [P $d L]; set unit $d}
+        if {$top ne "D" || [P $d W] != $W || [P $d L] != $L} {error "bank: $d is no unit on D"}
+        set cnt($bp) [P $d m]
+        lappend nets $bp
+    }
+    # tracks under the row: VSS in the middle, so that the long ones of the largest bits do not
+    # run beside each other
+    set lft {}
+    set rgt {}
+    set i 0
+    foreach b [lsort -decreasing [lsearch -all -inline -not $nets VSS]] {
+        if {$i % 2} {set rgt [concat $b $rgt]} else {lappend lft $b}
+        incr i
+    }
+    set tracks [concat $lft VSS $rgt]
+    set n 0
+    foreach b $nets {incr n $cnt($b)}
+    # slots centre outwards; odd counts take the centre, then pairs, each net's spread evenly
+    set c [expr {($n - 1) / 2.0}]
+    set sl {}
+    for {set i 0} {$i < $n} {incr i} {lappend sl [list $i [expr {abs($i - $c) + ($i > $c ? 0.001 : 0)}]]}
+    set sl [lsort -real -index 1 $sl]
+    set k 0
+    foreach b $nets {if {$cnt($b) % 2} {set net([lindex $sl $k 0]) $b; incr k}; set left($b) [expr {$cnt($b) / 2}]}
+    while {$k < $n} {
+        set best ""
+        foreach b $nets {
+            if {$left($b) == 0} continue
+            set f [expr {double($left($b)) / ($cnt($b) / 2)}]
+            if {$best eq "" || $f > $bf} {set best $b; set bf $f}
+        }
+        set net([lindex $sl $k 0]) $best
+        set net([lindex $sl [expr {$k + 1}] 0]) $best
+        incr left($best) -1
+        incr k 2
+    }
+    # ---- the columns below the array: y of the bottom rail, resistor pads, VL track
+    # the bit switches, widest at the ends and the smallest in the middle, under the row's centre
+    set sws {}
+    foreach d $order {if {[model $d] eq "nfet_g5v0d10v5"} {lappend sws [list $d [P $d W]]}}
+    set lft {}
+    set rgt {}
+    set i 0
+    foreach e [lsort -real -decreasing -index 1 $sws] {
+        if {$i % 2} {lappend lft [lindex $e 0]} else {set rgt [concat [lindex $e 0] $rgt]}
+        incr i
+    }
+    set rows [concat $lft $rgt]
+    set x 0.5
+    # VL: the follower (drain and gate at VDDL) and the MOS capacitor (gate VL) on the left
+    set mcl [find nfet_01v8 0 VSS]
+    set mlv [find nfet_01v8 2 VL]
+    set r0 [find res_xhigh_po_* 1 [lindex [nodes [lindex $rows 0]] 0]]
+    set lseg [expr {double([P $r0 L]) / (2 * max(1, round([P $r0 L] / 60.0)))}]
+    set ypad [expr {3.0 + 2 * ($lseg / 2 + 2.645) - 0.595 - 0.4}]
+    set wcl [expr {double([P $mcl W])}]
+    set dc [dev $mcl [expr {$x + ([P $mcl L] + 0.29) / 2 + 0.57}] [expr {3.0 + $wcl / 2 + 0.785}] viagb 100]
+    set xs1 [expr {[dict get $dc cx] + [dict get $dc rx] + 0.35}]
+    gates $dc [expr {$xs1 + 0.25}]
+    sd $dc 1.5 1.5
+    ringvia $dc bot
+    rect m2 [expr {[dict get $dc cx] - 1}] 1.0 [expr {[dict get $dc cx] + 1}] [bot $dc]
+    # the VL track sits under the pass pfets, which sit beside the switches
+    set m0 [lindex $rows end]
+    set hm [expr {double([P $m0 W]) / [P $m0 nf] / 2}]
+    set cym [expr {$ypad - 1.0 - $hm - 0.965}]
+    set yvl [expr {$cym - $hm - 2.5}]
+    rect m1 $xs1 [expr {[bot $dc] + 0.35}] [expr {$xs1 + 0.5}] $yvl
+    via12 [expr {$xs1 + 0.25}] $yvl
+    via23 [expr {$xs1 + 0.25}] $yvl
+    set dl [dev $mlv [expr {$xs1 + 2.5 + [dict get $dc p]}] [expr {$yvl - 3.0}] viagb 100]
+    set xs2 [expr {[dict get $dl cx] + [dict get $dl rx] + 0.35}]
+    gates $dl [expr {$xs2 + 0.25}]
+    sd $dl $yvl [expr {$yvl + 1.5}]
+    via23 [lindex [dict get $dl xs] 0] $yvl
+    rect m1 $xs2 [expr {[bot $dl] + 0.35}] [expr {$xs2 + 0.5}] [expr {$yvl + 1.8}]
+    via12 [expr {$xs2 + 0.25}] [expr {$yvl + 1.5}]
+    pin VDDL m2 [expr {[lindex [dict get $dl xs] 1] - 0.3}] [expr {$yvl + 1.2}] [expr {$xs2 + 0.5}] [expr {$yvl + 1.8}]
+    ringvia $dl bot
+    rect m2 [expr {[dict get $dl cx] - 0.5}] 1.0 [expr {[dict get $dl cx] + 0.5}] [bot $dl]
+    set x [expr {$xs2 + 2.5}]
+    # one column a bit
+    foreach m $rows {
+        set bp [lindex [nodes $m] 0]
+        set trim [lindex [nodes $m] 1]
+        set mp [find pfet_01v8 1 $trim]
+        set r [find res_xhigh_po_* 1 $bp]
+        set tb [lindex [nodes $mp] 0]
+        # pass pfet (body and source VL), then the TRIM strap, the switch, the resistor
+        set wp [expr {double([P $mp W]) / [P $mp nf]}]
+        set rxp [expr {([P $mp nf] / 2.0) * (([P $mp nf] > 1 ? max([P $mp L], 0.19) : [P $mp L]) + 0.29) + 0.57}]
+        set dp [dev $mp [expr {$x + $rxp + 0.3}] $cym viagb 100]
+        set xl [expr {$x + 2 * $rxp + 0.3 + 2.5}]
+        set rxm [expr {([P $m nf] / 2.0) * ([P $m L] + 0.29) + 0.67}]
+        set dm [dev $m [expr {$xl + 0.35 + $rxm + 0.5}] $cym viagb 100]
+        gates $dm [expr {$xl + 0.25}]
+        gates $dp [expr {$xl + 0.25}]
+        rect m1 $xl 0 [expr {$xl + 0.5}] [expr {max([top $dm], [top $dp]) - 0.35}]
+        pin $trim m1 $xl 0 [expr {$xl + 0.5}] 0.8
+        # switch: sources to its VSS rail and on down to the bottom rail, drains up to the BP bus
+        sd $dm [expr {[bot $dm] - 0.1}] $ypad [expr {$hm >= 1.0}]
+        ringvia $dm bot
+        set cx [dict get $dm cx]
+        set rx [dict get $dm rx]
+        rect m2 [expr {$cx - $rx}] [expr {[bot $dm] - 1.13}] [expr {$cx + $rx}] [expr {[bot $dm] + 0.13}]
+        rect m2 [expr {$cx - 0.5}] 1.0 [expr {$cx + 0.5}] [bot $dm]
+        # resistor: segments in series, both ends at the top (A = BPk, B = TBk)
+        set mod [model $r]
+        set w [string map {p .} [string range $mod end-3 end]]
+        set ns [expr {2 * max(1, round([P $r L] / 60.0))}]
+        set pr [expr {$w + 0.48}]
+        set rxr [expr {$ns * $w / 2 + ($ns - 1) * 0.24 + 0.565}]
+        set cr [expr {$cx + $rx + 1.5 + $rxr}]
+        set cyr [expr {3.0 + $lseg / 2 + 2.645}]
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$mod $r l $lseg nx $ns viagb 100
+        centre $r $cr $cyr
+        for {set j 0} {$j < $ns} {incr j} {lappend rxs [expr {$cr + ($j - ($ns - 1) / 2.0) * $pr}]}
+        for {set j 0} {$j < $ns - 1} {incr j} {
+            set y [expr {$j % 2 ? $cyr + $lseg / 2 + 0.2 : $cyr - $lseg / 2 - 0.2}]
+            rect m1 [lindex $rxs $j] $y [lindex $rxs [expr {$j + 1}]] [expr {$j % 2 ? $y + 0.6 : $y - 0.6}]
+        }
+        set xa [lindex $rxs 0]
+        set xb [lindex $rxs end]
+        unset rxs
+        ringvia [dict create cx $cr cy $cyr rx $rxr ry [expr {$lseg / 2 + 2.645}]] bot
+        rect m2 [expr {$cr - 0.5}] 1.0 [expr {$cr + 0.5}] 3.13
+        via12 $xa $ypad
+        via12 $xb $ypad
+        set xd1 [lindex [dict get $dm xs] 1]
+        rect m2 [expr {$xd1 - 0.15}] [expr {$ypad - 0.4}] [expr {$xa + 0.2}] [expr {$ypad + 0.4}]
+        set xdrop($bp) [expr {($xd1 + $xa) / 2}]
+        via12 $xdrop($bp) $ypad
+        # TB: resistor end B up to m3, left over the switch to the pass pfet's drain
+        rect m2 [expr {$xb - 0.2}] [expr {$ypad - 0.33}] [expr {$xb + 0.2}] [expr {$ypad + 1.3}]
+        rect via2 [expr {$xb - 0.15}] [expr {$ypad + 0.75}] [expr {$xb + 0.15}] [expr {$ypad + 1.15}]
+        set xpd [lindex [dict get $dp xs] 1]
+        set ypb [expr {[top $dp] + 0.5}]
+        sd $dp [expr {[bot $dp] - 0.1}] $ypb
+        rect m2 [expr {$xpd - 0.3}] [expr {$ypb - 0.3}] [expr {[lindex [dict get $dp xs] end] + 0.3}] [expr {$ypb + 0.3}]
+        via23 $xpd $ypb
+        rect m3 [expr {$xpd - 0.25}] [expr {$ypb - 0.25}] [expr {$xpd + 0.25}] [expr {$ypad + 1.2}]
+        rect m3 [expr {$xpd - 0.25}] [expr {$ypad + 0.7}] [expr {$xb + 0.25}] [expr {$ypad + 1.2}]
+        # VL: the pfet's ring and sources, down to the VL track
+        ringvia $dp bot
+        set cxp [dict get $dp cx]
+        rect m2 [expr {$cxp - [dict get $dp rx]}] [expr {[bot $dp] - 0.73}] [expr {$cxp + [dict get $dp rx]}] [expr {[bot $dp] + 0.13}]
+        rect m2 [expr {$cxp - 0.25}] $yvl [expr {$cxp + 0.25}] [bot $dp]
+        via23 $cxp $yvl
+        set x [expr {$cr + $rxr + 2.0}]
+    }
+    rect m3 $xs1 [expr {$yvl - 0.3}] [expr {$cxp + 0.5}] [expr {$yvl + 0.3}]
+    # ---- the array: rows 0 (dummies), 1 (end dummies and the n units), 2 (dummies)
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${unit}_0 w $W l $L
+    set px [expr {$W + 3.06}]   ;# capm 1.34 from another net's m3 (capm.11)
+    set py [expr {$L + 1.9}]
+    set uw [expr {$W + 1.86}]
+    set uh [expr {$L + 0.4}]
+    set y0 [expr {$ypad + 2.5}]
+    set ya [expr {$y0 + $py + $uh / 2}]
+    # the row's centre over the centre unit's own drop, so that the smallest bits' tracks are short
+    set x0 [expr {$xdrop($net([lindex $sl 0 0])) - ($n + 2) * $px / 2.0}]
+    set xr [expr {$x0 + ($n + 2) * $px}]
+    set xv [expr {max($x, $xr) + 1.2}]
+    set first 1
+    for {set r 0} {$r < 3} {incr r} {
+        for {set j 0} {$j < $n + 2} {incr j} {
+            set bx [expr {$x0 + ($j + 0.5) * $px}]
+            set by [expr {$y0 + $r * $py + $uh / 2}]
+            if {$first} {centre ${unit}_0 $bx $by; set first 0} else {
+                select cell ${unit}_0
+                copy to [g [expr {$bx - $uw / 2}]]um [g [expr {$by - $uh / 2}]]um
+                select clear
+            }
+            set cr [expr {$bx - 0.73 + $W / 2.0}]
+            if {$r != 1 || $j == 0 || $j == $n + 1} {
+                rect m4 [expr {$cr - 0.5}] [expr {$by - 0.5}] [expr {$cr + 1.4}] [expr {$by + 0.5}]
+                if {$r == 1 && $j == 0} {set b VSS} else continue
+            } else {
+                set b $net([expr {$j - 1}])
+                rect m4 [expr {$bx - 1.23}] [expr {$by + $L / 2.0 - 0.3}] [expr {$bx - 0.23}] [expr {$ya + $L / 2.0 + 1.0}]
+            }
+            via23 [expr {$cr + 0.55}] [expr {$ya + ([lsearch $tracks $b] - ([llength $tracks] - 1) / 2.0) * 0.7}]
+            lappend ux($b) [expr {$cr + 0.55}]
+        }
+    }
+    rect m3 $x0 $y0 $xr [expr {$y0 + $uh}]
+    rect m3 $x0 [expr {$y0 + 2 * $py}] $xr [expr {$y0 + 2 * $py + $uh}]
+    foreach j [list 0 [expr {$n + 1}]] {
+        rect m3 [expr {$x0 + ($j + 0.5) * $px - $uw / 2}] $y0 [expr {$x0 + ($j + 0.5) * $px + $uw / 2}] [expr {$y0 + 2 * $py + $uh}]
+    }
+    set i 0
+    foreach b $tracks {
+        set yt [expr {$ya + ($i - ([llength $tracks] - 1) / 2.0) * 0.7}]
+        # each track only as long as its units and its drop need
+        set ends [lsort -real [concat $ux($b) [expr {$b eq "VSS" ? $xv : $xdrop($b)}]]]
+        rect m2 [expr {[lindex $ends 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $ends end] + 0.3}] [expr {$yt + 0.2}]
+        if {$b ne "VSS"} {
+            via12h $xdrop($b) $yt
+            rect m1 [expr {$xdrop($b) - 0.2}] $ypad [expr {$xdrop($b) + 0.2}] $yt
+        } else {
+            via12h $xv $yt
+            rect m1 [expr {$xv - 0.2}] 1.0 [expr {$xv + 0.2}] $yt
+            via12 $xv 1.75
+        }
+        incr i
+    }
+    set yd [expr {$ya + $L / 2.0 + 0.54}]
+    rect m4 [expr {$x0 + 0.5}] $yd $xr [expr {$yd + 0.8}]
+    pin D m4 $xr $yd [expr {$xr + 2}] [expr {$yd + 0.8}]
+    pin VSS m2 [expr {min(0, $x0)}] 1.0 [expr {$xv + 0.5}] 2.5
+    finish bank
+}
+
+if {[catch {foreach c $cells {draw_$c}} err]} {puts "LAYOUT ERROR: $err\n$errorInfo"}
+quit -noprompt
