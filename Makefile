@@ -36,7 +36,7 @@ $(NETDIR)/%.spice: cells/%.sch
 	    -o $(CURDIR)/$(NETDIR) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/autern.toml pa --corner tt
 
 test: netlists
@@ -45,10 +45,10 @@ test: netlists
 sizing:
 	$(PYTHON) model/sizing.py --report model/sizing_report.md
 
-sweep-trim: netlists
+sweep-trim: netlists layout
 	signoff sim signoff/autern.toml trim --corner tt -D trim_args="--all --table $(CURDIR)/docs/trim-sweep.md"
 
-plots: netlists
+plots: netlists layout
 	signoff sim signoff/autern.toml pa --corner tt --out build/plots
 	$(PYTHON) model/plot_pa.py build/plots/spec/pa/tt docs/pa_tt.png \
 	    --label "AUTERN at tt (0.8 V drain, 27 C), schematic, pa bench: last 3 cycles"
@@ -70,7 +70,7 @@ layout-plot:
 	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds: make layout first"; exit 1; }; done
 	$${PYTHON_EXE:-python3} layout/plot.py docs/layout.png $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/autern.toml
 
 clean:

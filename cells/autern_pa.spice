@@ -14,15 +14,19 @@ Xpre  Y YB VDDG VSS drv_pre
 Xout  YB G VDDG VSS drv_out
 Xsw   DRAIN G VSS sw
 Xbank DRAIN TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL bank
-* Estimated wire loads (metal over field, about 0.1 fF/um plus fringe):
-* short local nets inside the driver row, 10-30 um
+* Wire loads of the nets between blocks. The drawn blocks (sw, drv_pre, drv_out, bank; layout/core.tcl) are
+* simulated from their extracted layouts, which carry their own wiring (the gate bus across the switch's
+* fingers, the bank's drain bus); what stays here are the nets of the top level, sized from the floorplan:
+* one row drv_pre | drv_out | sw under the bank, the switch under the bank's drain end (its D port), the
+* pad beside it. Metal over field, about 0.1 fF/um for narrow tracks, area plus fringe for wide ones.
+* buf18 and ls25 are not drawn yet: short local nets inside the driver row, 10-30 um
 Cwa   A  VSS 2f
 Cwab  AB VSS 2f
 Cwy   Y  VSS 3f
-* driver to driver, about 40 um
-Cwyb  YB VSS 5f
-* the gate bus across the switch's fingers, about 100 um of wide metal
-Cwg   G  VSS 10f
-* drain bus from the switch and bank to the pad: the 10 fF wiring budget of the shunt capacitance
-Cwd   DRAIN VSS 10f
+* drv_pre's OUT to drv_out's IN: the two cells abut, about 10 um of met1
+Cwyb  YB VSS 1f
+* drv_out's G (its right edge) to the switch's gate strap, the cells side by side: about 15 um of met2
+Cwg   G  VSS 1.5f
+* the switch's drain strap up to the bank's drain bus end and on to the pad: about 40 um of 10 um met4
+Cwd   DRAIN VSS 8f
 .ends autern_pa
