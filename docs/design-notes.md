@@ -1,7 +1,8 @@
 # AUTERN design notes
 
 Each design failure met so far: what went wrong, its cause, and the fix. Figures name the run that made
-them and say whether they come from the sizing model or the schematic (no layout is drawn yet).
+them and say whether they come from the sizing model, the schematic or the extracted core (sw, drv_pre,
+drv_out and bank drawn by layout/core.tcl, capacitance-only extraction; buf18 and ls25 stay schematic).
 
 ## Sizing (model/sizing.py)
 
@@ -184,3 +185,38 @@ and pa bench at code 8, schematic, each named where it is quoted.
   140 nH with 560 nH) put the least turn-on voltage at code 8 with 420 nH (0.32 %), with turn-on voltage under 2.1 %
   from code 0 to 10 and +0.49 dBm at code 8; a larger Ls moved the optimum up too but cost output power (-0.09 dBm).
   With 420 nH every binding row holds at every corner (turn-on voltage 6.6 % at ss_hot).
+
+## The design point and the headline at typical (design review L1, P3, P5, P6)
+
+- **The sizing script could not reach a small choke.** `model/sizing.py --choke 250` stopped with a negative
+  shunt capacitance: its first guess for the zero-voltage solve added the whole 1/(omega^2 L) of the choke to the
+  infinite-choke C_out (635 fF at 420 nH against the 377 fF solution). Fix: a third of it for the first solve, and
+  every later solve of the grid starts from the nearest earlier solution.
+- **A width chosen for the conduction budget alone was not the best design.** The first sizing took the narrowest
+  switch that kept conduction at 8 % of the drain power (180 um) and then chose the choke to centre the bank. With
+  the gate rail as costly as the switch's own gate charge, the overall efficiency and the headline are set by the
+  width and the choke together. Fix: the script's design point (model/sizing_report.md) searches widths of 100-220
+  um and chokes of 200-420 nH and keeps the best overall efficiency with the output at tt at least +1.05 dBm and
+  the bank's +-17 % spread costing at most 6 % of turn-on voltage at one code. Steady state with the pa bench's
+  offsets: the spread bound sets the choke (250 nH: 5.9 %; 240 nH: 6.1 %), the headline sets the width (160 um:
+  +1.06 dBm; 150 um: +1.01 dBm); a smaller choke always gives more output at the same width and load, and a
+  narrower switch always more overall efficiency. The schematic was built at 160 um and 240 nH before the
+  script's search existed; the board is now at the script's 250 nH (see the entries below for the re-centred trim).
+- **The threshold criterion was tied to the 180 um switch (P6).** pa and duty looked for V_th at a fixed 36 uA.
+  Fix: `make netlists` writes build/netlist/sw_size.spice (W and L of the sw cell's device, read from its netlist)
+  and the shared bench include benches/sources.spice sets the criterion to 100 nA x W/L from it (32 uA at 160 um).
+- **Three copies of the bench sources (L7).** pa, pd and duty each carried the supplies, carrier, PD and TRIM
+  sources. Fix: one include, benches/sources.spice, with the carrier start and PD's release and assertion set by
+  each deck.
+- **The extracted core moved the trim optimum down by four codes.** First amplifier run with sw, drv_pre, drv_out
+  and bank extracted (first-circuit driver, code 8, tt): turn-on voltage 7.8 %; a 16-code sweep put the least
+  |v_on| at code 4 (0.51 %). Cause: the extracted bank reads 566 fF of total at code 8 in its block bench against
+  500 fF on the schematic (top plates and drain bus over the substrate, bottom-plate tracks), and the drawn switch
+  adds 27 fF (its finger stripes: 15 fF drain-source, 8 fF drain-gate); the top's drain-wire estimate fell from 10
+  to 8 fF only. Fix: the bank's fixed part and steps re-sized on the extracted bank (entries in the bank section).
+- **The drawn switch misses its section-2 drain-capacitance estimate (open).** core_sw on the extracted switch:
+  94.1 / 96.4 / 92.6 / 98.8 fF (tt / ss_hot / ff_hot / fs_cold) against the row's 85 fF, from the architecture's
+  first estimate of C_db + C_gd (60-85 fF) for the device alone; the schematic device gives 67.1 fF at tt. Two
+  drawings were tried (full-length straps: 105.6 fF; half-length straps: 94.1 fF; stripes without metal 1 raised
+  it). The excess is shunt capacitance that the bank's fixed part gives up, so the Class-E shunt is unchanged; the
+  row stays pending with its figure.
