@@ -8,7 +8,7 @@ T {buf18: carrier buffer on VDDL. A = IN AND NOT PD, AB its complement.
 PD = 1 holds N1 high through M6, so A low and G parked low; an idle-low IN does the same.
 IN drives the bottom nfet of the NAND (M3, next to VSS), PDB the top one (M4, next to N1):
 in power-down a toggling IN moves only node x1, which has no path to VDDL.
-pfets are hvt for leakage at ff 85 C; all L = 0.15 um.} -200 -460 0 0 0.3 0.3 {}
+pfets are hvt for leakage at ff 85 C; L = 0.15 um except M7 (0.5) and the capacitor M17 (1).} -200 -460 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -200 -260 0 0 {name=p2 lab=PD}
 C {opin.sym} -120 -300 0 0 {name=p3 lab=A}
@@ -51,18 +51,22 @@ T {NAND, N1 = NOT A. M3/M5 1.5 um: IN takes
 3.7 fF at tt (limit 10 fF). M6 only holds N1
 in power-down: minimum width. M4 next to
 N1 so that PD = 1 isolates x1 from N1.} 260 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=M8 L=0.15 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=M7 L=0.5 W=4.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 580 -100 580 100 {lab=N1}
 N 620 -70 620 70 {lab=N2}
 C {lab_pin.sym} 580 100 0 0 {name=l21 lab=N1}
 C {lab_pin.sym} 620 70 0 1 {name=l22 lab=N2}
-C {lab_pin.sym} 620 -130 0 1 {name=l23 lab=VDDL}
+C {lab_pin.sym} 620 -130 0 1 {name=l23 lab=n8}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=VDDL}
 C {lab_pin.sym} 620 130 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l26 lab=VSS}
-T {M7/M8: drives the TG and the AB
-inverter, fan-out about 3} 560 170 0 0 0.2 0.2 {}
+T {M7/M8 with M13/M14: N2 = NOR(N1, TRIP), drives the TG
+and the AB inverter. M7 is a thick-oxide nfet_g5v0d10v5
+(4.7/0.5) driven at VDDL: A's fall waits on it as Y's rise in
+ls25 waits on M1 there, so both slow alike at low VDDL and
+-40 C (conduction duty 45.7 -> 49.7 % at ss, -40 C).
+M8/M14 hvt 7 um each in series (strength of one 3.5 um).} 540 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 850 -100 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 830 -100 830 100 {lab=N2}
@@ -89,3 +93,66 @@ C {lab_pin.sym} 1120 100 0 1 {name=l40 lab=VSS}
 T {M11/M12: always-on transmission gate,
 A = N2 delayed by one inverter's delay,
 matching the AB path} 1060 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=M14 L=0.15 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 580 -300 0 0 {name=lt1 lab=TRIP}
+C {lab_pin.sym} 620 -330 0 1 {name=lt2 lab=VDDL}
+C {lab_pin.sym} 620 -270 0 1 {name=lt3 lab=n8}
+C {lab_pin.sym} 620 -300 0 1 {name=lt4 lab=VDDL}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 100 0 0 {name=lt5 lab=TRIP}
+C {lab_pin.sym} 720 70 0 1 {name=lt6 lab=N2}
+C {lab_pin.sym} 720 130 0 1 {name=lt7 lab=VSS}
+C {lab_pin.sym} 720 100 0 1 {name=lt8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -100 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1380 -100 0 0 {name=lt9 lab=N1}
+C {lab_pin.sym} 1420 -130 0 1 {name=lt10 lab=VDDL}
+C {lab_pin.sym} 1420 -70 0 1 {name=lt11 lab=r1}
+C {lab_pin.sym} 1420 -100 0 1 {name=lt12 lab=VDDL}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1420 30 0 0 {name=R1 L=90 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1420 0 0 1 {name=lt13 lab=r1}
+C {lab_pin.sym} 1420 60 0 1 {name=lt14 lab=T}
+C {lab_pin.sym} 1400 30 0 0 {name=lt15 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 200 0 0 {name=lt16 lab=N1}
+C {lab_pin.sym} 1420 170 0 1 {name=lt17 lab=T}
+C {lab_pin.sym} 1420 230 0 1 {name=lt18 lab=VSS}
+C {lab_pin.sym} 1420 200 0 1 {name=lt19 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 100 0 0 {name=M17 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1530 100 0 0 {name=lt20 lab=T}
+C {lab_pin.sym} 1570 70 0 1 {name=lt21 lab=VSS}
+C {lab_pin.sym} 1570 130 0 1 {name=lt22 lab=VSS}
+C {lab_pin.sym} 1570 100 0 1 {name=lt23 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -100 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1680 -100 0 0 {name=lt24 lab=T}
+C {lab_pin.sym} 1720 -130 0 1 {name=lt25 lab=VDDL}
+C {lab_pin.sym} 1720 -70 0 1 {name=lt26 lab=TB}
+C {lab_pin.sym} 1720 -100 0 1 {name=lt27 lab=VDDL}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 100 0 0 {name=lt28 lab=T}
+C {lab_pin.sym} 1720 70 0 1 {name=lt29 lab=TB}
+C {lab_pin.sym} 1720 130 0 1 {name=lt30 lab=VSS}
+C {lab_pin.sym} 1720 100 0 1 {name=lt31 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 -100 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1880 -100 0 0 {name=lt32 lab=TB}
+C {lab_pin.sym} 1920 -130 0 1 {name=lt33 lab=VDDL}
+C {lab_pin.sym} 1920 -70 0 1 {name=lt34 lab=TRIP}
+C {lab_pin.sym} 1920 -100 0 1 {name=lt35 lab=VDDL}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 100 0 0 {name=lt36 lab=TB}
+C {lab_pin.sym} 1920 70 0 1 {name=lt37 lab=TRIP}
+C {lab_pin.sym} 1920 130 0 1 {name=lt38 lab=VSS}
+C {lab_pin.sym} 1920 100 0 1 {name=lt39 lab=VSS}
+T {On-time limit (design review L4, P2). It times N1, the PD-gated carrier
+(low while IN is high and PD low; held high in power-down, so the
+timer is static there and draws only leakage). While N1 is low, M15
+charges T through R1 (res_xhigh_po_0p35, 90 um, about 0.5 Mohm) into
+M17 and the sense inverter's gates (about 8 fF: tau about 4 ns); when T
+passes M18/M19's threshold, TRIP rises and N2 = NOR(N1, TRIP) takes
+A low. TRIP holds for as long as N1 stays low: one gate pulse per
+stuck period, never a re-armed train. N1's rise empties T at once
+through M16 (0.42 um, under 0.2 ns), ready for the next cycle.
+The gate then stays high at most 2.8-4.4 ns (ff_hot to ss_hot,
+stuck bench) against 1.3 ns in normal running.
+R1 and the MOS capacitor set the bound, not transistor speed; the
+sense inverter adds its threshold's spread. M17 1 x 1 um nfet_01v8
+as a capacitor: small, so the timer costs about 5 uW from VDDL.} 1380 260 0 0 0.2 0.2 {}

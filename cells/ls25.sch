@@ -40,16 +40,18 @@ C {lab_pin.sym} 320 -130 0 1 {name=l11 lab=VDDG}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VDDG}
 C {lab_pin.sym} 320 130 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l14 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 100 0 0 {name=M5 L=4 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 100 0 0 {name=M5 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 70 0 1 {name=l15 lab=Y}
-C {lab_pin.sym} 500 100 0 0 {name=l16 lab=VDDG}
+C {lab_pin.sym} 500 100 0 0 {name=l16 lab=YB}
 C {lab_pin.sym} 540 130 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 540 100 0 1 {name=l18 lab=VSS}
-T {M5: always-on weak pull-down (R8).
-With A and AB both low (VDDL missing)
-it holds Y low as VDDG rises, M3 then
-lifts YB and M4 stays off: G parked low.
-W/L = 0.84/4: about 2 uA while Y is high
-(running), none in power-down (Y low).
-0.42/20 let Y float to 0.6 V and G to
-0.79 V during a VDDG ramp.} 480 170 0 0 0.2 0.2 {}
+T {M5: Y's pull-down gated by YB (R8).
+With A and AB both low (VDDL missing), YB
+rises with VDDG through M3 (Y low), M5
+holds Y low and M4 stays off: G parked low.
+Gated by YB it is off whenever Y is high,
+so it draws no static current (gated by
+VDDG, 0.84/4 drew 24 uA while Y was high,
+0.03 mW at tt, and fought M4 on Y's rise).
+0.84/1: it turns off with YB's fall in
+the first part of Y's rise.} 480 170 0 0 0.2 0.2 {}

@@ -1,0 +1,169 @@
+* AUTERN stuck bench: a carrier that stops high while PD is low (design review L4, P2).
+* Four copies of the macro, each on its own board, supply wires and pins, run side by side:
+*   x2   the carrier rests high for 2 ns (a short stretch, under the on-time bound), then resumes
+*   x5   it rests high for 5 ns, then falls and stays low (the carrier stops)
+*   x20  it rests high for 20 ns, then resumes at the next carrier edge
+*   xpd  it stops high for good, and PD is asserted 10 ns later while IN is still high
+* Each starts powered down, PD is released while IN idles low, the carrier starts at t_car and
+* runs 10 cycles before it sticks at the rising edge t_s. The on-time limit in buf18 must end the
+* gate pulse that started at t_s and hold the gate low for the rest of the stuck period: one gate
+* pulse per stuck period, and the choke's current at the trip must not lift the drain over 5.0 V.
+* Prints stuck_vds_peak_v (highest drain voltage of any copy over the whole run),
+* stuck_pulses (gate pulses in one stuck period: the largest count over x5, x20 and xpd if any
+* exceeds 1, otherwise the smallest), stuck_bp_max_v (highest bottom-plate voltage of any bank bit
+* that is off at the committed code, any copy, whole run) and the figures of each copy.
+.include ../cells/autern_pa.spice
+.include board.spice
+.include trim_code.spice
+
+* ---- timeline (s): carrier from t_car, stuck from the rising edge t_s (10 cycles later)
+.param t_rel = 3n
+.param t_car = 8n
+.param t_s   = 't_car + 10*tper'
+* x2 resumes at the first carrier edge at least half a period after its release, x20 likewise
+.param t_r2  = 't_s + 2*tper'
+.param t_r20 = 't_s + 9*tper'
+.param t_pdx = 't_s + 10n'
+
+* ---- supplies: one ideal source each, a bond wire and package per copy
+Vvdd  VPA 0 {vdd}
+Vvddg VDDG_S 0 {vddg}
+Vvddl VDDL_S 0 {vddl}
+
+* ---- the carrier (400 MHz, 100 ps edges) and, per copy, a gate on it and a stuck level;
+* IN = max(carrier x gate, stuck) through 100 ohm. Each gate changes only while the carrier is low.
+Vcar CAR 0 PULSE(0 1 {t_car} 100p 100p {tper/2-100p} {tper})
+Vg2  G2  0 PWL(0 1 {t_s+0.75*tper} 1 {t_s+0.75*tper+10p} 0 {t_r2-0.25*tper} 0 {t_r2-0.25*tper+10p} 1)
+Vg5  G5  0 PWL(0 1 {t_s+0.75*tper} 1 {t_s+0.75*tper+10p} 0)
+Vg20 G20 0 PWL(0 1 {t_s+0.75*tper} 1 {t_s+0.75*tper+10p} 0 {t_r20-0.25*tper} 0 {t_r20-0.25*tper+10p} 1)
+Vs2  S2  0 PWL(0 0 {t_s} 0 {t_s+100p} 1 {t_s+2n} 1 {t_s+2n+100p} 0)
+Vs5  S5  0 PWL(0 0 {t_s} 0 {t_s+100p} 1 {t_s+5n} 1 {t_s+5n+100p} 0)
+Vs20 S20 0 PWL(0 0 {t_s} 0 {t_s+100p} 1 {t_s+20n} 1 {t_s+20n+100p} 0)
+Vspd SPD 0 PWL(0 0 {t_s} 0 {t_s+100p} 1)
+Bin2  IN2_S  0 V = {vddl}*max(v(CAR)*v(G2), v(S2))
+Bin5  IN5_S  0 V = {vddl}*max(v(CAR)*v(G5), v(S5))
+Bin20 IN20_S 0 V = {vddl}*max(v(CAR)*v(G20), v(S20))
+Binpd INPD_S 0 V = {vddl}*max(v(CAR)*v(G5), v(SPD))
+* ---- PD through 10 kohm, 1 ns edges: high at start, released at t_rel; xpd's is asserted at t_pdx
+Vpd   PD_S   0 PWL(0 {vddl} {t_rel} {vddl} {t_rel+1n} 0)
+Vpdx  PDX_S  0 PWL(0 {vddl} {t_rel} {vddl} {t_rel+1n} 0 {t_pdx} 0 {t_pdx+1n} {vddl})
+* ---- TRIM levels from the committed code, each pin through 10 kohm
+.param tb0 = 'trim_code - 2*floor(trim_code/2)'
+.param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
+.param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'
+.param tb3 = 'floor(trim_code/8) - 2*floor(trim_code/16)'
+Vt0 T0_S 0 {vddl*tb0}
+Vt1 T1_S 0 {vddl*tb1}
+Vt2 T2_S 0 {vddl*tb2}
+Vt3 T3_S 0 {vddl*tb3}
+
+* ---- one copy: macro, board, supply wires, pins. Nodes: IN_S (its carrier), PD_S (its PD)
+.subckt stuckcopy IN_S PD_S T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S DRAIN
+Rin  IN_S IN 100
+Rpd  PD_S PD 10k
+Rt0  T0_S TRIM0 10k
+Rt1  T1_S TRIM1 10k
+Rt2  T2_S TRIM2 10k
+Rt3  T3_S TRIM3 10k
+Xsg  VDDG_S VDDG supply
+Xsl  VDDL_S VDDL supply
+Xpa  IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
+Xb   DRAIN OUT VPA board
+.ends stuckcopy
+
+X2   IN2_S  PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D2  stuckcopy
+X5   IN5_S  PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D5  stuckcopy
+X20  IN20_S PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D20 stuckcopy
+Xpd  INPD_S PDX_S T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S DPD stuckcopy
+
+* ---- probes (measurement only): the highest bottom plate among the bits that are off at this code
+.param w0 = '1 - tb0'
+.param w1 = '1 - tb1'
+.param w2 = '1 - tb2'
+.param w3 = '1 - tb3'
+Bbp2  BPX2  0 V = max(max({w0}*v(x2.xpa.xbank.bp0), {w1}*v(x2.xpa.xbank.bp1)), max({w2}*v(x2.xpa.xbank.bp2), {w3}*v(x2.xpa.xbank.bp3)))
+Bbp5  BPX5  0 V = max(max({w0}*v(x5.xpa.xbank.bp0), {w1}*v(x5.xpa.xbank.bp1)), max({w2}*v(x5.xpa.xbank.bp2), {w3}*v(x5.xpa.xbank.bp3)))
+Bbp20 BPX20 0 V = max(max({w0}*v(x20.xpa.xbank.bp0), {w1}*v(x20.xpa.xbank.bp1)), max({w2}*v(x20.xpa.xbank.bp2), {w3}*v(x20.xpa.xbank.bp3)))
+Bbppd BPXPD 0 V = max(max({w0}*v(xpd.xpa.xbank.bp0), {w1}*v(xpd.xpa.xbank.bp1)), max({w2}*v(xpd.xpa.xbank.bp2), {w3}*v(xpd.xpa.xbank.bp3)))
+* gate above half the rail: 1, else 0 (for counting gate pulses)
+Bh2  H2  0 V = v(x2.xpa.g)  > {vddg/2} ? 1 : 0
+Bh5  H5  0 V = v(x5.xpa.g)  > {vddg/2} ? 1 : 0
+Bh20 H20 0 V = v(x20.xpa.g) > {vddg/2} ? 1 : 0
+Bhpd HPD 0 V = v(xpd.xpa.g) > {vddg/2} ? 1 : 0
+* the stuck windows: from just before t_s to the release (x5, x20), to the end (xpd)
+Vw5  W5  0 PWL(0 0 {t_s-200p} 0 {t_s-190p} 1 {t_s+5n} 1 {t_s+5n+10p} 0)
+Vw20 W20 0 PWL(0 0 {t_s-200p} 0 {t_s-190p} 1 {t_s+20n} 1 {t_s+20n+10p} 0)
+Vwpd WPD 0 PWL(0 0 {t_s-200p} 0 {t_s-190p} 1)
+
+.control
+set num_threads=1
+save d2 d5 d20 dpd bpx2 bpx5 bpx20 bpxpd h5 h20 hpd w5 w20 wpd x5.xpa.g x20.xpa.g xpd.xpa.g
+* braces are not evaluated here: 75 ns = t_s (33 ns) + 20 ns + 22 ns
+tran 2p 75n 0 5p
+meas tran vpk2  max v(d2)
+meas tran vpk5  max v(d5)
+meas tran vpk20 max v(d20)
+meas tran vpkpd max v(dpd)
+let stuck_vds_peak_v = vpk2
+if vpk5 > stuck_vds_peak_v
+  let stuck_vds_peak_v = vpk5
+end
+if vpk20 > stuck_vds_peak_v
+  let stuck_vds_peak_v = vpk20
+end
+if vpkpd > stuck_vds_peak_v
+  let stuck_vds_peak_v = vpkpd
+end
+meas tran bpk2  max v(bpx2)
+meas tran bpk5  max v(bpx5)
+meas tran bpk20 max v(bpx20)
+meas tran bpkpd max v(bpxpd)
+let stuck_bp_max_v = bpk2
+if bpk5 > stuck_bp_max_v
+  let stuck_bp_max_v = bpk5
+end
+if bpk20 > stuck_bp_max_v
+  let stuck_bp_max_v = bpk20
+end
+if bpkpd > stuck_bp_max_v
+  let stuck_bp_max_v = bpkpd
+end
+* gate pulses in each stuck window: rising steps of the 0/1 gate-high flag inside the window
+let n = length(time)
+let h5a = v(h5)[1,n-1]
+let h5b = v(h5)[0,n-2]
+let p5 = mean(((h5a - h5b) gt 0.5)*v(w5)[1,n-1])*(n-1)
+let h20a = v(h20)[1,n-1]
+let h20b = v(h20)[0,n-2]
+let p20 = mean(((h20a - h20b) gt 0.5)*v(w20)[1,n-1])*(n-1)
+let hpda = v(hpd)[1,n-1]
+let hpdb = v(hpd)[0,n-2]
+let ppd = mean(((hpda - hpdb) gt 0.5)*v(wpd)[1,n-1])*(n-1)
+let pmax = p5
+let pmin = p5
+if p20 > pmax
+  let pmax = p20
+end
+if ppd > pmax
+  let pmax = ppd
+end
+if p20 < pmin
+  let pmin = p20
+end
+if ppd < pmin
+  let pmin = ppd
+end
+let stuck_pulses = pmin
+if pmax > 1.5
+  let stuck_pulses = pmax
+end
+* the gate pulse that the limit ends: xpd's gate rise after t_s (33 ns), its fall after 35.5 ns
+meas tran ton_r when v(hpd)=0.5 rise=1 td=33.2n
+meas tran ton_f when v(hpd)=0.5 fall=1 td=35.5n
+let stuck_ton_ns = (ton_f - ton_r)*1e9
+print stuck_ton_ns
+print p5 p20 ppd
+print stuck_vds_peak_v stuck_pulses stuck_bp_max_v
+print vpk2 vpk5 vpk20 vpkpd
+.endc
+.end

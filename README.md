@@ -2,7 +2,8 @@
 
 AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a switching (Class-E) power
 amplifier macro on SKY130 that delivers 0 dBm and more into 50 ohms at typical from under 3 mW in total, gate
-drive included (0.49 dBm from 2.89 mW at tt, schematic, in the sign-off run of the Results below). A 1.8 V carrier enters a CMOS buffer with power-down gating, a cross-coupled level shifter lifts it
+drive included (0.49 dBm from 2.89 mW at tt, schematic, in the sign-off run of the Results below). A 1.8 V carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives
+one gate pulse of at most a few nanoseconds, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it
 to a 2.5 V gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch,
 and a binary MIM bank with static trim pins sets the drain's shunt capacitance. The choke, the series branch and
 the L-match to 50 ohms are off-chip chip inductors (Q = 30). The elements are sized with the Class-E equations
@@ -82,7 +83,7 @@ transistors at typical into docs/trim-sweep.md), `make sizing` (regenerates mode
 | cells/autern_pa.spice | the SPICE top with estimated wire loads |
 | benches/board.spice | off-chip network, coils (L ‖ C_p ‖ R_p, Q = 30), supplies' bond wires |
 | benches/trim_code.spice | the committed trim code, used by every bench |
-| benches/pa.spice, pd.spice, duty.spice | ngspice benches: whole amplifier, power-down, conduction duty |
+| benches/pa.spice, pd.spice, duty.spice, stuck.spice | ngspice benches: whole amplifier, power-down, conduction duty, carrier stuck high |
 | benches/trim.py | trim bench: committed code and its neighbours on transistors, in parallel |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
 | model/sizing.py, sizing_report.md | Class-E sizing (closed form, feedback-capacitance correction, board steady state with the gate's edge charge) and its generated report |

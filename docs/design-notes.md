@@ -96,6 +96,67 @@ them and say whether they come from the sizing model or the schematic (no layout
 - **A break-before-make drive of drv_out was tried and dropped.** Separately driven pull-up and pull-down gates saved
   nothing (1.44 against 1.45 mW at tt) and slowed the edges: crowbar is a small part; the rail power is C V² f.
 
+### Gate drive for the 160 um switch (schematic; drain tuned by a fixed 180 fF stand-in for the bank)
+
+The figures in this part come from the pa, duty, pd and stuck benches on the schematic with a temporary
+180 fF from DRAIN to VSS in place of the bank's retuning (the bank is resized separately), so turn-on voltage
+and drain efficiency are indicative; duty, gate-rail power, edges, power-down current and the stuck figures
+do not depend on it. Corners as in the limits file; "ss, -40 C" is ss_hot's process and supplies at -40 C.
+
+- **ls25's always-on pull-down drew 24 uA, not 2 uA.** Cause: M5 (0.84/4, gate at VDDG) conducts fully
+  whenever Y is high: a DC run gives 24.5 uA at tt (0.03 mW) and it fights M4 on Y's rise. Fix: M5's gate
+  goes to YB (0.84/1): it is on only while Y is held low and off whenever Y is high, so it draws no static
+  current. With VDDL missing it still parks the gate: YB rises with VDDG through M3 and M5 holds Y low
+  (pd bench: the gate peaks at 0.21 V at ff_hot, row 0.5 V).
+- **Conduction duty fell to 45.7 % at ss, -40 C (43.9-47.8 % over 30 mismatch samples).** Cause: Y's rise
+  in ls25 waits on M1, a thick-oxide nfet driven at VDDL; at 1.62 V and -40 C its overdrive is about 0.7 V
+  and A-to-Y rose from 471 ps (tt) to 632 ps, while Y's fall slowed by only 40 ps. Fix: the
+  same kind of device in A's fall path, where it slows alike: buf18's N2 pull-down M7 is an nfet_g5v0d10v5
+  (4.7/0.5) driven at VDDL. Alone it took the spread from 8.1 to 3.2 points (ss, -40 C against ff_hot).
+  It also slows at fs_cold (slow n), where Y's rise does not (fast p): the fall path's weak pfet in
+  drv_pre's first stage (0.6 um) carries the p-side share, and drv_pre's second stage (n 3 um) the centre.
+  Result: duty 49.7 % at ss, -40 C (46.7-50.9 % over 30 samples), 51.6 % at tt (49.8-52.2 %), 50.1 / 53.5 /
+  51.2 % at ss_hot / ff_hot / fs_cold, 52.0 % at ff, -40 C; sf (fast n, slow p, by hand on the kit's sf
+  corner) 51.8 / 53.0 % at -40 / 85 C with the low supplies and 53.0 / 54.1 % with the high ones.
+- **Turn-on voltage at ss_hot follows the duty there, about 1.7 % of peak per point** (stand-in tuning):
+  19.2 % at 47.5 % duty, 11.5 % at 48.9 %, 9.4 % at 50.1 %. Every size change moves the slow, hot corner the
+  most, so ss_hot's duty, not tt's, sets how far down the chain can be centred.
+- **On-time limit (L4, P2).** Without it a carrier stuck high 20 ns put 9.2 V on the drain at tt and PD
+  asserted during a stuck period 7.8 V (stuck bench, previous buf18). Fix: an RC timer in buf18 on N1 (the
+  PD-gated carrier), R1 res_xhigh_po_0p35 90 um into a 1 x 1 um MOS capacitor; its sense inverter's output
+  TRIP enters N2 = NOR(N1, TRIP), so A falls once N1 has been low about 3 ns and stays low until the carrier
+  falls: one gate pulse per stuck period. In power-down N1 is static (high), T is held at 0 V and the timer
+  draws only leakage (ipd 11.9 nA at ff_hot, row 200 nA). Gate pulse in a stuck period (gate above half
+  the rail): 2.8 ns at ff_hot, 2.7 ns at ff, -40 C, 3.5 ns at tt, 4.1 ns at fs_cold, 4.8 ns at ss_hot,
+  5.3 ns at ss, -40 C, against 1.3 ns in normal running. Duty error of the limit: under 0.02 points at
+  every corner (duty bench with TRIP tied low: 51.58 / 49.65 / 51.20 / 53.50 / 50.06 % against 51.60 /
+  49.66 / 51.20 / 53.51 / 50.07 % at tt / ss, -40 C / fs_cold / ff_hot / ss_hot).
+  - First timer: 57 kohm into a 2 x 2 um capacitor. It cut the normal gate pulse at ff_hot (stuck gate
+    pulse 1.4 ns at tt; ff_hot's duty fell a point). Second: 100 kohm, 2.5 x 2 um: the bound held
+    (2.2 ns at ff_hot), but the timing capacitor's charge every cycle cost 6 uW more from VDDL at tt
+    (0.110 against 0.104 mW). Kept: 0.5 Mohm into 1 x 1 um, about the same time constant at a fifth of the
+    capacitance.
+  - A shorter bound (0.36 Mohm, 1.9-2.0 ns at ff) did not lower the peak: 4.78 V at ff, -40 C against 4.49 V
+    with the 2.7 ns bound, because the drain's peak after the trip depends on where in the output network's
+    ringing the switch opens, not only on the choke's current.
+- **Gate rail: about 1.0 mW at tt was not reached; 1.16 mW (from 1.19 mW with the same 160 um switch).**
+  Split at tt: ls25 0.09, drv_pre 0.32, drv_out 0.75 mW (the switch gate about 0.59 of it). Attempts:
+  - (a) one drv_pre stage (n 3, p 2.5) into drv_out 14/14 um, M5 gated by YB: 0.92 mW, but duty 47.1 % at
+    tt, 39.6 % at ss, -40 C and 51.1 % at ff_hot, turn-on voltage 15 % at tt. Cause: with one stage the only
+    place left to delay G's fall is drv_pre's own pfet, and a slow input to drv_out costs crowbar current
+    there (0.06 mW per 0.5 um taken off that pfet).
+  - (b) (a) with the thick-oxide M7 in buf18: 0.96 mW and duty 49.9-53.6 % at tt, ss, -40 C and ff_hot,
+    but 58.9 % at fs_cold, and at ss_hot the gate never reached 90 % of its rail in a half-period (14 um
+    pfet): the pa bench's edge figures could not be taken.
+  - (c) three drv_pre stages with the p-side skew in the first, drv_out 14/20 um: 1.04 mW, duty 47.5-53.0 %
+    over the corners, but 19.2 % turn-on voltage and 31.8 % overall efficiency at ss_hot (duty 47.5 %, gate
+    fall 520 ps). With drv_out 26/23 um and the centre moved up, ss_hot holds (9.4 %, 34.4 %) at 1.16 mW.
+  What binds is ss_hot's turn-on voltage under the stand-in tuning: once the bank is retuned and ss_hot has
+  margin, drv_out can come down towards 14/20 um (about 1.04 mW); below that the edges at ss_hot fail.
+- **buf18's logic power rose to 0.104 mW at tt (budget 0.10)**: the NOR's two 7 um series pfets (they
+  replace one 4 um) and the timer. A/AB skew at ff_hot is 11-15 ps (budget 10 ps): AB trails A by the
+  inverter against the transmission gate. Both open.
+
 ## Load network and trim (benches/board.spice, benches/trim_code.spice)
 
 - **On transistors the trim optimum fell off the bottom of the bank.** With the 560 nH choke of the first sizing,
