@@ -136,6 +136,10 @@ do not depend on it. Corners as in the limits file; "ss, -40 C" is ss_hot's proc
     (2.2 ns at ff_hot), but the timing capacitor's charge every cycle cost 6 uW more from VDDL at tt
     (0.110 against 0.104 mW). Kept: 0.5 Mohm into 1 x 1 um, about the same time constant at a fifth of the
     capacitance.
+  - The worst stuck length is one just under the bound, followed by the carrier resuming: at ff, -40 C
+    (bound 2.7 ns) IN held 1.6 / 2.0 / 2.4 / 2.8 ns gives 4.35 / 4.80 / 4.89 / 4.86 V, the peak landing
+    after the carrier resumes; at ff_hot 2.4-2.8 ns gives 4.49-4.53 V. The bench's 2 ns case stands for it;
+    a finer sweep at ff, -40 C is still to be made a row.
   - A shorter bound (0.36 Mohm, 1.9-2.0 ns at ff) did not lower the peak: 4.78 V at ff, -40 C against 4.49 V
     with the 2.7 ns bound, because the drain's peak after the trip depends on where in the output network's
     ringing the switch opens, not only on the choke's current.

@@ -35,5 +35,5 @@ voltage and drain efficiency indicative only); `signoff sim` of each bench at ea
 |---|---|---|---|---|
 | L1 (b), P3 | the gate rail spends as much on the chain as on the switch gate | pa at tt, gate rail split by block (sense sources in a scratch copy) | 1.16 mW at tt (ls25 0.09, drv_pre 0.32, drv_out 0.75), from 1.19 mW with the previous chain at 160 um; three smaller chains (0.92-1.04 mW) each broke a duty or ss_hot row (design notes) | yes: about 1.0 mW waits on ss_hot's margin after the bank's retuning |
 | L2 (duty) | duty 45.4 % at ss, -40 C, 10 of 30 samples under 45 % | duty at ss_hot with temp = -40, 30 samples; duty at every corner, ff at -40 C, sf at both ends (by hand) | 49.7 % nominal, 46.7-50.9 % over 30 samples; tt 51.6 % (49.8-52.2 %), ss_hot 50.1, ff_hot 53.5, fs_cold 51.2, ff, -40 C 52.0, sf 51.8-54.1 % | sf at 85 C with the high supplies 54.1 % (0.1 over the ±4 points); no project row for the crossing yet |
-| L4 | a carrier stuck high with PD low overvolts the drain (10.9 V) | stuck bench at every corner: IN high 2, 5 and 20 ns, then released, resumed, or PD asserted; rows stuck_vds_peak (≤ 5.0 V) and stuck_pulses (= 1) | drain peak 3.91 / 3.03 / 4.48 / 3.66 V (tt / ss_hot / ff_hot / fs_cold), 3.63 V at ss, -40 C, 4.80 V at ff, -40 C; one gate pulse per stuck period everywhere | stuck lengths between 2 ns and the bound not swept; the off bank bits' bottom plate reaches 5.04 V at ff_hot and 5.33 V at ff, -40 C (P4, the bank) |
+| L4 | a carrier stuck high with PD low overvolts the drain (10.9 V) | stuck bench at every corner: IN high 2, 5 and 20 ns, then released, resumed, or PD asserted; rows stuck_vds_peak (≤ 5.0 V) and stuck_pulses (= 1) | drain peak 3.91 / 3.03 / 4.48 / 3.66 V (tt / ss_hot / ff_hot / fs_cold), 3.63 V at ss, -40 C, 4.80 V at ff, -40 C; one gate pulse per stuck period everywhere | stuck lengths up to the bound swept by hand only (4.89 V at 2.4 ns, ff, -40 C); the off bank bits' bottom plate reaches 5.04 V at ff_hot and 5.33 V at ff, -40 C (P4, the bank) |
 | P2 | a timer on IN breaks ipd; a re-arming timer makes a boost converter | pd at ff_hot with the limit in; stuck_pulses at every corner | ipd 11.9 nA at ff_hot; the limit holds A low for the whole stuck period (one pulse); it moves duty by under 0.02 points | no |
