@@ -76,10 +76,12 @@ SS_POUT_OFFSET_DB = 0.10
 SS_PDRAIN_FACTOR = 1.040
 # The gate rail: the switch's own gate charge Q_g VDDG f (block run) times (1 + DRIVER_OVERHEAD) for
 # the driver stages that scale with it, plus the level shifter; and the logic supply. Measured on
-# transistors by the pa bench at tt (pgate_mw, plogic_mw) with the drive sized for the 160 um switch.
-DRIVER_OVERHEAD = 0.40
-P_SHIFTER = 0.06e-3   # W
-P_LOGIC = 0.08e-3     # W
+# transistors by the pa bench at tt with the drive sized for the 160 um switch (schematic, sense
+# sources on each block): ls25 0.09 mW, drv_pre 0.32 mW, drv_out 0.75 mW, of which the switch's gate
+# 0.57 mW; logic 0.104 mW.
+DRIVER_OVERHEAD = 0.88
+P_SHIFTER = 0.09e-3   # W
+P_LOGIC = 0.104e-3    # W
 MIM_SPREAD = 0.17     # cap_mim_m3_1 between the kit's capacitance corners (about +-17 %)
 # Turn-on voltage that the bank's corner spread may cost at one code, of the peak: the 10 % row less
 # what the duty and drive moved between corners on the first circuit (ss_hot: 6.6 % in all, 4.0 % of it
