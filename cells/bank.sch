@@ -6,15 +6,16 @@ S {}
 E {}
 T {bank: binary shunt trim bank on the switch drain (D TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL).} -600 -560 0 0 0.3 0.3 {}
 T {Unit: cap_mim_m3_1 W = L = 3.3 um, 23.8 fF at tt, every MIM here the same unit (bit k = 2^k units as MF, fixed part MF units).} -600 -530 0 0 0.2 0.2 {}
-T {Unit size from the step: on-off step 18.3 fF at tt = 3.7 % of the 500 fF total at code 8 (limit 4 %), 3.96 % at ss_hot} -600 -510 0 0 0.2 0.2 {}
-T {where the MIM is +16 %; range code 0 / code 15 against code 8 -29.4 / +25.7 % (at least 25 %). A larger unit spreads less} -600 -490 0 0 0.2 0.2 {}
-T {(perimeter and edge tolerance: +-16 % at 3.3 um against +-17 % at 2.7 um) but a larger step would pass 4 % at ss_hot.} -600 -470 0 0 0.2 0.2 {}
-T {Every part of bit k scales with its 2^k units, so the off-state ratio and the steps stay binary: switch 13 um per unit} -600 -450 0 0 0.2 0.2 {}
-T {(nf = 2 x units; bits 2 and 3 54 and 112 um, since their wide resistors have less edge per unit: 7.1 fF off per unit in every bit),} -600 -430 0 0 0.2 0.2 {}
-T {bias resistor 4 widths of one length (res_xhigh_po 0p35, 0p69, 1p41, 2p85: area x1, 2, 4, 8), pass pfet W x units.} -600 -410 0 0 0.2 0.2 {}
-T {Off bit: BPk follows about 0.8 of the drain swing; Rk holds its mean at VL (about 1.0-1.3 V), low enough that the plate stays} -600 -390 0 0 0.2 0.2 {}
-T {under 5.0 V with a 5 V drain and high enough that it never goes below 0 V. On bit: Mk grounds BPk and the pfet is off:} -600 -370 0 0 0.2 0.2 {}
-T {TBk falls to 0 V through Rk. No static current in either state: VL is loaded by junction leakage only.} -600 -350 0 0 0.2 0.2 {}
+T {Unit size from the step on the drawn bank (core_bank, extracted): steps 15.8-16.2 fF at tt, at most 3.31 % of the 490 fF total} -600 -510 0 0 0.2 0.2 {}
+T {at code 8 (limit 4 %), 3.71 % at ss_hot, where the MIM is +16 % and the step +22 %; range -26.3 / +22.9 % at tt. A larger unit} -600 -490 0 0 0.2 0.2 {}
+T {widens the range, but with one fixed unit less (a re-centring) its step would pass 4 % at ss_hot: 3.92 % at 3.3 um.} -600 -470 0 0 0.2 0.2 {}
+T {Every part of bit k scales with its 2^k units, so that the steps stay binary: switch 13 um per unit on bit 0 (nf = 2 x units);} -600 -450 0 0 0.2 0.2 {}
+T {bits 1-3 31.5, 72, 152 um: each bit's drawn drop and bus add about 2 fF whatever its size (a unit's share falls from bit 0 to bit 3)} -600 -430 0 0 0.2 0.2 {}
+T {and the wide resistors have less edge per unit; the extra drain junction evens the off-state C per unit on the extracted bank.} -600 -410 0 0 0.2 0.2 {}
+T {Bias resistor 4 widths of one length (res_xhigh_po 0p35, 0p69, 1p41, 2p85: area x1, 2, 4, 8), pass pfet W x units.} -600 -390 0 0 0.2 0.2 {}
+T {Off bit: BPk follows about 0.8 of the drain swing; Rk holds its mean at VL (about 1.0-1.3 V), low enough that the plate stays} -600 -370 0 0 0.2 0.2 {}
+T {under 5.0 V with a 5 V drain and high enough that it never goes below 0 V. On bit: Mk grounds BPk and the pfet is off:} -600 -350 0 0 0.2 0.2 {}
+T {TBk falls to 0 V through Rk. No static current in either state: VL is loaded by junction leakage only.} -600 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=D}
 C {ipin.sym} -600 -140 0 0 {name=p2 lab=TRIM3}
 C {ipin.sym} -600 -110 0 0 {name=p3 lab=TRIM2}
@@ -22,10 +23,10 @@ C {ipin.sym} -600 -80 0 0 {name=p4 lab=TRIM1}
 C {ipin.sym} -600 -50 0 0 {name=p5 lab=TRIM0}
 C {iopin.sym} -600 0 0 0 {name=p6 lab=VSS}
 C {iopin.sym} -600 30 0 0 {name=p7 lab=VDDL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -150 0 0 {name=CF model=cap_mim_m3_1 W=3.3 L=3.3 MF=4 spiceprefix=X}
-T {fixed part, always on: MF = 4 units. The one size to change when} -440 -80 0 0 0.2 0.2 {}
-T {the optimum code moves: one unit = 23.8 fF, about 1.3 codes (with} -440 -60 0 0 0.2 0.2 {}
-T {the unit size or Ls: the step budget, design notes).} -440 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -150 0 0 {name=CF model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {fixed part, always on: MF = 1 unit (code 8 at tt, extracted core).} -440 -80 0 0 0.2 0.2 {}
+T {One unit, about 25 fF with its wiring and 1.5 codes, re-centres the} -440 -60 0 0 0.2 0.2 {}
+T {trim: both bank rows hold at MF = 0 and 2; finer: Ls, 1 nH a half code.} -440 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -200 0 0 {name=l1 sig_type=std_logic lab=D}
 N -300 -200 -300 -180 {lab=D}
 C {lab_pin.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -103,8 +104,8 @@ N 800 -200 800 -180 {lab=D}
 N 800 -120 800 -70 {lab=BP1}
 N 800 -70 800 -30 {lab=BP1}
 C {lab_pin.sym} 800 -70 2 0 {name=l24 sig_type=std_logic lab=BP1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 0 0 0 {name=M1 L=0.5 W=26 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {26 um, nf = 4} 740 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 0 0 0 {name=M1 L=0.5 W=31.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {31.5 um, nf = 4} 740 70 0 0 0.2 0.2 {}
 N 720 0 760 0 {lab=TRIM1}
 C {lab_pin.sym} 720 0 0 0 {name=l25 sig_type=std_logic lab=TRIM1}
 N 800 30 800 60 {lab=VSS}
@@ -136,8 +137,8 @@ N 1400 -200 1400 -180 {lab=D}
 N 1400 -120 1400 -70 {lab=BP2}
 N 1400 -70 1400 -30 {lab=BP2}
 C {lab_pin.sym} 1400 -70 2 0 {name=l36 sig_type=std_logic lab=BP2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 0 0 0 {name=M2 L=0.5 W=54 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {54 um, nf = 8} 1340 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 0 0 0 {name=M2 L=0.5 W=72 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {72 um, nf = 8} 1340 70 0 0 0.2 0.2 {}
 N 1320 0 1360 0 {lab=TRIM2}
 C {lab_pin.sym} 1320 0 0 0 {name=l37 sig_type=std_logic lab=TRIM2}
 N 1400 30 1400 60 {lab=VSS}
@@ -169,8 +170,8 @@ N 2000 -200 2000 -180 {lab=D}
 N 2000 -120 2000 -70 {lab=BP3}
 N 2000 -70 2000 -30 {lab=BP3}
 C {lab_pin.sym} 2000 -70 2 0 {name=l48 sig_type=std_logic lab=BP3}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1980 0 0 0 {name=M3 L=0.5 W=112 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {112 um, nf = 16} 1940 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1980 0 0 0 {name=M3 L=0.5 W=152 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {152 um, nf = 16} 1940 70 0 0 0.2 0.2 {}
 N 1920 0 1960 0 {lab=TRIM3}
 C {lab_pin.sym} 1920 0 0 0 {name=l49 sig_type=std_logic lab=TRIM3}
 N 2000 30 2000 60 {lab=VSS}

@@ -330,17 +330,22 @@ proc draw_drv_pre {} {
 }
 
 # ---- bank: the binary MIM bank. Every unit is the netlist's one MIM size, in one row: bit 0 at the
-# centre, the other bits and the fixed part in mirrored pairs spread outwards, a ring of dummy
-# units (both plates on VSS) around the row. Bottom plates drop on via2 to one m2 track per net
-# under the row; top plates rise on m4 to the drain bar above it (port D, right). Below the array,
-# one column a bit, left to right: pass pfet, TRIM strap, g5v0d10v5 switch (drain bus = BPk), bias
-# resistor in series segments; VL's follower and its MOS capacitor on the left.
+# centre, each bit's units in mirrored pairs about it, the bits nested by size and the fixed part
+# outermost, a ring of dummy units (both plates on VSS) around the row. Each unit's bottom plate
+# drops on m1 to its bit's m2 lane under the dummy row below (whose m3 shields the lanes from the
+# units); every bit lane runs between two VSS lanes, so that no bit couples to another, and is
+# lambda um long a unit (dummy length where its units need less), so that its capacitance scales
+# with the bit. Top plates rise on m4 to the drain bar above the row (port D, right). Below the
+# array, one column a bit, left to right: pass pfet, TRIM strap, g5v0d10v5 switch (drain bus =
+# BPk), bias resistor in series segments; VL's follower and its MOS capacitor on the left.
 proc via12 {x y} {rect m1 [expr {$x - 0.16}] [expr {$y - 0.33}] [expr {$x + 0.16}] [expr {$y + 0.33}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.27}]}
-proc via12h {x y} {rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
 proc via23 {x y} {rect m2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
     rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]}
+# a via1 onto a 0.2 um lane: m2 widened to 0.4 x 0.36 about it
+proc lanevia {x y} {rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]}
 proc draw_bank {} {
     global order
     readnet bank
@@ -355,36 +360,28 @@ proc draw_bank {} {
         set cnt($bp) [P $d m]
         lappend nets $bp
     }
-    # tracks under the row: VSS in the middle, so that the long ones of the largest bits do not
-    # run beside each other
-    set lft {}
-    set rgt {}
-    set i 0
-    foreach b [lsort -decreasing [lsearch -all -inline -not $nets VSS]] {
-        if {$i % 2} {set rgt [concat $b $rgt]} else {lappend lft $b}
-        incr i
-    }
-    set tracks [concat $lft VSS $rgt]
+    # the lanes under the dummy row, top to bottom: VSS, then each bit from the largest, each bit
+    # lane between two VSS lanes, so that no bit's lane runs beside another bit's
+    set bits [lsort -decreasing [lsearch -all -inline -not $nets VSS]]
+    set lanes VSS
+    foreach b $bits {lappend lanes $b VSS}
     set n 0
     foreach b $nets {incr n $cnt($b)}
-    # slots centre outwards; odd counts take the centre, then pairs, each net's spread evenly
+    # slots centre outwards: odd counts take the centre, then each net's pairs in turn, from the
+    # smallest bit outwards and the fixed part outermost: every bit is mirrored about the centre and
+    # its units lie together, so that its lane is only as long as its units need
     set c [expr {($n - 1) / 2.0}]
     set sl {}
     for {set i 0} {$i < $n} {incr i} {lappend sl [list $i [expr {abs($i - $c) + ($i > $c ? 0.001 : 0)}]]}
     set sl [lsort -real -index 1 $sl]
     set k 0
-    foreach b $nets {if {$cnt($b) % 2} {set net([lindex $sl $k 0]) $b; incr k}; set left($b) [expr {$cnt($b) / 2}]}
-    while {$k < $n} {
-        set best ""
-        foreach b $nets {
-            if {$left($b) == 0} continue
-            set f [expr {double($left($b)) / ($cnt($b) / 2)}]
-            if {$best eq "" || $f > $bf} {set best $b; set bf $f}
+    foreach b [concat [lreverse $bits] VSS] {if {$cnt($b) % 2} {set net([lindex $sl $k 0]) $b; incr k}}
+    foreach b [concat [lreverse $bits] VSS] {
+        for {set p 0} {$p < $cnt($b) / 2} {incr p} {
+            set net([lindex $sl $k 0]) $b
+            set net([lindex $sl [expr {$k + 1}] 0]) $b
+            incr k 2
         }
-        set net([lindex $sl $k 0]) $best
-        set net([lindex $sl [expr {$k + 1}] 0]) $best
-        incr left($best) -1
-        incr k 2
     }
     # ---- the columns below the array: y of the bottom rail, resistor pads, VL track
     # the bit switches, widest at the ends and the smallest in the middle, under the row's centre
@@ -482,7 +479,7 @@ proc draw_bank {} {
         set xd1 [lindex [dict get $dm xs] 1]
         rect m2 [expr {$xd1 - 0.15}] [expr {$ypad - 0.4}] [expr {$xa + 0.2}] [expr {$ypad + 0.4}]
         set xdrop($bp) [expr {($xd1 + $xa) / 2}]
-        via12 $xdrop($bp) $ypad
+        set xbus($bp) [list [expr {$xd1 + 0.3}] [expr {$xa - 0.6}]]
         # TB: resistor end B up to m3, left over the switch to the pass pfet's drain
         rect m2 [expr {$xb - 0.2}] [expr {$ypad - 0.33}] [expr {$xb + 0.2}] [expr {$ypad + 1.3}]
         rect via2 [expr {$xb - 0.15}] [expr {$ypad + 0.75}] [expr {$xb + 0.15}] [expr {$ypad + 1.15}]
@@ -511,10 +508,32 @@ proc draw_bank {} {
     set uh [expr {$L + 0.4}]
     set y0 [expr {$ypad + 2.5}]
     set ya [expr {$y0 + $py + $uh / 2}]
-    # the row's centre over the centre unit's own drop, so that the smallest bits' tracks are short
-    set x0 [expr {$xdrop($net([lindex $sl 0 0])) - ($n + 2) * $px / 2.0}]
+    # lanes: 0.2 um of m2 at a 0.5 um pitch, centred under the dummy row 0 (its m3 is VSS and
+    # shields them from the units above)
+    set nl [llength $lanes]
+    for {set i 0} {$i < $nl} {incr i} {lappend ylane [expr {$y0 + $uh / 2 + (($nl - 1) / 2.0 - $i) * 0.5}]}
+    # each unit of row 1 drops from its bottom plate (via2, via1 at the plate's right edge) on m1 to
+    # its own lane; the smallest bit's unit right over its own drop
+    set dxu [expr {$W / 2.0 - 0.18}]
+    for {set j 0} {$j < $n} {incr j} {if {$net($j) eq [lindex $bits end]} {set j0 $j}}
+    set x0 [expr {$xdrop([lindex $bits end]) - $dxu - ($j0 + 1.5) * $px}]
     set xr [expr {$x0 + ($n + 2) * $px}]
     set xv [expr {max($x, $xr) + 1.2}]
+    for {set j 0} {$j < $n} {incr j} {lappend ux($net($j)) [expr {$x0 + ($j + 1.5) * $px + $dxu}]}
+    # a drop slides along its bit's bus to keep 0.7 um from every other net's unit drop
+    foreach b $bits {
+        lassign $xbus($b) lo hi
+        set best ""
+        for {set xd $lo} {$xd <= $hi} {set xd [expr {$xd + 0.05}]} {
+            set m 1e9
+            foreach o [lsearch -all -inline -not $nets $b] {foreach u $ux($o) {set m [expr {min($m, abs($u - $xd))}]}}
+            set cost [expr {($m >= 0.7 ? 0 : 1000 - $m) + abs($xd - $xdrop($b)) / 100.0}]
+            if {$best eq "" || $cost < $best} {set best $cost; set xbest $xd}
+        }
+        if {$best >= 1000} {error "bank: no room for the drop of $b"}
+        set xdrop($b) [g $xbest]
+        via12 $xdrop($b) $ypad
+    }
     set first 1
     for {set r 0} {$r < 3} {incr r} {
         for {set j 0} {$j < $n + 2} {incr j} {
@@ -528,13 +547,18 @@ proc draw_bank {} {
             set cr [expr {$bx - 0.73 + $W / 2.0}]
             if {$r != 1 || $j == 0 || $j == $n + 1} {
                 rect m4 [expr {$cr - 0.5}] [expr {$by - 0.5}] [expr {$cr + 1.4}] [expr {$by + 0.5}]
-                if {$r == 1 && $j == 0} {set b VSS} else continue
-            } else {
-                set b $net([expr {$j - 1}])
-                rect m4 [expr {$bx - 1.23}] [expr {$by + $L / 2.0 - 0.3}] [expr {$bx - 0.23}] [expr {$ya + $L / 2.0 + 1.0}]
+                continue
             }
-            via23 [expr {$cr + 0.55}] [expr {$ya + ([lsearch $tracks $b] - ([llength $tracks] - 1) / 2.0) * 0.7}]
-            lappend ux($b) [expr {$cr + 0.55}]
+            set b $net([expr {$j - 1}])
+            rect m4 [expr {$bx - 1.23}] [expr {$by + $L / 2.0 - 0.3}] [expr {$bx - 0.23}] [expr {$ya + $L / 2.0 + 1.0}]
+            set xu [expr {$bx + $dxu}]
+            set yu [expr {$by - $uh / 2 + 0.45}]
+            set yl [lindex $ylane [lsearch $lanes $b]]
+            rect m2 [expr {$xu - 0.2}] [expr {$yu - 0.25}] [expr {$xu + 0.2}] [expr {$yu + 0.25}]
+            rect via2 [expr {$xu - 0.15}] [expr {$yu - 0.15}] [expr {$xu + 0.15}] [expr {$yu + 0.15}]
+            rect via1 [expr {$xu - 0.13}] [expr {$yu - 0.13}] [expr {$xu + 0.13}] [expr {$yu + 0.13}]
+            rect m1 [expr {$xu - 0.16}] [expr {$yl - 0.16}] [expr {$xu + 0.16}] [expr {$yu + 0.2}]
+            lanevia $xu $yl
         }
     }
     rect m3 $x0 $y0 $xr [expr {$y0 + $uh}]
@@ -542,22 +566,49 @@ proc draw_bank {} {
     foreach j [list 0 [expr {$n + 1}]] {
         rect m3 [expr {$x0 + ($j + 0.5) * $px - $uw / 2}] $y0 [expr {$x0 + ($j + 0.5) * $px + $uw / 2}] [expr {$y0 + 2 * $py + $uh}]
     }
-    set i 0
-    foreach b $tracks {
-        set yt [expr {$ya + ($i - ([llength $tracks] - 1) / 2.0) * 0.7}]
-        # each track only as long as its units and its drop need
-        set ends [lsort -real [concat $ux($b) [expr {$b eq "VSS" ? $xv : $xdrop($b)}]]]
-        rect m2 [expr {[lindex $ends 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $ends end] + 0.3}] [expr {$yt + 0.2}]
-        if {$b ne "VSS"} {
-            via12h $xdrop($b) $yt
-            rect m1 [expr {$xdrop($b) - 0.2}] $ypad [expr {$xdrop($b) + 0.2}] $yt
-        } else {
-            via12h $xv $yt
-            rect m1 [expr {$xv - 0.2}] 1.0 [expr {$xv + 0.2}] $yt
-            via12 $xv 1.75
+    # VSS lanes: joined by an m2 bar in each end column (clear of its cap), up to row 0 on via2,
+    # the lowest one on to the bottom rail on the right
+    set xbl [expr {$x0 + 0.5 * $px + $dxu}]
+    set xbr [expr {$xr - 0.5 * $px + $dxu}]
+    foreach xb [list $xbl $xbr] {
+        rect m2 [expr {$xb - 0.3}] [expr {[lindex $ylane end] - 0.1}] [expr {$xb + 0.3}] [expr {[lindex $ylane 0] + 0.1}]
+        for {set i 1} {$i < $nl} {incr i 2} {
+            rect via2 [expr {$xb - 0.15}] [expr {[lindex $ylane $i] - 0.15}] [expr {$xb + 0.15}] [expr {[lindex $ylane $i] + 0.15}]
         }
-        incr i
     }
+    # bit lanes: each as long as lambda um per unit, lambda from the bit that needs the most, so
+    # that every lane's capacitance scales with its bit; the extra length is dummy wiring
+    set lam 0
+    foreach b $bits {
+        set ends [lsort -real [concat $ux($b) $xdrop($b)]]
+        set ext($b) [list [lindex $ends 0] [lindex $ends end]]
+        set lam [expr {max($lam, ([lindex $ends end] - [lindex $ends 0] + 0.4) / $cnt($b))}]
+    }
+    set xlo [expr {$xbl + 0.3 + 0.3}]
+    set xhi [expr {$xbr - 0.3 - 0.3}]
+    foreach b $bits {
+        lassign $ext($b) a1 a2
+        set a1 [expr {$a1 - 0.2}]
+        set a2 [expr {$a2 + 0.2}]
+        set want [expr {$lam * $cnt($b)}]
+        set more [expr {$want - ($a2 - $a1)}]
+        set a1 [expr {max($xlo, $a1 - $more / 2)}]
+        set a2 [expr {min($xhi, $a1 + $want)}]
+        set a1 [expr {max($xlo, $a2 - $want)}]
+        if {$a2 - $a1 < $want - 0.01} {error "bank: no room for the lane of $b"}
+        set yl [lindex $ylane [lsearch $lanes $b]]
+        rect m2 $a1 [expr {$yl - 0.1}] $a2 [expr {$yl + 0.1}]
+        puts "BANK lane $b: [format %.2f [expr {$a2 - $a1}]] um ([format %.2f $lam] um a unit), drop at $xdrop($b)"
+        lanevia $xdrop($b) $yl
+        rect m1 [expr {$xdrop($b) - 0.16}] $ypad [expr {$xdrop($b) + 0.16}] $yl
+    }
+    for {set i 0} {$i < $nl} {incr i 2} {
+        set yl [lindex $ylane $i]
+        rect m2 [expr {$xbl - 0.3}] [expr {$yl - 0.1}] [expr {$i == $nl - 1 ? $xv + 0.2 : $xbr + 0.3}] [expr {$yl + 0.1}]
+    }
+    lanevia $xv [lindex $ylane end]
+    rect m1 [expr {$xv - 0.2}] 1.0 [expr {$xv + 0.2}] [lindex $ylane end]
+    via12 $xv 1.75
     set yd [expr {$ya + $L / 2.0 + 0.54}]
     rect m4 [expr {$x0 + 0.5}] $yd $xr [expr {$yd + 0.8}]
     pin D m4 $xr $yd [expr {$xr + 2}] [expr {$yd + 0.8}]
