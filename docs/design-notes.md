@@ -140,6 +140,48 @@ and pa bench at code 8, schematic, each named where it is quoted.
   ss_hot pa run at -40 C, code 8: duty 45.8 %, -0.61 dBm). Cause: the late turn-on of the slow, cold driver
   (duty 45.8 %); the bank's +16 % MIM at ss adds to it. Left to the driver's redesign (P5's cause).
 
+### The bank drawn and extracted (layout/core.tcl, 2026-12-23)
+
+Figures: core_bank bench on the extracted bank (`signoff sim signoff/autern_core.toml core_bank`), and the
+trim and pa benches with the drawn core extracted (signoff/autern.toml), each named where it is quoted.
+
+- **On the extracted core the trim optimum fell to code 4: v_on 7.8 % at the committed code 8 (tt).**
+  Cause: the drawn bank carries its own wiring, 566 fF at code 8 against 500 fF on the schematic (the
+  drain bar alone has 27 fF to VSS), and the extracted switch adds about 27 fF. The signed v_on at codes
+  3 / 4 / 5 (-0.88 / +0.51 / +1.99 %) puts the zero at code 3.6, 487 fF of total shunt in core_bank's terms.
+  Fix: the fixed part from 4 units to 1 (490 fF at code 8); the trim bench then gives -1.06 / +0.17 /
+  +1.57 % at codes 7 / 8 / 9 (zero at 7.9) with Ls unchanged at 109 nH.
+- **The extracted bank's 7->8 step missed 4 % at ss_hot (4.04 %; 3.74 % at tt).** Causes: bit 3's
+  bottom-plate wiring had 5.6 fF a unit to ground against 6.7-7.1 fF on the other bits, so bit 3 weighed
+  8.2 LSB (7->8 step 21.2 fF against a 17.3 fF mean); and the five bottom-plate tracks ran under the other
+  bits' plates and beside each other, 0.4-4.5 fF between bits (bits 2-3 4.5 fF, 1-3 3.3 fF), so a bit's
+  off-state capacitance changed with the state of the others (1->2 step 18.7 fF). A scratch run of the
+  extracted netlist with the bit-to-bit capacitances removed and 8.8 fF added on bit 3 gave steps of
+  16.9-17.4 fF. Fix (layout/core.tcl): the bits nested about the centre in mirrored pairs (bit 0 in the
+  middle, bit 3 outermost, the fixed part at the ends), one 0.2 um m2 lane a bit under the dummy row (its
+  m3 shields the lanes from the units) between VSS lanes, each unit on its own m1 drop to its lane, and
+  each lane 12 um long a unit (dummy length on the lanes whose units need less): 0.05-0.64 fF between
+  bits, all from neighbouring plates.
+- **Lanes in proportion still left the small bits with more off-state wiring per unit** (8.3 / 7.5 /
+  7.0 / 6.7 fF a unit on bits 0-3; carry steps 1->2, 3->4, 7->8 of 17.3 / 18.4 / 19.3 fF against 16.3 fF
+  on the LSB). Cause: each bit's drop, bus and vias add about 2.2 fF whatever its size (a fit over the
+  four bits: 3.8 fF a unit, 0.22 fF per um of lane, 2.2 fF a bit); shorter lanes on the small bits cannot
+  take it off, because bit 1's lane must reach its drop 16 um from the centre. Fix: the switches of bits
+  1-3 widened from 26 / 54 / 112 um to 31.5 / 72 / 152 um (about 0.2 fF less weight per um), so that their
+  drain junction makes up the difference: steps 15.76-16.24 fF at tt, the largest 1.1 % over the mean.
+- **The range stays below 25 % (+22.9 / -26.3 % at tt; recorded, not a design failure).** The step
+  grows 22 % from tt to ss_hot but the code-8 total only 9 % (pad and switch do not scale with the MIM),
+  so a step of 3.31 % at tt is 3.71 % at ss_hot. A one-unit re-centring of the fixed part (1 -> 0 units,
+  -24 fF) must still meet 4 %: 3.92 % at ss_hot (scratch run of the extracted netlist less the fixed unit;
+  2 units: 3.53 %). That bounds the mean step near 3.34 % of the code-8 total at tt, and 7 steps above
+  code 8 to about +23.4 %; the 3.3 um unit sits just under it. Extracted bank, code-8 total, least and
+  largest step, largest step over the code-8 total, range: tt 490 fF, 15.8 / 16.2 fF, 3.31 %, -26.3 /
+  +22.9 %; ss_hot 534 fF, 19.3 / 19.8 fF, 3.71 %, -29.4 / +25.6 %; ff_hot 451 fF, 12.7 fF, 2.95 %, -23.1 /
+  +20.1 %; fs_cold 457 fF, 12.4 fF, 2.82 %, -22.2 / +19.4 %.
+- **The bank fault after the resize (unit 3.0 um instead of 3.3 um) with one fixed unit:** the extracted
+  bank falls from 490 to 447 fF at code 8 (2.7 codes) and the trim bench picks code 9 (v_on 3.50 / 2.94 /
+  2.21 % at codes 7 / 8 / 9): trim_at_typical fails, with DRC and LVS passing on the faulted copy.
+
 ## Gate drive (cells/buf18.sch, ls25.sch, drv_pre.sch, drv_out.sch)
 
 - **ngspice stopped with a fatal model check.** Cause: nfet_g5v0d10v5 with a total W between 15 and 20 um at
