@@ -20,9 +20,10 @@ R1 a b {30*xeff}
 * DRAIN: the macro's drain pad. VPA: the drain supply. OUT: the 50 ohm load.
 .subckt board DRAIN OUT VPA
 .param lch = 240n
-.param ls  = 109n
-* Ls: the sizing script's 108 nH raised to 109 nH on a 1 nH grid so that the transistors' least |v_on| at tt
-* falls on code 8 of the bank (make sweep-trim; 1 nH moves the optimum about 0.54 codes)
+.param ls  = 107n
+* Ls: the sizing script's 108 nH lowered to 107 nH on a 1 nH grid so that the transistors' zero of v_on at tt
+* falls on code 8 of the bank with the drawn core extracted (trim bench: 8.36, 8.22, 8.06 at 109, 108,
+* 107 nH; 1 nH moves it about 0.15 codes here, one fixed bank unit about 1.6)
 .param cs  = 10p
 .param cm  = 2.907p
 .param lm  = 42.73n

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {bank: binary shunt trim bank on the switch drain (D TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL).} -600 -560 0 0 0.3 0.3 {}
-T {Unit: cap_mim_m3_1 W = L = 3.3 um, 23.8 fF at tt, every MIM here the same unit (bit k = 2^k units as MF, fixed part MF units).} -600 -530 0 0 0.2 0.2 {}
-T {Unit size from the step on the drawn bank (core_bank, extracted): steps 15.8-16.2 fF at tt, at most 3.31 % of the 490 fF total} -600 -510 0 0 0.2 0.2 {}
-T {at code 8 (limit 4 %), 3.71 % at ss_hot, where the MIM is +16 % and the step +22 %; range -26.3 / +22.9 % at tt. A larger unit} -600 -490 0 0 0.2 0.2 {}
-T {widens the range, but with one fixed unit less (a re-centring) its step would pass 4 % at ss_hot: 3.92 % at 3.3 um.} -600 -470 0 0 0.2 0.2 {}
+T {Unit: cap_mim_m3_1 W = L = 3.25 um, 23.1 fF at tt, every MIM here the same unit (bit k = 2^k units as MF, fixed part MF units).} -600 -530 0 0 0.2 0.2 {}
+T {Unit size from the step on the drawn bank (core_bank, extracted): steps 15.2-15.6 fF at tt, at most 3.24 % of the 483 fF total} -600 -510 0 0 0.2 0.2 {}
+T {at code 8 (limit 4 %), 3.63 % at ss_hot, where the MIM is +16 % and the step +22 %; range -25.7 / +22.3 % at tt. A larger unit} -600 -490 0 0 0.2 0.2 {}
+T {widens the range, but the step must still meet 4 % at ss_hot with one fixed unit less (a re-centring): 3.90 % here, 3.99 % at 3.3 um.} -600 -470 0 0 0.2 0.2 {}
 T {Every part of bit k scales with its 2^k units, so that the steps stay binary: switch 13 um per unit on bit 0 (nf = 2 x units);} -600 -450 0 0 0.2 0.2 {}
 T {bits 1-3 31.5, 72, 152 um: each bit's drawn drop and bus add about 2 fF whatever its size (a unit's share falls from bit 0 to bit 3)} -600 -430 0 0 0.2 0.2 {}
 T {and the wide resistors have less edge per unit; the extra drain junction evens the off-state C per unit on the extracted bank.} -600 -410 0 0 0.2 0.2 {}
@@ -23,10 +23,10 @@ C {ipin.sym} -600 -80 0 0 {name=p4 lab=TRIM1}
 C {ipin.sym} -600 -50 0 0 {name=p5 lab=TRIM0}
 C {iopin.sym} -600 0 0 0 {name=p6 lab=VSS}
 C {iopin.sym} -600 30 0 0 {name=p7 lab=VDDL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -150 0 0 {name=CF model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -150 0 0 {name=CF model=cap_mim_m3_1 W=3.25 L=3.25 MF=1 spiceprefix=X}
 T {fixed part, always on: MF = 1 unit (code 8 at tt, extracted core).} -440 -80 0 0 0.2 0.2 {}
-T {One unit, about 25 fF with its wiring and 1.5 codes, re-centres the} -440 -60 0 0 0.2 0.2 {}
-T {trim: both bank rows hold at MF = 0 and 2; finer: Ls, 1 nH a half code.} -440 -40 0 0 0.2 0.2 {}
+T {One unit, about 25 fF with its wiring and 1.6 codes, re-centres the} -440 -60 0 0 0.2 0.2 {}
+T {trim: both bank rows hold at MF = 0 and 2; finer: Ls, 1 nH about 0.15 code.} -440 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -200 0 0 {name=l1 sig_type=std_logic lab=D}
 N -300 -200 -300 -180 {lab=D}
 C {lab_pin.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -56,7 +56,7 @@ C {lab_pin.sym} -260 440 2 0 {name=l10 sig_type=std_logic lab=VSS}
 T {MOS decoupling of VL, 100 um^2, about 0.8 pF: the off plates'} -560 520 0 0 0.2 0.2 {}
 T {ripple current (up to 30 uA at code 0) moves VL by under 20 mV,} -560 540 0 0 0.2 0.2 {}
 T {so the follower, which only sources, does not pump VL up.} -560 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=C0 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=C0 model=cap_mim_m3_1 W=3.25 L=3.25 MF=1 spiceprefix=X}
 T {bit 0: 1 unit} 220 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -200 0 0 {name=l11 sig_type=std_logic lab=D}
 N 200 -200 200 -180 {lab=D}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 480 120 2 0 {name=l22 sig_type=std_logic lab=VL}
 T {pass pfet, body at VL: on when TRIM is low} 380 200 0 0 0.2 0.2 {}
 T {(8 kohm at tt, 13 kohm at ss_hot, 1/70 of R0),} 380 220 0 0 0.2 0.2 {}
 T {off when TRIM is high (V_GS = +0.6 V)} 380 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=C1 model=cap_mim_m3_1 W=3.3 L=3.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=C1 model=cap_mim_m3_1 W=3.25 L=3.25 MF=2 spiceprefix=X}
 T {bit 1: 2 units} 820 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -200 0 0 {name=l23 sig_type=std_logic lab=D}
 N 800 -200 800 -180 {lab=D}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 980 120 0 0 {name=l33 sig_type=std_logic lab=TRIM1}
 N 1040 120 1080 120 {lab=VL}
 C {lab_pin.sym} 1080 120 2 0 {name=l34 sig_type=std_logic lab=VL}
 T {W = 2 um} 980 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -150 0 0 {name=C2 model=cap_mim_m3_1 W=3.3 L=3.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -150 0 0 {name=C2 model=cap_mim_m3_1 W=3.25 L=3.25 MF=4 spiceprefix=X}
 T {bit 2: 4 units} 1420 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -200 0 0 {name=l35 sig_type=std_logic lab=D}
 N 1400 -200 1400 -180 {lab=D}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1580 120 0 0 {name=l45 sig_type=std_logic lab=TRIM2}
 N 1640 120 1680 120 {lab=VL}
 C {lab_pin.sym} 1680 120 2 0 {name=l46 sig_type=std_logic lab=VL}
 T {W = 4 um} 1580 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -150 0 0 {name=C3 model=cap_mim_m3_1 W=3.3 L=3.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -150 0 0 {name=C3 model=cap_mim_m3_1 W=3.25 L=3.25 MF=8 spiceprefix=X}
 T {bit 3: 8 units} 2020 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 -200 0 0 {name=l47 sig_type=std_logic lab=D}
 N 2000 -200 2000 -180 {lab=D}

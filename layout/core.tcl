@@ -365,6 +365,7 @@ proc draw_bank {} {
     set bits [lsort -decreasing [lsearch -all -inline -not $nets VSS]]
     set lanes VSS
     foreach b $bits {lappend lanes $b VSS}
+    if {![info exists cnt(VSS)]} {set cnt(VSS) 0}
     set n 0
     foreach b $nets {incr n $cnt($b)}
     # slots centre outwards: odd counts take the centre, then each net's pairs in turn, from the

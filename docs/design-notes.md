@@ -149,8 +149,9 @@ trim and pa benches with the drawn core extracted (signoff/autern.toml), each na
   Cause: the drawn bank carries its own wiring, 566 fF at code 8 against 500 fF on the schematic (the
   drain bar alone has 27 fF to VSS), and the extracted switch adds about 27 fF. The signed v_on at codes
   3 / 4 / 5 (-0.88 / +0.51 / +1.99 %) puts the zero at code 3.6, 487 fF of total shunt in core_bank's terms.
-  Fix: the fixed part from 4 units to 1 (490 fF at code 8); the trim bench then gives -1.06 / +0.17 /
-  +1.57 % at codes 7 / 8 / 9 (zero at 7.9) with Ls unchanged at 109 nH.
+  Fix: the fixed part from 4 units to 1 and the unit from 3.3 to 3.25 um (483 fF at code 8, below), and
+  Ls from 109 to 107 nH: trim bench v_on -1.13 / -0.08 / +1.18 % at codes 7 / 8 / 9 (zero at 8.06; at 109
+  and 108 nH 8.36 and 8.22, so 1 nH moves it only about 0.15 codes on this board, one fixed unit 1.6).
 - **The extracted bank's 7->8 step missed 4 % at ss_hot (4.04 %; 3.74 % at tt).** Causes: bit 3's
   bottom-plate wiring had 5.6 fF a unit to ground against 6.7-7.1 fF on the other bits, so bit 3 weighed
   8.2 LSB (7->8 step 21.2 fF against a 17.3 fF mean); and the five bottom-plate tracks ran under the other
@@ -168,19 +169,25 @@ trim and pa benches with the drawn core extracted (signoff/autern.toml), each na
   four bits: 3.8 fF a unit, 0.22 fF per um of lane, 2.2 fF a bit); shorter lanes on the small bits cannot
   take it off, because bit 1's lane must reach its drop 16 um from the centre. Fix: the switches of bits
   1-3 widened from 26 / 54 / 112 um to 31.5 / 72 / 152 um (about 0.2 fF less weight per um), so that their
-  drain junction makes up the difference: steps 15.76-16.24 fF at tt, the largest 1.1 % over the mean.
-- **The range stays below 25 % (+22.9 / -26.3 % at tt; recorded, not a design failure).** The step
-  grows 22 % from tt to ss_hot but the code-8 total only 9 % (pad and switch do not scale with the MIM),
-  so a step of 3.31 % at tt is 3.71 % at ss_hot. A one-unit re-centring of the fixed part (1 -> 0 units,
-  -24 fF) must still meet 4 %: 3.92 % at ss_hot (scratch run of the extracted netlist less the fixed unit;
-  2 units: 3.53 %). That bounds the mean step near 3.34 % of the code-8 total at tt, and 7 steps above
-  code 8 to about +23.4 %; the 3.3 um unit sits just under it. Extracted bank, code-8 total, least and
-  largest step, largest step over the code-8 total, range: tt 490 fF, 15.8 / 16.2 fF, 3.31 %, -26.3 /
-  +22.9 %; ss_hot 534 fF, 19.3 / 19.8 fF, 3.71 %, -29.4 / +25.6 %; ff_hot 451 fF, 12.7 fF, 2.95 %, -23.1 /
-  +20.1 %; fs_cold 457 fF, 12.4 fF, 2.82 %, -22.2 / +19.4 %.
-- **The bank fault after the resize (unit 3.0 um instead of 3.3 um) with one fixed unit:** the extracted
-  bank falls from 490 to 447 fF at code 8 (2.7 codes) and the trim bench picks code 9 (v_on 3.50 / 2.94 /
-  2.21 % at codes 7 / 8 / 9): trim_at_typical fails, with DRC and LVS passing on the faulted copy.
+  drain junction makes up the difference: the largest step 1.2 % over the mean at tt.
+- **With 3.3 um units a one-unit re-centring left no margin (3.99 % at ss_hot).** With the fixed part
+  drawn at 0 units (a scratch copy of the tree) the code-8 total falls by 27 fF and bit 0 sits between
+  the two units of bit 1, whose plates then shift the LSB step by +-0.2 fF with bit 1's state: 3.99 % at
+  ss_hot against 3.71 % at 1 unit. Spacing the units 0.6 um further apart cut that coupling by only a
+  fifth. Fix: the unit 3.25 um: 3.90 % at ss_hot with no fixed unit, 3.48 % with 2 (scratch copies).
+- **The range stays below 25 % about code 8 (recorded, not a design failure).** The step grows 22 %
+  from tt to ss_hot but the code-8 total only 9 % (pad and switch do not scale with the MIM), so a step of
+  3.24 % of the code-8 total at tt is 3.63 % at ss_hot, and it must still meet 4 % with one fixed unit
+  less. That bounds the mean step near 3.3 % of the code-8 total at tt and the 7 steps above code 8 to
+  about +23 %. Extracted bank, final sizes (code-8 total; least and largest step; largest step over the
+  code-8 total; range code 0 / code 15 against code 8): tt 483 fF, 15.2 / 15.6 fF, 3.24 %, -25.7 /
+  +22.3 %; ss_hot 526 fF, 18.6 / 19.1 fF, 3.63 %, -28.8 / +25.1 %; ff_hot 444 fF, 12.2 / 12.8 fF, 2.89 %,
+  -22.5 / +19.5 %; fs_cold 451 fF, 11.9 / 12.4 fF, 2.75 %, -21.7 / +18.9 %. About the middle of the span
+  ((C0 + C15) / 2) the span is +-24.4 % at tt.
+- **The bank fault after the resize (unit 2.95 um instead of 3.25 um) with one fixed unit:** the
+  extracted bank falls from 483 to 440 fF at code 8 (2.8 codes) and the trim bench picks code 9 (v_on
+  3.29 / 2.82 / 2.21 % at codes 7 / 8 / 9): trim_at_typical fails, with DRC and LVS passing on the faulted
+  copy (the layout follows the schematic's size).
 
 ## Gate drive (cells/buf18.sch, ls25.sch, drv_pre.sch, drv_out.sch)
 
