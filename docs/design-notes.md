@@ -141,6 +141,55 @@ and pa bench at code 8, schematic, each named where it is quoted.
   ss_hot pa run at -40 C, code 8: duty 45.8 %, -0.61 dBm). Cause: the late turn-on of the slow, cold driver
   (duty 45.8 %); the bank's +16 % MIM at ss adds to it. Left to the driver's redesign (P5's cause).
 
+### The bank drawn and extracted (layout/core.tcl, 2026-12-23)
+
+Figures: core_bank bench on the extracted bank (`signoff sim signoff/autern_core.toml core_bank`), and the
+trim and pa benches with the drawn core extracted (signoff/autern.toml), each named where it is quoted.
+
+- **On the extracted core the trim optimum fell to code 4: v_on 7.8 % at the committed code 8 (tt).**
+  Cause: the drawn bank carries its own wiring, 566 fF at code 8 against 500 fF on the schematic (the
+  drain bar alone has 27 fF to VSS), and the extracted switch adds about 27 fF. The signed v_on at codes
+  3 / 4 / 5 (-0.88 / +0.51 / +1.99 %) puts the zero at code 3.6, 487 fF of total shunt in core_bank's terms.
+  Fix: the fixed part from 4 units to 1 and the unit from 3.3 to 3.25 um (483 fF at code 8, below), and
+  Ls from 109 to 107 nH: trim bench v_on -1.13 / -0.08 / +1.18 % at codes 7 / 8 / 9 (zero at 8.06; at 109
+  and 108 nH 8.36 and 8.22, so 1 nH moves it only about 0.15 codes on this board, one fixed unit 1.6).
+- **The extracted bank's 7->8 step missed 4 % at ss_hot (4.04 %; 3.74 % at tt).** Causes: bit 3's
+  bottom-plate wiring had 5.6 fF a unit to ground against 6.7-7.1 fF on the other bits, so bit 3 weighed
+  8.2 LSB (7->8 step 21.2 fF against a 17.3 fF mean); and the five bottom-plate tracks ran under the other
+  bits' plates and beside each other, 0.4-4.5 fF between bits (bits 2-3 4.5 fF, 1-3 3.3 fF), so a bit's
+  off-state capacitance changed with the state of the others (1->2 step 18.7 fF). A scratch run of the
+  extracted netlist with the bit-to-bit capacitances removed and 8.8 fF added on bit 3 gave steps of
+  16.9-17.4 fF. Fix (layout/core.tcl): the bits nested about the centre in mirrored pairs (bit 0 in the
+  middle, bit 3 outermost, the fixed part at the ends), one 0.2 um m2 lane a bit under the dummy row (its
+  m3 shields the lanes from the units) between VSS lanes, each unit on its own m1 drop to its lane, and
+  each lane 12 um long a unit (dummy length on the lanes whose units need less): 0.05-0.64 fF between
+  bits, all from neighbouring plates.
+- **Lanes in proportion still left the small bits with more off-state wiring per unit** (8.3 / 7.5 /
+  7.0 / 6.7 fF a unit on bits 0-3; carry steps 1->2, 3->4, 7->8 of 17.3 / 18.4 / 19.3 fF against 16.3 fF
+  on the LSB). Cause: each bit's drop, bus and vias add about 2.2 fF whatever its size (a fit over the
+  four bits: 3.8 fF a unit, 0.22 fF per um of lane, 2.2 fF a bit); shorter lanes on the small bits cannot
+  take it off, because bit 1's lane must reach its drop 16 um from the centre. Fix: the switches of bits
+  1-3 widened from 26 / 54 / 112 um to 31.5 / 72 / 152 um (about 0.2 fF less weight per um), so that their
+  drain junction makes up the difference: the largest step 1.2 % over the mean at tt.
+- **With 3.3 um units a one-unit re-centring left no margin (3.99 % at ss_hot).** With the fixed part
+  drawn at 0 units (a scratch copy of the tree) the code-8 total falls by 27 fF and bit 0 sits between
+  the two units of bit 1, whose plates then shift the LSB step by +-0.2 fF with bit 1's state: 3.99 % at
+  ss_hot against 3.71 % at 1 unit. Spacing the units 0.6 um further apart cut that coupling by only a
+  fifth. Fix: the unit 3.25 um: 3.90 % at ss_hot with no fixed unit, 3.48 % with 2 (scratch copies).
+- **The range stays below 25 % about code 8 (recorded, not a design failure).** The step grows 22 %
+  from tt to ss_hot but the code-8 total only 9 % (pad and switch do not scale with the MIM), so a step of
+  3.24 % of the code-8 total at tt is 3.63 % at ss_hot, and it must still meet 4 % with one fixed unit
+  less. That bounds the mean step near 3.3 % of the code-8 total at tt and the 7 steps above code 8 to
+  about +23 %. Extracted bank, final sizes (code-8 total; least and largest step; largest step over the
+  code-8 total; range code 0 / code 15 against code 8): tt 483 fF, 15.2 / 15.6 fF, 3.24 %, -25.7 /
+  +22.3 %; ss_hot 526 fF, 18.6 / 19.1 fF, 3.63 %, -28.8 / +25.1 %; ff_hot 444 fF, 12.2 / 12.8 fF, 2.89 %,
+  -22.5 / +19.5 %; fs_cold 451 fF, 11.9 / 12.4 fF, 2.75 %, -21.7 / +18.9 %. About the middle of the span
+  ((C0 + C15) / 2) the span is +-24.4 % at tt.
+- **The bank fault after the resize (unit 2.95 um instead of 3.25 um) with one fixed unit:** the
+  extracted bank falls from 483 to 440 fF at code 8 (2.8 codes) and the trim bench picks code 9 (v_on
+  3.29 / 2.82 / 2.21 % at codes 7 / 8 / 9): trim_at_typical fails, with DRC and LVS passing on the faulted
+  copy (the layout follows the schematic's size).
+
 ## Gate drive (cells/buf18.sch, ls25.sch, drv_pre.sch, drv_out.sch)
 
 - **ngspice stopped with a fatal model check.** Cause: nfet_g5v0d10v5 with a total W between 15 and 20 um at
