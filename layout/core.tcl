@@ -76,28 +76,41 @@ array set K {
     nfet_01v8      {0.16 0.50 0.785 0.57 0.185}
     pfet_01v8      {0.205 0.55 0.83 0.57 0.19}
 }
+# With "cut top" or "cut bot" the fingers' gates are contacted at the other end only: the generator
+# then draws the ring closer on the cut side by the gate pad's height S (measured on its output).
+array set S {nfet_g5v0d10v5 0.31 pfet_g5v0d10v5 0.35}
 proc dev {name cx cy args} {
-    global K
+    global K S
     set L [P $name L]
     set nf [P $name nf]
     set wf [expr {double([P $name W]) / $nf}]
     set mod [model $name]
+    set cut ""
+    if {[set i [lsearch -exact $args cut]] >= 0} {
+        set cut [lindex $args $i+1]
+        set args [lreplace $args $i $i+1]
+    }
+    set tc [expr {$cut ne "top"}]
+    set bc [expr {$cut ne "bot"}]
+    set s [expr {$cut eq "" ? 0 : $S($mod)}]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$mod $name w $wf l $L nf $nf m [P $name m] \
-        guard 1 topc 1 botc 1 {*}$args
-    centre $name $cx $cy
+        guard 1 topc $tc botc $bc {*}$args
+    centre $name $cx [expr {$cy + ($tc - $bc) * $s / 2.0}]
     lassign $K($mod) gpi gbo ry rx effl
     set p [expr {($nf > 1 ? max($L, $effl) : $L) + 0.29}]
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$cx + ($k - $nf / 2.0) * $p}]}
     set h [expr {$wf / 2.0}]
     return [dict create cx $cx cy $cy h $h L $L nf $nf p $p xs $xs gpi $gpi gbo $gbo \
-                ry [expr {$h + $ry}] rx [expr {$nf / 2.0 * $p + $rx}]]
+                ry [expr {$h + $ry}] rx [expr {$nf / 2.0 * $p + $rx}] \
+                ryt [expr {$h + $ry - (1 - $tc) * $s}] ryb [expr {$h + $ry - (1 - $bc) * $s}]]
 }
 # S/D stripes: a via1 along each, and an m2 strap from it to y = ys (sources: even stripes, the
 # outer ones included) or y = yd (drains: odd stripes, each shared by two fingers). With half = 1
 # each stripe is strapped only on the half that faces its rail, so that no m2 drain strap runs
 # beside a source strap (less drain capacitance, at a little more m1 resistance on the far half).
+# With half = 2 the m1 stripe keeps its whole length and only the via1 and the m2 strap are halved.
 proc sd {d ys yd {half 0} {w2 0.3}} {
     dict with d {
         set k 0
@@ -106,56 +119,68 @@ proc sd {d ys yd {half 0} {w2 0.3}} {
             set up [expr {$to > $cy}]
             set y1 [expr {$half && $up ? $cy + 0.2 : $cy - $h}]
             set y2 [expr {$half && !$up ? $cy - 0.2 : $cy + $h}]
-            rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+            if {$half == 2} {
+                rect m1 [expr {$x - 0.145}] [expr {$cy - $h}] [expr {$x + 0.145}] [expr {$cy + $h}]
+            } else {
+                rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+            }
             rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
             rect m2 [expr {$x - $w2 / 2}] [expr {$up ? $y1 : $y2}] [expr {$x + $w2 / 2}] $to
             incr k
         }
     }
 }
-# m1 buses over the gate pads at both ends, out to x = xs (where a strap joins them, either side):
+# m1 buses over the gate pads at both ends (or at one: ends = top or bot), out to x = xs (where a
+# strap joins them, either side):
 # as high as the pads, or with wide = 1 (the switch's bus) out to 0.14 from the ring's metal
-proc gates {d xs_ {wide 0}} {
+proc gates {d xs_ {wide 0} {ends both}} {
     dict with d {
         set xa [expr {min($xs_, [lindex $xs 0] + 0.165)}]
         set xb [expr {max($xs_, [lindex $xs end] - 0.165)}]
         set yo [expr {$wide ? $gbo : $gpi + 0.23}]
-        rect m1 $xa [expr {$cy + $h + $gpi}] $xb [expr {$cy + $h + $yo}]
-        rect m1 $xa [expr {$cy - $h - $gpi}] $xb [expr {$cy - $h - $yo}]
+        if {$ends ne "bot"} {rect m1 $xa [expr {$cy + $h + $gpi}] $xb [expr {$cy + $h + $yo}]}
+        if {$ends ne "top"} {rect m1 $xa [expr {$cy - $h - $gpi}] $xb [expr {$cy - $h - $yo}]}
     }
 }
 # a via1 strip, with its m2, on the guard ring's metal side (drawn by the generator with viagt/viagb 100)
 proc ringvia {d side} {
     dict with d {
-        set y [expr {$side eq "top" ? $cy + $ry : $cy - $ry}]
+        set y [expr {$side eq "top" ? [top $d] : [bot $d]}]
         rect m1 [expr {$cx - $rx + 0.34}] [expr {$y - 0.13}] [expr {$cx + $rx - 0.34}] [expr {$y + 0.13}]
         rect via1 [expr {$cx - $rx + 0.4}] [expr {$y - 0.13}] [expr {$cx + $rx - 0.4}] [expr {$y + 0.13}]
         rect m2 [expr {$cx - $rx + 0.34}] [expr {$y - 0.2}] [expr {$cx + $rx - 0.34}] [expr {$y + 0.2}]
     }
 }
-proc top {d} {dict with d {return [expr {$cy + $ry}]}}
-proc bot {d} {dict with d {return [expr {$cy - $ry}]}}
+proc top {d} {dict with d {return [expr {$cy + ([info exists ryt] ? $ryt : $ry)}]}}
+proc bot {d} {dict with d {return [expr {$cy - ([info exists ryb] ? $ryb : $ry)}]}}
 
 # An inverter stage centred at x = cx: nfet n below, pfet p above; a narrow gate strap on the left
 # (x up to xl), the drains on an m2 bus between the two devices, both lean to keep the stage's input
-# and output light; returns {xl ybus ybot ytop}, the rails (of width rw) are the caller's.
+# and output light. Each device's fingers are contacted only at the end that faces the other device
+# (a driver finger of at most 6.5 um of poly at L = 0.5 um adds a few ps), so the strap spans only the
+# gap between the two devices, and no gate bus lies beside the rails' source straps. Fingers of 2 um
+# and more carry their m2 straps on the half that faces the strap's end only (m1 the whole length), so
+# that no drain strap runs beside a source strap. Returns {xl ybus ybot ytop dn dp ys1 ys2}: ys1-ys2 is
+# the strap; the rails (of width rw) are the caller's.
 proc inverter {n p cx ybot rw} {
     set wn [expr {double([P $n W]) / [P $n nf]}]
     set wp [expr {double([P $p W]) / [P $p nf]}]
-    set dn [dev $n $cx [expr {$ybot + $rw + 0.2 + $wn / 2 + 0.965}] viagb 100]
+    set dn [dev $n $cx [expr {$ybot + $rw + 0.2 + $wn / 2 + 0.965 - 0.31}] viagb 100 cut bot]
     set yb [expr {[top $dn] + 1.3}]
-    set dp [dev $p $cx [expr {$yb + 1.3 + $wp / 2 + 1.01}] viagt 100]
+    set dp [dev $p $cx [expr {$yb + 1.3 + $wp / 2 + 1.01}] viagt 100 cut top]
     set xl [expr {$cx - max([dict get $dn rx], [dict get $dp rx]) - 0.35}]
-    gates $dn $xl
-    gates $dp $xl
-    rect m1 [expr {$xl - 0.3}] [expr {[bot $dn] + 0.35}] $xl [expr {[top $dp] - 0.35}]
-    sd $dn [expr {[bot $dn] - 0.1}] $yb
-    sd $dp [expr {[top $dp] + 0.1}] $yb
+    gates $dn $xl 0 top
+    gates $dp $xl 0 bot
+    set ys1 [expr {[dict get $dn cy] + [dict get $dn h] + [dict get $dn gpi]}]
+    set ys2 [expr {[dict get $dp cy] - [dict get $dp h] - [dict get $dp gpi]}]
+    rect m1 [expr {$xl - 0.3}] $ys1 $xl $ys2
+    sd $dn [expr {[bot $dn] - 0.1}] $yb [expr {$wn >= 2 ? 2 : 0}]
+    sd $dp [expr {[top $dp] + 0.1}] $yb [expr {$wp >= 2 ? 2 : 0}]
     ringvia $dn bot
     ringvia $dp top
     set xd [expr {min([lindex [dict get $dn xs] 1], [lindex [dict get $dp xs] 1])}]
     rect m2 [expr {$xd - 0.15}] [expr {$yb - 0.25}] [expr {$cx + max([dict get $dn rx], [dict get $dp rx])}] [expr {$yb + 0.25}]
-    return [list $xl $yb [bot $dn] [top $dp] $dn $dp]
+    return [list $xl $yb [bot $dn] [top $dp] $dn $dp $ys1 $ys2]
 }
 
 # a new empty cell (created first, so that no cell of that name on Magic's search path is read)
@@ -186,10 +211,12 @@ proc draw_sw {} {
     newcell sw
     set d [dev M1 0 0 viagb 100]
     set xl [expr {-[dict get $d rx] - 0.35}]
-    gates $d $xl 1
-    rect m1 [expr {$xl - 1.0}] [expr {[bot $d] + 0.35}] $xl [expr {[top $d] - 0.35}]
-    rect via1 [expr {$xl - 0.9}] -2 [expr {$xl - 0.1}] 2
-    pin G m2 [expr {$xl - 1.0}] -2.1 $xl 2.1
+    # gate buses as high as the pads and a 0.5 um strap (G's wiring 13.2 fF against 14.5 fF with
+    # buses out to the ring and a 1 um strap; they add about 2 ohm to some 13 ohm of the fingers' poly)
+    gates $d $xl
+    rect m1 [expr {$xl - 0.5}] [expr {[bot $d] + 0.35}] $xl [expr {[top $d] - 0.35}]
+    rect via1 [expr {$xl - 0.4}] -2 [expr {$xl - 0.1}] 2
+    pin G m2 [expr {$xl - 0.5}] -2.1 $xl 2.1
     set x0 [expr {[lindex [dict get $d xs] 0] - 0.3}]
     set x1 [expr {[lindex [dict get $d xs] end] + 0.3}]
     # drain bus for the drain's 25 mA peak: 4 um of m2 under 4 um of m3 (via2 between), about
@@ -263,9 +290,9 @@ proc draw_drv_out {} {
     set rw 1.5
     set rx [expr {max([P $n nf] / 2.0 * ([P $n L] + 0.29), [P $p nf] / 2.0 * ([P $p L] + 0.29)) + 0.67}]
     set cx [expr {$gw - $rx - 2.0}]
-    lassign [inverter $n $p $cx 1.0 $rw] xl yb ybot ytop
+    lassign [inverter $n $p $cx 1.0 $rw] xl yb ybot ytop dn dp ys1
     if {$ytop + $rw > $uh - 1.5} {error "drv_out: the inverter is taller than a MIM slot"}
-    rect m1 [expr {$xl - 0.3}] 0 $xl [expr {$ybot + 0.5}]
+    rect m1 [expr {$xl - 0.3}] 0 $xl [expr {max($ybot + 0.5, $ys1)}]
     pin IN m1 [expr {$xl - 0.3}] 0 $xl 0.8
     pin G m2 [expr {$cx + $rx}] [expr {$yb - 0.25}] $gw [expr {$yb + 0.25}]
     set xs [expr {($ncol - 1) * $px}]
@@ -299,13 +326,14 @@ proc draw_drv_pre {} {
         set p [find pfet_g5v0d10v5 1 $in]
         set rx [expr {max(([P $n nf] / 2.0) * ([P $n L] + 0.29), ([P $p nf] / 2.0) * ([P $p L] + 0.29)) + 0.67}]
         set cx [expr {$x + 0.85 + $rx}]
-        lassign [inverter $n $p $cx 0 $rw] xl yb ybot ytop_s
+        lassign [inverter $n $p $cx 0 $rw] xl yb ybot ytop_s dn dp ys1
         if {$prev eq ""} {
             pin IN m1 [expr {$xl - 0.3}] [expr {$yb - 0.4}] $xl [expr {$yb + 0.4}]
         } else {
             lassign $prev xp yp
             rect m2 $xp [expr {$yp - 0.25}] $xl [expr {$yp + 0.25}]
             rect via1 [expr {$xl - 0.28}] [expr {$yp - 0.13}] [expr {$xl - 0.02}] [expr {$yp + 0.13}]
+            rect m1 [expr {$xl - 0.3}] [expr {min($yp - 0.33, $ys1)}] $xl [expr {max($yp + 0.33, $ys1)}]
         }
         set ytop [expr {max($ytop, $ytop_s)}]
         set out [lindex [nodes $n] 0]

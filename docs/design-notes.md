@@ -237,6 +237,52 @@ do not depend on it. Corners as in the limits file; "ss, -40 C" is ss_hot's proc
   replace one 4 um) and the timer. A/AB skew at ff_hot is 11-15 ps (budget 10 ps): AB trails A by the
   inverter against the transmission gate. Both open.
 
+### Gate rail on the drawn and extracted driver (2026-12-23)
+
+Figures: pa bench on the extracted core (sw, drv_pre, drv_out, bank; buf18 and ls25 schematic) at the code
+with the least |v_on| at tt on this tree, 4 (a scratch trim code; the committed code is re-centred on the
+extracted bank separately), and core_drv on the drawn driver into the drawn switch. The split per block comes
+from zero-volt sense sources in each block's VDDG in a scratch copy of the top (not committed).
+
+- **The extracted driver drew 1.30 mW from the gate rail at tt, 0.14-0.16 mW over the schematic.** Cause: the
+  drawn cells' own wiring, about 62 fF switched at 2.5 V and 400 MHz (0.155 mW as C V^2 f): on G, 14.5 fF to
+  VSS and 7.9 fF to the drain inside the switch (its gate buses, strap and the fingers' poly heads) and
+  11.6 fF in drv_out (its drain bus and straps); drv_out's input 10.9 fF (the gate strap along both devices
+  and gate buses at both ends of every finger); inside drv_pre 4.4 fF on o1, 6.5 fF on o2, 3.7 fF on OUT.
+  Split at tt (first layout, code 4): ls25 0.094, drv_pre 0.364, drv_out 0.828 mW; drv_out is within about
+  0.04 mW of the C V^2 f of its load (switch gate about 0.57 mW at W = 160 um), drv_pre spends about 0.05 mW
+  in crowbar. The same core missed the core_drv rows at ss_hot: fall 390 ps (row 350), rise 708 ps (row 700),
+  because drv_pre's 5 um output pfet gave drv_out's 49 um a slow rising input.
+- **Leaner driver wiring (layout/core.tcl).** Each driver finger is contacted at the end that faces the other
+  device only (the kit generator's topc/botc; the guard ring then sits 0.31 um (n) or 0.35 um (p) closer on
+  the cut side), the strap spans only the gap between the devices, and fingers of 2 um and more take their
+  via1 and m2 straps on the half that faces the strap's end, with m1 the whole length, so no drain strap runs
+  beside a source strap. The switch's gate buses are as high as the pads and its strap 0.5 um (from the
+  ring-wide buses and a 1 um strap; about 2 ohm more beside some 13 ohm of finger poly). Extracted wiring, at
+  the final sizes: drv_out IN 7.6 fF, G 7.8 fF; drv_pre IN 1.4, o1 3.0, o2 4.8, OUT 4.5 fF; switch G 20.8 fF
+  (13.2 to VSS, 7.6 to D). Magic DRC clean, LVS matched. Alone (first sizes): gate rail 1.283 mW at tt from
+  1.300 mW, core_drv at ss_hot fall 367 ps, rise 695 ps.
+- **drv_pre's output pfet 5 -> 8 um, drv_out's nfet 26 -> 22 um.** The fall at ss_hot was set by drv_out's
+  slow input, not by its nfet: p 8 gave 302 ps with n 26 and 322 ps with n 22. Conduction duty then fell to
+  46.6 % at tt (turn-on voltage 10.8 %, row 10 %): G's turn-off edge came about 130 ps earlier. Fix: the rise
+  path sped up alike, drv_pre's first nfet 0.7 -> 1.2 um (o1's fall) and its output nfet 3.9 -> 5 um
+  (OUT's fall): a duty proxy from core_drv's edge midpoints went 55.4 / 63.3 / 52.3 / 53.3 % (first circuit)
+  to 55.7 / 62.2 / 53.3 / 54.4 % (tt / ss_hot / ff_hot / fs_cold), the same spread as before.
+  - drv_out's pfet 23 -> 20 um (n 21): rise 746 ps at ss_hot (row 700); dropped. The pfet is held by the
+    rise row, the nfet by the fall row (22 um: 316 ps), so drv_out cannot shrink further.
+- **Result (sizes and layout together): gate rail 1.279 mW at tt, 0.02 mW under the first extracted driver,
+  not the 1.0 mW budget.** Per corner (pa, extracted, code 4): gate rail 1.279 / 1.065 / 1.542 / 1.479 mW,
+  overall efficiency 40.0 / 33.7 / 40.9 / 35.7 %, turn-on voltage 0.98 / 7.31 / 2.31 / 1.63 %, duty
+  52.0 / 51.4 / 54.1 / 52.4 % (tt / ss_hot / ff_hot / fs_cold); ss, -40 C: 1.054 mW, 38.5 %, 4.61 %, 49.9 %;
+  ff_hot at 0.7 V drain: 32.2 %. Output at tt +1.07 dBm (the faster turn-off edge). Duty over 30 mismatch
+  samples: 51.0-52.8 % at tt, 48.2-51.8 % at ss, -40 C. ff_hot's duty (54.1 %) has the least margin.
+  ff_hot: stuck peak 4.57 V, one pulse; power-down 17.6 nA. Stuck at the other corners not rerun. core_drv fall / rise:
+  244 / 505 ps at tt, 316 / 660 at ss_hot, 253 / 485 at ff_hot, 190 / 363 at fs_cold. Split at tt: ls25
+  0.098, drv_pre 0.375, drv_out 0.809 mW. What is left over the budget is the chain's own C V^2 f: drv_out's
+  input (45 um, about 65 fF of gate and 8 fF of wiring, 0.18 mW), its drain junctions, and the switch's
+  wiring (20.8 fF, 0.05 mW); the edge rows at ss_hot hold drv_out's size, so a rail near 1.0 mW needs fewer
+  stages into a smaller drv_out with a larger fan-out, which attempts (a) and (b) above could not centre.
+
 ## Load network and trim (benches/board.spice, benches/trim_code.spice)
 
 - **On transistors the trim optimum fell off the bottom of the bank.** With the 560 nH choke of the first sizing,
