@@ -259,7 +259,7 @@ from zero-volt sense sources in each block's VDDG in a scratch copy of the top (
   via1 and m2 straps on the half that faces the strap's end, with m1 the whole length, so no drain strap runs
   beside a source strap. The switch's gate buses are as high as the pads and its strap 0.5 um (from the
   ring-wide buses and a 1 um strap; about 2 ohm more beside some 13 ohm of finger poly). Extracted wiring, at
-  the final sizes: drv_out IN 7.6 fF, G 7.8 fF; drv_pre IN 1.4, o1 3.0, o2 4.8, OUT 4.5 fF; switch G 20.8 fF
+  the final sizes: drv_out IN 7.9 fF, G 8.4 fF; drv_pre IN 1.5, o1 3.1, o2 4.6, OUT 4.3 fF; switch G 20.8 fF
   (13.2 to VSS, 7.6 to D). Magic DRC clean, LVS matched. Alone (first sizes): gate rail 1.283 mW at tt from
   1.300 mW, core_drv at ss_hot fall 367 ps, rise 695 ps.
 - **drv_pre's output pfet 5 -> 8 um, drv_out's nfet 26 -> 22 um.** The fall at ss_hot was set by drv_out's
