@@ -20,10 +20,15 @@ R1 a b {30*xeff}
 * DRAIN: the macro's drain pad. VPA: the drain supply. OUT: the 50 ohm load.
 .subckt board DRAIN OUT VPA
 .param lch = 240n
-.param ls  = 107n
-* Ls: the sizing script's 108 nH lowered to 107 nH on a 1 nH grid so that the transistors' zero of v_on at tt
-* falls on code 8 of the bank with the drawn core extracted (trim bench: 8.36, 8.22, 8.06 at 109, 108,
-* 107 nH; 1 nH moves it about 0.15 codes here, one fixed bank unit about 1.6)
+.param ls  = 111n
+* Lch: 240 nH, from the design point of model/sizing.py (width and choke together; the script's own search
+* on its grid now gives 250 nH, where the bank's corner spread costs 5.9 % of turn-on voltage against 6.1 %
+* at 240 nH; the transistors at ss_hot show the margin, so the board keeps the value it was centred at).
+* Ls: 111 nH, chosen on the extracted core at tt (make sweep-trim) so that the least |v_on| falls on code 8
+* with a sharp minimum: with the steady state's 107-108 nH the drain reaches 0 V before the gate reaches V_th
+* at every lower code, the switch's reverse conduction holds it there, and |v_on| is flat (0.13-0.54 % from
+* code 0 to 7, no minimum); a larger Ls leaves the drain still falling at turn-on (106: flat, 111: minimum
+* at code 8, 113: at 9, 116: at 10) and costs output power (+1.06 dBm at code 8 with 111 nH).
 .param cs  = 10p
 .param cm  = 2.907p
 .param lm  = 42.73n
