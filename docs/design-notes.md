@@ -380,3 +380,32 @@ from zero-volt sense sources in each block's VDDG in a scratch copy of the top (
   drawings were tried (full-length straps: 105.6 fF; half-length straps: 94.1 fF; stripes without metal 1 raised
   it). The excess is shunt capacitance that the bank's fixed part gives up, so the Class-E shunt is unchanged; the
   row stays pending with its figure.
+- **The trim search found no minimum near the committed code** (extracted core, the re-wired driver, Ls 107 nH,
+  `make sweep-trim` at tt): |v_on| 0.13-0.54 % from code 0 to 7 with no clear minimum, the least at code 2; with
+  code 2 committed and the bank fault applied, the search still chose code 2 (fault not caught). Cause: below the
+  knee the drain reaches 0 V before the gate reaches V_th; as the gate rises the switch conducts in reverse and
+  holds the drain near V_G - V_th, which is 0 V at the threshold crossing, so every code with less capacitance reads
+  nearly zero: with zero drain slope at turn-on the least-|v_on| search is one-sided. Fix: a larger Ls leaves the
+  drain still falling at turn-on at the optimum, so less capacitance reads as a negative v_on again. Sweeps of all
+  16 codes at tt: Ls 100 nH, a shallow bowl (least 3.0 % at code 5); 107 nH, flat; 111 nH, least 0.28 % at code
+  8 (neighbours 0.88 / 0.53 %, +1.06 dBm); 113 nH, 0.05 % at code 9; 116 nH, 0.18 % at code 10 (+0.73 dBm). The
+  board takes 111 nH (docs/trim-sweep.md).
+
+### The headline at typical: the recorded attempts (pout_headline >= +1 dBm, eta_total_typ >= 45 %)
+
+1. **Design point** (160 um switch, 240 nH choke, resized bank; first-circuit drive; schematic; pa bench at tt):
+   +1.14 dBm, overall efficiency 41.6 % (gate rail 1.19 mW at 160 um). Output met, overall missed: the gate rail.
+2. **Gate-rail cut on the schematic** (on-time limit in, ls25's pull-down gated by YB, drv_pre resized; three
+   sizings of drv_pre/drv_out recorded in the gate-drive section): 1.16 mW at tt against the 1.0 mW budget; the
+   smaller chains (0.92-1.04 mW) lost the turn-on voltage at ss_hot (up to 19 %) or the duty at the crossings.
+3. **Extracted core, leaner driver wiring** (drv2 layout; sizes for the ss_hot fall): the drawn cells' wiring adds
+   about 62 fF switched at 2.5 V (0.155 mW); the leaner wiring took 0.02 mW back: gate rail 1.28 mW at tt.
+   With Ls 111 nH and code 8 (make sweep-trim): +1.06 dBm and 40.3 % overall at tt (the sign-off run's figures
+   are in the README).
+
+Analysis: the overall efficiency at tt is P_out / (P_drain + P_gate + P_logic) = 1.28 / (1.78 + 1.28 + 0.10) mW.
+45 % would need the gate rail near 0.9 mW with the same drain; the switch's own gate charge is 0.57 mW at
+160 um and the chain into it (ls25 0.10, drv_pre 0.37, drv_out's own 0.24 mW) is held up by the ss_hot edges
+(turn-on voltage <= 10 %, the drawn driver's fall <= 350 ps and rise <= 700 ps) and the duty spread. A narrower
+switch gives up the output (sizing report: 150 um, +1.01 dBm before the drawn core's buses). The product's "about
+2.6 mW in total" is out of reach at +1 dBm with this switch and driver: 3.1-3.2 mW (stretch, printed).

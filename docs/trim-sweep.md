@@ -3,7 +3,7 @@
 
 On transistors, in the view of signoff/autern.toml: the drawn core (sw, drv_pre, drv_out, bank) extracted with capacitance only, buf18 and ls25 schematic.
 
-Committed code 2; least |v_on| at code 8.
+Committed code 8; least |v_on| at code 8.
 
 | code | von_pct | pout_dbm | eta_drain_pct | eta_total_pct |
 |---|---|---|---|---|
