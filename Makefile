@@ -1,10 +1,10 @@
 # AUTERN: build, simulate and test.
 #   make netlists    xschem schematics (cells/*.sch) -> build/netlist/*.spice
-#   make sim         the whole amplifier at typical (pa bench, schematic), its results printed
+#   make sim         the whole amplifier at typical (pa bench, core extracted), its results printed
 #   make test        the project's tests (sizing, measurement) and netlists
 #   make sizing      regenerate model/sizing_report.md from the Class-E equations and a switch run
 #   make sweep-trim  all 16 trim codes on transistors at typical -> docs/trim-sweep.md
-#   make plots       docs/pa_tt.png: drain and gate at typical (pa bench, schematic)
+#   make plots       docs/pa_tt.png: drain and gate at typical (pa bench, core extracted)
 #   make crossings   each bench once at the crossings beyond the four corners -> docs/crossings.md
 #   make signoff     the whole sign-off run (what CI runs)
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
@@ -51,7 +51,7 @@ sweep-trim: netlists layout
 plots: netlists layout
 	signoff sim signoff/autern.toml pa --corner tt --out build/plots
 	$(PYTHON) model/plot_pa.py build/plots/spec/pa/tt docs/pa_tt.png \
-	    --label "AUTERN at tt (0.8 V drain, 27 C), schematic, pa bench: last 3 cycles"
+	    --label "AUTERN at tt (0.8 V drain, 27 C), core extracted, pa bench: last 3 cycles"
 
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py --table docs/crossings.md

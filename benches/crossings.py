@@ -79,7 +79,7 @@ def run(job):
     (out.parent / f"{name}_{bench}.log").write_text(p.stdout + p.stderr)
     m = re.search(rf"^{bench} [^:]*: (.*)$", p.stdout, re.M)
     if not m:                       # a missed row exits non-zero too: only figures that were printed count
-        return name, bench, None, " ".join(cmd)
+        return name, bench, None, " ".join(cmd).replace(f"{ROOT}/", "")
     figs = {}
     for item in m.group(1).split(", "):
         k, _, v = item.partition("=")
@@ -87,7 +87,7 @@ def run(job):
             figs[k] = float(v)
         except ValueError:
             pass
-    return name, bench, figs, " ".join(cmd)
+    return name, bench, figs, " ".join(cmd).replace(f"{ROOT}/", "")
 
 
 def main():

@@ -95,11 +95,12 @@ BANK_LSB_MAX = 0.04   # LSB, fraction of the total shunt
 BANK_CODE0 = 176e-15
 BANK_LSB = 18.4e-15
 # The gate as the switch sees it, measured on transistors by the pa bench at tt, 0.8 V (benches/pa.spice,
-# figures duty_pct, gate_rise_ps, gate_fall_ps of model/measure.py): the driver cells on the 2.5 V rail.
+# figures duty_pct, gate_rise_ps, gate_fall_ps of model/measure.py): the driver cells on the 2.5 V rail,
+# drv_pre, drv_out and sw drawn and extracted (sign-off run of 2026-12-23).
 VDDG = 2.5            # gate rail, V
-D_GATE = 0.513        # conduction duty, the gate above V_th
-T_RISE = 510e-12      # gate rise 10-90 %, s
-T_FALL = 233e-12      # gate fall 90-10 %, s
+D_GATE = 0.519        # conduction duty, the gate above V_th
+T_RISE = 456e-12      # gate rise 10-90 %, s
+T_FALL = 254e-12      # gate fall 90-10 %, s
 SW_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "sw_caps.spice")
 
 

@@ -278,7 +278,7 @@ def test_edge_charge_lowers_the_zero_voltage_shunt(sized):
     assert sized["no_edges"]["c_sh"] > sized["c_sh"] + 25 * fF
     e = sized["edges"]
     assert e.q == pytest.approx(sized["sw"]["qk"] * sized["w_um"] / 180.0, rel=1e-12)
-    assert e.t_rise == pytest.approx(sized["vth"] * 510e-12 / 2.0, rel=1e-12)   # straight 10-90 % edge
+    assert e.t_rise == pytest.approx(sized["vth"] * sizing.T_RISE / 2.0, rel=1e-12)   # straight 10-90 % edge
 
 
 def test_edges_longer_than_the_open_interval_raise():

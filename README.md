@@ -1,25 +1,29 @@
 # AUTERN — a 0 dBm Class-E power amplifier macro at 400 MHz on SKY130
 
 AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a switching (Class-E) power
-amplifier macro on SKY130 that delivers 0 dBm and more into 50 ohms at typical from under 3 mW in total, gate
-drive included (0.49 dBm from 2.89 mW at tt, schematic, in the sign-off run of the Results below). A 1.8 V carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives
-one gate pulse of at most a few nanoseconds, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it
-to a 2.5 V gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch,
-and a binary MIM bank with static trim pins sets the drain's shunt capacitance. The choke, the series branch and
-the L-match to 50 ohms are off-chip chip inductors (Q = 30). The elements are sized with the Class-E equations
+amplifier macro on SKY130 that delivers +1 dBm into 50 ohms at typical from 3.2 mW in total, gate drive included
+(+1.06 dBm from 3.19 mW at tt with the core drawn and extracted, in the sign-off run of the Results below). A 1.8 V
+carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives one gate pulse
+of 2.8-4.8 ns, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it to a 2.5 V
+gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch, and a
+binary MIM bank with static trim pins sets the drain's shunt capacitance. The choke, the series branch and the
+L-match to 50 ohms are off-chip chip inductors (Q = 30). The elements are sized with the Class-E equations
 corrected for the switch's feedback capacitance (Choi and Long, *The Effect of Transistor Feedback Capacitance in
-Class-E Power Amplifiers*, section II) and a numerical steady state of the real board (model/sizing.py).
+Class-E Power Amplifiers*, section II), a numerical steady state of the real board with a finite DC-feed choke
+(Grebennikov and Sokal, *Switchmode RF Power Amplifiers*, section 6.2), and a design point that chooses the
+switch width and the choke together for overall efficiency at the headline (model/sizing.py).
 
 ```
   on chip: the macro autern_pa                                         off chip (benches/board.spice)
           VDDL 1.8 V         VDDG 2.5 V                                        VDD_PA 0.7-0.9 V
   IN ──►[buf18]─A,AB─►[ls25]─Y─►[drv_pre]─►[drv_out]─G─┐                            │
-  PD ──►  (PD or an idle-low IN parks G low)            │                      Lch 420 nH (choke)
+  PD ──►  (PD or an idle-low IN parks G low)            │                      Lch 240 nH (choke)
                                                   D ┌───┴───┐                        │
   TRIM[3:0] ─►[bank]────────────────────────────────┤  sw   ├──── DRAIN ──┬── 100 fF pad, ESD, package
               MIM + g5v0d10v5 switches              └───┬───┘             │
                                                         VSS               └─ Ls ─ Cs ─ M ─┬─ Lm ─ OUT ── 50 ohm
-                                                                                          Cm
+                                                                           111 nH  10 pF   │  42.7 nH
+                                                                                          Cm 2.9 pF
 ```
 
 Macro ports: `IN` (carrier, 1.8 V CMOS, must idle low), `PD` (1 = power down), `TRIM3..TRIM0` (static, 1.8 V),
@@ -28,73 +32,109 @@ Macro ports: `IN` (carrier, 1.8 V CMOS, must idle low), `PD` (1 = power down), `
 
 ## Results
 
-Every figure below is from transistors in ngspice, **schematic** view (no layout is drawn yet), from
-`signoff run signoff/autern.toml` on 2026-12-23 with the committed trim code 8 for every corner. The corners:
-tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot (0.7/2.3/1.62 V, 85 C), ff_hot (0.9/2.7/1.98 V,
-85 C), fs_cold (slow n, fast p; 0.7/2.7/1.62 V, -40 C).
+Every figure below is from transistors in ngspice with the **core drawn and extracted**: sw, drv_pre, drv_out
+and bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18 and ls25 stay
+schematic (signoff labels such a mixed run "schematic"). From `signoff run signoff/autern.toml` and
+`signoff run signoff/autern_core.toml` on 2026-12-23, committed trim code 8 at every corner, Ls 111 nH. The
+corners: tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot (0.7/2.3/1.62 V, 85 C, passives high),
+ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p; 0.7/2.7/1.62 V, -40 C, passives low).
+Margin: the worst corner's distance to the limit.
 
-| row | limit | tt | ss_hot | ff_hot | fs_cold | status |
+| row | limit | tt | ss_hot | ff_hot | fs_cold | status, margin at the worst corner |
 |---|---|---|---|---|---|---|
-| output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **0.49** | -1.53 | 1.66 | -0.27 | met |
-| drain efficiency (%) | ≥ 50 | 73.1 | 68.6 | 72.2 | 74.7 | met |
-| overall efficiency (%) | ≥ 30 | 38.8 | 32.9 | 39.8 | 33.6 | met |
-| turn-on voltage, % of peak | ≤ 10 | 0.32 | 6.63 | 3.19 | 1.28 | met |
-| peak drain-source voltage (V) | ≤ 5.0 | 3.38 | 2.65 | 3.96 | 3.16 | met |
-| peak drain-gate voltage (V) | ≤ 5.0 | 3.38 | 2.64 | 3.95 | 3.15 | met |
-| total DC power (mW) | ≤ 5 at tt | 2.89 | 2.14 | 3.68 | 2.79 | met |
-| power-down current, all supplies (nA) | ≤ 200 at ff_hot | 1.0 | 0.8 | **15.3** | 2.8 | met |
-| conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.4-52.4 | | | | met |
+| output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **1.06** | -1.03 | 2.24 | 0.38 | met; 1.97 dB (ss_hot), 1.06 dB at tt |
+| drain efficiency (%) | ≥ 50 | 70.5 | 66.0 | 69.0 | 72.7 | met; 16.0 points (ss_hot) |
+| overall efficiency (%) | ≥ 30 | 40.0 | 33.7 | 40.9 | 35.7 | met; 3.7 points (ss_hot) |
+| turn-on voltage, % of peak | ≤ 10 | 0.28 | 6.15 | 3.54 | 2.92 | met; 3.85 points (ss_hot) |
+| peak drain-source voltage (V) | ≤ 5.0 | 3.29 | 2.53 | 3.88 | 3.12 | met; 1.12 V (ff_hot) |
+| peak drain-gate voltage (V) | ≤ 5.0 | 3.29 | 2.52 | 3.87 | 3.12 | met; 1.13 V (ff_hot) |
+| total DC power (mW) | ≤ 5 at tt | 3.19 | 2.34 | 4.10 | 3.06 | met; 1.81 mW |
+| power-down current, all supplies (nA) | ≤ 200 at ff_hot | -6.0 | -0.3 | **16.2** | -1.8 | met; 184 nA (the negative figures are the integration's noise about zero) |
+| conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.9-52.8 | | | | met; 2.2 points |
 | trim: committed code against a search at tt (codes) | 0 | 0 | | | | met |
 | model against transistors, output power (dB) | ≤ 0.5 | | | | | pending: no model yet |
-| stretch: overall efficiency at tt (%) | ≥ 45 | 38.8 | | | | missed |
-| stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.32 | | | | met |
-| stretch: output power at tt (dBm) | ≥ +1 | 0.49 | | | | missed |
+| stretch: overall efficiency at tt (%) | ≥ 45 | 40.0 | | | | missed (three attempts, docs/design-notes.md) |
+| stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.28 | | | | met |
+| stretch: output power at tt (dBm) | ≥ +1 | 1.06 | | | | met |
 
-Supporting figures of the same run (pa bench): drain supply 1.53 / 1.03 / 2.03 / 1.26 mW, gate rail
-1.28 / 1.05 / 1.55 / 1.47 mW, logic 0.08 / 0.07 / 0.10 / 0.06 mW; conduction duty at the switch's own threshold
-51.3 / 50.3 / 53.9 / 49.2 %; gate rise (10-90 %) 510 / 673 / 479 / 373 ps and fall 233 / 312 / 242 / 180 ps
-(tt / ss_hot / ff_hot / fs_cold). The project's own rows: the gate stays parked while PD is released with the
-carrier idle (nV), and with VDDL missing while VDDG ramps it peaks at 0.16-0.20 V, below every corner's threshold.
+The project's own rows, same run: duty at every corner 51.9 / 51.4 / 54.0 / 52.4 % (45-55 %); with the carrier
+stuck high (stuck bench: 2, 5 and 20 ns, then released, resumed or followed by PD) the drain peaks at 4.01 / 3.11 /
+4.64 / 3.80 V (≤ 5.0 V) with one gate pulse per stuck period at every corner; an off bank bit's bottom plate peaks
+at 2.80 / 2.24 / 3.08 / 2.43 V over the whole pa run and 3.26 / 2.62 / 3.54 / 2.85 V in the stuck bench (≤ 5.0 V);
+the gate stays parked while PD is released with the carrier idle (nV), and with VDDL missing while VDDG ramps it
+peaks at 0.20-0.22 V. Crossings kept as rows: ss at -40 C (ss_hot's supplies) turn-on voltage 3.45 % and duty
+48.2-51.7 % over 30 mismatch samples; ff at 85 C with a 0.7 V drain overall efficiency 32.2 %. Every crossing's
+figures are in docs/crossings.md (`make crossings`).
+
+Supporting figures of the same run (pa bench, tt / ss_hot / ff_hot / fs_cold): drain supply 1.81 / 1.20 / 2.43 /
+1.50 mW, gate rail 1.28 / 1.06 / 1.54 / 1.48 mW, logic 0.10 / 0.08 / 0.13 / 0.08 mW; gate rise (10-90 %) 456 / 611 /
+430 / 330 ps and fall 254 / 338 / 265 / 195 ps. The headline's product figure, "+1 dBm from about 2.6 mW", is met
+in output and missed in power (3.19 mW: the gate rail is 1.28 mW against the 0.9 mW it would need); the
+analysis and the three recorded attempts are in docs/design-notes.md.
 
 ![drain and gate at tt](docs/pa_tt.png)
 
-The drain waveform at tt (`make plots`, pa bench, schematic): the switch turns on at the bottom of the drain's
-swing, and the drain peaks at 3.0 V in steady state (3.8 times the 0.8 V supply; 3.4 V during start-up).
+The drain waveform at tt (`make plots`, pa bench, core extracted): the switch turns on at the bottom of the drain's
+swing, and the drain peaks at 2.95 V in steady state (3.7 times the 0.8 V supply; 3.29 V over the whole run).
+
+The drawn core (`make layout-plot`, from the GDS of `make layout`; areas from the core sign-off run): sw 256 um²,
+drv_pre 308 um², drv_out 6146 um² (most of it its 9 pF VDDG decoupling MIM), bank 7298 um². Zero DRC errors (the
+kit's KLayout deck and Magic's full rules) and an LVS match for all four; the core's own rows on each block alone
+(extracted): switch R_on 16.5 ohm at tt (≤ 18), the drawn driver's gate fall 190-316 ps (≤ 350) and rise 363-660 ps
+(≤ 700) over the corners, the bank's steps 11.9-18.6 fF (> 0) and at most 3.63 % of the total at code 8 (≤ 4 %).
+Open: the switch's drain capacitance, 92-99 fF against the 85 fF first estimate (signoff/pending). The switch's
+gate resistance, which a capacitance-only extraction leaves out, is about 23 ohm by hand from the drawn geometry
+(fingers contacted at both ends): about 5.5 ps of RC against 254 ps edges.
+
+![the drawn core](docs/layout.png)
+
+**Absolute maximum: the carrier.** IN must idle low. With PD low, IN may rest high for any length: the on-time
+limit ends the gate pulse after 2.8 ns (ff_hot) to 4.8 ns (ss_hot) and holds the gate low until IN falls (stuck
+bench, drain ≤ 4.64 V).
 
 ## Using it
 
-Tools this project needs, all on the machine image: ngspice 45, xschem, the SKY130 kit (sky130A) under
+Tools this project needs, all on the machine image: ngspice 45, xschem, Magic with the kit's device generators,
+Netgen and KLayout (used by the sign-off for DRC, LVS and extraction), the SKY130 kit (sky130A) under
 `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, GNU make, and **`signoff`**, the sign-off
 command. Its last line is the verdict: only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`).
 
-    make sim     # the whole amplifier at typical on the board (pa bench, schematic): its figures and rows
-    make test    # the project's tests: sizing equations, measurement code, netlists
+    make sim     # the whole amplifier at typical on the board (pa bench, core extracted): its figures and rows
+    make test    # the project's tests: sizing equations and design point, measurement code
 
-Further targets: `make signoff` (the whole sign-off, what CI runs), `make sweep-trim` (all 16 trim codes on
-transistors at typical into docs/trim-sweep.md), `make sizing` (regenerates model/sizing_report.md), `make plots`.
-`.ci/run` installs what it uses, builds the netlists, runs `make test` and `signoff run` on each configuration.
+Further targets: `make signoff` (the whole sign-off, what CI runs), `make layout` (the drawn core into
+build/gds/), `make layout-plot`, `make sweep-trim` (all 16 trim codes on transistors at typical into
+docs/trim-sweep.md), `make crossings` (each bench once at the crossings beyond the four corners into
+docs/crossings.md), `make sizing` (regenerates model/sizing_report.md), `make plots`. `.ci/run` installs what it
+uses, builds the netlists and the layout, runs `make test` and `signoff run` on each configuration.
 
 ## What is where
 
 | path | what |
 |---|---|
 | cells/*.sch | the leaf cells in xschem (buf18, ls25, drv_pre, drv_out, sw, bank), sizes explained beside each device |
-| cells/autern_pa.spice | the SPICE top with estimated wire loads |
+| cells/autern_pa.spice | the SPICE top; wire loads of the nets between blocks, sized from the floorplan |
+| layout/core.tcl, layout/plot.py | the drawn core: one Magic script that places the kit's devices and wires sw, drv_pre, drv_out and bank, every size read from the schematics' netlists; the layout picture |
 | benches/board.spice | off-chip network, coils (L ‖ C_p ‖ R_p, Q = 30), supplies' bond wires |
+| benches/sources.spice | the benches' shared sources (supplies, carrier, PD, TRIM pins), the macro on its board, the switch replica for its threshold |
 | benches/trim_code.spice | the committed trim code, used by every bench |
 | benches/pa.spice, pd.spice, duty.spice, stuck.spice | ngspice benches: whole amplifier, power-down, conduction duty, carrier stuck high |
-| benches/trim.py | trim bench: committed code and its neighbours on transistors, in parallel |
+| benches/core_sw.spice, core_drv.spice, core_bank.spice | block benches of the drawn cells, each loaded by its next stage |
+| benches/trim.py, benches/crossings.py | trim bench (committed code and its neighbours, in parallel); the crossing runs |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
-| model/sizing.py, sizing_report.md | Class-E sizing (closed form, feedback-capacitance correction, board steady state with the gate's edge charge) and its generated report |
-| model/measure.py | the pa bench's measurement: output power, efficiencies, turn-on voltage, peaks, edges |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| docs/ | design notes (failures, causes, fixes), the design-review table, plots |
-| tests/ | pytest tests; tests/cases/ holds the project's own test inputs and planted faults |
+| model/sizing.py, sizing_report.md | Class-E sizing (closed form, feedback-capacitance correction, board steady state with the gate's edge charge, design point of width and choke) and its generated report |
+| model/measure.py | the pa bench's measurement: output power, efficiencies, turn-on voltage, peaks, edges, bank plates |
+| signoff/ | sign-off configurations (autern: the amplifier; autern_core: the drawn blocks), the locked limits, the pending list |
+| docs/ | design notes (failures, causes, fixes, attempts), the design-review table, trim sweep, crossings, plots |
+| tests/ | pytest tests; tests/cases/ holds the project's own test inputs and planted faults (two in circuits, one in the layout) |
 
 ## Status
 
-Built: the whole circuit on transistors at every corner (schematic), the sizing script, every bench, two planted
-circuit faults. Open (signoff/pending): the drawn and extracted core (sw, drv_out, bank), the Verilog-A model and
-its agreement row, the datasheet, the layout fault, on-off keying. Design failures and their fixes are in
-docs/design-notes.md; the review findings and the run that answers each are in docs/review.md.
+Built: the whole circuit on transistors at every corner with sw, drv_pre, drv_out and bank drawn and extracted,
+the on-time limit and its stuck-carrier bench, the sizing script with its design point, every bench, the crossing
+runs, three planted faults (buf18's gating, the bank's unit MIM, one switch finger's drain open in the layout),
+all caught. Open (signoff/pending): the switch's extracted drain capacitance against its first estimate, the
+Verilog-A model and its agreement row, the datasheet, on-off keying. Missed stretch: overall efficiency at tt
+(40.0 % against 45 %). Design failures, their fixes and the recorded attempts are in docs/design-notes.md; the
+review findings and the run that answers each are in docs/review.md.

@@ -361,7 +361,10 @@ from zero-volt sense sources in each block's VDDG in a scratch copy of the top (
   offsets: the spread bound sets the choke (250 nH: 5.9 %; 240 nH: 6.1 %), the headline sets the width (160 um:
   +1.06 dBm; 150 um: +1.01 dBm); a smaller choke always gives more output at the same width and load, and a
   narrower switch always more overall efficiency. The schematic was built at 160 um and 240 nH before the
-  script's search existed; the board is now at the script's 250 nH (see the entries below for the re-centred trim).
+  script's search existed, and the whole core was drawn, extracted and centred there. With the edges and duty of
+  the extracted drive (faster than the first circuit's) the script's search now gives 150 um and 250 nH (+1.11 dBm,
+  42.4 % overall by the model, against +1.16 dBm and 41.8 % at 160 um): not adopted in this round, since every
+  drawn cell, the trim and the rows were closed at 160 um and 240 nH (model/sizing_report.md states both).
 - **The threshold criterion was tied to the 180 um switch (P6).** pa and duty looked for V_th at a fixed 36 uA.
   Fix: `make netlists` writes build/netlist/sw_size.spice (W and L of the sw cell's device, read from its netlist)
   and the shared bench include benches/sources.spice sets the criterion to 100 nA x W/L from it (32 uA at 160 um).

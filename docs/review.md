@@ -26,9 +26,31 @@ named; "model" marks figures from the sizing script's steady state, not from tra
 |---|---|---|---|---|
 | 1 | with PD low, an idle-low carrier held the switch on (NOR-type gating), so the choke current built up and the first carrier edge overvolted the drain | buf18 is NAND-type with a static inverted PD: an idle-low IN parks the gate low, as PD does. The pa bench releases PD at 3 ns and starts the carrier at 8 ns; project row gate_parked_idle (gate ≤ 0.1 V in that interval); vds_peak over the whole run | gate stays at nV levels while the carrier idles; drain-supply current in that interval 2.9 nA at ff_hot (0.9 V); vds_peak 3.96 V at ff_hot | fixed |
 
-## Reviews of the first circuit and of the next steps: gate-drive findings (160 um switch)
+## Review of the first circuit (findings L1-L7) and of the next steps (P1-P6)
 
-Runs on the schematic with a fixed 180 fF on DRAIN standing in for the bank while it is resized (turn-on
+Unless another run is named, results are from `signoff run signoff/autern.toml` and
+`signoff run signoff/autern_core.toml` of 2026-12-23 named in the README, with sw, drv_pre, drv_out and bank
+drawn by layout/core.tcl and extracted (capacitance only), buf18 and ls25 schematic, trim code 8, Ls 111 nH.
+
+| # | finding | test or run | result | open |
+|---|---|---|---|---|
+| L1 | the headline is missed: +0.49 dBm from 2.89 mW at tt | design point in model/sizing.py (width and choke chosen together; tests in tests/test_sizing.py); pa at tt on the extracted core; rows pout_headline, eta_total_typ (stretch) | 160 um switch, 240 nH choke (the script's search now gives 250 nH), bank re-sized; extracted core at tt: +1.06 dBm from 3.19 mW (pout_headline met), overall 40.0 % (eta_total_typ missed); three recorded attempts on the gate rail and the headline in docs/design-notes.md | eta_total_typ (45 %) out of reach with this switch and drive: gate rail 1.28 mW against about 0.9 mW needed |
+| L2 | crossings not run; ss, -40 C missed von and duty; ff, 85 C, 0.7 V missed eta_total | `make crossings` (docs/crossings.md); project rows von_ss_cold, duty_mismatch_ss_cold (30 samples), eta_total_ff_vdd07 | rows met on the extracted core: von_ss_cold 3.45 %, duty_mismatch_ss_cold 48.2-51.7 %, eta_total_ff_vdd07 32.2 %; every crossing's figures in docs/crossings.md | the sf and passive-corner crossings have no row (they need another process or passive corner than the sign-off corners: run by `make crossings` only) |
+| L3 | thin margins before extraction | every binding row at every corner on the extracted core | margins at the worst corner: output 1.97 dB, drain efficiency 16.0 points, overall 3.7 points, turn-on voltage 3.85 points (all ss_hot), peaks 1.12 V (ff_hot) | eta_total at ss_hot and fs_cold stays under the 34 % aim |
+| L4 | a carrier stuck high with PD low overvolts the drain (10.9 V) | on-time limit in buf18; stuck bench at every corner; rows stuck_vds_peak (≤ 5.0 V), stuck_pulses (= 1), stuck_bp_peak (≤ 5.0 V) | drain peak 4.01 / 3.11 / 4.64 / 3.80 V (tt / ss_hot / ff_hot / fs_cold), one gate pulse per stuck period, off plates at most 3.54 V | stuck lengths near the bound swept by hand only (4.89 V at 2.4 ns, ff, -40 C, schematic) |
+| L5 | extraction is capacitance only: the switch's gate resistance is never simulated | every finger's gate contacted at both ends on one gate bus (layout/core.tcl); hand estimate from the drawn geometry | poly 48.2 ohm/sq x 16 um / (12 x 0.5 um x 10 fingers) = 12.9 ohm, contacts (20 ends of about 152 ohm in parallel) 7.6 ohm, bus and strap about 3 ohm: about 23 ohm; with about 240 fF of gate, RC about 5.5 ps, 2.2 RC about 12 ps against a 245 ps fall and 500 ps rise at tt | no |
+| L6 | the nets between drawn blocks belong to no drawn cell | cells/autern_pa.spice: the drawn blocks' own wire estimates removed, G, YB and DRAIN between blocks sized from the floorplan (1.5, 1 and 8 fF) | the amplifier's benches run on the extracted cells with those estimates | the floorplan is not drawn as one cell (the blocks are separate leaf layouts) |
+| L7 | sizing code large; three copies of the bench sources | benches/sources.spice, one include for pa, pd, duty; the sizing script's Designer and design_point | one include | model/sizing.py is still one file (about 1,100 lines): its split waits for the model |
+| P1 | the bank fault would not reach the drawn bank | the layout script reads every size from the schematic's netlist; the fault's build is `make netlists layout`; [[fault]] in signoff/autern.toml | LVS matches under the fault (unit 2.95 um), the trim search picks code 9: trim_at_typical fails, the fault is caught | the model's part waits for the model |
+| P2 | a timer on IN breaks ipd; a re-arming timer makes a boost converter | the limit times the PD-gated node N1 and holds until the carrier falls; pd at ff_hot; stuck_pulses | ipd 16.2 nA at ff_hot with the limit in; one gate pulse per stuck period at every corner | no |
+| P3 | the headline's budgets cannot all hold at once | sizing report's design-point table (overall efficiency and output against width at 250 and 420 nH); pa at tt and every corner | see L1 | gate rail over its budget |
+| P4 | off trim bits see more voltage than the switch | off plates held at VL (1.0-1.3 V, leakage only); bp_min_v/bp_max_v over the whole pa run; rows bp_off_peak and stuck_bp_peak | off plates over the whole pa run 0.35-3.08 V (fs_cold / ff_hot), in the stuck bench at most 3.54 V (ff_hot) | no |
+| P5 | a larger bank moves the one trim code further at the capacitance corners | the design point's spread bound (6 % of turn-on voltage for +-17 % MIM); trim at tt and pa at ss_hot on the extracted bank | turn-on voltage 6.15 % at ss_hot and 3.45 % at ss, -40 C with the code chosen at tt (row 10 %) | range +22.3 % / -25.7 % about code 8 on the extracted bank: the 4 % step at ss_hot caps it |
+| P6 | the threshold criterion was fixed to one width | build/netlist/sw_size.spice (from the sw netlist by `make netlists`) read by benches/sources.spice: 100 nA x W/L | 32 uA at 160 um; V_th 0.788 V at tt | no |
+
+### Gate-drive runs on the schematic (before the bank was re-sized)
+
+Runs on the schematic with a fixed 180 fF on DRAIN standing in for the bank while it was re-sized (turn-on
 voltage and drain efficiency indicative only); `signoff sim` of each bench at each corner, 2026-12-23.
 
 | # | finding | test or run | result | open |
