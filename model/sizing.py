@@ -18,12 +18,13 @@ Steps (each a section below):
      zero slope at turn-on, at the typical supply where the trim code is chosen, and the switch width
      for the conduction budget.
   4. Switch capacitances, R_on, V_th and Q_k from the ngspice block run benches/sw_caps.spice.
-  5. The choke: the bank cell is fixed (code 0 and step), so the choke is the free element; the
-     script takes the coil on a 10 nH grid whose zero-voltage design needs the bank nearest mid-code.
-     It also reports the bank code that the committed board (benches/board.spice) needs.
+  5. The design point: the switch width and the choke chosen together on a grid (W_GRID_UM, L_GRID)
+     for the best overall efficiency, with the output at tt at the headline and the bank's corner
+     spread bounded (design review P3, P5). It also reports the bank code that the committed board
+     (benches/board.spice) needs.
 
 Usage:
-  python3 model/sizing.py --report model/sizing_report.md          (runs ngspice once or twice, about 8-15 s)
+  python3 model/sizing.py --report model/sizing_report.md          (runs ngspice once or twice, about a minute)
   python3 model/sizing.py --choke 420 --report OUT.md               (the choke given in nH, not chosen)
   python3 model/sizing.py --sw-lines FILE --report OUT.md           (takes the deck's printed lines
                                                                      from FILE instead of running it)
@@ -60,7 +61,6 @@ C_WIRE = 10e-15       # drain wiring estimate, F
 COIL_CP = 120e-15     # self-capacitance of every chip coil, F
 COIL_Q = 30.0         # coil Q at 400 MHz on its effective reactance
 L_MAX = 560e-9        # largest chip coil, H
-L_STEP = 10e-9        # choke value grid, H (the choke is chosen by the script: section 5)
 C_SERIES = 10e-12     # series DC block (C0G, ideal); 40 ohm at 400 MHz, so Ls stays near L_X
 FINGER_MAX_UM = 16.0  # longest switch finger, um: short fingers, each gate contacted at both ends (gate resistance)
 # The design point (section 6): switch width and choke chosen together for the best overall
@@ -817,7 +817,6 @@ def size(sw, f=F0, l_choke=None, board=None):
     the switch width and the choke together, or a given choke (H), for which the width is chosen.
     board: None, or the committed board's {"lch", "ls"} (H) to check: the bank code that gives zero
     turn-on voltage there. Returns every reported figure."""
-    w = 2 * math.pi * f
     out = {"sw": sw}
     dz = Designer(sw, f)
     cf, match = dz.cf, dz.match
