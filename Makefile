@@ -7,6 +7,7 @@
 #   make plots       docs/pa_tt.png: drain and gate at typical (pa bench, core extracted)
 #   make crossings   each bench once at the crossings beyond the four corners -> docs/crossings.md
 #   make signoff     the whole sign-off run (what CI runs)
+#   make model       the Verilog-A model (model/autern_pa.va) -> build/osdi/autern_pa.osdi (OpenVAF)
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
 #   make layout-plot docs/layout.png: the four drawn cells from their GDS
 
@@ -16,7 +17,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
 
-.PHONY: all netlists sim test sizing sweep-trim plots crossings signoff layout layout-plot clean
+.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot clean
 
 all: netlists
 
@@ -36,7 +37,14 @@ $(NETDIR)/%.spice: cells/%.sch
 	    -o $(CURDIR)/$(NETDIR) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-sim: netlists layout
+# The behavioural model, compiled by OpenVAF; signoff's [spice] osdi loads it into every run.
+model: build/osdi/autern_pa.osdi
+
+build/osdi/autern_pa.osdi: model/autern_pa.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+sim: netlists layout model
 	signoff sim signoff/autern.toml pa --corner tt
 
 test: netlists
@@ -45,15 +53,15 @@ test: netlists
 sizing:
 	$(PYTHON) model/sizing.py --report model/sizing_report.md
 
-sweep-trim: netlists layout
+sweep-trim: netlists layout model
 	signoff sim signoff/autern.toml trim --corner tt -D trim_args="--all --table $(CURDIR)/docs/trim-sweep.md"
 
-plots: netlists layout
+plots: netlists layout model
 	signoff sim signoff/autern.toml pa --corner tt --out build/plots
-	$(PYTHON) model/plot_pa.py build/plots/spec/pa/tt docs/pa_tt.png \
+	$(PYTHON) benches/plot_pa.py build/plots/spec/pa/tt docs/pa_tt.png \
 	    --label "AUTERN at tt (0.8 V drain, 27 C), core extracted, pa bench: last 3 cycles"
 
-crossings: netlists layout
+crossings: netlists layout model
 	$(PYTHON) benches/crossings.py --table docs/crossings.md
 
 CORE   := sw drv_out drv_pre bank
@@ -70,7 +78,7 @@ layout-plot:
 	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds: make layout first"; exit 1; }; done
 	$${PYTHON_EXE:-python3} layout/plot.py docs/layout.png $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/autern.toml
 
 clean:

@@ -2,7 +2,7 @@
 * Starts powered down with the carrier idle low, releases PD while the carrier still rests low
 * (the gate must stay parked: no choke current builds up), starts the carrier, runs to steady
 * state, measures whole carrier cycles, then asserts PD once. Waveforms go to the run folder;
-* the post script model/measure.py prints pout_dbm, eta_drain_pct, eta_total_pct, von_pct,
+* the post script benches/pa_measure.py prints pout_dbm, eta_drain_pct, eta_total_pct, von_pct,
 * vds_peak_v, vdg_peak_v, pdc_mw and the supporting figures.
 .include ../cells/autern_pa.spice
 .include board.spice

@@ -1,37 +1,12 @@
-* AUTERN bench sources, shared by the pa, pd, duty and stuck decks: the supplies, the carrier, PD
-* and the TRIM pins (architecture section 3), the macro and its board, and the replica of the
-* switch that finds its threshold at the corner. A deck sets, before including this file:
+* AUTERN bench sources, shared by the pa, pd, duty and stuck decks: the macro's pins (benches/pins.spice:
+* supplies, carrier, PD, TRIM), the macro and its board, and the replica of the switch that finds its
+* threshold at the corner. A deck sets, before including this file:
 *   t_car  carrier start (s): 400 MHz, 0 to VDDL, 100 ps edges, through 100 ohm; idle low before
 *   t_rel  PD release (s): PD starts high (powered down), falls in 1 ns at t_rel
 *   t_pd   PD assertion (s): PD rises again in 1 ns at t_pd (past the run's end: never)
 * and includes board.spice and trim_code.spice first. Nets: IN PD TRIM3..0 DRAIN VDDL VDDG OUT VPA.
 
-* ---- supplies: drain supply through the choke, VDDG and VDDL through bond wire and package
-Vvdd  VPA 0 {vdd}
-Vvddg VDDG_S 0 {vddg}
-Vvddl VDDL_S 0 {vddl}
-Xsg   VDDG_S VDDG supply
-Xsl   VDDL_S VDDL supply
-
-* ---- carrier: 50 % at mid-swing, 100 ps edges, through 100 ohm; idle low until t_car
-Vin  IN_S 0 PULSE(0 {vddl} {t_car} 100p 100p {tper/2-100p} {tper})
-Rin  IN_S IN 100
-* ---- PD through 10 kohm, 1 ns edges: high at start, released at t_rel, asserted at t_pd
-Vpd  PD_S 0 PWL(0 {vddl} {t_rel} {vddl} {t_rel+1n} 0 {t_pd} 0 {t_pd+1n} {vddl})
-Rpd  PD_S PD 10k
-* ---- TRIM pins through 10 kohm from VDDL or VSS, from the committed code
-.param tb0 = 'trim_code - 2*floor(trim_code/2)'
-.param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
-.param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'
-.param tb3 = 'floor(trim_code/8) - 2*floor(trim_code/16)'
-Vt0 T0_S 0 {vddl*tb0}
-Vt1 T1_S 0 {vddl*tb1}
-Vt2 T2_S 0 {vddl*tb2}
-Vt3 T3_S 0 {vddl*tb3}
-Rt0 T0_S TRIM0 10k
-Rt1 T1_S TRIM1 10k
-Rt2 T2_S TRIM2 10k
-Rt3 T3_S TRIM3 10k
+.include pins.spice
 
 * ---- the macro and its board
 Xpa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa

@@ -3,7 +3,7 @@
 
 Runs the pa bench (benches/pa.spice) at the committed code (benches/trim_code.spice) and at its
 two neighbours, as separate one-thread ngspice processes in parallel, measures each with
-model/measure.py, and takes the code with the least turn-on voltage |v_on| (von_pct) as the best.
+benches/pa_measure.py, and takes the code with the least turn-on voltage |v_on| (von_pct) as the best.
 Prints best_code and code_error (codes from the committed one to the best).
 
 With --all it runs all 16 codes instead (make sweep-trim) and writes a table to --table.
@@ -59,13 +59,13 @@ def run_code(code, header, netlist, base):
     (folder / "ngspice.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0 or re.search(r"^\s*Error", sim.stdout + sim.stderr, re.M | re.I):
         raise RuntimeError(f"code {code}: ngspice failed, see {folder / 'ngspice.log'}")
-    meas = subprocess.run([sys.executable, str(ROOT / "model" / "measure.py"), str(folder)],
+    meas = subprocess.run([sys.executable, str(ROOT / "benches" / "pa_measure.py"), str(folder)],
                           capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     if meas.returncode != 0:
-        raise RuntimeError(f"code {code}: measure.py failed: {meas.stderr.strip()}")
+        raise RuntimeError(f"code {code}: pa_measure.py failed: {meas.stderr.strip()}")
     figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", meas.stdout, re.M))
     if "von_pct" not in figures:
-        raise RuntimeError(f"code {code}: measure.py printed no von_pct")
+        raise RuntimeError(f"code {code}: pa_measure.py printed no von_pct")
     return code, {k: float(v) for k, v in figures.items()}
 
 

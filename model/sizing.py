@@ -95,7 +95,7 @@ BANK_LSB_MAX = 0.04   # LSB, fraction of the total shunt
 BANK_CODE0 = 176e-15
 BANK_LSB = 18.4e-15
 # The gate as the switch sees it, measured on transistors by the pa bench at tt, 0.8 V (benches/pa.spice,
-# figures duty_pct, gate_rise_ps, gate_fall_ps of model/measure.py): the driver cells on the 2.5 V rail,
+# figures duty_pct, gate_rise_ps, gate_fall_ps of benches/pa_measure.py): the driver cells on the 2.5 V rail,
 # drv_pre, drv_out and sw drawn and extracted (sign-off run of 2026-12-23).
 VDDG = 2.5            # gate rail, V
 D_GATE = 0.519        # conduction duty, the gate above V_th

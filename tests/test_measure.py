@@ -1,4 +1,4 @@
-"""Tests of model/measure.py, the pa bench's post script, on synthetic waveforms
+"""Tests of benches/pa_measure.py, the pa bench's post script, on synthetic waveforms
 with known answers, written into pytest's tmp_path."""
 import os
 import subprocess
@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
-import measure  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import pa_measure as measure  # noqa: E402
 
 F0 = 400e6
 T = 1 / F0
@@ -235,7 +235,7 @@ def _cli(args, env_dir=None):
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     if env_dir is not None:
         env["SIGNOFF_DIR"] = env_dir
-    return subprocess.run([sys.executable, "model/measure.py"] + args, cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, "benches/pa_measure.py"] + args, cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
 
 

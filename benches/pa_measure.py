@@ -4,7 +4,7 @@
 Run from the project root after the pa deck, with the run folder in $SIGNOFF_DIR
 (or given as the first argument):
 
-    python3 model/measure.py [RUN_DIR]
+    python3 benches/pa_measure.py [RUN_DIR]
 
 It reads two files that the deck wrote there:
 
@@ -269,7 +269,7 @@ def main(argv=None, env=None):
         figs = measure(read_wave(os.path.join(d, "pa_wave.txt")),
                        read_scalars(os.path.join(d, "pa_scalars.txt")))
     except MeasureError as e:
-        print(f"measure.py: error: {e}", file=sys.stderr)
+        print(f"pa_measure.py: error: {e}", file=sys.stderr)
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")

@@ -2,7 +2,7 @@
 """Plot the drain and gate waveforms of one pa bench run (a run folder holding pa_wave.txt and
 pa_scalars.txt, as the pa deck writes them) over the last carrier cycles of its measurement window.
 
-    python3 model/plot_pa.py RUN_DIR OUT.png [--cycles N] [--label TEXT]
+    python3 benches/plot_pa.py RUN_DIR OUT.png [--cycles N] [--label TEXT]
 
 Used by `make plots` for docs/pa_tt.png; the picture says which run and which view made it.
 """
@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+import pa_measure as measure  # noqa: E402
 
 
 def main():

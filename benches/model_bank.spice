@@ -1,0 +1,48 @@
+* AUTERN model bench, block run of the trim bank: the bank cell alone (extracted where drawn), its
+* drain biased at the corner's drain supply (the drain's mean) by the source that measures it, its
+* TRIM pins through 10 kohm from VDDL or VSS and VDDL through the package as in every bench. One AC
+* point at 400 MHz at each of the 16 codes gives the bank's admittance Y = G + jB at that code; run by
+* benches/model.py, which includes the corner's header and cells and reads bank_ac.txt
+* (model/params.py: the series-equivalent capacitance and resistance at each code).
+.include board.spice
+
+Vd    D DS dc 0 ac 0
+Vdc   DS 0 dc {vdd} ac 1
+Vvddl VDDL_S 0 {vddl}
+Xsl   VDDL_S VDDL supply
+Vt0 T0S 0 0
+Vt1 T1S 0 0
+Vt2 T2S 0 0
+Vt3 T3S 0 0
+Rt0 T0S TRIM0 10k
+Rt1 T1S TRIM1 10k
+Rt2 T2S TRIM2 10k
+Rt3 T3S TRIM3 10k
+Xbank D TRIM3 TRIM2 TRIM1 TRIM0 0 VDDL bank
+.csparam vl = {vddl}
+
+.control
+set num_threads=1
+echo "code g_s b_s" > bank_ac.txt
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let c = $code
+  let b0 = c - 2*floor(c/2)
+  let b1 = floor(c/2) - 2*floor(c/4)
+  let b2 = floor(c/4) - 2*floor(c/8)
+  let b3 = floor(c/8) - 2*floor(c/16)
+  let v0 = vl*b0
+  alter vt0 dc = $&v0
+  let v1 = vl*b1
+  alter vt1 dc = $&v1
+  let v2 = vl*b2
+  alter vt2 dc = $&v2
+  let v3 = vl*b3
+  alter vt3 dc = $&v3
+  ac lin 1 400meg 400meg
+  let y = -i(vd)
+  let gs = real(y)
+  let bs = imag(y)
+  echo "$code $&gs $&bs" >> bank_ac.txt
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* AUTERN model bench, block run of the drive: the macro's chain (buf18, ls25, drv_pre, drv_out) into
+* the switch's gate, with the switch's drain held at 0 V, where a Class-E switch turns on and off.
+* The whole macro is instantiated (cells/autern_pa.spice, so the top's wire loads are the same) with
+* its pins driven as in every bench (benches/pins.spice). Run by benches/model.py, which includes the
+* corner's header and cells and reads drive_wave.txt (model/params.py): the gate, the carrier and the
+* supply currents over the last whole cycles, for the duty and edges at the switch's threshold and the
+* energy per cycle from each supply.
+.include ../cells/autern_pa.spice
+.include board.spice
+.include trim_code.spice
+
+.param t_rel = 1n
+.param t_car = 3n
+.param t_pd  = 1
+.include pins.spice
+
+Xpa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
+Vdrain DRAIN 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xpa.g) v(in) v(vddg_s) v(vddl_s) vvddg#branch vvddl#branch
+* 12 ns of settling after the carrier starts, 8 whole cycles from 15 ns to 35 ns, then 2 ns for the last fall
+tran 2p 37n 0 5p
+let g = v(xpa.g)
+let in = v(in)
+let i_vddg = -vvddg#branch
+let i_vddl = -vvddl#branch
+let v_vddg = v(vddg_s)
+let v_vddl = v(vddl_s)
+wrdata drive_wave.txt g in i_vddg i_vddl v_vddg v_vddl
+echo "t_start_s 15e-9" > drive_scalars.txt
+echo "t_stop_s 35e-9" >> drive_scalars.txt
+echo "t_car_s 3e-9" >> drive_scalars.txt
+.endc
+.end

@@ -1,0 +1,51 @@
+* AUTERN model bench, the model on the board: the Verilog-A switch, bank and drive (model/autern_pa.va)
+* in place of the macro, on the same board (benches/board.spice) and supplies as the transistor pa
+* bench, with the top level's drain wire estimate. benches/model.py writes model_params.spice into the
+* run folder beside this deck: the supplies and temperature, the .model cards with the parameters of
+* the block runs, the gate pulse (from the drive run's edges and duty) and the run's times:
+*   g_hi g_t0 g_tr g_tf g_pw   the gate: high level, first rise's start, full edges, top's width
+*   c_wire                     the top level's drain wire estimate (cells/autern_pa.spice)
+*   t_stop t_start t_end       run length (a period past the window), and the measured window
+* It writes pa_wave.txt and pa_scalars.txt as the pa deck does, for the same post script
+* (benches/pa_measure.py); the model has no bank bottom plate, so its bp column is 0 V.
+.include board.spice
+.include model_params.spice
+.include supplies.spice
+
+* the gate: an input voltage, the drive run's trapezoid, repeated every carrier period
+Vg  G 0 PULSE(0 {g_hi} {g_t0} {g_tr} {g_tf} {g_pw} {tper})
+* the switch, the bank at this code, the drive's supply power
+Nsw   DRAIN G 0 sw_model
+Nbank DRAIN 0 bank_model
+Ndrv  VDDG VDDL 0 drive_model
+Cwd   DRAIN 0 {c_wire}
+Xb    DRAIN OUT VPA board
+.csparam tstop = {t_stop}
+.csparam tstart = {t_start}
+.csparam tend = {t_end}
+.csparam vthc = {vth_crit}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(drain) v(g) v(out) v(vpa) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch
+tran 2p $&tstop 0 5p
+let d = v(drain)
+let g = v(g)
+let out = v(out)
+let i_vdd = -vvdd#branch
+let i_vddg = -vvddg#branch
+let i_vddl = -vvddl#branch
+let v_vdd = v(vpa)
+let v_vddg = v(vddg_s)
+let v_vddl = v(vddl_s)
+let bp = 0*d
+wrdata pa_wave.txt d g out i_vdd i_vddg i_vddl v_vdd v_vddg v_vddl bp
+echo "vth_v $&vthc" > pa_scalars.txt
+echo "f0_hz 400e6" >> pa_scalars.txt
+echo "rload_ohm 50" >> pa_scalars.txt
+echo "t_start_s $&tstart" >> pa_scalars.txt
+echo "t_stop_s $&tend" >> pa_scalars.txt
+.endc
+.end
