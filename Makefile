@@ -10,6 +10,11 @@
 #   make model       the Verilog-A model (model/autern_pa.va) -> build/osdi/autern_pa.osdi (OpenVAF)
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
 #   make layout-plot docs/layout.png: the four drawn cells from their GDS
+# Records too long for CI, by the model bench at every corner (benches/records.py renders them):
+#   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
+#   make sweep-trim-corners  all 16 codes at every corner, the committed code marked
+#   make spectra             the output's 2nd to 5th harmonics, model and transistors
+#   make loss-budget         where the drain supply's power goes, at tt and the worst corner
 
 CELLS   := buf18 ls25 drv_pre drv_out sw bank
 NETDIR  := build/netlist
@@ -17,7 +22,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
 
-.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot clean
+.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot clean \
+	records sweep-supply sweep-trim-corners spectra loss-budget
 
 all: netlists
 
@@ -63,6 +69,43 @@ plots: netlists layout model
 
 crossings: netlists layout model
 	$(PYTHON) benches/crossings.py --table docs/crossings.md
+
+RECORDS := build/records
+ALL_CORNERS := tt,ss_hot,ff_hot,fs_cold
+# the model bench at every corner with one record: $(call record,KIND). signoff sim judges the
+# rows at every corner it is given, model_trim_code too (a row of tt alone in the sign-off), so its
+# verdict is printed and not used here; the bench writes a corner's record only after every run of it
+# succeeded, and benches/records.py fails unless all four corners' records are there.
+record = rm -rf $(RECORDS)/$(1) $(RECORDS)/run-$(1) && \
+	{ signoff sim signoff/autern.toml model --corner $(ALL_CORNERS) --out $(RECORDS)/run-$(1) \
+	    -D model_args="--record $(1) --record-dir $(CURDIR)/$(RECORDS)/$(1)" || \
+	  echo "signoff sim: a row missed at a corner where the sign-off does not judge it, or a run failed (see above)"; }
+
+records: sweep-supply sweep-trim-corners spectra loss-budget
+
+sweep-supply: netlists layout model
+	$(call record,supply)
+	rm -rf $(RECORDS)/pa-vdd $(RECORDS)/pa-vddg
+	@# supplies beyond the operating range miss rows there; the renderer reads each run's own files
+	signoff sim signoff/autern.toml pa --corner tt --at vdd=0.6,1.0 --out $(RECORDS)/pa-vdd || \
+	    echo "signoff sim: rows judged at supplies outside the operating range (see above)"
+	signoff sim signoff/autern.toml pa --corner tt --at vddg=2.3,2.7 --out $(RECORDS)/pa-vddg || \
+	    echo "signoff sim: rows judged at supplies outside the operating range (see above)"
+	$(PYTHON) benches/records.py supply $(RECORDS)/supply --pa \
+	    $(RECORDS)/pa-vdd/spec/pa/tt_vdd_0.6 $(RECORDS)/pa-vdd/spec/pa/tt_vdd_1.0 \
+	    $(RECORDS)/pa-vddg/spec/pa/tt_vddg_2.3 $(RECORDS)/pa-vddg/spec/pa/tt_vddg_2.7
+
+sweep-trim-corners: netlists layout model
+	$(call record,trim)
+	$(PYTHON) benches/records.py trim $(RECORDS)/trim
+
+spectra: netlists layout model
+	$(call record,spectra)
+	$(PYTHON) benches/records.py spectra $(RECORDS)/spectra
+
+loss-budget: netlists layout model
+	$(call record,loss)
+	$(PYTHON) benches/records.py loss $(RECORDS)/loss
 
 CORE   := sw drv_out drv_pre bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -7,7 +7,9 @@
 *   c_wire                     the top level's drain wire estimate (cells/autern_pa.spice)
 *   t_stop t_start t_end       run length (a period past the window), and the measured window
 * It writes pa_wave.txt and pa_scalars.txt as the pa deck does, for the same post script
-* (benches/pa_measure.py); the model has no bank bottom plate, so its bp column is 0 V.
+* (benches/pa_measure.py); the model has no bank bottom plate, so its bp column is 0 V. For the loss
+* budget it also writes model_nodes.txt: the board's inner nodes (after Ls, the L-match's shunt node),
+* the switch's drain current (through Vsd, 0 V) and the gate input's current.
 .include board.spice
 .include model_params.spice
 .include supplies.spice
@@ -15,7 +17,8 @@
 * the gate: an input voltage, the drive run's trapezoid, repeated every carrier period
 Vg  G 0 PULSE(0 {g_hi} {g_t0} {g_tr} {g_tf} {g_pw} {tper})
 * the switch, the bank at this code, the drive's supply power
-Nsw   DRAIN G 0 sw_model
+Vsd   DRAIN DSW 0
+Nsw   DSW G 0 sw_model
 Nbank DRAIN 0 bank_model
 Ndrv  VDDG VDDL 0 drive_model
 Cwd   DRAIN 0 {c_wire}
@@ -30,6 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(drain) v(g) v(out) v(vpa) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch
+save v(xb.ns) v(xb.m) vsd#branch vg#branch
 tran 2p $&tstop 0 5p
 let d = v(drain)
 let g = v(g)
@@ -42,6 +46,11 @@ let v_vddg = v(vddg_s)
 let v_vddl = v(vddl_s)
 let bp = 0*d
 wrdata pa_wave.txt d g out i_vdd i_vddg i_vddl v_vdd v_vddg v_vddl bp
+let ns = v(xb.ns)
+let m = v(xb.m)
+let i_sw = vsd#branch
+let i_g = -vg#branch
+wrdata model_nodes.txt ns m i_sw i_g
 echo "vth_v $&vthc" > pa_scalars.txt
 echo "f0_hz 400e6" >> pa_scalars.txt
 echo "rload_ohm 50" >> pa_scalars.txt

@@ -412,3 +412,37 @@ Analysis: the overall efficiency at tt is P_out / (P_drain + P_gate + P_logic) =
 (turn-on voltage <= 10 %, the drawn driver's fall <= 350 ps and rise <= 700 ps) and the duty spread. A narrower
 switch gives up the output (sizing report: 150 um, +1.01 dBm before the drawn core's buses). The product's "about
 2.6 mW in total" is out of reach at +1 dBm with this switch and driver: 3.1-3.2 mW (stretch, printed).
+
+## The behavioural model (model/autern_pa.va, benches/model.py)
+
+Figures from the model bench at each corner (`signoff sim signoff/autern.toml model --corner C`) on the
+extracted core, committed code 8, unless another run is named; "model" is the Verilog-A model with the
+parameters of that corner's block runs, "transistors" the pa deck run beside it.
+
+- **The first model agreed on output power but chose the wrong trim code.** With C_gd on the drain as a fixed
+  capacitance weighted by Choi and Long's equation 9 (weight 1.27 for the square drive), the model agreed with
+  the transistors within 0.21 dB at tt (inside the 0.5 dB row), but its own 16-code search chose code 14,
+  six codes from the committed one. Cause: the switch alone, driven by the pa run's own drain and gate
+  waveforms, showed its fundamental drain current's reactive part 0.44 mA away from the lumped model's: the
+  square drive moves C_gd's charge on the gate's edges, while the drain is near 0 V, not spread over the off
+  time, and the forming channel draws charge from the drain as the gate rises (27.5 fC at V_th at tt), which
+  no drain capacitance holds. Fix: C_gd as a branch from the drain to the gate input (the bench builds the gate
+  as an input voltage from the drive run's edges and duty), and the channel's charge q_ch(V_GS) measured with
+  the drain held at 0 V. The model then chose code 8 at tt and agreed within 0.07 dB.
+- **C_gd at 0 V is not its average.** C_gd at V_DG = 0 is 62.7 fF but its charge average over the drain's
+  swing 54 fF at tt; the 9 fF between them moved the model's trim search. Fix: C_gd(V) and
+  C_ds(V) as junction-law charges, fitted to the block run's charge steps (params.fit_cap_law, within 5 % above 0.1 V).
+- **C_gd's fit failed at the hot corners.** The first extraction took C = i / (dV/dt) on the drain ramp; the
+  time step's noise in dV/dt made the C_gd fit fail its own 5 % check at ss_hot and ff_hot. Fix: capacitance
+  from the charge moved between voltage steps (params.c_from_ramp, dQ/dV over 50 mV), tested on synthetic ramps
+  (tests/test_params.py).
+- **The bank does not act larger at turn-on than its capacitance.** The first circuit's trim search sat about
+  3 codes from the sizing script, read at the time as the bank acting larger at turn-on. The bank alone under
+  the pa run's own drain waveform gave 305.4 fF and 29.9 ohm at code 8, its AC values (305.9 fF, 29.4 ohm):
+  it is linear. The codes came from the switch's edge charges above, which the sizing script's steady state
+  holds only as a lumped edge charge.
+- **The model's best code at the other corners is not the committed code** (model bench, `make
+  sweep-trim-corners`, docs/sweep-trim-corners.md): 5 at ss_hot, 13 at ff_hot, 12 at fs_cold. Not a failure:
+  one code, chosen at typical, serves every corner (the turn-on voltage row holds at every corner with code 8:
+  transistors 6.15 / 3.54 / 2.92 %), and the model's row on the trim code is judged at tt only. The model's
+  turn-on voltage at code 8 (7.11 / 3.26 / 2.78 %) is within 1 point of the transistors' at each corner.

@@ -2,7 +2,8 @@
 
 Each finding of the reviews of the plan, the test or run that answers it, its result, and where it still stands
 open. Results are from the sign-off run named in the README (schematic view, 2026-12-23) unless another run is
-named; "model" marks figures from the sizing script's steady state, not from transistors.
+named; "model" marks figures from the sizing script's steady state, not from transistors, and "Verilog-A model"
+those of model/autern_pa.va on the model bench.
 
 ## First review of the plan (findings R1-R11)
 
@@ -14,7 +15,7 @@ named; "model" marks figures from the sizing script's steady state, not from tra
 | R4 | turn-on voltage read at mid-rail reads low; its sign was open | tests/test_measure.py: both signs, a drain that discharges between threshold and mid-rail, worst cycle in either order; every deck finds the threshold on a replica of sw | tests pass; thresholds 0.79 / 0.76 / 0.66 / 0.99 V (tt / ss_hot / ff_hot / fs_cold), |v_on| used by the trim search | no |
 | R5 | the corner meant as slow-n/fast-p was fast-n/slow-p | corner fs_cold with process fs in every sign-off run: pa and duty there | duty 49.2 % at fs_cold; level-shifter pull-down/pull-up 2.3 at fs, -40 C (DC block run while sizing ls25, not a committed bench) | no |
 | R6 | the finite choke moves the optimum by more than a trim range | tests/test_sizing.py: steady state with an infinite choke gives back 0.1836 and 1.1525; trim sweeps on transistors | test passes; the steady state now chooses the choke to centre the bank (490 nH). On transistors the least turn-on voltage fell at code 0 with a 560 nH choke; the board uses 420 nH, which centres it at code 8 on transistors; the script still sits about 3 codes above the transistors (design notes) | residual 3 codes between script and transistors |
-| R7 | two of three planned faults would not be caught | `signoff run` faults: tests/cases/faults/buf18_gate_parallel.patch (fails ipd), bank_unit_mim_small.patch (fails trim_at_typical) | both caught (ipd 2.9 mA at ff_hot; the search picks code 9). Fault 1 is the NAND's gating nfet in parallel with the carrier's, as buf18 is NAND-type (second review, case 1) | layout fault and the model's part of fault 2 pending |
+| R7 | two of three planned faults would not be caught | `signoff run` faults: tests/cases/faults/buf18_gate_parallel.patch (fails ipd), bank_unit_mim_small.patch (fails trim_at_typical) | both caught (ipd 2.9 mA at ff_hot; the search picks code 9). Fault 1 is the NAND's gating nfet in parallel with the carrier's, as buf18 is NAND-type (second review, case 1) | no: the layout fault (sw_finger_open) fails lvs:sw in signoff/autern_core.toml; fault 2's second entry, bank_unit_mim_small_model, fails the Verilog-A model's row model_trim_code (4 codes at tt) in the sign-off run of 2026-12-23 |
 | R8 | gate undefined with VDDL missing | pd bench case 2: VDDG ramped with VDDL at 0; project row gate_parked_vddl_off (≤ 0.5 V) | gate peaks at 0.16 / 0.20 / 0.20 / 0.19 V (tt / ss_hot / ff_hot / fs_cold), below every threshold | no |
 | R9 | off trim bits forward-biased their switch's junction | pa prints the lowest and highest bottom-plate voltage of an off bit over the whole run (bp_min_v, bp_max_v; the window's as bp_win_min_v, bp_win_max_v); project row bp_off_peak (≤ 5.0 V, P4) | resized bank, plates held at VL (1.02-1.31 V), code 8, Ls 109 nH, `signoff sim ... pa` at each corner: whole run 0.38-3.20 V (tt), 0.40-2.47 (ss_hot), 0.30-3.66 (ff_hot), 0.24-2.89 V (fs_cold): never below 0 V | no |
 | R10 | a full trim search on transistors overran CI's time | trim bench: committed code and its two neighbours in parallel; `make sweep-trim` for all 16 | about 12 s in the sign-off run; the 16-code sweep about 40 s | no |
@@ -41,12 +42,13 @@ drawn by layout/core.tcl and extracted (capacitance only), buf18 and ls25 schema
 | L5 | extraction is capacitance only: the switch's gate resistance is never simulated | every finger's gate contacted at both ends on one gate bus (layout/core.tcl); hand estimate from the drawn geometry | poly 48.2 ohm/sq x 16 um / (12 x 0.5 um x 10 fingers) = 12.9 ohm, contacts (20 ends of about 152 ohm in parallel) 7.6 ohm, bus and strap about 3 ohm: about 23 ohm; with about 240 fF of gate, RC about 5.5 ps, 2.2 RC about 12 ps against a 245 ps fall and 500 ps rise at tt | no |
 | L6 | the nets between drawn blocks belong to no drawn cell | cells/autern_pa.spice: the drawn blocks' own wire estimates removed, G, YB and DRAIN between blocks sized from the floorplan (1.5, 1 and 8 fF) | the amplifier's benches run on the extracted cells with those estimates | the floorplan is not drawn as one cell (the blocks are separate leaf layouts) |
 | L7 | sizing code large; three copies of the bench sources | benches/sources.spice, one include for pa, pd, duty; the sizing script's Designer and design_point | one include | model/sizing.py is still one file (about 1,100 lines): its split waits for the model |
-| P1 | the bank fault would not reach the drawn bank | the layout script reads every size from the schematic's netlist; the fault's build is `make netlists layout`; [[fault]] in signoff/autern.toml | LVS matches under the fault (unit 2.95 um), the trim search picks code 9: trim_at_typical fails, the fault is caught | the model's part waits for the model |
+| P1 | the bank fault would not reach the drawn bank | the layout script reads every size from the schematic's netlist; the fault's build is `make netlists layout`; [[fault]] in signoff/autern.toml | LVS matches under the fault (unit 2.95 um), the trim search picks code 9: trim_at_typical fails, the fault is caught; a second [[fault]] entry on the same patch and build (make netlists layout model): the Verilog-A model takes the faulted bank from its extraction and its own 16-code search at tt lands 4 codes from the committed one, so model_trim_code fails (sign-off run of 2026-12-23) | no |
 | P2 | a timer on IN breaks ipd; a re-arming timer makes a boost converter | the limit times the PD-gated node N1 and holds until the carrier falls; pd at ff_hot; stuck_pulses | ipd 16.2 nA at ff_hot with the limit in; one gate pulse per stuck period at every corner | no |
 | P3 | the headline's budgets cannot all hold at once | sizing report's design-point table (overall efficiency and output against width at 250 and 420 nH); pa at tt and every corner | see L1 | gate rail over its budget |
 | P4 | off trim bits see more voltage than the switch | off plates held at VL (1.0-1.3 V, leakage only); bp_min_v/bp_max_v over the whole pa run; rows bp_off_peak and stuck_bp_peak | off plates over the whole pa run 0.35-3.08 V (fs_cold / ff_hot), in the stuck bench at most 3.54 V (ff_hot) | no |
 | P5 | a larger bank moves the one trim code further at the capacitance corners | the design point's spread bound (6 % of turn-on voltage for +-17 % MIM); trim at tt and pa at ss_hot on the extracted bank | turn-on voltage 6.15 % at ss_hot and 3.45 % at ss, -40 C with the code chosen at tt (row 10 %) | range +22.3 % / -25.7 % about code 8 on the extracted bank: the 4 % step at ss_hot caps it |
 | P6 | the threshold criterion was fixed to one width | build/netlist/sw_size.spice (from the sw netlist by `make netlists`) read by benches/sources.spice: 100 nA x W/L | 32 uA at 160 um; V_th 0.788 V at tt | no |
+| M1 | the bank seemed to act larger at turn-on than its capacitance (about 3 codes on the first circuit; architecture section 6) | the bank alone under the pa run's own drain waveform (a scratch run at tt, not a committed bench) against its AC values at code 8; the Verilog-A model bench at every corner (its own 16-code search; `make sweep-trim-corners`) | the bank is linear: 305.4 fF and 29.9 ohm under the drain waveform, 305.9 fF and 29.4 ohm by AC; the codes came from the switch's edge charges (C_gd's charge moving on the gate's edges and the channel's charge), which the model carries: its search at tt finds code 8, and its output power is within 0.07 / 0.14 / 0.07 / 0.02 dB of the transistors (tt / ss_hot / ff_hot / fs_cold; docs/design-notes.md) | no |
 
 ### Gate-drive runs on the schematic (before the bank was re-sized)
 
