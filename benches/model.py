@@ -28,7 +28,7 @@ sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
 import runs  # noqa: E402
 from runs import RunError  # noqa: E402
 import params as P  # noqa: E402
-from sizing import k_peak  # noqa: E402
+from classe import k_peak  # noqa: E402
 
 F0 = 400e6
 CODES = range(16)

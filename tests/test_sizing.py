@@ -1,6 +1,6 @@
-"""Tests of model/sizing.py: hand cases, the steady-state solver against the closed form, the switch
-deck parser and bad inputs. The switch values come from a committed copy of the deck's printed lines
-(tests/cases/sizing/), so no test runs ngspice."""
+"""Tests of model/sizing.py: the switch deck parser, the whole sizing and its design point, the gate
+rail, the committed board's values, the report and the command line. The switch values come from a
+committed copy of the deck's printed lines (tests/cases/sizing/), so no test runs ngspice."""
 
 import math
 import os
@@ -18,84 +18,6 @@ import sizing  # noqa: E402
 
 SW_LINES = os.path.join(HERE, "cases", "sizing", "sw_caps_tt_w180.txt")
 pF, fF = 1e-12, 1e-15
-
-
-# --- step 2: Choi and Long's hand case (equations 9 and 10, Table I) -------------------------------
-def test_hand_case_miller_weighted_cgd():
-    assert sizing.cgd_equivalent(0.251 * pF, 20.0, 32.60, 0.5) == pytest.approx(0.405 * pF, abs=1 * fF)
-
-
-def test_hand_case_cds_from_cout():
-    assert sizing.cds_from_cout(1.251 * pF, 0.251 * pF, 20.0, 32.60, 0.5) == pytest.approx(0.846 * pF, abs=1 * fF)
-
-
-def test_miller_weight_depends_on_duty():
-    # 1 + cos(pi D): D = 0.5 gives 1, D = 0.25 gives 1.707; the weight must follow
-    w50 = sizing.miller_weight(20.0, 32.6, 0.5)
-    w25 = sizing.miller_weight(20.0, 32.6, 0.25)
-    assert w50 == pytest.approx(1 + 20 / 32.6, rel=1e-12)
-    assert w25 == pytest.approx(1 + 20 * (1 + math.cos(math.pi / 4)) / 32.6, rel=1e-12)
-
-
-def test_square_drive_weight():
-    w = sizing.square_drive_weight(0.76, 3.56 * 0.7)
-    assert w == pytest.approx(1.305, abs=0.003)
-    assert sizing.square_drive_vin(0.76) == pytest.approx(0.76, rel=1e-12)   # D = 0.5: V_in,max = V_th
-    assert w < sizing.miller_weight(20.0, 32.6)                               # not the paper's 1.61
-
-
-# --- step 1: closed form --------------------------------------------------------------------------
-def test_constants_at_half_duty():
-    assert sizing.alpha(0.5) == pytest.approx(-1.0, abs=1e-12)
-    assert sizing.k_load() == pytest.approx(0.5768, abs=1e-4)
-    assert sizing.k_shunt() == pytest.approx(0.1836, abs=1e-4)
-    assert sizing.k_series() == pytest.approx(1.1525, abs=1e-4)
-    assert sizing.k_peak() == pytest.approx(3.562, abs=2e-3)
-
-
-def test_shunt_258fF_at_400MHz_283ohm():
-    assert sizing.shunt_capacitance(400e6, 283.0) == pytest.approx(258 * fF, abs=1 * fF)
-
-
-def test_load_283ohm_at_0v7_1mW():
-    assert sizing.load_resistance(0.7, 1.0e-3) == pytest.approx(283.0, abs=1.0)
-    cf = sizing.closed_form(0.7, 1.0e-3, 400e6)
-    assert cf["L_X"] == pytest.approx(130e-9, abs=1e-9)
-    assert cf["vds_max"] == pytest.approx(3.562 * 0.7, abs=0.01)
-
-
-# --- step 3: the steady-state solver against the closed form (R6) ----------------------------------
-def test_steady_state_ideal_network_gives_classe_constants():
-    c, l = sizing.ideal_classe_constants(vdd=0.7, r_load=283.0)
-    assert c == pytest.approx(0.1836, rel=0.01)
-    assert l == pytest.approx(1.1525, rel=0.01)
-
-
-@pytest.mark.parametrize("D", [0.3, 0.7])
-def test_steady_state_agrees_with_general_duty_equations(D):
-    # equations 12-14 for D other than 0.5 against the independent numerical solution
-    c, l = sizing.ideal_classe_constants(vdd=1.0, r_load=100.0, D=D)
-    assert c == pytest.approx(sizing.k_shunt(D), rel=0.01)
-    assert l == pytest.approx(sizing.k_series(D), rel=0.01)
-
-
-def test_steady_state_of_a_known_network():
-    # switch always off, RC-fed drain through a choke: DC steady state v = V_DD, i_L = 0;
-    # with the switch on for half the cycle and a large choke the mean drain voltage is V_DD
-    net = sizing.Network({"vdd": 1.0})
-    net.ind("Lch", "vdd", "d", 1e-6)
-    net.cap("C", "d", "0", 1e-12)
-    net.res("R", "d", "0", 1e3)
-    net.set_switch("d", 10.0)
-    ss = sizing.SteadyState(net, 400e6, 0.5)
-    assert ss.closure < 1e-9
-    assert ss.mean(ss.v("d")) == pytest.approx(1.0, rel=1e-3)       # no DC drop across the choke
-    p_dc = ss.supply_power()
-    assert p_dc == pytest.approx(1.0 * ss.mean(ss.i("Lch")), rel=1e-3)   # exact against sampled
-    losses = ss.losses()
-    assert (losses["R"] + losses["switch"]) == pytest.approx(p_dc, rel=1e-6)
-    # 50 % duty into 1 kohm with the mean at V_DD: more than V_DD^2/R of the resistor alone
-    assert losses["R"] > 1.0 ** 2 / 1e3
 
 
 # --- the switch deck's output --------------------------------------------------------------------
@@ -257,36 +179,12 @@ def test_report_first_line_and_source(sized):
 
 
 # --- the gate's edge charge (section 2b) ------------------------------------------------------------
-def test_edge_charge_known_answer_on_a_clamped_capacitor():
-    # a capacitor that the switch clamps to 0 V while on: after turn-off the gate pulls q out (drain
-    # at -q/C), before turn-on it pushes q back (drain at 0 V again); no net power from the gate
-    c, q = 1 * pF, 50 * fF
-    net = sizing.Network({"vdd": 1.0})
-    net.cap("C", "d", "0", c)
-    net.res("Rleak", "d", "0", 1e12)
-    net.set_switch("d", 1.0)
-    ss = sizing.SteadyState(net, 400e6, 0.5, edges=sizing.GateEdges(q, 100e-12, 200e-12))
-    v_on, slope = ss.turn_on("d")
-    assert abs(v_on) < 1e-6
-    assert slope == pytest.approx(q / 200e-12 / c, rel=1e-6)           # the rising edge's current on C
-    assert np.min(ss.v("d")) == pytest.approx(-q / c, rel=1e-4)
-    assert abs(ss.edge_power()) < 1e-6 * q * q / (2 * c) * 400e6
-
-
 def test_edge_charge_lowers_the_zero_voltage_shunt(sized):
     # the earlier method (no edge charge, D = 0.5) needs more shunt capacitance at the same choke
     assert sized["no_edges"]["c_sh"] > sized["c_sh"] + 25 * fF
     e = sized["edges"]
     assert e.q == pytest.approx(sized["sw"]["qk"] * sized["w_um"] / 180.0, rel=1e-12)
     assert e.t_rise == pytest.approx(sized["vth"] * sizing.T_RISE / 2.0, rel=1e-12)   # straight 10-90 % edge
-
-
-def test_edges_longer_than_the_open_interval_raise():
-    net = sizing.Network({"vdd": 1.0})
-    net.cap("C", "d", "0", 1 * pF)
-    net.set_switch("d", 1.0)
-    with pytest.raises(ValueError, match="outlast"):
-        sizing.SteadyState(net, 400e6, 0.5, edges=sizing.GateEdges(1 * fF, 1e-9, 1e-9))
 
 
 def test_board_values_parse_and_reject(tmp_path):
@@ -299,57 +197,9 @@ def test_board_values_parse_and_reject(tmp_path):
 
 
 # --- bad inputs -----------------------------------------------------------------------------------
-def test_negative_supply_raises():
-    with pytest.raises(ValueError, match="supply"):
-        sizing.load_resistance(-0.7, 1e-3)
-    with pytest.raises(ValueError):
-        sizing.closed_form(-0.7, 1e-3, 400e6)
-
-
-@pytest.mark.parametrize("D", [0.0, 1.0, -0.1, 1.2, float("nan")])
-def test_duty_outside_0_1_raises(D):
-    with pytest.raises(ValueError, match="duty"):
-        sizing.shunt_capacitance(400e6, 283.0, D)
-    with pytest.raises(ValueError, match="duty"):
-        sizing.miller_weight(20.0, 32.6, D)
-
-
-def test_missing_capacitance_raises():
-    with pytest.raises(ValueError, match="C_gd is missing"):
-        sizing.cgd_equivalent(None, 20.0, 32.6)
-    with pytest.raises(ValueError, match="C_out is missing"):
-        sizing.cds_from_cout(None, 0.251 * pF, 20.0, 32.6)
-
-
-def test_overspent_budget_raises():
-    with pytest.raises(ValueError, match="exceeds C_out"):
-        sizing.cds_from_cout(0.3 * pF, 0.251 * pF, 20.0, 32.6)
-
-
-@pytest.mark.parametrize("f", [0.0, -400e6])
-def test_bad_frequency_raises(f):
-    with pytest.raises(ValueError, match="frequency"):
-        sizing.shunt_capacitance(f, 283.0)
-    with pytest.raises(ValueError, match="frequency"):
-        sizing.coil_rp(100e-9, f)
-
-
-def test_coil_above_maximum_raises():
-    with pytest.raises(ValueError, match="560"):
-        sizing.coil_rp(600e-9)
-
-
 def test_cli_fails_on_garbled_input(tmp_path):
     bad = tmp_path / "bad.txt"
     bad.write_text(_lines().replace("SWRON vgs=2.5", "SWRON vgs=2..5"))
     with pytest.raises(ValueError):
         sizing.main(["--sw-lines", str(bad), "--report", str(tmp_path / "r.md")])
     assert not (tmp_path / "r.md").exists()
-
-
-def test_node_without_capacitance_raises():
-    net = sizing.Network({"vdd": 1.0})
-    net.ind("L", "vdd", "d", 1e-6)
-    net.res("R", "d", "0", 50.0)
-    with pytest.raises(ValueError, match="without capacitance"):
-        sizing.SteadyState(net, 400e6, 0.5)

@@ -9,9 +9,10 @@ gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-
 binary MIM bank with static trim pins sets the drain's shunt capacitance. The choke, the series branch and the
 L-match to 50 ohms are off-chip chip inductors (Q = 30). The elements are sized with the Class-E equations
 corrected for the switch's feedback capacitance (Choi and Long, *The Effect of Transistor Feedback Capacitance in
-Class-E Power Amplifiers*, section II), a numerical steady state of the real board with a finite DC-feed choke
-(Grebennikov and Sokal, *Switchmode RF Power Amplifiers*, section 6.2), and a design point that chooses the
-switch width and the choke together for overall efficiency at the headline (model/sizing.py).
+Class-E Power Amplifiers*, section II; model/classe.py), a numerical steady state of the real board with a finite
+DC-feed choke (Grebennikov and Sokal, *Switchmode RF Power Amplifiers*, section 6.2; model/steady_state.py), and a
+design point that chooses the switch width and the choke together for overall efficiency at the headline
+(model/sizing.py).
 
 ```
   on chip: the macro autern_pa                                         off chip (benches/board.spice)
@@ -123,7 +124,9 @@ uses, builds the netlists and the layout, runs `make test` and `signoff run` on 
 | benches/core_sw.spice, core_drv.spice, core_bank.spice | block benches of the drawn cells, each loaded by its next stage |
 | benches/trim.py, benches/crossings.py | trim bench (committed code and its neighbours, in parallel); the crossing runs |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
-| model/sizing.py, sizing_report.md | Class-E sizing (closed form, feedback-capacitance correction, board steady state with the gate's edge charge, design point of width and choke) and its generated report |
+| model/classe.py | the Class-E equations: closed form for any duty, feedback-capacitance (Miller) correction, conduction loss |
+| model/steady_state.py | periodic steady state of the board with an ideal switch and the gate's edge charge; the board and the ideal networks, the L-match, the zero-voltage tune |
+| model/sizing.py, sizing_report.md | Class-E sizing (switch block run, design point of width and choke, bank code), its generated report and command line |
 | model/measure.py | the pa bench's measurement: output power, efficiencies, turn-on voltage, peaks, edges, bank plates |
 | signoff/ | sign-off configurations (autern: the amplifier; autern_core: the drawn blocks), the locked limits, the pending list |
 | docs/ | design notes (failures, causes, fixes, attempts), the design-review table, trim sweep, crossings, plots |

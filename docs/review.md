@@ -13,12 +13,12 @@ named; "model" marks figures from the sizing script's steady state, not from tra
 | R3 | 80 ps gate edges would cost 1.3-3 mW of gate drive | gate rise and fall printed by pa at every corner; eta_total at fs_cold | rise/fall 510/233 (tt), 673/312 (ss_hot), 479/242 (ff_hot), 373/180 ps (fs_cold); eta_total 33.6 % at fs_cold, 32.9 % at ss_hot. The plan's 200 ps fall target was traded for gate-rail power: rows met, the plan's edge targets are not (design notes) | no |
 | R4 | turn-on voltage read at mid-rail reads low; its sign was open | tests/test_measure.py: both signs, a drain that discharges between threshold and mid-rail, worst cycle in either order; every deck finds the threshold on a replica of sw | tests pass; thresholds 0.79 / 0.76 / 0.66 / 0.99 V (tt / ss_hot / ff_hot / fs_cold), |v_on| used by the trim search | no |
 | R5 | the corner meant as slow-n/fast-p was fast-n/slow-p | corner fs_cold with process fs in every sign-off run: pa and duty there | duty 49.2 % at fs_cold; level-shifter pull-down/pull-up 2.3 at fs, -40 C (DC block run while sizing ls25, not a committed bench) | no |
-| R6 | the finite choke moves the optimum by more than a trim range | tests/test_sizing.py: steady state with an infinite choke gives back 0.1836 and 1.1525; trim sweeps on transistors | test passes; the steady state now chooses the choke to centre the bank (490 nH). On transistors the least turn-on voltage fell at code 0 with a 560 nH choke; the board uses 420 nH, which centres it at code 8 on transistors; the script still sits about 3 codes above the transistors (design notes) | residual 3 codes between script and transistors |
+| R6 | the finite choke moves the optimum by more than a trim range | tests/test_steady_state.py: steady state with an infinite choke gives back 0.1836 and 1.1525; trim sweeps on transistors | test passes; the steady state now chooses the choke to centre the bank (490 nH). On transistors the least turn-on voltage fell at code 0 with a 560 nH choke; the board uses 420 nH, which centres it at code 8 on transistors; the script still sits about 3 codes above the transistors (design notes) | residual 3 codes between script and transistors |
 | R7 | two of three planned faults would not be caught | `signoff run` faults: tests/cases/faults/buf18_gate_parallel.patch (fails ipd), bank_unit_mim_small.patch (fails trim_at_typical) | both caught (ipd 2.9 mA at ff_hot; the search picks code 9). Fault 1 is the NAND's gating nfet in parallel with the carrier's, as buf18 is NAND-type (second review, case 1) | layout fault and the model's part of fault 2 pending |
 | R8 | gate undefined with VDDL missing | pd bench case 2: VDDG ramped with VDDL at 0; project row gate_parked_vddl_off (≤ 0.5 V) | gate peaks at 0.16 / 0.20 / 0.20 / 0.19 V (tt / ss_hot / ff_hot / fs_cold), below every threshold | no |
 | R9 | off trim bits forward-biased their switch's junction | pa prints the lowest and highest bottom-plate voltage of an off bit over the whole run (bp_min_v, bp_max_v; the window's as bp_win_min_v, bp_win_max_v); project row bp_off_peak (≤ 5.0 V, P4) | resized bank, plates held at VL (1.02-1.31 V), code 8, Ls 109 nH, `signoff sim ... pa` at each corner: whole run 0.38-3.20 V (tt), 0.40-2.47 (ss_hot), 0.30-3.66 (ff_hot), 0.24-2.89 V (fs_cold): never below 0 V | no |
 | R10 | a full trim search on transistors overran CI's time | trim bench: committed code and its two neighbours in parallel; `make sweep-trim` for all 16 | about 12 s in the sign-off run; the 16-code sweep about 40 s | no |
-| R11 | the Miller weight assumed a sinusoidal drive | tests/test_sizing.py: hand case (0.405 pF, 0.846 pF) and the square-drive weight | tests pass; the sizing report states V_in,max = V_th and the weight it gives (1.27). Runs on transistors showed that with a square drive C_gd loads the drain once and the gate's swing reaches it as an edge charge below threshold; the steady state models that and reports the weight alongside | no |
+| R11 | the Miller weight assumed a sinusoidal drive | tests/test_classe.py: hand case (0.405 pF, 0.846 pF) and the square-drive weight | tests pass; the sizing report states V_in,max = V_th and the weight it gives (1.27). Runs on transistors showed that with a square drive C_gd loads the drain once and the gate's swing reaches it as an edge charge below threshold; the steady state models that and reports the weight alongside | no |
 
 ## Second review of the plan
 
@@ -40,7 +40,7 @@ drawn by layout/core.tcl and extracted (capacitance only), buf18 and ls25 schema
 | L4 | a carrier stuck high with PD low overvolts the drain (10.9 V) | on-time limit in buf18; stuck bench at every corner; rows stuck_vds_peak (≤ 5.0 V), stuck_pulses (= 1), stuck_bp_peak (≤ 5.0 V) | drain peak 4.01 / 3.11 / 4.64 / 3.80 V (tt / ss_hot / ff_hot / fs_cold), one gate pulse per stuck period, off plates at most 3.54 V | stuck lengths near the bound swept by hand only (4.89 V at 2.4 ns, ff, -40 C, schematic) |
 | L5 | extraction is capacitance only: the switch's gate resistance is never simulated | every finger's gate contacted at both ends on one gate bus (layout/core.tcl); hand estimate from the drawn geometry | poly 48.2 ohm/sq x 16 um / (12 x 0.5 um x 10 fingers) = 12.9 ohm, contacts (20 ends of about 152 ohm in parallel) 7.6 ohm, bus and strap about 3 ohm: about 23 ohm; with about 240 fF of gate, RC about 5.5 ps, 2.2 RC about 12 ps against a 245 ps fall and 500 ps rise at tt | no |
 | L6 | the nets between drawn blocks belong to no drawn cell | cells/autern_pa.spice: the drawn blocks' own wire estimates removed, G, YB and DRAIN between blocks sized from the floorplan (1.5, 1 and 8 fF) | the amplifier's benches run on the extracted cells with those estimates | the floorplan is not drawn as one cell (the blocks are separate leaf layouts) |
-| L7 | sizing code large; three copies of the bench sources | benches/sources.spice, one include for pa, pd, duty; the sizing script's Designer and design_point | one include | model/sizing.py is still one file (about 1,100 lines): its split waits for the model |
+| L7 | sizing code large; three copies of the bench sources | benches/sources.spice, one include for pa, pd, duty; the sizing script's Designer and design_point | one include; the sizing script split in three: model/classe.py (the paper's equations), model/steady_state.py (the board's steady state), model/sizing.py (the procedure, its report and command line); report unchanged | no |
 | P1 | the bank fault would not reach the drawn bank | the layout script reads every size from the schematic's netlist; the fault's build is `make netlists layout`; [[fault]] in signoff/autern.toml | LVS matches under the fault (unit 2.95 um), the trim search picks code 9: trim_at_typical fails, the fault is caught | the model's part waits for the model |
 | P2 | a timer on IN breaks ipd; a re-arming timer makes a boost converter | the limit times the PD-gated node N1 and holds until the carrier falls; pd at ff_hot; stuck_pulses | ipd 16.2 nA at ff_hot with the limit in; one gate pulse per stuck period at every corner | no |
 | P3 | the headline's budgets cannot all hold at once | sizing report's design-point table (overall efficiency and output against width at 250 and 420 nH); pa at tt and every corner | see L1 | gate rail over its budget |
