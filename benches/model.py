@@ -35,7 +35,7 @@ import runs  # noqa: E402
 from runs import RunError  # noqa: E402
 import params as P  # noqa: E402
 import records  # noqa: E402
-from sizing import k_peak  # noqa: E402
+from classe import k_peak  # noqa: E402
 
 F0 = 400e6
 CODES = range(16)
