@@ -10,6 +10,7 @@
 #   make model       the Verilog-A model (model/autern_pa.va) -> build/osdi/autern_pa.osdi (OpenVAF)
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
 #   make layout-plot docs/layout.png: the four drawn cells from their GDS
+#   make datasheet   docs/datasheet.md's results section from a finished sign-off run in build/signoff/
 
 CELLS   := buf18 ls25 drv_pre drv_out sw bank
 NETDIR  := build/netlist
@@ -17,7 +18,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
 
-.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot clean
+.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot datasheet clean
 
 all: netlists
 
@@ -80,6 +81,11 @@ layout-plot:
 
 signoff: netlists layout model
 	signoff run signoff/autern.toml
+
+# The datasheet's results table from build/signoff/{autern,autern_core}/ (report.json, spec/values.csv),
+# the rows' limits and signoff/pending; it starts no run, and stops if a run is missing or incomplete.
+datasheet:
+	$(PYTHON) benches/datasheet.py --signoff build/signoff --out docs/datasheet.md
 
 clean:
 	rm -rf build

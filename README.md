@@ -38,7 +38,8 @@ schematic (signoff labels such a mixed run "schematic"). From `signoff run signo
 `signoff run signoff/autern_core.toml` on 2026-12-23, committed trim code 8 at every corner, Ls 111 nH. The
 corners: tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot (0.7/2.3/1.62 V, 85 C, passives high),
 ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p; 0.7/2.7/1.62 V, -40 C, passives low).
-Margin: the worst corner's distance to the limit.
+Margin: the worst corner's distance to the limit. The [AUTERN datasheet](docs/datasheet.md) holds every
+row at every corner as generated from the sign-off run (`make datasheet`), with pins, conditions and limits.
 
 | row | limit | tt | ss_hot | ff_hot | fs_cold | status, margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -106,7 +107,8 @@ that failed stands in `signoff/pending`).
 Further targets: `make signoff` (the whole sign-off, what CI runs), `make layout` (the drawn core into
 build/gds/), `make layout-plot`, `make sweep-trim` (all 16 trim codes on transistors at typical into
 docs/trim-sweep.md), `make crossings` (each bench once at the crossings beyond the four corners into
-docs/crossings.md), `make sizing` (regenerates model/sizing_report.md), `make plots`. `.ci/run` installs what it
+docs/crossings.md), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
+datasheet's results section from a finished sign-off run; it starts none). `.ci/run` installs what it
 uses, builds the netlists and the layout, runs `make test` and `signoff run` on each configuration.
 
 ## What is where
@@ -122,6 +124,7 @@ uses, builds the netlists and the layout, runs `make test` and `signoff run` on 
 | benches/pa.spice, pd.spice, duty.spice, stuck.spice | ngspice benches: whole amplifier, power-down, conduction duty, carrier stuck high |
 | benches/core_sw.spice, core_drv.spice, core_bank.spice | block benches of the drawn cells, each loaded by its next stage |
 | benches/trim.py, benches/crossings.py | trim bench (committed code and its neighbours, in parallel); the crossing runs |
+| benches/datasheet.py | the datasheet's results section (docs/datasheet.md) from build/signoff/, the limits and signoff/pending (`make datasheet`) |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
 | model/sizing.py, sizing_report.md | Class-E sizing (closed form, feedback-capacitance correction, board steady state with the gate's edge charge, design point of width and choke) and its generated report |
 | model/measure.py | the pa bench's measurement: output power, efficiencies, turn-on voltage, peaks, edges, bank plates |
