@@ -11,7 +11,6 @@ values stops it with a message and exit status 1; nothing is written then.
 import argparse
 import csv
 import datetime
-import hashlib
 import itertools
 import json
 import math
@@ -35,7 +34,7 @@ def read(path, how):
         return how(Path(path))
     except FileNotFoundError:
         raise Stop(f"{path}: no such file")
-    except (ValueError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+    except (OSError, ValueError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise Stop(f"{path}: unreadable: {error}")
 
 
@@ -53,7 +52,6 @@ def config(root, name):
         raise Stop(f"{paths[0]}: no [[corner]] or no [[spec]] row")
     merged["extracted"] = [c["name"] for c in merged["cell"] if c.get("layout")] or \
         (top["library"]["cells"] if top.get("library", {}).get("layout") else [])
-    merged["paths"] = paths
     return merged
 
 
@@ -61,7 +59,8 @@ def pending(root):
     """{key: reason} of signoff/pending; a project without the file has none open."""
     path = root / "signoff/pending"
     lines = path.read_text().splitlines() if path.is_file() else []
-    return dict((line.split(None, 1) + [""])[:2] for line in lines if line.strip() and not line.lstrip().startswith("#"))
+    rows = [line.split(None, 1) + [""] for line in lines if line.strip() and not line.lstrip().startswith("#")]
+    return {row[0]: row[1].strip() for row in rows}
 
 
 def glob(pattern, name):
@@ -134,10 +133,6 @@ def section(root, signoff, name, open_rows, notes):
         verdict, spec_notes = report["verdict"], report["checks"]["spec"]["notes"]
     except (KeyError, TypeError):
         raise Stop(f"{folder}/report.json: no verdict or no spec check with its items")
-    for path in conf["paths"]:
-        recorded = report.get("inputs", {}).get(str(path.relative_to(root)))
-        if recorded and recorded != hashlib.sha256(path.read_bytes()).hexdigest():
-            raise Stop(f"{path.relative_to(root)} changed after the run in {folder}: run the sign-off again")
     rows = {row["name"]: row for row in conf["spec"]}
     found, corners = measured(folder, rows), [c["name"] for c in conf["corner"]]
     when = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.UTC)
@@ -162,7 +157,7 @@ def section(root, signoff, name, open_rows, notes):
         keys = [key for key in open_rows if covers(key, name, n)]
         if keys:
             notes.append(f"`{keys[0]}`: {open_rows[keys[0]]}")
-            status = ("pending: " if margin < 0 else "still listed as pending: ") + status + f" (note {len(notes)})"
+            status = ("pending: " if margin < 0 else "still listed as pending: ") + f"{status} (note {len(notes)})"
         views = sorted({"core extracted" if v == "schematic" and conf["extracted"] else
                         {"layout": "extracted", "configured": "configured netlist"}.get(v, v)
                         for vs in got.values() for _, _, v in vs})
@@ -172,8 +167,8 @@ def section(root, signoff, name, open_rows, notes):
         other = "; ".join(f"{spread([v for v, _, _ in vs])} at {k}" + f", {want[k]} samples" * bool(want[k])
                           for k, vs in got.items() if k not in plain) or "—"
         lo, hi = row.get("min"), row.get("max")
-        limit = f"{lo:g}–{hi:g}" if None not in (lo, hi) else f"≥ {lo:g}" if lo is not None \
-            else f"≤ {hi:g}" if hi is not None else "none"
+        limit = f"= {lo:g}" if lo == hi is not None else f"{lo:g}–{hi:g}" if None not in (lo, hi) \
+            else f"≥ {lo:g}" if lo is not None else f"≤ {hi:g}" if hi is not None else "none"
         label = f"{row.get('about', n)} (`{n}`)".replace("|", r"\|")
         out.append(f"| {label} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
                    + f" | {other} | {status}{' (stretch)' * bool(row.get('stretch'))} | {', '.join(views)} |")

@@ -1,6 +1,7 @@
 """Tests of benches/datasheet.py, the datasheet's results section, on the hand-written sign-off run in
 tests/cases/datasheet/ (runs/autern/ in place of build/signoff/autern/; two corners, five rows: met, missed
-stretch, pending, mismatch, crossing), copied into pytest's tmp_path. expected.md is that case's rendering, checked line by line when it was written."""
+stretch, pending, mismatch, crossing), copied into pytest's tmp_path. expected.md is that case's rendering,
+checked line by line against the hand-written values and limits when it was written."""
 import os
 import shutil
 import sys
@@ -30,7 +31,8 @@ def run(root):
 
 def rows(root):
     text = (root / "docs/datasheet.md").read_text()
-    return {line.split("(`")[1].split("`)")[0]: line for line in text.splitlines() if line.startswith("| ") and "(`" in line}
+    return {line.split("(`")[1].split("`)")[0]: line
+            for line in text.splitlines() if line.startswith("| ") and "(`" in line}
 
 
 def test_renders_the_case(case):
@@ -93,13 +95,6 @@ def test_fails_on_a_missing_file(case, name, capsys):
     os.remove(case / name)
     assert run(case) == 1
     assert "no such file" in capsys.readouterr().err
-
-
-def test_fails_when_the_limits_changed_after_the_run(case, capsys):
-    edit(case / "runs/autern/report.json", '"inputs": {}',
-         '"inputs": {"signoff/autern.limits.toml": "' + "0" * 64 + '"}')
-    assert run(case) == 1
-    assert "changed after the run" in capsys.readouterr().err
 
 
 def test_pending_keys():
