@@ -10,6 +10,7 @@
 #   make model       the Verilog-A model (model/autern_pa.va) -> build/osdi/autern_pa.osdi (OpenVAF)
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
 #   make layout-plot docs/layout.png: the four drawn cells from their GDS
+#   make datasheet   docs/datasheet.md's results section from a finished sign-off run in build/signoff/
 # Records too long for CI, by the model bench at every corner (benches/records.py renders them):
 #   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
 #   make sweep-trim-corners  all 16 codes at every corner, the committed code marked
@@ -22,7 +23,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
 
-.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot clean \
+.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot datasheet clean \
 	records sweep-supply sweep-trim-corners spectra loss-budget
 
 all: netlists
@@ -123,6 +124,11 @@ layout-plot:
 
 signoff: netlists layout model
 	signoff run signoff/autern.toml
+
+# The datasheet's results table from build/signoff/{autern,autern_core}/ (report.json, spec/values.csv),
+# the rows' limits and signoff/pending; it starts no run, and stops if a run is missing or incomplete.
+datasheet:
+	$(PYTHON) benches/datasheet.py --signoff build/signoff --out docs/datasheet.md
 
 clean:
 	rm -rf build

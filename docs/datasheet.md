@@ -1,0 +1,211 @@
+# AUTERN datasheet — 0 dBm Class-E power amplifier macro, 400 MHz, SKY130
+
+AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a switching (Class-E) power
+amplifier macro on SKY130 that turns a 1.8 V CMOS carrier into about 0 dBm into 50 ohms through an off-chip
+choke, series branch and L-match. A CMOS buffer with power-down gating and an on-time limit (buf18) feeds a
+cross-coupled level shifter to the 2.5 V gate rail (ls25), a tapered inverter driver in g5v0d10v5 devices
+(drv_pre, drv_out) drives one multi-finger g5v0d10v5 switch (sw), and a binary MIM bank with static trim pins
+(bank) sets the drain's shunt capacitance. The switch, the driver's two stages and the bank are drawn
+(layout/core.tcl) and every figure of the results below is simulated with them extracted; buf18 and ls25
+are simulated from their schematics. At tt it gives +1.06 dBm into 50 ohms from 3.19 mW in total, gate
+drive included (40.0 % overall, 70.5 % drain efficiency), and every row of the amplifier holds at the four
+corners (the sign-off run of the results, finished 2026-12-23 10:38 UTC, core extracted); the stretch aim of
+45 % overall at tt is missed.
+
+```
+  on chip: the macro autern_pa                                         off chip (benches/board.spice)
+          VDDL 1.8 V         VDDG 2.5 V                                        VDD_PA 0.7-0.9 V
+  IN ──►[buf18]─A,AB─►[ls25]─Y─►[drv_pre]─►[drv_out]─G─┐                            │
+  PD ──►  (PD or an idle-low IN parks G low)            │                      Lch 240 nH (choke)
+                                                  D ┌───┴───┐                        │
+  TRIM[3:0] ─►[bank]────────────────────────────────┤  sw   ├──── DRAIN ──┬── 100 fF pad, ESD, package
+              MIM + g5v0d10v5 switches              └───┬───┘             │
+                                                        VSS               └─ Ls ─ Cs ─ M ─┬─ Lm ─ OUT ── 50 ohm
+                                                                           111 nH  10 pF   │  42.7 nH
+                                                                                          Cm 2.9 pF
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| IN | input | 1.8 V CMOS (0 to VDDL) | the 400 MHz carrier, 50 % duty; **must idle low**: an idle-low IN parks the switch gate low |
+| PD | input | 1.8 V CMOS | 1 = power-down: the switch gate is parked low |
+| TRIM3..TRIM0 | input | static, 1.8 V CMOS | shunt-bank code, binary, TRIM3 the most significant; committed code 8 (TRIM3 high, the others low) |
+| DRAIN | analog | 0 to the peaks in the results | the switch's drain and the pad; the drain supply reaches it through the off-chip choke |
+| VDDL | supply | 1.8 V | logic: buf18; the bank's off-bit bias (bottom plates held near 1.0-1.3 V, leakage only) |
+| VDDG | supply | 2.5 V | gate rail: ls25, drv_pre, drv_out |
+| VSS | ground | 0 V | ground and substrate |
+
+The benches drive the pins as a board would (benches/pins.spice): the carrier with 100 ps edges through
+100 ohm, PD with 1 ns edges and the TRIM pins through 10 kohm, VDDL and VDDG through 1 nH and 0.2 ohm of bond
+wire and package.
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| drain supply VDD_PA, through the choke | 0.7 V | 0.8 V | 0.9 V |
+| gate rail VDDG | 2.3 V | 2.5 V | 2.7 V |
+| logic supply VDDL | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -40 C | 27 C | 85 C |
+| carrier frequency | | 400 MHz | |
+
+The sign-off corners combine these ends (the corner line of each run below gives them); the crossings beyond
+the four corners are in *Crossing runs*.
+
+## Absolute maxima
+
+- **Switch drain-source and drain-gate voltage: 5.0 V**, the limit the sign-off holds the g5v0d10v5 switch to
+  (rows `vds_peak` and `vdg_peak` over the whole pa run with wake-up and power-down; the off bank bits'
+  bottom plates to the same 5.0 V, rows `bp_off_peak` and `stuck_bp_peak`).
+- **The carrier must idle low.** With PD low, IN may rest high for any length: the on-time limit in buf18 ends
+  the gate pulse and holds the gate low until IN falls, one gate pulse per stuck period (row `stuck_pulses`).
+  That pulse lasts 2.8 ns at ff_hot to 4.8 ns at ss_hot (5.3 ns at ss, -40 C; 1.3 ns in normal running): stuck
+  bench on the schematic, with a fixed 180 fF standing in for the bank (*AUTERN design notes*, section "Gate
+  drive for the 160 um switch", on-time limit). The drain's peak with a stuck carrier was 4.64 V at ff_hot
+  in the sign-off run of the results below (finished 2026-12-23 10:38 UTC; stuck bench at the four corners,
+  core extracted; row `stuck_vds_peak`), and 4.97 V at ff, -40 C with the high supplies (0.9 / 2.7 / 1.98 V) in
+  the crossing runs of `make crossings` on the extracted core (*Crossing runs*, crossing ff_cold): 0.03 V
+  under the 5.0 V limit. A stuck length just under the limit's bound, followed by the carrier resuming, gave
+  4.89 V at ff, -40 C on the schematic in a sweep of stuck lengths that no bench keeps (*AUTERN design
+  notes*, same section); no row holds that case yet.
+- Maxima of the supplies beyond the operating ranges: not yet given (no run stresses them).
+
+## Results
+
+The generated section below is the whole table of the sign-off rows, every row at every corner, from
+`signoff run signoff/autern.toml` (the amplifier on its board) and `signoff run signoff/autern_core.toml`
+(each drawn block alone on its extracted netlist). Status: met with the margin at the worst corner, missed,
+or pending with the reason that the project's open list gives. A stretch row is printed and gates nothing.
+
+<!-- results: generated by benches/datasheet.py (make datasheet); do not edit by hand -->
+### The amplifier: `signoff run signoff/autern.toml`
+
+Finished 2026-12-23 10:38 UTC (the time of its report.json), signoff 1.6c, verdict PASS. Corners: tt (tt, drain 0.8 V, vddg 2.5 V, vddl 1.8 V, 27 C); ss_hot (ss, drain 0.7 V, vddg 2.3 V, vddl 1.62 V, 85 C, res high, cap high); ff_hot (ff, drain 0.9 V, vddg 2.7 V, vddl 1.98 V, 85 C, res low, cap low); fs_cold (fs, drain 0.7 V, vddg 2.7 V, vddl 1.62 V, -40 C, res low, cap low).
+
+| row | limit | unit | tt | ss_hot | ff_hot | fs_cold | mismatch, crossings | status | view |
+|---|---|---|---|---|---|---|---|---|---|
+| output power into 50 ohms, fundamental at 400 MHz (`pout`) | ≥ -3 | dBm | 1.06 | -1.03 | 2.24 | 0.377 | — | met; margin 1.97 at ss_hot | core extracted |
+| drain efficiency: 50-ohm output power over drain-supply power (`eta_drain`) | ≥ 50 | % | 70.5 | 66.0 | 69.0 | 72.7 | — | met; margin 16.0 at ss_hot | core extracted |
+| overall efficiency: output power over the power of all supplies, driver and level shifter included (`eta_total`) | ≥ 30 | % | 40.0 | 33.7 | 40.9 | 35.7 | — | met; margin 3.66 at ss_hot | core extracted |
+| magnitude of the drain voltage when the gate rises through the switch's threshold, as a share of the peak drain voltage, worst cycle (`von`) | ≤ 10 | % of peak | 0.284 | 6.15 | 3.54 | 2.92 | — | met; margin 3.85 at ss_hot | core extracted |
+| peak drain-source voltage of the switch, over the whole run with wake-up and power-down (`vds_peak`) | ≤ 5 | V | 3.29 | 2.53 | 3.88 | 3.12 | — | met; margin 1.12 at ff_hot | core extracted |
+| peak drain-gate voltage of the switch, either sign, over the whole run (`vdg_peak`) | ≤ 5 | V | 3.29 | 2.52 | 3.87 | 3.12 | — | met; margin 1.13 at ff_hot | core extracted |
+| total DC power of all supplies, running (`pdc`) | ≤ 5 | mW | 3.19 | — | — | — | — | met; margin 1.81 at tt | core extracted |
+| power-down current of all supplies, carrier still toggling (`ipd`) | ≤ 200 | nA | — | — | 16.2 | — | — | met; margin 184 at ff_hot | core extracted |
+| main function at typical: a 0 dBm amplifier (`pout_typ`) | ≥ 0 | dBm | 1.06 | — | — | — | — | met; margin 1.06 at tt | core extracted |
+| switch conduction duty: share of the period with the gate above the switch's threshold, fixed-seed mismatch at typical (`duty_mismatch`) | 45–55 | % | — | — | — | — | 50.9–52.8 at tt, 30 samples | met; margin 2.21 at tt | core extracted |
+| Verilog-A model against the transistors on output power, same corner (`model_agreement`) | ≤ 0.5 | dB | 0.0732 | 0.142 | 0.0699 | 0.0238 | — | met; margin 0.358 at ss_hot | core extracted |
+| codes from the committed one to the best that a search on transistors at typical finds, by least turn-on voltage (`trim_at_typical`) | ≤ 0 | codes | 0 | — | — | — | — | met; margin 0 at tt | core extracted |
+| overall efficiency at typical (`eta_total_typ`) | ≥ 45 | % | 40.0 | — | — | — | — | missed by 4.99 at tt (stretch) | core extracted |
+| turn-on voltage at typical (`von_typ`) | ≤ 5 | % of peak | 0.284 | — | — | — | — | met; margin 4.72 at tt (stretch) | core extracted |
+| +1 dBm at typical, the lossless Class-E figure at 0.8 V into the 283-ohm design load (`pout_headline`) | ≥ 1 | dBm | 1.06 | — | — | — | — | met; margin 0.0604 at tt (stretch) | core extracted |
+| highest switch-gate voltage while PD is released and the carrier still idles low (`gate_parked_idle`) | ≤ 0.1 | V | 4.25e-09 | 6.45e-09 | 7.02e-09 | 4.88e-09 | — | met; margin 0.100 at ff_hot | core extracted |
+| highest switch-gate voltage while VDDG ramps up with VDDL at 0 (switch threshold 0.66 V at ff_hot) (`gate_parked_vddl_off`) | ≤ 0.5 | V | 0.198 | 0.224 | 0.201 | 0.200 | — | met; margin 0.276 at ss_hot | core extracted |
+| switch conduction duty at every corner, nominal devices (`duty_corners`) | 45–55 | % | 51.9 | 51.4 | 54.0 | 52.4 | — | met; margin 0.957 at ff_hot | core extracted |
+| power-down current of all supplies at every corner (`ipd_corners`) | ≤ 200 | nA | -6.00 | -0.316 | 16.2 | -1.77 | — | met; margin 184 at ff_hot (stretch) | core extracted |
+| highest bottom-plate voltage of an off bank bit over the whole pa run, at every corner (`bp_off_peak`) | ≤ 5 | V | 2.80 | 2.24 | 3.08 | 2.43 | — | met; margin 1.92 at ff_hot | core extracted |
+| highest drain voltage with IN held high for 2, 5 and 20 ns and then released, resumed or followed by PD (`stuck_vds_peak`) | ≤ 5 | V | 4.01 | 3.11 | 4.64 | 3.80 | — | met; margin 0.362 at ff_hot | core extracted |
+| gate pulses in one stuck period of the carrier, after the on-time limit has tripped (`stuck_pulses`) | = 1 | pulses | 1 | 1 | 1 | 1 | — | met; margin 0 at ff_hot | core extracted |
+| highest bottom-plate voltage of an off bank bit in the stuck-carrier bench (`stuck_bp_peak`) | ≤ 5 | V | 3.26 | 2.62 | 3.54 | 2.85 | — | met; margin 1.46 at ff_hot | core extracted |
+| codes from the committed one to the best that the model's own search at typical finds, by least turn-on voltage (`model_trim_code`) | ≤ 0 | codes | 0 | — | — | — | — | met; margin 0 at tt | core extracted |
+| turn-on voltage at ss, -40 C, 0.7 / 2.3 / 1.62 V (`von_ss_cold`) | ≤ 10 | % of peak | — | — | — | — | 3.45 at ss_hot temp=-40 | met; margin 6.55 at ss_hot temp=-40 | core extracted |
+| switch conduction duty over 30 mismatch samples at ss, -40 C, 0.7 / 2.3 / 1.62 V (`duty_mismatch_ss_cold`) | 45–55 | % | — | — | — | — | 48.2–51.7 at ss_hot temp=-40, 30 samples | met; margin 3.16 at ss_hot temp=-40 | core extracted |
+| overall efficiency at ff, 85 C, 0.7 V drain, 2.7 V gate rail, 1.98 V logic (`eta_total_ff_vdd07`) | ≥ 30 | % | — | — | — | — | 32.2 at ff_hot vdd=0.7 | met; margin 2.18 at ff_hot vdd=0.7 | core extracted |
+
+View: core extracted means sw, drv_out, drv_pre, bank simulated from their layouts, extracted with capacitance only; the other cells from their schematics (the run's note: "buf18, ls25: simulated from the SPICE netlist, with no layout extracted"), so values.csv names this view "schematic".
+
+### The drawn core, each block alone: `signoff run signoff/autern_core.toml`
+
+Finished 2026-12-23 10:40 UTC (the time of its report.json), signoff 1.6c, verdict OPEN. Corners: tt (tt, drain 0.8 V, vddg 2.5 V, vddl 1.8 V, 27 C); ss_hot (ss, drain 0.7 V, vddg 2.3 V, vddl 1.62 V, 85 C, res high, cap high); ff_hot (ff, drain 0.9 V, vddg 2.7 V, vddl 1.98 V, 85 C, res low, cap low); fs_cold (fs, drain 0.7 V, vddg 2.7 V, vddl 1.62 V, -40 C, res low, cap low).
+
+| row | limit | unit | tt | ss_hot | ff_hot | fs_cold | mismatch, crossings | status | view |
+|---|---|---|---|---|---|---|---|---|---|
+| switch drain capacitance, off, drain at the drain supply, 400 MHz (extracted) (`sw_cdrain`) | ≤ 85 | fF | 93.9 | 96.2 | 92.4 | 98.6 | — | pending: missed by 13.6 at fs_cold (note 1) | extracted |
+| switch on-resistance at the corner's gate rail, V_DS 20 mV (extracted) (`sw_ron`) | ≤ 18 | ohm | 16.5 | — | — | — | — | met; margin 1.46 at tt | extracted |
+| switch gate fall, 90-10 %, drawn driver into the drawn switch (extracted) (`drv_fall`) | ≤ 350 | ps | 244 | 316 | 253 | 190 | — | met; margin 33.9 at ss_hot | extracted |
+| switch gate rise, 10-90 %, drawn driver into the drawn switch (extracted) (`drv_rise`) | ≤ 700 | ps | 505 | 660 | 485 | 363 | — | met; margin 39.7 at ss_hot | extracted |
+| least step of the total shunt between neighbouring codes (extracted bank) (`bank_step_positive`) | ≥ 0.5 | fF | 15.2 | 18.6 | 12.2 | 11.9 | — | met; margin 11.4 at fs_cold | extracted |
+| largest step between neighbouring codes over the total shunt at code 8 (extracted bank) (`bank_step_max`) | ≤ 4 | % | 3.24 | 3.63 | 2.89 | 2.75 | — | met; margin 0.366 at ss_hot | extracted |
+
+View: extracted means sw, drv_out, drv_pre, bank simulated from their layouts, extracted with capacitance only.
+
+Note 1, from signoff/pending: `autern_core:spec:sw_cdrain`: extracted switch 93.9 / 96.2 / 92.4 / 98.6 fF (tt / ss_hot / ff_hot / fs_cold) against the 85 fF first estimate of the device alone (architecture section 2; schematic 67.1 fF at tt): the drawn finger stripes add 15 fF drain-source and 8 fF drain-gate; three drawings tried (105.6, 94.1, 93.9 fF with the leaner gate wiring); the bank's fixed part gave the excess back, so the Class-E shunt is unchanged (docs/design-notes.md)
+
+<!-- end of results -->
+
+## Curves
+
+- **Drain and gate at tt**, last three carrier cycles: `make plots` (pa bench at tt, core extracted). The
+  switch turns on at the bottom of the drain's swing; the drain peaks at 2.95 V in steady state (3.7 times the
+  0.8 V supply) in the run of that plot.
+
+  ![drain and gate at tt](pa_tt.png)
+
+- **Supply sweep** (behavioural model): [record](sweep-supply.md), ![supply sweep](sweep-supply.png)
+- **Trim sweep at every corner** (behavioural model): [record](sweep-trim-corners.md),
+  ![trim sweep at every corner](sweep-trim-corners.png)
+- **Harmonic spectra** (behavioural model): [record](spectra.md), ![spectra](spectra.png)
+- **Loss budget**: conduction, discharge, driver and coil losses (behavioural model):
+  [record](loss-budget.md), ![loss budget](loss-budget.png)
+- **Trim sweep at tt on transistors**, all 16 codes (core extracted): [*Trim sweep at tt, all 16 codes*](trim-sweep.md)
+- **The drawn core**: sw, drv_pre, drv_out and bank from their GDS (`make layout`, `make layout-plot`).
+
+  ![the drawn core](layout.png)
+
+## Trim
+
+One trim code, chosen at typical, serves every corner. The trim bench (benches/trim.py) runs the pa deck on
+transistors at tt at the committed code and its two neighbours and takes the code with the least turn-on
+voltage |v_on|; `make sweep-trim` runs all 16 codes. The committed code is 8 (benches/trim_code.spice, used by
+every bench and the model). In the 16-code sweep at tt on the extracted core (*Trim sweep at tt, all 16
+codes*) code 8 gives the least |v_on|, 0.28 % of peak, against 0.88 % at code 7 and 0.53 % at code 9. Rows:
+`trim_at_typical` (the search on transistors) and `model_trim_code` (the model's own 16-code search), both
+0 codes from the committed one (figures in the results).
+
+## Power-down
+
+PD high, or an idle-low IN with PD low, parks the switch gate low: buf18 gates the carrier NAND-wise with a
+static inverted PD, and its on-time limit draws only leakage while PD is high. Rows: `ipd` (power-down
+current of all supplies with the carrier still toggling, at most 200 nA at ff_hot; `ipd_corners` prints it at
+every corner, where figures a few nA below zero are the integration's noise about zero), `gate_parked_idle`
+(gate at most 0.1 V while PD is released and the carrier idles) and `gate_parked_vddl_off` (gate at most
+0.5 V while VDDG ramps with VDDL missing). Their figures are in the results.
+
+## The behavioural model
+
+model/autern_pa.va is a Verilog-A model of the amplifier's parts that set its figures, compiled by OpenVAF
+with `make model` to build/osdi/autern_pa.osdi, which the sign-off configuration loads into every run. Its
+modules:
+
+- `autern_switch(d, g, s)`: the switch's channel, drain-body junction, output capacitance, feedback
+  capacitance (Choi and Long, *The Effect of Transistor Feedback Capacitance in Class-E Power Amplifiers*,
+  section II.B) and channel charge;
+- `autern_bank(d, s)`: the bank at one code, its series capacitance and resistance;
+- `autern_drive(vddg, vddl, vss)`: the driver's and buffer's supply power, energy per carrier cycle.
+
+The model bench benches/model.py extracts its parameters at each corner from block runs on the same cells as
+the transistor benches (benches/model_sw.spice, model_drive.spice, model_bank.spice; model/params.py), and
+runs the model on the same board in benches/model_pa.spice, with the gate as a source built from the drive
+run's measured edges and duty. To run it at one corner:
+
+    make netlists layout model
+    signoff sim signoff/autern.toml model --corner tt
+
+It prints the model's figures beside the transistors' output power. Row `model_agreement`: the model within
+0.5 dB of the transistors on output power at the same corner, at every corner (figures in the results). The
+supply and trim sweeps, the spectra and the loss budget above are made with it.
+
+## Limits of what was simulated
+
+- ngspice has no periodic steady-state or periodic noise analysis, and its devices are silent in a transient.
+  A noise figure would be an estimate from .noise and would say so; none is given.
+- The extraction is capacitance only. The switch's gate resistance is about 23 ohm, estimated from the drawn
+  geometry (fingers contacted at both ends): about 5.5 ps of RC against a 245 ps gate fall at tt (*AUTERN
+  design-review table*, finding L5, on the extracted core). It is not simulated.
+- buf18 and ls25 are simulated from their schematics with estimated wire loads; they are not drawn.
+- The board's parts are ideal except the coils, each with its Q of 30 at 400 MHz and 120 fF of
+  self-capacitance (benches/board.spice); a coil's DC resistance is left out.
+- The macro has no synthesised logic: PD and the trim pins act at transistor level, so no OpenROAD flow is
+  built. On-off keying, with its ramp sequencer, is later work and would bring one.
