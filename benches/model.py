@@ -38,18 +38,10 @@ import records  # noqa: E402
 from classe import k_peak  # noqa: E402
 
 F0 = 400e6
-CODES = range(16)
+CODES = runs.CODES
 # the switch's parameters on its .model card (model/autern_pa.va, module autern_switch)
 SWITCH_CARD = ("kp", "vth", "vsm", "theta", "ecl", "sigma", "isd", "nd", "cds0", "cj0", "pb", "mj",
                "cgd0", "cgj", "pbg", "mg", "cch", "vch", "sch")
-
-
-def committed_code():
-    text = (runs.BENCHES / "trim_code.spice").read_text()
-    m = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, re.M)
-    if not m or int(m.group(1)) not in CODES:
-        raise RunError("no '.param trim_code = N' with N in 0..15 in benches/trim_code.spice")
-    return int(m.group(1))
 
 
 def top_wire_load():
@@ -190,7 +182,7 @@ def main():
     try:
         header, netlist, base = runs.signoff_env()
         base = Path(base)
-        code = committed_code()
+        code = runs.committed_code()
         with ThreadPoolExecutor(max_workers=2) as pool:
             tran = pool.submit(run_transistors, header, netlist, code, base / "pa")
             p = block_runs(header, netlist, base)

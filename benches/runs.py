@@ -20,8 +20,20 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupt
                    r"Timestep too small|no such command|Unable to open", re.M)
 
 
+CODES = range(16)
+
+
 class RunError(Exception):
     """A simulation or a measurement that failed: the bench must exit non-zero."""
+
+
+def committed_code():
+    """The committed trim code, '.param trim_code = N' of benches/trim_code.spice."""
+    text = (BENCHES / "trim_code.spice").read_text()
+    m = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, re.M)
+    if not m or int(m.group(1)) not in CODES:
+        raise RunError("no '.param trim_code = N' with N in 0..15 in benches/trim_code.spice")
+    return int(m.group(1))
 
 
 def signoff_env():

@@ -14,59 +14,24 @@ under $SIGNOFF_DIR. Exits non-zero when any simulation or measurement fails.
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-CODES = range(16)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import runs  # noqa: E402
+from runs import RunError  # noqa: E402
 
-def committed_code():
-    text = (BENCHES / "trim_code.spice").read_text()
-    m = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, re.M)
-    if not m:
-        sys.exit("trim: no '.param trim_code = N' in benches/trim_code.spice")
-    code = int(m.group(1))
-    if code not in CODES:
-        sys.exit(f"trim: committed code {code} is outside 0..15")
-    return code
-
-
-def deck_for(code, header, netlist):
-    """The pa deck with absolute includes, the corner's header and cells, and this code."""
-    lines = []
-    for line in (BENCHES / "pa.spice").read_text().splitlines():
-        m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
-        if m:
-            lines.append(f".include {(BENCHES / m.group(1)).resolve()}")
-            if m.group(1) == "trim_code.spice":
-                lines.append(f".param trim_code = {code}")
-        else:
-            lines.append(line)
-    title, body = lines[0], lines[1:]
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+CODES = runs.CODES
 
 
 def run_code(code, header, netlist, base):
+    """The pa deck at one code in its own folder; the pa post script's figures."""
+    text = runs.deck_text("pa.spice", header, netlist, after={"trim_code.spice": [f".param trim_code = {code}"]})
     folder = base / f"code_{code:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "pa.sp").write_text(deck_for(code, header, netlist))
-    sim = subprocess.run(["ngspice", "-b", "pa.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(sim.stdout + sim.stderr)
-    if sim.returncode != 0 or re.search(r"^\s*Error", sim.stdout + sim.stderr, re.M | re.I):
-        raise RuntimeError(f"code {code}: ngspice failed, see {folder / 'ngspice.log'}")
-    meas = subprocess.run([sys.executable, str(ROOT / "benches" / "pa_measure.py"), str(folder)],
-                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    if meas.returncode != 0:
-        raise RuntimeError(f"code {code}: pa_measure.py failed: {meas.stderr.strip()}")
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", meas.stdout, re.M))
-    if "von_pct" not in figures:
-        raise RuntimeError(f"code {code}: pa_measure.py printed no von_pct")
-    return code, {k: float(v) for k, v in figures.items()}
+    runs.ngspice(folder, "pa", text)
+    return code, runs.pa_figures(folder)
 
 
 def main():
@@ -75,16 +40,13 @@ def main():
     ap.add_argument("--table", help="with --all: write the results as a Markdown table here")
     args = ap.parse_args()
     try:
-        header, netlist, base = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        sys.exit(f"trim: {missing} is not set; run through signoff")
-    code = committed_code()
-    codes = list(CODES) if args.all else [c for c in (code - 1, code, code + 1) if c in CODES]
-    workers = 3 if not args.all else 4
-    try:
+        header, netlist, base = runs.signoff_env()
+        code = runs.committed_code()
+        codes = list(CODES) if args.all else [c for c in (code - 1, code, code + 1) if c in CODES]
+        workers = 3 if not args.all else 4
         with ThreadPoolExecutor(max_workers=workers) as pool:
             results = dict(pool.map(lambda c: run_code(c, header, netlist, Path(base)), codes))
-    except RuntimeError as err:
+    except RunError as err:
         sys.exit(f"trim: {err}")
     for c in codes:
         f = results[c]

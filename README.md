@@ -33,7 +33,8 @@ Macro ports: `IN` (carrier, 1.8 V CMOS, must idle low), `PD` (1 = power down), `
 
 ## Results
 
-Every figure below is from transistors in ngspice with the **core drawn and extracted**: sw, drv_pre, drv_out
+Every figure below is from transistors in ngspice with the **core drawn and extracted** (the two model rows
+compare the Verilog-A model, with its parameters from block runs on the same cells, with them): sw, drv_pre, drv_out
 and bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18 and ls25 stay
 schematic (signoff labels such a mixed run "schematic"). From `signoff run signoff/autern.toml` and
 `signoff run signoff/autern_core.toml` on 2026-12-23, committed trim code 8 at every corner, Ls 111 nH. The
@@ -54,7 +55,8 @@ row at every corner as generated from the sign-off run (`make datasheet`), with 
 | power-down current, all supplies (nA) | ≤ 200 at ff_hot | -6.0 | -0.3 | **16.2** | -1.8 | met; 184 nA (the negative figures are the integration's noise about zero) |
 | conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.9-52.8 | | | | met; 2.2 points |
 | trim: committed code against a search at tt (codes) | 0 | 0 | | | | met |
-| model against transistors, output power (dB) | ≤ 0.5 | | | | | pending: no model yet |
+| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.07 | 0.14 | 0.07 | 0.02 | met; 0.36 dB (ss_hot) |
+| Verilog-A model's own trim search at tt against the committed code (codes) | 0 | 0 | | | | met |
 | stretch: overall efficiency at tt (%) | ≥ 45 | 40.0 | | | | missed (three attempts, docs/design-notes.md) |
 | stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.28 | | | | met |
 | stretch: output power at tt (dBm) | ≥ +1 | 1.06 | | | | met |
@@ -91,26 +93,33 @@ gate resistance, which a capacitance-only extraction leaves out, is about 23 ohm
 ![the drawn core](docs/layout.png)
 
 **Absolute maximum: the carrier.** IN must idle low. With PD low, IN may rest high for any length: the on-time
-limit ends the gate pulse after 2.8 ns (ff_hot) to 4.8 ns (ss_hot) and holds the gate low until IN falls (stuck
-bench, drain ≤ 4.64 V).
+limit ends the gate pulse after 2.8 ns (ff_hot) to 4.8 ns (ss_hot; stuck bench on the schematic, design notes)
+and holds the gate low until IN falls. The drain then peaks at 4.64 V at the sign-off corners (stuck bench, core
+extracted) and at 4.97 V at ff, -40 C with the high supplies (docs/crossings.md): 0.03 V under the 5.0 V limit
+(docs/datasheet.md, absolute maxima).
 
 ## Using it
 
 Tools this project needs, all on the machine image: ngspice 45, xschem, Magic with the kit's device generators,
 Netgen and KLayout (used by the sign-off for DRC, LVS and extraction), the SKY130 kit (sky130A) under
-`$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, GNU make, and **`signoff`**, the sign-off
+`$PDK_ROOT`, OpenVAF (the Verilog-A model), Python 3 with numpy, scipy, pytest and matplotlib, GNU make, and **`signoff`**, the sign-off
 command. Its last line is the verdict: only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`).
 
     make sim     # the whole amplifier at typical on the board (pa bench, core extracted): its figures and rows
-    make test    # the project's tests: sizing equations and design point, measurement code
+    make test    # the project's tests: sizing equations and design point, measurement, model parameters, records, datasheet
 
 Further targets: `make signoff` (the whole sign-off, what CI runs), `make layout` (the drawn core into
 build/gds/), `make layout-plot`, `make sweep-trim` (all 16 trim codes on transistors at typical into
 docs/trim-sweep.md), `make crossings` (each bench once at the crossings beyond the four corners into
 docs/crossings.md), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
-datasheet's results section from a finished sign-off run; it starts none). `.ci/run` installs what it
-uses, builds the netlists and the layout, runs `make test` and `signoff run` on each configuration.
+datasheet's results section from a finished sign-off run; it starts none), `make model` (the Verilog-A model
+compiled by OpenVAF). Records too long for CI, by the model bench at the four corners (a few minutes each):
+`make sweep-supply` (drain supply 0.6-1.0 V by gate rail 2.3-2.7 V, four points on transistors at tt),
+`make sweep-trim-corners` (all 16 codes), `make spectra` (2nd to 5th harmonics, model and transistors),
+`make loss-budget` (where the drain supply's power goes, at tt and the worst corner); `make records` runs all
+four. `.ci/run` installs what it uses, builds the netlists, the layout and the model, runs `make test` and
+`signoff run` on each configuration.
 
 ## What is where
 
@@ -120,7 +129,7 @@ uses, builds the netlists and the layout, runs `make test` and `signoff run` on 
 | cells/autern_pa.spice | the SPICE top; wire loads of the nets between blocks, sized from the floorplan |
 | layout/core.tcl, layout/plot.py | the drawn core: one Magic script that places the kit's devices and wires sw, drv_pre, drv_out and bank, every size read from the schematics' netlists; the layout picture |
 | benches/board.spice | off-chip network, coils (L ‖ C_p ‖ R_p, Q = 30), supplies' bond wires |
-| benches/sources.spice | the benches' shared sources (supplies, carrier, PD, TRIM pins), the macro on its board, the switch replica for its threshold |
+| benches/sources.spice | the transistor decks' shared part: the pins (benches/pins.spice), the macro on its board, the switch replica for its threshold |
 | benches/trim_code.spice | the committed trim code, used by every bench |
 | benches/pa.spice, pd.spice, duty.spice, stuck.spice | ngspice benches: whole amplifier, power-down, conduction duty, carrier stuck high |
 | benches/core_sw.spice, core_drv.spice, core_bank.spice | block benches of the drawn cells, each loaded by its next stage |
@@ -130,9 +139,15 @@ uses, builds the netlists and the layout, runs `make test` and `signoff run` on 
 | model/classe.py | the Class-E equations: closed form for any duty, feedback-capacitance (Miller) correction, conduction loss |
 | model/steady_state.py | periodic steady state of the board with an ideal switch and the gate's edge charge; the board and the ideal networks, the L-match, the zero-voltage tune |
 | model/sizing.py, sizing_report.md | Class-E sizing (switch block run, design point of width and choke, bank code), its generated report and command line |
-| model/measure.py | the pa bench's measurement: output power, efficiencies, turn-on voltage, peaks, edges, bank plates |
+| benches/pa_measure.py, benches/plot_pa.py | the pa bench's post script (output power, efficiencies, turn-on voltage, peaks, edges, bank plates) and its waveform plot |
+| model/autern_pa.va | the Verilog-A model: switch (channel, junction, C_ds(V), C_gd(V) to the gate input, channel charge), bank at one code, driver supply power |
+| model/params.py | the model's parameters from block runs: channel fit, charge-step capacitances, bank per code, drive edges, duty and energy |
+| benches/model.py, model_sw.spice, model_drive.spice, model_bank.spice, model_pa.spice | the model bench: block runs at the corner, the model on the board beside the transistor pa deck, its 16-code search; with --record, the records |
+| benches/runs.py | the command benches' shared runner: deck assembly, one-thread ngspice in its own folder, the pa figures |
+| benches/records.py | the records too long for CI (supply sweep, trim sweep at every corner, spectra, loss budget): analysis of the model's runs and their tables and plots in docs/ |
+| benches/pins.spice, supplies.spice | the benches' pins (carrier, PD, TRIM) and supplies, shared by the transistor decks and the model's |
 | signoff/ | sign-off configurations (autern: the amplifier; autern_core: the drawn blocks), the locked limits, the pending list |
-| docs/ | design notes (failures, causes, fixes, attempts), the design-review table, trim sweep, crossings, plots |
+| docs/ | the datasheet, design notes (failures, causes, fixes, attempts), the design-review table, trim sweep, crossings, the model's records (sweep-supply, sweep-trim-corners, spectra, loss-budget), plots |
 | tests/ | pytest tests; tests/cases/ holds the project's own test inputs and planted faults (two in circuits, one in the layout) |
 
 ## Status
@@ -140,7 +155,10 @@ uses, builds the netlists and the layout, runs `make test` and `signoff run` on 
 Built: the whole circuit on transistors at every corner with sw, drv_pre, drv_out and bank drawn and extracted,
 the on-time limit and its stuck-carrier bench, the sizing script with its design point, every bench, the crossing
 runs, three planted faults (buf18's gating, the bank's unit MIM, one switch finger's drain open in the layout),
-all caught. Open (signoff/pending): the switch's extracted drain capacitance against its first estimate, the
-Verilog-A model and its agreement row, the datasheet, on-off keying. Missed stretch: overall efficiency at tt
+all caught, the bank's twice (by the trim search on transistors and by the Verilog-A model's own search). The
+Verilog-A model with its parameters from block runs at each corner agrees with the transistors within 0.14 dB
+at every corner; its records (supply sweep, trim sweep at every corner, spectra, loss budget) and the datasheet
+are in docs/. Open (signoff/pending): the switch's extracted drain capacitance against its first estimate, and
+on-off keying (later work of the specification). Missed stretch: overall efficiency at tt
 (40.0 % against 45 %). Design failures, their fixes and the recorded attempts are in docs/design-notes.md; the
 review findings and the run that answers each are in docs/review.md.

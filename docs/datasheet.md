@@ -147,6 +147,11 @@ Note 1, from signoff/pending: `autern_core:spec:sw_cdrain`: extracted switch 93.
 - **Trim sweep at every corner** (behavioural model): [record](sweep-trim-corners.md),
   ![trim sweep at every corner](sweep-trim-corners.png)
 - **Harmonic spectra** (behavioural model): [record](spectra.md), ![spectra](spectra.png)
+  The second harmonic at the output is -25.2 to -26.8 dBc over the corners and the third -57.1 to -60.2 dBc (model over
+  100 cycles; the transistors over the pa window agree within 0.4 dB on both; `make spectra` of 2026-12-23):
+  the L-match alone gives that much. No row of the specification bounds the harmonics; a board that must meet
+  a spurious-emission limit adds a harmonic filter after the L-match, which is not part of the macro and was
+  not simulated.
 - **Loss budget**: conduction, discharge, driver and coil losses (behavioural model):
   [record](loss-budget.md), ![loss budget](loss-budget.png)
 - **Trim sweep at tt on transistors**, all 16 codes (core extracted): [*Trim sweep at tt, all 16 codes*](trim-sweep.md)
