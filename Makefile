@@ -22,6 +22,10 @@ NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
+# one thread for numpy's and scipy's libraries in every recipe: ngspice and the tests share the cores
+export OMP_NUM_THREADS = 1
+export OPENBLAS_NUM_THREADS = 1
+export MKL_NUM_THREADS = 1
 
 .PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot datasheet clean \
 	records sweep-supply sweep-trim-corners spectra loss-budget
