@@ -29,6 +29,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import params  # noqa: E402  (the readers of wrdata and 'name value' files, shared with the model)
+
 COLUMNS = ("time", "d", "g", "out", "i_vdd", "i_vddg", "i_vddl",
            "v_vdd", "v_vddg", "v_vddl", "bp")
 SCALARS = ("vth_v", "f0_hz", "rload_ohm", "t_start_s", "t_stop_s")
@@ -40,42 +43,9 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- reading
 
-def _name(s):
-    """Vector name as written by wrdata; v(x) is taken as x."""
-    s = s.strip().lower()
-    if s.startswith("v(") and s.endswith(")"):
-        s = s[2:-1]
-    return s
-
-
 def read_wave(path):
     """Columns of pa_wave.txt as a dict of float arrays, keyed by name."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing file {path}")
-    with open(path) as f:
-        lines = [ln for ln in f.read().splitlines() if ln.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no header or fewer than 2 rows")
-    names = [_name(s) for s in lines[0].split()]
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: repeated column name in header {names}")
-    missing = [c for c in COLUMNS if c not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing column(s) {' '.join(missing)}")
-    rows = []
-    for n, ln in enumerate(lines[1:], start=2):
-        fields = ln.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{n}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: unparsable row: {ln.strip()[:80]}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        r = np.argwhere(~np.isfinite(data))[0]
-        raise MeasureError(f"{path}:{r[0] + 2}: NaN or infinite value in column {names[r[1]]}")
-    wave = {c: data[:, names.index(c)] for c in COLUMNS}
+    wave = params.read_columns(path, COLUMNS, error=MeasureError)
     if np.any(np.diff(wave["time"]) < 0):
         raise MeasureError(f"{path}: time is not increasing")
     return wave
@@ -83,29 +53,10 @@ def read_wave(path):
 
 def read_scalars(path):
     """Required scalars of pa_scalars.txt as a dict of floats."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing file {path}")
-    found = {}
-    with open(path) as f:
-        for n, ln in enumerate(f, start=1):
-            fields = ln.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise MeasureError(f"{path}:{n}: expected 'name value', got: {ln.strip()[:80]}")
-            try:
-                found[fields[0].lower()] = float(fields[1])
-            except ValueError:
-                raise MeasureError(f"{path}:{n}: unparsable value: {ln.strip()[:80]}") from None
-    missing = [s for s in SCALARS if s not in found]
-    if missing:
-        raise MeasureError(f"{path}: missing scalar(s) {' '.join(missing)}")
-    bad = [s for s in SCALARS if not np.isfinite(found[s])]
-    if bad:
-        raise MeasureError(f"{path}: NaN or infinite scalar(s) {' '.join(bad)}")
+    found = params.read_values(path, SCALARS, error=MeasureError, what="scalar")
     if found["f0_hz"] <= 0 or found["rload_ohm"] <= 0:
         raise MeasureError(f"{path}: f0_hz and rload_ohm must be positive")
-    return {s: found[s] for s in SCALARS}
+    return found
 
 
 # ---------------------------------------------------------------- helpers

@@ -39,37 +39,54 @@ class ParamError(Exception):
 
 # ------------------------------------------------------------------------------------------ reading
 
-def read_columns(path, names):
-    """Columns of an ngspice `wrdata` file (wr_singlescale, wr_vecnames) as float arrays by name."""
+def _vector_name(s):
+    """A vector name as wrdata writes it; v(x) is taken as x."""
+    s = s.strip().lower()
+    if s.startswith("v(") and s.endswith(")"):
+        s = s[2:-1]
+    return s
+
+
+def read_columns(path, names, error=ParamError):
+    """Columns of an ngspice `wrdata` file (wr_singlescale, wr_vecnames) as float arrays by name.
+
+    Raises error (ParamError here; the pa post script passes its own) on a missing file or column,
+    a repeated name, a short, garbled or non-finite row."""
     if not os.path.isfile(path):
-        raise ParamError(f"missing file {path}")
+        raise error(f"missing file {path}")
     with open(path) as f:
         lines = [ln for ln in f.read().splitlines() if ln.strip()]
     if len(lines) < 3:
-        raise ParamError(f"{path}: no header or fewer than 2 rows")
-    header = [h.strip().lower() for h in lines[0].split()]
+        raise error(f"{path}: no header or fewer than 2 rows")
+    header = [_vector_name(h) for h in lines[0].split()]
+    if len(set(header)) != len(header):
+        raise error(f"{path}: repeated column name in header {header}")
     missing = [n for n in names if n not in header]
     if missing:
-        raise ParamError(f"{path}: missing column(s) {' '.join(missing)}")
+        raise error(f"{path}: missing column(s) {' '.join(missing)}")
     rows = []
     for k, ln in enumerate(lines[1:], start=2):
         fields = ln.split()
         if len(fields) != len(header):
-            raise ParamError(f"{path}:{k}: {len(fields)} fields, header has {len(header)}")
+            raise error(f"{path}:{k}: {len(fields)} fields, header has {len(header)}")
         try:
             rows.append([float(x) for x in fields])
         except ValueError:
-            raise ParamError(f"{path}:{k}: unparsable row: {ln.strip()[:80]}") from None
+            raise error(f"{path}:{k}: unparsable row: {ln.strip()[:80]}") from None
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise ParamError(f"{path}: NaN or infinite value")
+        r = np.argwhere(~np.isfinite(data))[0]
+        raise error(f"{path}:{r[0] + 2}: NaN or infinite value in column {header[r[1]]}")
     return {n: data[:, header.index(n)] for n in names}
 
 
-def read_values(path, names):
-    """Lines 'name value' of a small text file, as floats by name (other names are ignored)."""
+def read_values(path, names, error=ParamError, what="value"):
+    """Lines 'name value' of a small text file, as floats by name (other names are ignored).
+
+    Raises error (ParamError here; the pa post script passes its own) naming each missing or
+    non-finite what."""
     if not os.path.isfile(path):
-        raise ParamError(f"missing file {path}")
+        raise error(f"missing file {path}")
     found = {}
     with open(path) as f:
         for k, ln in enumerate(f, start=1):
@@ -77,16 +94,17 @@ def read_values(path, names):
             if not fields:
                 continue
             if len(fields) != 2:
-                raise ParamError(f"{path}:{k}: expected 'name value', got: {ln.strip()[:80]}")
+                raise error(f"{path}:{k}: expected 'name value', got: {ln.strip()[:80]}")
             try:
                 found[fields[0].lower()] = float(fields[1])
             except ValueError:
-                raise ParamError(f"{path}:{k}: unparsable value: {ln.strip()[:80]}") from None
+                raise error(f"{path}:{k}: unparsable value: {ln.strip()[:80]}") from None
     missing = [n for n in names if n not in found]
     if missing:
-        raise ParamError(f"{path}: missing value(s) {' '.join(missing)}")
-    if not all(np.isfinite(found[n]) for n in names):
-        raise ParamError(f"{path}: NaN or infinite value")
+        raise error(f"{path}: missing {what}(s) {' '.join(missing)}")
+    bad = [n for n in names if not np.isfinite(found[n])]
+    if bad:
+        raise error(f"{path}: NaN or infinite {what}(s) {' '.join(bad)}")
     return {n: found[n] for n in names}
 
 
