@@ -17,8 +17,8 @@ R1 a b {30*xeff}
 .ends coil
 
 * ---- The amplifier's load network (architecture: resonator merged with the L-match).
-* DRAIN: the macro's drain pad. VPA: the drain supply. OUT: the 50 ohm load.
-.subckt board DRAIN OUT VPA
+* DRAIN: the macro's drain pad. VMOD: the macro's modulated drain supply pin. OUT: the 50 ohm load.
+.subckt board DRAIN OUT VMOD
 .param lch = 240n
 .param ls  = 111n
 * Lch: 240 nH, from the design point of model/sizing.py (width and choke together; the script's own search
@@ -32,8 +32,12 @@ R1 a b {30*xeff}
 .param cs  = 10p
 .param cm  = 2.907p
 .param lm  = 42.73n
-* choke from the drain supply
-Xch  VPA DRAIN coil l={lch}
+* VMOD pad and bond wire to the choke's supply end, decoupled there by Cmod (C0G)
+Cpadm VMOD 0 100f
+Xbwm  VMOD VCH supply
+Cmod  VCH 0 47p
+* choke
+Xch  VCH DRAIN coil l={lch}
 * drain pad, ESD diodes and package: a fixed 100 fF in every bench and in the model
 Cpad DRAIN 0 100f
 * series branch: excess reactance L_X (Ls) and the DC block / series tuning (Cs, C0G part)
@@ -45,8 +49,8 @@ Xlm  M OUT coil l={lm}
 Rl   OUT 0 50
 .ends board
 
-* ---- Supplies: VDDL and VDDG come from ideal sources through 1 nH and 0.2 ohm each
-* (bond wire and package); the drain supply reaches DRAIN through the choke only.
+* ---- Bond wire and package: 1 nH and 0.2 ohm. Each supply pin (VPA, VDDG, VDDL) is fed through
+* one, and VMOD leaves the chip through one.
 .subckt supply S OUT
 Lb S MID 1n
 Rb MID OUT 0.2

@@ -9,6 +9,7 @@
 .param t_rel = 1n
 .param t_pd  = 1
 .include sources.spice
+.include on_state.spice
 
 .control
 set num_threads=1

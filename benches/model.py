@@ -3,8 +3,8 @@
 
 Run by signoff as a command bench at each corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR):
   1. block runs at the corner, each a one-thread ngspice process in its own folder: the switch
-     (benches/model_sw.spice), the drive into the switch's gate (model_drive.spice) and the bank at
-     every code (model_bank.spice), on the cells of $SIGNOFF_NETLIST (the drawn ones extracted);
+     (benches/model_sw.spice), the drive into the switch's gate (model_drive.spice), the bank at
+     every code (model_bank.spice) and the modulator fully on (model_mod.spice), on the cells of $SIGNOFF_NETLIST (the drawn ones extracted);
      beside them, the transistor pa deck (benches/pa.spice) at the committed code;
   2. the model's parameters from the block runs (model/params.py);
   3. the model on the board (benches/model_pa.spice) at the committed code, measured by the pa bench's
@@ -44,13 +44,24 @@ SWITCH_CARD = ("kp", "vth", "vsm", "theta", "ecl", "sigma", "isd", "nd", "cds0",
                "cgd0", "cgj", "pbg", "mg", "cch", "vch", "sch")
 
 
-def top_wire_load():
-    """The top level's drain wire estimate, the line 'Cwd DRAIN VSS <value>' of cells/autern_pa.spice."""
+def top_element(name, a, b, unit=""):
+    """A wire estimate of the top level, the value of the line 'NAME A B <value>[unit]' of
+    cells/autern_pa.spice."""
     text = (runs.ROOT / "cells" / "autern_pa.spice").read_text()
-    m = re.search(r"^Cwd\s+DRAIN\s+VSS\s+([\d.]+)f\s*$", text, re.M | re.I)
+    m = re.search(rf"^{name}\s+{a}\s+{b}\s+([\d.]+){unit}\s*$", text, re.M | re.I)
     if not m:
-        raise RunError("cells/autern_pa.spice has no line 'Cwd DRAIN VSS <n>f'")
-    return float(m.group(1)) * 1e-15
+        raise RunError(f"cells/autern_pa.spice has no line '{name} {a} {b} <n>{unit}'")
+    return float(m.group(1)) * {"": 1.0, "f": 1e-15}[unit]
+
+
+def top_wire_load():
+    """The top level's drain wire estimate (line Cwd)."""
+    return top_element("Cwd", "DRAIN", "VSS", "f")
+
+
+def top_supply_wires():
+    """The top level's series wire estimates of the drain supply, to and from the modulator."""
+    return top_element("Rwpa", "VPA", "VPAM") + top_element("Rwmod", "VMODM", "VMOD")
 
 
 # ------------------------------------------------------------------------------------ block runs
@@ -58,7 +69,8 @@ def top_wire_load():
 def block_runs(header, netlist, base):
     """Run the three block decks; return the parameters of the switch, the drive and the bank."""
     vddg, vddl, vdd, temp = (runs.corner_value(k) for k in ("vddg", "vddl", "vdd", "temp"))
-    decks = {"sw": "model_sw.spice", "drive": "model_drive.spice", "bank": "model_bank.spice"}
+    decks = {"sw": "model_sw.spice", "drive": "model_drive.spice", "bank": "model_bank.spice",
+             "mod": "model_mod.spice"}
     with ThreadPoolExecutor(max_workers=2) as pool:
         done = {k: pool.submit(runs.ngspice, base / k, k, runs.deck_text(d, header, netlist))
                 for k, d in decks.items()}
@@ -71,6 +83,10 @@ def block_runs(header, netlist, base):
         vds_max = k_peak(drive["duty"]) * vdd
         sw = P.switch_params(base / "sw", temp, drive["v_hi"], vds_max)
         bank = P.bank_params(base / "bank", F0)
+        mod = P.read_values(base / "mod" / "mod_dc.txt", ["vpa_v", "vmod_v", "i_a"])
+        if mod["i_a"] <= 0:
+            raise P.ParamError(f"modulator block run: no current ({mod['i_a']:.3g} A)")
+        r_mod = (mod["vpa_v"] - mod["vmod_v"]) / mod["i_a"]
     except P.ParamError as err:
         raise RunError(f"parameters: {err}") from None
     sw["vds_max"] = vds_max
@@ -78,7 +94,7 @@ def block_runs(header, netlist, base):
     # open; the square drive parks it at 0 V, V_th below
     sw["vinmax"] = sw["vth_crit"] / (1.0 + math.cos(math.pi * drive["duty"]))
     sw["miller_weight"] = 1.0 + sw["vinmax"] * (1.0 + math.cos(math.pi * drive["duty"])) / vds_max
-    return {"sw": sw, "drive": drive, "bank": bank, "vdd": vdd, "vddg": vddg, "vddl": vddl, "temp": temp}
+    return {"sw": sw, "drive": drive, "bank": bank, "r_mod": r_mod, "vdd": vdd, "vddg": vddg, "vddl": vddl, "temp": temp}
 
 
 # ------------------------------------------------------------------------------------ the model
@@ -109,6 +125,7 @@ def model_params_text(p, code, vdd=None, vddg=None, t_car=8e-9, window=(50e-9, 6
         ".param " + " ".join(f"{k} = {v:.6g}" for k, v in g.items()),
         f".param vth_crit = {sw['vth_crit']:.6g}",
         f".param c_wire = {top_wire_load():.6g}",
+        f".param r_mod = {p['r_mod'] + top_supply_wires():.6g}",
         # the run goes one period past the window, so the window's last gate edges are whole
         f".param t_stop = {t_end + period:.6g} t_start = {t_start:.6g} t_end = {t_end:.6g}",
         ".model sw_model autern_switch " + " ".join(f"{k}={sw[k]:.6g}" for k in SWITCH_CARD),
@@ -224,6 +241,7 @@ def main():
     print(f"drive_e_logic_pj = {dr['e_logic'] * 1e12:.4g}")
     print(f"bank_c_code_ff = {bk['cb'] * 1e15:.4g}")
     print(f"bank_r_code_ohm = {bk['rb']:.4g}")
+    print(f"mod_r_ohm = {p['r_mod']:.4g}")
 
 
 if __name__ == "__main__":

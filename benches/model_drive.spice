@@ -13,8 +13,11 @@
 .param t_car = 3n
 .param t_pd  = 1
 .include pins.spice
+.include on_state.spice
 
-Xpa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
+Xpa IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPA VMOD
++ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED
++ VDDL VDDG VDDS 0 autern_pa
 Vdrain DRAIN 0 0
 
 .control

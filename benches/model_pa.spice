@@ -5,6 +5,7 @@
 * the block runs, the gate pulse (from the drive run's edges and duty) and the run's times:
 *   g_hi g_t0 g_tr g_tf g_pw   the gate: high level, first rise's start, full edges, top's width
 *   c_wire                     the top level's drain wire estimate (cells/autern_pa.spice)
+*   r_mod                      the modulator fully on and the top's wires to and from it, in series
 *   t_stop t_start t_end       run length (a period past the window), and the measured window
 * It writes pa_wave.txt and pa_scalars.txt as the pa deck does, for the same post script
 * (benches/pa_measure.py); the model has no bank bottom plate, so its bp column is 0 V. For the loss
@@ -22,7 +23,9 @@ Nsw   DSW G 0 sw_model
 Nbank DRAIN 0 bank_model
 Ndrv  VDDG VDDL 0 drive_model
 Cwd   DRAIN 0 {c_wire}
-Xb    DRAIN OUT VPA board
+Xb    DRAIN OUT VMOD board
+* the modulator fully on: its block run's series resistance and the top's supply wires
+Rmod  VPA VMOD {r_mod}
 .csparam tstop = {t_stop}
 .csparam tstart = {t_start}
 .csparam tend = {t_end}
@@ -32,7 +35,7 @@ Xb    DRAIN OUT VPA board
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(drain) v(g) v(out) v(vpa) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch
+save v(drain) v(g) v(out) v(vpa_s) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch
 save v(xb.ns) v(xb.m) vsd#branch vg#branch
 tran 2p $&tstop 0 5p
 let d = v(drain)
@@ -41,7 +44,7 @@ let out = v(out)
 let i_vdd = -vvdd#branch
 let i_vddg = -vvddg#branch
 let i_vddl = -vvddl#branch
-let v_vdd = v(vpa)
+let v_vdd = v(vpa_s)
 let v_vddg = v(vddg_s)
 let v_vddl = v(vddl_s)
 let bp = 0*d

@@ -17,6 +17,7 @@
 .param t_pd   = 't_stop + 1n'
 
 .include sources.spice
+.include on_state.spice
 
 * ---- probe (measurement only): the bottom plate of the lowest bank bit that is off at this code
 .param wb0 = '1 - tb0'
@@ -31,7 +32,7 @@ dc vrg 0 2.7 2m
 let icrit = v(icrit)[0]
 meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"
-save v(drain) v(xpa.g) v(out) v(vpa) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff)
+save v(drain) v(xpa.g) v(out) v(vpa_s) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff)
 * braces are not evaluated here: 70 ns = t_pd + 9 ns, and the window below is t_win to t_stop
 tran 2p 70n 0 5p
 * PD released (from 4 ns) while the carrier still rests low (until 8 ns): the gate must stay parked
@@ -45,7 +46,7 @@ let out = v(out)
 let i_vdd = -vvdd#branch
 let i_vddg = -vvddg#branch
 let i_vddl = -vvddl#branch
-let v_vdd = v(vpa)
+let v_vdd = v(vpa_s)
 let v_vddg = v(vddg_s)
 let v_vddl = v(vddl_s)
 let bp = v(bpoff)

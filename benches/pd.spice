@@ -1,7 +1,9 @@
 * AUTERN pd bench: power-down current of all supplies with the carrier still toggling.
-* Case 1: PD held high, carrier running; the mean current of the drain, gate-rail and logic
-* supplies over whole carrier cycles late in the run gives ipd_na. Taken from a transient
-* after the circuit has been driven into its state, never from an operating point.
+* Case 1: PD held high, carrier running, the sequencer (its synthesised gate netlist on the kit's
+* standard cells) behind the modulator's header with its clock running; the mean current of the
+* drain, gate-rail and logic supplies over whole carrier cycles late in the run gives ipd_na.
+* Taken from a transient after the circuit has been driven into its state, never from an
+* operating point.
 * Case 2 (no row; recorded in the review table): a second macro with VDDL missing (0 V) and
 * the drain supply up, while VDDG ramps from 0 to its corner value: the level shifter's
 * default state must keep the switch gate low; prints vg_vddl_off_max_v.
@@ -15,13 +17,24 @@
 .param t_rel = 1
 .param t_pd  = 2
 .include sources.spice
+.include ../build/netlist/ook_seq.spice
+
+* ---- the sequencer on the switched supply VDDS, its clock at 64 MHz with 200 ps edges
+Vclk  CLK_S 0 PULSE(0 {vddl} 3n 200p 200p 7.6125n 15.625n)
+Rclk  CLK_S CLK 1k
+Vdat  DATA_S 0 {vddl}
+Rdat  DATA_S DATA 10k
+Rrmp1 RAMP1 0 10k
+Rrmp0 RAMP0 0 10k
+Xseq  CLK PD DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
++     SEG3 SEG2 SEG1 SEG0 PDG BLEED VDDS 0 ook_seq
 
 * ---- case 2: VDDL missing; VDDG ramps up in 20 ns with the drain supply already up
 Vvdd2  VPA2 0 {vdd}
 Vvddg2 VDDG2_S 0 PWL(0 0 5n 0 25n {vddg})
 Xsg2   VDDG2_S VDDG2 supply
-Xpa2   0 0 0 0 0 0 DRAIN2 0 VDDG2 0 autern_pa
-Xb2    DRAIN2 OUT2 VPA2 board
+Xpa2   0 0 0 0 0 0 0 DRAIN2 VPA2 VMOD2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDG2 VDDS2 0 autern_pa
+Xb2    DRAIN2 OUT2 VMOD2 board
 
 .control
 set num_threads=1

@@ -9,8 +9,10 @@
 .include pins.spice
 
 * ---- the macro and its board
-Xpa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
-Xb  DRAIN OUT VPA board
+Xpa IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPA VMOD
++ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED
++ VDDL VDDG VDDS 0 autern_pa
+Xb  DRAIN OUT VMOD board
 
 * ---- replica of the switch: its threshold at this corner by a constant-current criterion,
 * I_D = 100 nA * W/L at V_DS = 0.1 V. W/L is the sw cell's own: build/netlist/sw_size.spice is

@@ -3,17 +3,24 @@
 * are removed here once that block is drawn and extracted.
 *
 * IN        carrier, 1.8 V CMOS; must idle low (an idle-low carrier parks the gate low)
-* PD        1 = power down: the switch gate is parked low
+* PD        1 = power down: the switch gate is parked low, the modulator and the sequencer's supply off
+* PDG       1 = gate parked (from the sequencer); PD parks it too
 * TRIM3..0  static shunt-bank code, 1.8 V levels
-* DRAIN     the switch's drain and the pad; the drain supply reaches it through the off-chip choke
-* VDDL 1.8 V logic, VDDG 2.5 V gate rail, VSS ground and substrate
-.subckt autern_pa IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG VSS
-Xbuf  IN PD A AB VDDL VSS buf18
+* DRAIN     the switch's drain and the pad
+* VPA       drain supply in; VMOD the modulated drain supply out, to the off-chip choke
+* SEG15..0  modulator segments, thermometer code; BLEED empties the choke's supply decoupling
+* VDDL 1.8 V logic, VDDG 2.5 V gate rail, VDDS the sequencer's supply (switched), VSS ground and substrate
+.subckt autern_pa IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPA VMOD
++ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED
++ VDDL VDDG VDDS VSS
+Xbuf  IN PD PDG A AB VDDL VSS buf18
 Xls   A AB Y VDDG VSS ls25
 Xpre  Y YB VDDG VSS drv_pre
 Xout  YB G VDDG VSS drv_out
 Xsw   DRAIN G VSS sw
 Xbank DRAIN TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL bank
+Xmod  VPAM VMODM SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0
++ BLEED PD VDDL VDDS VSS mod
 * Wire loads of the nets between blocks. The drawn blocks (sw, drv_pre, drv_out, bank; layout/core.tcl) are
 * simulated from their extracted layouts, which carry their own wiring (the gate bus across the switch's
 * fingers, the bank's drain bus); what stays here are the nets of the top level, sized from the floorplan:
@@ -29,4 +36,10 @@ Cwyb  YB VSS 1f
 Cwg   G  VSS 1.5f
 * the switch's drain strap up to the bank's drain bus end and on to the pad: about 40 um of 10 um met4
 Cwd   DRAIN VSS 8f
+* mod is not drawn yet: VPA and VMOD from their pads to mod and back, about 60 um of 20 um met4 and met5
+* each, 0.15 ohm in series, 10 fF to the substrate
+Rwpa  VPA  VPAM  0.15
+Rwmod VMODM VMOD 0.15
+Cwpa  VPAM  VSS 10f
+Cwmod VMODM VSS 10f
 .ends autern_pa
