@@ -17,7 +17,7 @@
 #   make spectra             the output's 2nd to 5th harmonics, model and transistors
 #   make loss-budget         where the drain supply's power goes, at tt and the worst corner
 
-CELLS   := buf18 ls25 drv_pre drv_out sw bank
+CELLS   := buf18 ls25 drv_pre drv_out sw bank mod
 NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
