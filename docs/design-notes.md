@@ -446,3 +446,82 @@ parameters of that corner's block runs, "transistors" the pa deck run beside it.
   one code, chosen at typical, serves every corner (the turn-on voltage row holds at every corner with code 8:
   transistors 6.15 / 3.54 / 2.92 %), and the model's row on the trim code is judged at tt only. The model's
   turn-on voltage at code 8 (7.11 / 3.26 / 2.78 %) is within 1 point of the transistors' at each corner.
+
+## Drain-supply modulator (cells/mod.sch, benches/mod_dc.spice)
+
+The modulator is 16 thermometer segments of nfet_01v8_lvt from VPA to VMOD (body at VSS), each gated by its
+own AND of SEGk and PD's inverse on VDDL, a bleeder nfet_01v8 (8/0.15 um) from VMOD to VSS gated by BLEED and
+not PD, and a pfet_01v8_hvt header (200/0.15 um) from VDDL to VDDS that PD opens. Each segment is sized at its
+own code (design review K4). With the lower codes in place, segment k carries the rest of V_k / R_dc at
+V_GS = VDDL - V_k and V_DS = VPA - V_k, where V_k follows a logistic in the code (50 % at code 8, scale 2.5
+codes) taken to 0 at code 0 and to the full-on VMOD at code 16. The sizes were solved at tt (R_dc 354 ohm)
+from DC sweeps of single lvt devices (source swept from 0 V to VPA, gate at VDDL, drain at VPA). Codes 1-4
+keep W = 0.42 um and set their current by L (1.29, 0.71, 0.36, 0.19 um), because near the foot a segment
+sees V_GS close to VDDL and acts as a current source. From code 5 on L = 0.15 um. The last segment holds
+1178 of the 1419 um, because VMOD moves little near the top.
+
+Figures from the mod_dc bench on the schematic (`signoff sim signoff/autern.toml mod_dc --corner C`), the
+modulator alone with a resistor of the stage's DC input resistance on VMOD (354 / 408 / 333 / 327 ohm),
+VPA through the supply's bond wire, SEG and BLEED through 1.5 kohm. VMOD at each code as a share of VPA at
+the pin is given in the table below, with the K5 crossing (ss_hot's process and supplies at -40 C with a
+0.9 V drain, `--at temp=-40 --at vdd=0.9`, R_dc kept at ss_hot's 408 ohm).
+
+| code | tt (%) | ss_hot (%) | ff_hot (%) | fs_cold (%) | ss, -40 C, 0.9 V (%) |
+|---|---|---|---|---|---|
+| 1 | 1.97 | 1.42 | 1.94 | 1.95 | 1.84 |
+| 2 | 4.77 | 3.53 | 4.75 | 4.60 | 4.21 |
+| 3 | 8.67 | 6.49 | 8.88 | 8.14 | 7.27 |
+| 4 | 13.86 | 10.55 | 14.64 | 12.42 | 11.09 |
+| 5 | 20.83 | 16.43 | 22.23 | 18.10 | 16.28 |
+| 6 | 29.23 | 23.96 | 31.09 | 25.19 | 22.73 |
+| 7 | 39.15 | 33.19 | 41.41 | 33.83 | 30.43 |
+| 8 | 49.81 | 43.35 | 52.25 | 43.46 | 38.74 |
+| 9 | 60.45 | 53.84 | 62.64 | 53.70 | 47.34 |
+| 10 | 70.33 | 64.13 | 72.16 | 63.99 | 56.01 |
+| 11 | 78.64 | 73.17 | 80.22 | 73.09 | 63.64 |
+| 12 | 85.39 | 80.86 | 86.69 | 80.66 | 70.12 |
+| 13 | 90.71 | 87.27 | 91.69 | 86.89 | 75.75 |
+| 14 | 94.69 | 92.39 | 95.33 | 91.95 | 80.80 |
+| 15 | 97.53 | 96.31 | 97.86 | 95.97 | 85.65 |
+| 16 | 99.52 | 99.28 | 99.58 | 99.18 | 92.79 |
+
+At tt the curve lies within about 1 point of a raised cosine scaled to the full-on VMOD. The block's
+figures at each corner are listed in the next table (the crossing's in the last column).
+
+| figure | tt | ss_hot | ff_hot | fs_cold | ss, -40 C, 0.9 V | row |
+|---|---|---|---|---|---|---|
+| resistance fully on, ron_full_ohm (ohm) | 1.51 | 2.76 | 1.21 | 2.50 | 31.5 | ≤ 4 at the four corners |
+| drop fully on (% of VPA) | 0.43 | 0.67 | 0.36 | 0.76 | 7.17 | |
+| 50 % point, half_code (code) | 8.02 | 8.63 | 7.79 | 8.64 | 9.31 | |
+| least step, step_min_mv (mV) | 15.7 | 9.9 | 15.5 | 13.6 | 16.6 | ≥ 1 |
+| VPA in an off bit, ivpa_off_ua (uA) | 0.002 | 0.015 | 0.147 | 0.00001 | 0.00002 | ≤ 20 at ff_hot |
+| bleed of 47 pF to 5 mV, bleed_ns (ns) | 31.5 | 41.9 | 31.6 | 30.7 | 35.6 | ≤ 125 |
+| header drop at 1 mA, vdds_drop_mv (mV) | 21.3 | 26.5 | 19.3 | 22.4 | 27.2 | |
+| VDDL in power-down, ivddl_pd_na (nA) | 0.12 | 0.10 | 1.97 | 0.07 | 0.07 | |
+| segment gates, seg_gate_pf (pF) | 1.32 | 1.30 | 1.44 | 1.24 | 1.12 | |
+
+With PD high and every SEG still high, VMOD falls to 0.7 uV at tt (vmod_pd_mv), so PD alone turns every
+segment off. SEG15's gate (about 1 pF) rises in 7.5 ns and falls in 5.7 ns (10-90 %, ss_hot, a scratch copy
+of the bench), inside one 64 MHz clock.
+
+- **The full-on drop at the K5 crossing is 64.5 mV (7.2 % of the 0.9 V drain, 31.5 ohm), not the review's
+  estimate of 45 mV (17 ohm).** Cause: the source sits near 0.84 V over the body at VSS, and the body effect
+  lifts the lvt threshold at ss and -40 C close to the 0.72 V of V_GS that a 1.62 V logic supply leaves, so
+  the segments work just above threshold. The sizing tables give 26 ohm at 1.07 times this width and 22 ohm
+  at 1.5 times, so width buys little there. Not fixed: the architecture allows a larger drop at this crossing
+  if every binding row holds there, which the keyed and pa benches at the crossing must show (about
+  -0.65 dB of output from the drop alone, as the drain power goes with the square of VMOD).
+- **The first header (100/0.15 um) dropped 42.7 mV at a 1 mA load at tt.** Fix: 200/0.15 um, 19-27 mV over
+  the corners, with 2.0 nA from VDDL in power-down at ff_hot (header and gates, VDDS held near 0 V by its load).
+- **The first gate-charge figure read 7.9 pF at tt.** Cause: case A's VDDS carried a 100 kohm load, so the
+  header's 18 uA was integrated with the gates' charge. Fix: case A leaves VDDS unloaded (1.32 pF).
+- **A stage resistance picked by temperature voided the first run.** Cause: the deck gets `.temp` but no
+  temperature parameter, so the `.param` expression was undefined. Fix: the value is picked by the corner's
+  rails (a corner run at another temperature keeps that corner's value).
+- **Nodes named like a parameter broke the control block.** Nodes TCODE, TFALL and TPD, which carry the
+  times into `.control`, were read there as the parameters tcode, tfall and tpd ("indexing a scalar"). Fix:
+  the nodes are NCODE, NFALL and NPD.
+- **A plain ngspice deck refused the 1178 um segment ("could not find a valid modelname").** Cause: the kit's
+  lvt model bins stop at W = 1010 um, and without ngspice's hsa compatibility mode a bin is chosen by total W,
+  not by finger width (4.99 um here). signoff's runs set that mode; a stand-alone deck needs
+  `set ngbehavior=hsa` in its .spiceinit.
