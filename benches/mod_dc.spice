@@ -129,7 +129,7 @@ set num_threads=1
 save v(NCODE) v(NFALL) v(NPD) v(VDDL_SA) v(VPA_SA) v(VPA_A) v(VMOD_A) v(VCH_A) i(VvpaA) i(VvdlA)
 +    v(VPA_SB) i(VvpaB) v(VCH_B)
 +    v(BLEED_C) v(VCH_C)
-+    v(VDDL_D) v(VDDS_D) v(VCH_D) i(VvdlD) i(VvpaD)
++    v(VDDL_D) v(VDDS_D) v(VCH_D) i(VvdlD)
 let t_stop = 700n
 tran 0.2n $&t_stop 0 0.5n
 let t_code = v(NCODE)[0]

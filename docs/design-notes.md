@@ -495,7 +495,7 @@ figures at each corner are listed in the next table (the crossing's in the last 
 | 50 % point, half_code (code) | 8.02 | 8.63 | 7.79 | 8.64 | 9.31 | |
 | least step, step_min_mv (mV) | 15.7 | 9.9 | 15.5 | 13.6 | 16.6 | ≥ 1 |
 | VPA in an off bit, ivpa_off_ua (uA) | 0.002 | 0.015 | 0.147 | 0.00001 | 0.00002 | ≤ 20 at ff_hot |
-| bleed of 47 pF to 5 mV, bleed_ns (ns) | 31.5 | 41.9 | 31.6 | 30.7 | 35.6 | ≤ 125 |
+| bleed of 47 pF to 5 mV, bleed_ns (ns) | 31.5 | 41.9 | 31.6 | 30.7 | 35.7 | ≤ 125 |
 | header drop at 1 mA, vdds_drop_mv (mV) | 21.3 | 26.5 | 19.3 | 22.4 | 27.2 | |
 | VDDL in power-down, ivddl_pd_na (nA) | 0.12 | 0.10 | 1.97 | 0.07 | 0.07 | |
 | segment gates, seg_gate_pf (pF) | 1.32 | 1.30 | 1.44 | 1.24 | 1.12 | |
@@ -507,8 +507,8 @@ of the bench), inside one 64 MHz clock.
 - **The full-on drop at the K5 crossing is 64.5 mV (7.2 % of the 0.9 V drain, 31.5 ohm), not the review's
   estimate of 45 mV (17 ohm).** Cause: the source sits near 0.84 V over the body at VSS, and the body effect
   lifts the lvt threshold at ss and -40 C close to the 0.72 V of V_GS that a 1.62 V logic supply leaves, so
-  the segments work just above threshold. The sizing tables give 26 ohm at 1.07 times this width and 22 ohm
-  at 1.5 times, so width buys little there. Not fixed: the architecture allows a larger drop at this crossing
+  the segments work just above threshold. The sizing tables (with 327 ohm) give 26.8 ohm at this width and 22.0
+  ohm at 1.5 times it, so width buys little there. Not fixed: the architecture allows a larger drop at this crossing
   if every binding row holds there, which the keyed and pa benches at the crossing must show (about
   -0.65 dB of output from the drop alone, as the drain power goes with the square of VMOD).
 - **The first header (100/0.15 um) dropped 42.7 mV at a 1 mA load at tt.** Fix: 200/0.15 um, 19-27 mV over
