@@ -4,29 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {buf18: carrier buffer on VDDL. A = IN AND NOT PD, AB its complement.
-PD = 1 holds N1 high through M6, so A low and G parked low; an idle-low IN does the same.
+T {buf18: carrier buffer on VDDL. A = IN AND NOT (PD OR PDG), AB its complement.
+PD = 1 or PDG = 1 holds N1 high through M6, so A low and G parked low; an idle-low IN does the same.
 IN drives the bottom nfet of the NAND (M3, next to VSS), PDB the top one (M4, next to N1):
 in power-down a toggling IN moves only node x1, which has no path to VDDL.
 pfets are hvt for leakage at ff 85 C; L = 0.15 um except M7 (0.5) and the capacitor M17 (1).} -200 -460 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -200 -260 0 0 {name=p2 lab=PD}
+C {ipin.sym} -300 -260 0 0 {name=p7 lab=PDG}
 C {opin.sym} -120 -300 0 0 {name=p3 lab=A}
 C {opin.sym} -120 -260 0 0 {name=p4 lab=AB}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=VDDL}
 C {iopin.sym} -200 -180 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -20 -100 -20 100 {lab=PD}
-N 20 -70 20 70 {lab=PDB}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=PD}
 C {lab_pin.sym} 20 70 0 1 {name=l2 lab=PDB}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=VDDL}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDDL}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l6 lab=VSS}
-T {M1/M2: static PD inverter,
-minimum width: it switches only on PD} -40 170 0 0 0.2 0.2 {}
+T {M1: minimum width, PDB switches
+only on PD and PDG} -40 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -100 0 0 {name=M5 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -100 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -156,3 +156,17 @@ stuck bench) against 1.3 ns in normal running.
 R1 and the MOS capacitor set the bound, not transistor speed; the
 sense inverter adds its threshold's spread. M17 1 x 1 um nfet_01v8
 as a capacitor: small, so the timer costs about 5 uW from VDDL.} 1380 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -600 -100 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 100 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 1 {name=l42 lab=pdm}
+C {lab_pin.sym} -620 -100 0 0 {name=l43 lab=PDG}
+C {lab_pin.sym} -580 -130 0 1 {name=l44 lab=pdm}
+C {lab_pin.sym} -580 -100 0 1 {name=l45 lab=VDDL}
+C {lab_pin.sym} -580 -70 0 1 {name=l46 lab=PDB}
+C {lab_pin.sym} -620 100 0 0 {name=l47 lab=PDG}
+C {lab_pin.sym} -580 70 0 1 {name=l48 lab=PDB}
+C {lab_pin.sym} -580 130 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} -580 100 0 1 {name=l50 lab=VSS}
+T {M1/M2 with M22/M23: PDB = NOR(PD, PDG), static.
+The series pfets are 0.84 um each: PDB rises
+only when the sequencer releases the gate.} -640 170 0 0 0.2 0.2 {}
