@@ -146,7 +146,7 @@ def measure(wave, sc):
         "step_reversal_pct": 100 * step_rev / a_plateau,
         "reversal_dip_pct": dip_pct,
         "park_pct": 100 * env_park / a_plateau,
-        "vmod_release_mv": 1e3 * np.interp(t_release, t, wave["vmod"]),
+        "vmod_release_mv": 1e3 * abs(np.interp(t_release, t, wave["vmod"])),
         "drop_mv": 1e3 * drop,
         "drop_pct": 100 * drop / vpa_plateau,
         "off_dbc": 10 * np.log10(max(p_off, 1e-30) / p_plateau),
