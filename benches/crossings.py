@@ -23,11 +23,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "autern.toml"
 BENCHES = ("pa", "duty", "pd", "stuck")
+# the keyed bench takes minutes a run: only at the crossings that bound the modulator and the drain peak
+KEYED = {"ss_cold_vdd09": ("pa", "ook"), "ff_cold": BENCHES + ("ook",)}
 
 # name, what it crosses, and either (sign-off corner, --at settings) or an extra corner's TOML fields
 CROSSINGS = [
     ("ss_cold", "ss, -40 C, low supplies (0.7 / 2.3 / 1.62 V), passives high",
      ("ss_hot", "temp=-40"), None),
+    ("ss_cold_vdd09", "ss, -40 C, 0.9 V drain, gate rail 2.3 V, logic 1.62 V, passives high: the modulator's "
+     "least overdrive", ("ss_hot", "temp=-40 vdd=0.9"), None),
     ("ff_hot_vdd07", "ff, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V",
      ("ff_hot", "vdd=0.7"), None),
     ("ff_hot_vdd07_g23", "ff, 85 C, 0.7 V drain, low gate rail 2.3 V, logic 1.98 V",
@@ -53,7 +57,9 @@ FIGURES = {  # bench: figures shown in the table
     "duty": ("duty_pct",),
     "pd": ("ipd_na",),
     "stuck": ("stuck_vds_peak_v", "stuck_pulses"),
+    "ook": ("pout_dbm", "vds_peak_v", "park_pct", "drop_pct", "rise_ns", "fall_ns"),
 }
+COLUMN_BENCHES = BENCHES + ("ook",)
 
 
 def extra_config(path):
@@ -103,7 +109,7 @@ def main():
     for name, _, base, fields in CROSSINGS:
         if only and name not in only:
             continue
-        for bench in BENCHES:
+        for bench in KEYED.get(name, BENCHES):
             if base is not None:
                 jobs.append((name, bench, CONFIG, base[0], base[1]))
             else:
@@ -111,7 +117,7 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(run, jobs))
     failed = [r for r in results if r[2] is None]
-    cols = [(b, f) for b in BENCHES for f in FIGURES[b]]
+    cols = [(b, f) for b in COLUMN_BENCHES for f in FIGURES[b]]
     rows = ["| crossing | conditions | " + " | ".join(f"{b}.{f}" for b, f in cols) + " |",
             "|---|---|" + "---|" * len(cols)]
     for name, what, base, _ in CROSSINGS:
@@ -119,8 +125,11 @@ def main():
             continue
         cells = []
         for b, f in cols:
-            r = next(r for r in results if r[0] == name and r[1] == b)
-            cells.append("failed" if r[2] is None else (f"{r[2][f]:.4g}" if f in r[2] else "-"))
+            r = next((r for r in results if r[0] == name and r[1] == b), None)
+            if r is None:
+                cells.append("not run")
+            else:
+                cells.append("failed" if r[2] is None else (f"{r[2][f]:.4g}" if f in r[2] else "-"))
         rows.append(f"| {name} | {what} | " + " | ".join(cells) + " |")
     runs = "\n".join(f"- `{r[3]}`" for r in results)
     Path(args.table).write_text(

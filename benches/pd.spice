@@ -17,6 +17,7 @@
 .param t_rel = 1
 .param t_pd  = 2
 .include sources.spice
+.include ../build/netlist/sc_hd.spice
 .include ../build/netlist/ook_seq.spice
 
 * ---- the sequencer on the switched supply VDDS, its clock at 64 MHz with 200 ps edges
