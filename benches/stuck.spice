@@ -1,5 +1,7 @@
 * AUTERN stuck bench: a carrier that stops high while PD is low (design review L4, P2).
-* Four copies of the macro, each on its own board, supply wires and pins, run side by side:
+* Five copies of the macro, each on its own board, supply wires and pins, run side by side:
+*   x185 the carrier rests high for 1.85 ns, then resumes: the worst length of the stuck-length
+*        sweep at ff, -40 C with the high supplies (design review E1)
 *   x2   the carrier rests high for 2 ns (a short stretch, under the on-time bound), then resumes
 *   x5   it rests high for 5 ns, then falls and stays low (the carrier stops)
 *   x20  it rests high for 20 ns, then resumes at the next carrier edge
@@ -20,7 +22,7 @@
 .param t_rel = 3n
 .param t_car = 8n
 .param t_s   = 't_car + 10*tper'
-* x2 resumes at the first carrier edge at least half a period after its release, x20 likewise
+* x2 resumes at the first carrier edge at least half a period after its release, x185 and x20 likewise
 .param t_r2  = 't_s + 2*tper'
 .param t_r20 = 't_s + 9*tper'
 .param t_pdx = 't_s + 10n'
@@ -33,13 +35,16 @@ Vvddl VDDL_S 0 {vddl}
 * ---- the carrier (400 MHz, 100 ps edges) and, per copy, a gate on it and a stuck level;
 * IN = max(carrier x gate, stuck) through 100 ohm. Each gate changes only while the carrier is low.
 Vcar CAR 0 PULSE(0 1 {t_car} 100p 100p {tper/2-100p} {tper})
+Vg185 G185 0 PWL(0 1 {t_s+0.75*tper} 1 {t_s+0.75*tper+10p} 0 {t_r2-0.25*tper} 0 {t_r2-0.25*tper+10p} 1)
 Vg2  G2  0 PWL(0 1 {t_s+0.75*tper} 1 {t_s+0.75*tper+10p} 0 {t_r2-0.25*tper} 0 {t_r2-0.25*tper+10p} 1)
 Vg5  G5  0 PWL(0 1 {t_s+0.75*tper} 1 {t_s+0.75*tper+10p} 0)
 Vg20 G20 0 PWL(0 1 {t_s+0.75*tper} 1 {t_s+0.75*tper+10p} 0 {t_r20-0.25*tper} 0 {t_r20-0.25*tper+10p} 1)
+Vs185 S185 0 PWL(0 0 {t_s} 0 {t_s+100p} 1 {t_s+1.85n} 1 {t_s+1.85n+100p} 0)
 Vs2  S2  0 PWL(0 0 {t_s} 0 {t_s+100p} 1 {t_s+2n} 1 {t_s+2n+100p} 0)
 Vs5  S5  0 PWL(0 0 {t_s} 0 {t_s+100p} 1 {t_s+5n} 1 {t_s+5n+100p} 0)
 Vs20 S20 0 PWL(0 0 {t_s} 0 {t_s+100p} 1 {t_s+20n} 1 {t_s+20n+100p} 0)
 Vspd SPD 0 PWL(0 0 {t_s} 0 {t_s+100p} 1)
+Bin185 IN185_S 0 V = {vddl}*max(v(CAR)*v(G185), v(S185))
 Bin2  IN2_S  0 V = {vddl}*max(v(CAR)*v(G2), v(S2))
 Bin5  IN5_S  0 V = {vddl}*max(v(CAR)*v(G5), v(S5))
 Bin20 IN20_S 0 V = {vddl}*max(v(CAR)*v(G20), v(S20))
@@ -71,6 +76,7 @@ Xpa  IN PD TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VDDL VDDG 0 autern_pa
 Xb   DRAIN OUT VPA board
 .ends stuckcopy
 
+X185 IN185_S PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D185 stuckcopy
 X2   IN2_S  PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D2  stuckcopy
 X5   IN5_S  PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D5  stuckcopy
 X20  IN20_S PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D20 stuckcopy
@@ -81,6 +87,7 @@ Xpd  INPD_S PDX_S T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S DPD stuckcopy
 .param w1 = '1 - tb1'
 .param w2 = '1 - tb2'
 .param w3 = '1 - tb3'
+Bbp185 BPX185 0 V = max(max({w0}*v(x185.xpa.xbank.bp0), {w1}*v(x185.xpa.xbank.bp1)), max({w2}*v(x185.xpa.xbank.bp2), {w3}*v(x185.xpa.xbank.bp3)))
 Bbp2  BPX2  0 V = max(max({w0}*v(x2.xpa.xbank.bp0), {w1}*v(x2.xpa.xbank.bp1)), max({w2}*v(x2.xpa.xbank.bp2), {w3}*v(x2.xpa.xbank.bp3)))
 Bbp5  BPX5  0 V = max(max({w0}*v(x5.xpa.xbank.bp0), {w1}*v(x5.xpa.xbank.bp1)), max({w2}*v(x5.xpa.xbank.bp2), {w3}*v(x5.xpa.xbank.bp3)))
 Bbp20 BPX20 0 V = max(max({w0}*v(x20.xpa.xbank.bp0), {w1}*v(x20.xpa.xbank.bp1)), max({w2}*v(x20.xpa.xbank.bp2), {w3}*v(x20.xpa.xbank.bp3)))
@@ -97,14 +104,18 @@ Vwpd WPD 0 PWL(0 0 {t_s-200p} 0 {t_s-190p} 1)
 
 .control
 set num_threads=1
-save d2 d5 d20 dpd bpx2 bpx5 bpx20 bpxpd h5 h20 hpd w5 w20 wpd x5.xpa.g x20.xpa.g xpd.xpa.g
+save d185 d2 d5 d20 dpd bpx185 bpx2 bpx5 bpx20 bpxpd h5 h20 hpd w5 w20 wpd x5.xpa.g x20.xpa.g xpd.xpa.g
 * braces are not evaluated here: 75 ns = t_s (33 ns) + 20 ns + 22 ns
 tran 2p 75n 0 5p
+meas tran vpk185 max v(d185)
 meas tran vpk2  max v(d2)
 meas tran vpk5  max v(d5)
 meas tran vpk20 max v(d20)
 meas tran vpkpd max v(dpd)
-let stuck_vds_peak_v = vpk2
+let stuck_vds_peak_v = vpk185
+if vpk2 > stuck_vds_peak_v
+  let stuck_vds_peak_v = vpk2
+end
 if vpk5 > stuck_vds_peak_v
   let stuck_vds_peak_v = vpk5
 end
@@ -114,11 +125,15 @@ end
 if vpkpd > stuck_vds_peak_v
   let stuck_vds_peak_v = vpkpd
 end
+meas tran bpk185 max v(bpx185)
 meas tran bpk2  max v(bpx2)
 meas tran bpk5  max v(bpx5)
 meas tran bpk20 max v(bpx20)
 meas tran bpkpd max v(bpxpd)
-let stuck_bp_max_v = bpk2
+let stuck_bp_max_v = bpk185
+if bpk2 > stuck_bp_max_v
+  let stuck_bp_max_v = bpk2
+end
 if bpk5 > stuck_bp_max_v
   let stuck_bp_max_v = bpk5
 end
@@ -164,6 +179,6 @@ let stuck_ton_ns = (ton_f - ton_r)*1e9
 print stuck_ton_ns
 print p5 p20 ppd
 print stuck_vds_peak_v stuck_pulses stuck_bp_max_v
-print vpk2 vpk5 vpk20 vpkpd
+print vpk185 vpk2 vpk5 vpk20 vpkpd
 .endc
 .end

@@ -8,7 +8,7 @@ T {buf18: carrier buffer on VDDL. A = IN AND NOT PD, AB its complement.
 PD = 1 holds N1 high through M6, so A low and G parked low; an idle-low IN does the same.
 IN drives the bottom nfet of the NAND (M3, next to VSS), PDB the top one (M4, next to N1):
 in power-down a toggling IN moves only node x1, which has no path to VDDL.
-pfets are hvt for leakage at ff 85 C; L = 0.15 um except M7 (0.5) and the capacitor M17 (1).} -200 -460 0 0 0.3 0.3 {}
+pfets are hvt for leakage at ff 85 C; L = 0.15 um except M7 (0.5), M17 (1) and M22 (2.8).} -200 -460 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -200 -260 0 0 {name=p2 lab=PD}
 C {opin.sym} -120 -300 0 0 {name=p3 lab=A}
@@ -108,10 +108,11 @@ C {lab_pin.sym} 1380 -100 0 0 {name=lt9 lab=N1}
 C {lab_pin.sym} 1420 -130 0 1 {name=lt10 lab=VDDL}
 C {lab_pin.sym} 1420 -70 0 1 {name=lt11 lab=r1}
 C {lab_pin.sym} 1420 -100 0 1 {name=lt12 lab=VDDL}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1420 30 0 0 {name=R1 L=90 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 30 0 0 {name=M22 L=2.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 0 0 1 {name=lt13 lab=r1}
 C {lab_pin.sym} 1420 60 0 1 {name=lt14 lab=T}
-C {lab_pin.sym} 1400 30 0 0 {name=lt15 lab=VSS}
+C {lab_pin.sym} 1380 30 0 0 {name=lt15 lab=VSS}
+C {lab_pin.sym} 1420 30 0 1 {name=lt40 lab=VDDL}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=lt16 lab=N1}
 C {lab_pin.sym} 1420 170 0 1 {name=lt17 lab=T}
@@ -127,7 +128,7 @@ C {lab_pin.sym} 1680 -100 0 0 {name=lt24 lab=T}
 C {lab_pin.sym} 1720 -130 0 1 {name=lt25 lab=VDDL}
 C {lab_pin.sym} 1720 -70 0 1 {name=lt26 lab=TB}
 C {lab_pin.sym} 1720 -100 0 1 {name=lt27 lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 100 0 0 {name=lt28 lab=T}
 C {lab_pin.sym} 1720 70 0 1 {name=lt29 lab=TB}
 C {lab_pin.sym} 1720 130 0 1 {name=lt30 lab=VSS}
@@ -142,17 +143,21 @@ C {lab_pin.sym} 1880 100 0 0 {name=lt36 lab=TB}
 C {lab_pin.sym} 1920 70 0 1 {name=lt37 lab=TRIP}
 C {lab_pin.sym} 1920 130 0 1 {name=lt38 lab=VSS}
 C {lab_pin.sym} 1920 100 0 1 {name=lt39 lab=VSS}
-T {On-time limit (design review L4, P2). It times N1, the PD-gated carrier
-(low while IN is high and PD low; held high in power-down, so the
-timer is static there and draws only leakage). While N1 is low, M15
-charges T through R1 (res_xhigh_po_0p35, 90 um, about 0.5 Mohm) into
-M17 and the sense inverter's gates (about 8 fF: tau about 4 ns); when T
-passes M18/M19's threshold, TRIP rises and N2 = NOR(N1, TRIP) takes
-A low. TRIP holds for as long as N1 stays low: one gate pulse per
-stuck period, never a re-armed train. N1's rise empties T at once
-through M16 (0.42 um, under 0.2 ns), ready for the next cycle.
-The gate then stays high at most 2.8-4.4 ns (ff_hot to ss_hot,
-stuck bench) against 1.3 ns in normal running.
-R1 and the MOS capacitor set the bound, not transistor speed; the
-sense inverter adds its threshold's spread. M17 1 x 1 um nfet_01v8
-as a capacitor: small, so the timer costs about 5 uW from VDDL.} 1380 260 0 0 0.2 0.2 {}
+T {On-time limit (design review L4, P2, E1, E2). It times N1, the
+PD-gated carrier (low while IN is high and PD low; held high in
+power-down, so the timer is static there and draws only leakage).
+While N1 is low, M15 charges T through M22 into M17, M22's channel and
+the sense inverter's gates; when T passes M18/M19's threshold, TRIP
+rises and N2 = NOR(N1, TRIP) takes A low. TRIP holds for as long as N1
+stays low: one gate pulse per stuck period, never a re-armed train.
+N1's rise empties T through M16 (0.42 um, under 0.2 ns).
+M22: pfet_01v8_hvt 0.42/2.8 um, gate at VSS, the timing resistor.
+A MOS channel, so the models carry its temperature behaviour, and it
+is fastest where the drain is most at risk (ff, -40 C, 1.98 V). 2.8 um:
+the gate pulse ends after 1.65 ns at ff, -40 C (the drain then stays
+under 4.7 V for any stuck length) and 4.1 ns at ss_hot, against 1.2 ns
+in normal running. At 2.6 um the sense inverter's output fell to
+1.46 V in a normal cycle at ff, -40 C (1.76 V at 2.8 um).
+M18 2 um against M19 0.42 um: a low threshold, met while T still
+ramps steeply, so mismatch moves the trip 0.02 ns (sigma), not 0.09 ns
+as with 0.42 um. M17 1 x 1 um nfet_01v8 as a capacitor.} 1380 260 0 0 0.2 0.2 {}
