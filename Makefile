@@ -6,6 +6,7 @@
 #   make sweep-trim  all 16 trim codes on transistors at typical -> docs/trim-sweep.md
 #   make plots       docs/pa_tt.png: drain and gate at typical (pa bench, core extracted)
 #   make crossings   each bench once at the crossings beyond the four corners -> docs/crossings.md
+#   make sweep-stuck drain peak against the stuck carrier's length at six corners -> docs/stuck-sweep.md
 #   make signoff     the whole sign-off run (what CI runs)
 #   make model       the Verilog-A model (model/autern_pa.va) -> build/osdi/autern_pa.osdi (OpenVAF)
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
@@ -27,7 +28,7 @@ export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
-.PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot datasheet clean \
+.PHONY: all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
 	records sweep-supply sweep-trim-corners spectra loss-budget
 
 all: netlists
@@ -74,6 +75,11 @@ plots: netlists layout model
 
 crossings: netlists layout model
 	$(PYTHON) benches/crossings.py --table docs/crossings.md
+
+# one signoff sim a corner, at most two one-thread runs at once; about 40 minutes with two
+STUCK_JOBS ?= 2
+sweep-stuck: netlists layout model
+	$(PYTHON) benches/stuck_sweep.py --jobs $(STUCK_JOBS) --table docs/stuck-sweep.md --plot docs/stuck-sweep.png
 
 RECORDS := build/records
 ALL_CORNERS := tt,ss_hot,ff_hot,fs_cold
