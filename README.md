@@ -4,7 +4,7 @@ AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a swi
 amplifier macro on SKY130 that delivers +1 dBm into 50 ohms at typical from 3.2 mW in total, gate drive included
 (+1.06 dBm from 3.19 mW at tt with the core drawn and extracted, in the sign-off run of the Results below). A 1.8 V
 carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives one gate pulse
-of 2.8-4.8 ns, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it to a 2.5 V
+of 1.8-4.1 ns, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it to a 2.5 V
 gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch, and a
 binary MIM bank with static trim pins sets the drain's shunt capacitance. The choke, the series branch and the
 L-match to 50 ohms are off-chip chip inductors (Q = 30). The elements are sized with the Class-E equations
@@ -93,10 +93,11 @@ gate resistance, which a capacitance-only extraction leaves out, is about 23 ohm
 ![the drawn core](docs/layout.png)
 
 **Absolute maximum: the carrier.** IN must idle low. With PD low, IN may rest high for any length: the on-time
-limit ends the gate pulse after 2.8 ns (ff_hot) to 4.8 ns (ss_hot; stuck bench on the schematic, design notes)
-and holds the gate low until IN falls. The drain then peaks at 4.64 V at the sign-off corners (stuck bench, core
-extracted) and at 4.97 V at ff, -40 C with the high supplies (docs/crossings.md): 0.03 V under the 5.0 V limit
-(docs/datasheet.md, absolute maxima).
+limit, a MOS timer in buf18, ends the gate pulse after 1.79 ns (ff_hot) to 4.13 ns (ss_hot), 1.65 ns at ff, -40 C,
+and holds the gate low until IN falls (stuck bench, core extracted). Over every stuck length from 1.25 to 5.25 ns
+(`make sweep-stuck`, docs/stuck-sweep.md) the drain peaks at most at 4.56 V at the sign-off corners (ff_hot) and at
+4.68 V at ff, -40 C with the high supplies and low passives, under the 5.0 V limit (docs/datasheet.md, absolute
+maxima).
 
 ## Using it
 
@@ -112,7 +113,8 @@ that failed stands in `signoff/pending`).
 Further targets: `make signoff` (the whole sign-off, what CI runs), `make layout` (the drawn core into
 build/gds/), `make layout-plot`, `make sweep-trim` (all 16 trim codes on transistors at typical into
 docs/trim-sweep.md), `make crossings` (each bench once at the crossings beyond the four corners into
-docs/crossings.md), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
+docs/crossings.md), `make sweep-stuck` (the stuck carrier's length from 1.25 to 5.25 ns at ff, -40 C with both
+passive corners and at the four corners into docs/stuck-sweep.md, about 40 minutes), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
 datasheet's results section from a finished sign-off run; it starts none), `make model` (the Verilog-A model
 compiled by OpenVAF). Records too long for CI, by the model bench at the four corners (a few minutes each):
 `make sweep-supply` (drain supply 0.6-1.0 V by gate rail 2.3-2.7 V, four points on transistors at tt),
@@ -134,6 +136,7 @@ four. `.ci/run` installs what it uses, builds the netlists, the layout and the m
 | benches/pa.spice, pd.spice, duty.spice, stuck.spice | ngspice benches: whole amplifier, power-down, conduction duty, carrier stuck high |
 | benches/core_sw.spice, core_drv.spice, core_bank.spice | block benches of the drawn cells, each loaded by its next stage |
 | benches/trim.py, benches/crossings.py | trim bench (committed code and its neighbours, in parallel); the crossing runs |
+| benches/stuck_sweep.spice, benches/stuck_sweep.py | one stuck length a run; the sweep of lengths at six corners and its record |
 | benches/datasheet.py | the datasheet's results section (docs/datasheet.md) from build/signoff/, the limits and signoff/pending (`make datasheet`) |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
 | model/classe.py | the Class-E equations: closed form for any duty, feedback-capacitance (Miller) correction, conduction loss |

@@ -61,15 +61,14 @@ the four corners are in *Crossing runs*.
   bottom plates to the same 5.0 V, rows `bp_off_peak` and `stuck_bp_peak`).
 - **The carrier must idle low.** With PD low, IN may rest high for any length: the on-time limit in buf18 ends
   the gate pulse and holds the gate low until IN falls, one gate pulse per stuck period (row `stuck_pulses`).
-  That pulse lasts 2.8 ns at ff_hot to 4.8 ns at ss_hot (5.3 ns at ss, -40 C; 1.3 ns in normal running): stuck
-  bench on the schematic, with a fixed 180 fF standing in for the bank (*AUTERN design notes*, section "Gate
-  drive for the 160 um switch", on-time limit). The drain's peak with a stuck carrier was 4.64 V at ff_hot
-  in the sign-off run of the results below (finished 2026-12-23 12:16 UTC; stuck bench at the four corners,
-  core extracted; row `stuck_vds_peak`), and 4.97 V at ff, -40 C with the high supplies (0.9 / 2.7 / 1.98 V) in
-  the crossing runs of `make crossings` on the extracted core (*Crossing runs*, crossing ff_cold): 0.03 V
-  under the 5.0 V limit. A stuck length just under the limit's bound, followed by the carrier resuming, gave
-  4.89 V at ff, -40 C on the schematic in a sweep of stuck lengths that no bench keeps (*AUTERN design
-  notes*, same section); no row holds that case yet.
+  That pulse lasts 1.79 ns at ff_hot to 4.13 ns at ss_hot (1.65 ns at ff, -40 C and 4.76 ns at ss, -40 C;
+  1.2 ns in normal running): stuck bench, core extracted, one `signoff sim` run a corner (*AUTERN design
+  notes*, section "On-time limit at the fast, cold end"). Over every stuck length from 1.25 to 5.25 ns in
+  0.1 ns steps, each followed by the carrier resuming (*Stuck-carrier sweep*, `make sweep-stuck`), the drain
+  peaks at most at 4.02 / 3.59 / 4.56 / 4.49 V at tt / ss_hot / ff_hot / fs_cold and at 4.68 V at ff, -40 C
+  with the high supplies (0.9 / 2.7 / 1.98 V) and low passives (4.24 V with high passives), under the 5.0 V
+  limit. The stuck bench keeps the worst length, 1.85 ns, beside 2, 5 and 20 ns (rows `stuck_vds_peak` and
+  `stuck_vds_peak_ff_cold`).
 - Maxima of the supplies beyond the operating ranges: not yet given (no run stresses them).
 
 ## Results

@@ -263,8 +263,9 @@ do not depend on it. Corners as in the limits file; "ss, -40 C" is ss_hot's proc
     capacitance.
   - The worst stuck length is one just under the bound, followed by the carrier resuming: at ff, -40 C
     (bound 2.7 ns) IN held 1.6 / 2.0 / 2.4 / 2.8 ns gives 4.35 / 4.80 / 4.89 / 4.86 V, the peak landing
-    after the carrier resumes; at ff_hot 2.4-2.8 ns gives 4.49-4.53 V. The bench's 2 ns case stands for it;
-    a finer sweep at ff, -40 C is still to be made a row.
+    after the carrier resumes; at ff_hot 2.4-2.8 ns gives 4.49-4.53 V. The bench's 2 ns case stood for it
+    until the sweep of stuck lengths found 5.06 V on the extracted core (the part on the fast, cold end
+    below).
   - A shorter bound (0.36 Mohm, 1.9-2.0 ns at ff) did not lower the peak: 4.78 V at ff, -40 C against 4.49 V
     with the 2.7 ns bound, because the drain's peak after the trip depends on where in the output network's
     ringing the switch opens, not only on the choke's current.
@@ -331,6 +332,57 @@ from zero-volt sense sources in each block's VDDG in a scratch copy of the top (
   input (45 um, about 65 fF of gate and 8 fF of wiring, 0.18 mW), its drain junctions, and the switch's
   wiring (20.8 fF, 0.05 mW); the edge rows at ss_hot hold drv_out's size, so a rail near 1.0 mW needs fewer
   stages into a smaller drv_out with a larger fan-out, which attempts (a) and (b) above could not centre.
+
+### On-time limit at the fast, cold end (design review E1, E2)
+
+The figures in this part come from the stuck, stuck-length (benches/stuck_sweep.spice), duty, pa and pd
+benches with the core extracted and buf18 and ls25 schematic, run one at a time with `signoff sim`; "ff,
+-40 C" is ff_hot's process, supplies and passives at -40 C.
+
+- **A carrier held high for a little less than the limit's trip put 5.06 V on the drain at ff, -40 C.**
+  The stuck lengths from 1.25 to 3.55 ns in 0.1 ns steps with the RC timer (R1, res_xhigh_po_0p35 90 um)
+  gave a peak that rose from 4.11 V (1.35 ns) through 4.99 V (2.05 ns) to 5.06 V (2.45 ns) and stayed at
+  5.02 V once the limit tripped (2.67 ns of gate pulse). Up to 2.25 ns the peak is the drain's swing just
+  after the switch opens; from 2.35 ns it comes about 2.8 ns after the carrier resumes, while the board
+  still rings from the long pulse. Cause: the trip sat at 2.1 times the normal 1.25 ns half-period at the
+  corner where the choke's current climbs fastest (0.9 V drain, fast switch), and the drain's peak grows
+  by about 1.8 V/ns of extra on-time between 1.45 and 1.85 ns. The stuck bench's 2, 5 and 20 ns missed the
+  worst length. A second cause, design review E2: ngspice drops res_xhigh_po's body temperature
+  coefficient, so the real RC timer would trip later still at -40 C (about 2.97 ns) and about 8 % earlier
+  at 85 C than simulated.
+- **Fix: a MOS timer that trips after 1.65 ns of gate pulse at ff, -40 C.** R1 is replaced by M22, a
+  pfet_01v8_hvt of 0.42/2.8 um with its gate at VSS in series with M15, and the sense inverter's nfet M18
+  grows from 0.42 to 2 um. The channel's mobility and threshold are in the kit's models, so the timer's
+  temperature behaviour is simulated, and a MOS channel at VGS = VDDL is fastest at the fast, cold, high
+  supply corner, where the drain is most at risk. Gate pulse with the carrier stuck (stuck bench): 1.65 ns
+  at ff, -40 C, 1.79 ns at ff_hot, 2.58 ns at tt, 3.54 ns at fs_cold, 4.13 ns at ss_hot, 4.76 ns at ss,
+  -40 C, against 1.2 ns in normal running. The limit never touches a normal pulse: the duty bench with
+  TRIP tied low in a scratch copy of the netlist gives 51.928 / 51.360 / 54.032 / 52.377 % at tt / ss_hot /
+  ff_hot / fs_cold and 52.065 / 49.841 % at ff, -40 C / ss, -40 C, against 51.941 / 51.377 / 54.042 /
+  52.380 % and 52.075 / 49.843 % with the limit (0.02 points at most). In a normal cycle at ff, -40 C the
+  sense inverter's output dips to 1.76 V of 1.98 V and TRIP stays at 24 mV. buf18's logic supply power at
+  tt is unchanged (pa bench: 0.104 mW).
+- **Result of the sweep (`make sweep-stuck`, the *Stuck-carrier sweep*).** From 1.25 to 5.25 ns in 0.1 ns
+  steps, every run with one gate pulse per stuck period, the worst drain peak is 4.68 V at ff, -40 C with
+  low passives (at 1.85 ns, flat beyond the trip) and 4.24 V with high passives; at the sign-off corners
+  4.02 V (tt), 3.59 V (ss_hot), 4.56 V (ff_hot) and 4.49 V (fs_cold, where the slow trip lets the peak
+  after the carrier resumes reach its worst at 3.65 ns). No length exceeds 5.0 V. The stuck bench now
+  holds 1.85 ns as a fifth copy, and the crossing ff, -40 C is the row `stuck_vds_peak_ff_cold` (4.675 V).
+- **E2 check.** No poly resistor is left in the timer. Its temperature dependence as simulated by the
+  models: 1.65 ns at ff, -40 C against 1.79 ns at ff_hot, 2.57 ns at tt, -40 C against 2.58 ns at tt.
+- **First MOS timer: the trip spread over mismatch.** M22 3.1 um with the 0.42 um sense inverter gave
+  1.67 ns of gate pulse at ff, -40 C and a worst peak of 4.70 V, but over 30 mismatch samples of a scratch
+  deck (buf18 into ls25 at ff, -40 C) the trip from IN ranged over 1.71-2.15 ns (sigma about 0.1 ns). Cause: the
+  sense threshold (about 0.95 V) lay where T's ramp has flattened, M22 being then in its linear region, so
+  the small devices' threshold mismatch turned into time. Fix: M18 2 um, which brings the threshold down
+  to where T still ramps steeply (sigma 0.02 ns, 1.86-1.94 ns from IN), and M22 2.8 um to restore the trip.
+  M22 2.6 um tripped 0.1 ns sooner but let the sense inverter's output fall to 1.46 V in a normal cycle.
+  A standard-threshold pfet_01v8 was tried as M22 too: it needs 4 um for the same trip and spread the
+  corners about as widely (ss, -40 C against ff, -40 C 2.5 times, the hvt one 2.9 times).
+- **The first stuck-length bench read the gate pulse wrongly at the slow corners.** It measured the fall
+  from 0.2 ns after the stuck edge, and at ss_hot the chain's delay (over 1.4 ns) put the previous normal
+  pulse's fall there, so it printed a negative pulse and no pulse in the stuck window. Fix: the fall is
+  taken after the stuck pulse's own rise, and the window runs from the stuck edge to the carrier's return.
 
 ## Load network and trim (benches/board.spice, benches/trim_code.spice)
 
