@@ -11,6 +11,8 @@
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
 #   make layout-plot docs/layout.png: the four drawn cells from their GDS
 #   make datasheet   docs/datasheet.md's results section from a finished sign-off run in build/signoff/
+#   make seq         the sequencer's self-checking bench in Icarus (benches/ook_seq_tb.sv)
+#   make flow        the sequencer through the stock OpenROAD flow (flow/run.sh) -> build/flow/
 # Records too long for CI, by the model bench at every corner (benches/records.py renders them):
 #   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
 #   make sweep-trim-corners  all 16 codes at every corner, the committed code marked
@@ -28,11 +30,19 @@ export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
 .PHONY: all netlists model sim test sizing sweep-trim plots crossings signoff layout layout-plot datasheet clean \
-	records sweep-supply sweep-trim-corners spectra loss-budget
+	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow
+
+# sequencer
+SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+# Icarus: the RTL, with the kit's functional models (its clock gate) as libraries
+SEQ_SOURCES := rtl/ook_seq.sv
+SEQ_IVFLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY= \
+	-l $(SC_HD)/verilog/primitives.v -l $(SC_HD)/verilog/sky130_fd_sc_hd.v
+SEQ_IMAGE   ?= build/sim/ook_seq_tb.vvp
 
 all: netlists
 
-netlists: $(NETLISTS) $(NETDIR)/sw_size.spice
+netlists: $(NETLISTS) $(NETDIR)/sw_size.spice $(NETDIR)/ook_seq.spice
 
 # The switch's W and L for the benches' threshold criterion (100 nA x W/L), read from its netlist:
 # the size is set in one place, cells/sw.sch. Generated; never edited by hand.
@@ -47,6 +57,23 @@ $(NETDIR)/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/$(NETDIR) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# The sequencer's gate netlist on the kit's standard cells, from Yosys' own synthesis (no clock tree)
+$(NETDIR)/ook_seq.spice: $(SEQ_SOURCES) flow/netlist.tcl
+	@mkdir -p $(NETDIR) && rm -f $@
+	yosys -q -l $(NETDIR)/ook_seq_yosys.log -c flow/netlist.tcl
+	@grep -q '^\.subckt ook_seq CLK PD DATA RAMP1 RAMP0 SEG15 ' $@ || { echo "$@: no .subckt ook_seq"; exit 1; }
+	@grep -q 'sky130_fd_sc_hd__dlclkp_' $@ || { echo "$@: the clock gates are gone"; exit 1; }
+
+seq-image: $(SEQ_SOURCES) benches/ook_seq_tb.sv
+	@mkdir -p $(dir $(SEQ_IMAGE))
+	iverilog $(SEQ_IVFLAGS) -o $(SEQ_IMAGE) $(SEQ_SOURCES) benches/ook_seq_tb.sv
+
+seq:
+	$(PYTHON) benches/seq.py build/seq
+
+flow:
+	flow/run.sh
 
 # The behavioural model, compiled by OpenVAF; signoff's [spice] osdi loads it into every run.
 model: build/osdi/autern_pa.osdi

@@ -26,22 +26,22 @@ module ook_seq (
   logic        pdg_next, bleed_next;
   logic        step;
 
-  // reset synchroniser: PD sets it at once, release takes two clocks
+  // reset synchroniser: PD clears it at once, release takes two clocks
   logic [1:0]  reset_sync;
-  logic        reset;
+  logic        reset_n;
 
   always_ff @(posedge CLK or posedge PD)
-    if (PD) reset_sync <= 2'b11;
-    else    reset_sync <= {reset_sync[0], 1'b0};
+    if (PD) reset_sync <= 2'b00;
+    else    reset_sync <= {reset_sync[0], 1'b1};
 
-  assign reset = reset_sync[1];
+  assign reset_n = reset_sync[1];
 
   // data synchroniser
   logic [1:0]  data_sync;
   logic        data;
 
-  always_ff @(posedge CLK or posedge reset)
-    if (reset) data_sync <= 2'b00;
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) data_sync <= 2'b00;
     else       data_sync <= {data_sync[0], DATA};
 
   assign data = data_sync[1];
@@ -119,15 +119,15 @@ module ook_seq (
   logic control_enable, segment_enable;
   logic control_clock, segment_clock;
 
-  assign control_enable = !reset && {state_next, timer_next, pdg_next, bleed_next} != {state, timer, PDG, BLEED};
-  assign segment_enable = !reset && step;
+  assign control_enable = reset_n && {state_next, timer_next, pdg_next, bleed_next} != {state, timer, PDG, BLEED};
+  assign segment_enable = reset_n && step;
 
   sky130_fd_sc_hd__dlclkp_1 control_gate (.CLK(CLK), .GATE(control_enable), .GCLK(control_clock));
   sky130_fd_sc_hd__dlclkp_1 segment_gate (.CLK(CLK), .GATE(segment_enable), .GCLK(segment_clock));
 
   // control registers
-  always_ff @(posedge control_clock or posedge reset)
-    if (reset) begin
+  always_ff @(posedge control_clock or negedge reset_n)
+    if (!reset_n) begin
       state <= OFF;
       timer <= 3'd0;
       PDG   <= 1'b1;
@@ -141,8 +141,8 @@ module ook_seq (
 
   // segments
   // A thermometer shift register: one clock moves the code by one step at most.
-  always_ff @(posedge segment_clock or posedge reset)
-    if (reset)     SEG <= 16'h0000;
+  always_ff @(posedge segment_clock or negedge reset_n)
+    if (!reset_n)  SEG <= 16'h0000;
     else if (data) SEG <= {SEG[14:0], 1'b1};
     else           SEG <= {1'b0, SEG[15:1]};
 
