@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# figures.py: the sequencer flow's figures from its reports
+# ------------------------------------------------------------------
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+DESIGN = "sky130hd/ook_seq/base"
+CORNERS = ("slow", "fast")
+FAST_NOTE = "fast Liberty at 1.95 V, 0.03 V under the logic range's 1.98 V"
+
+
+class FlowError(Exception):
+    pass
+
+
+def metric(path, name):
+    try:
+        values = json.loads(path.read_text())
+    except (OSError, ValueError) as err:
+        raise FlowError(f"{path}: {err}") from None
+    if name not in values:
+        raise FlowError(f"{path}: no metric {name}")
+    value = values[name]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise FlowError(f"{path}: {name} is not a count: {value!r}")
+    return value
+
+
+def route_violations(logs, reports):
+    count = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
+    path = reports / "5_route_drc.rpt"
+    try:
+        listed = len(re.findall(r"^violation type:", path.read_text(), re.M))
+    except OSError as err:
+        raise FlowError(f"{path}: {err}") from None
+    if listed != count:
+        raise FlowError(f"{path} lists {listed} violations, the route's metric {count}")
+    return count
+
+
+def antenna_violations(logs, reports):
+    path = reports / "drt_antennas.log"
+    if not path.is_file():
+        raise FlowError(f"{path}: missing")
+    return metric(logs / "5_2_route.json", "detailedroute__antenna__violating__nets")
+
+
+def worst_slack(path):
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise FlowError(f"{path}: {err}") from None
+    slacks = []
+    for line in text.splitlines():
+        if "slack" not in line:
+            continue
+        m = re.fullmatch(r"\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*", line)
+        if not m:
+            raise FlowError(f"{path}: unread slack line {line.strip()!r}")
+        slacks.append(float(m.group(1)))
+    if not slacks:
+        raise FlowError(f"{path}: no path")
+    return min(slacks)
+
+
+def figures(work):
+    work = Path(work)
+    logs, reports = work / "logs" / DESIGN, work / "reports" / DESIGN
+    result = {
+        "route_violations": route_violations(logs, reports),
+        "antenna_violations": antenna_violations(logs, reports),
+    }
+    for check in ("setup", "hold"):
+        for corner in CORNERS:
+            result[f"{check}_slack_{corner}_ns"] = worst_slack(reports / f"6_finish_{check}_{corner}.rpt")
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("work", help="the flow's WORK_HOME")
+    args = parser.parse_args()
+    try:
+        values = figures(args.work)
+    except FlowError as err:
+        sys.exit(f"figures.py: {err}")
+    print(f"route_violations = {values['route_violations']}")
+    print(f"antenna_violations = {values['antenna_violations']}")
+    print(f"setup_slack_slow_ns = {values['setup_slack_slow_ns']:.4f}")
+    print(f"hold_slack_slow_ns = {values['hold_slack_slow_ns']:.4f}")
+    # the fast corner's Liberty is at 1.95 V, under the 1.98 V top of the logic supply
+    print(f"note: {FAST_NOTE}")
+    print(f"setup_slack_fast_ns = {values['setup_slack_fast_ns']:.4f}")
+    print(f"hold_slack_fast_ns = {values['hold_slack_fast_ns']:.4f}")
+
+
+if __name__ == "__main__":
+    main()
