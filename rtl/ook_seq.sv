@@ -38,13 +38,13 @@ module ook_seq (
 
   // data synchroniser
   logic [1:0]  data_sync;
-  logic        data;
+  logic        data_now;
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) data_sync <= 2'b00;
-    else       data_sync <= {data_sync[0], DATA};
+    else          data_sync <= {data_sync[0], DATA};
 
-  assign data = data_sync[1];
+  assign data_now = data_sync[1];
 
   // step timer
   // The timer saturates at 7 rather than wrapping, so the on and hold-off states come to rest and
@@ -71,14 +71,14 @@ module ook_seq (
       end
 
       HOLD:
-        if (timer_full && data) begin
+        if (timer_full && data_now) begin
           state_next = KEY;
           timer_next = 3'd0;
         end
 
       KEY: begin
         timer_next = 3'd0;
-        if (data) begin
+        if (data_now) begin
           state_next = RUN;
           step       = 1'b1;
         end else
@@ -86,15 +86,15 @@ module ook_seq (
       end
 
       RUN:
-        if (tick && !(data && code_full)) begin
+        if (tick && !(data_now && code_full)) begin
           step       = 1'b1;
           timer_next = 3'd0;
-          if (!data && code_low)
+          if (!data_now && code_low)
             state_next = SETTLE;
         end
 
       SETTLE:
-        if (tick && data) begin
+        if (tick && data_now) begin
           state_next = RUN;
           step       = 1'b1;
           timer_next = 3'd0;
@@ -142,8 +142,8 @@ module ook_seq (
   // segments
   // A thermometer shift register: one clock moves the code by one step at most.
   always_ff @(posedge segment_clock or negedge reset_n)
-    if (!reset_n)  SEG <= 16'h0000;
-    else if (data) SEG <= {SEG[14:0], 1'b1};
-    else           SEG <= {1'b0, SEG[15:1]};
+    if (!reset_n)      SEG <= 16'h0000;
+    else if (data_now) SEG <= {SEG[14:0], 1'b1};
+    else               SEG <= {1'b0, SEG[15:1]};
 
 endmodule
