@@ -27,12 +27,17 @@ STATES = (
 
 
 def measures(log):
+    # ngspice prints the measures again once the control block ends, the parameter ones then as
+    # "failed": the first value of each name is the run's.
     values = {}
     for name, text in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", log, re.M):
-        try:
-            values[name.lower()] = float(text)
-        except ValueError:
+        name = name.lower()
+        if name in values:
             continue
+        try:
+            values[name] = float(text)
+        except ValueError:
+            values[name] = math.nan
     return values
 
 

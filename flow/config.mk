@@ -24,7 +24,8 @@ export PLACE_DENSITY    = 0.60
 # clock tree
 # Small buffers and no latency-balancing delay chains: the root stays toggling in the on state, when
 # the gated branches rest, so its buffers are most of the sequencer's power there.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
+	-repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
 	-root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2
 
 export NUM_CORES ?= 2

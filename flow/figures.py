@@ -49,11 +49,14 @@ def antenna_violations(logs, reports):
     return metric(logs / "5_2_route.json", "detailedroute__antenna__violating__nets")
 
 
-def worst_slack(path):
+def worst_slack(path, corner):
     try:
         text = path.read_text()
     except OSError as err:
         raise FlowError(f"{path}: {err}") from None
+    corners = set(re.findall(r"^Corner: (\S+)\s*$", text, re.M))
+    if corners != {corner}:
+        raise FlowError(f"{path}: paths of corner {sorted(corners)}, not {corner}")
     slacks = []
     for line in text.splitlines():
         if "slack" not in line:
@@ -76,7 +79,7 @@ def figures(work):
     }
     for check in ("setup", "hold"):
         for corner in CORNERS:
-            result[f"{check}_slack_{corner}_ns"] = worst_slack(reports / f"6_finish_{check}_{corner}.rpt")
+            result[f"{check}_slack_{corner}_ns"] = worst_slack(reports / f"6_finish_{check}_{corner}.rpt", corner)
     return result
 
 

@@ -27,10 +27,13 @@ module ook_seq (
   logic        step;
 
   // reset synchroniser: PD clears it at once, release takes two clocks
+  // Its clock runs only until the release, because it then holds still.
   logic [1:0]  reset_sync;
-  logic        reset_n;
+  logic        reset_n, reset_clock;
 
-  always_ff @(posedge CLK or posedge PD)
+  sky130_fd_sc_hd__dlclkp_1 reset_gate (.CLK(CLK), .GATE(!reset_n), .GCLK(reset_clock));
+
+  always_ff @(posedge reset_clock or posedge PD)
     if (PD) reset_sync <= 2'b00;
     else    reset_sync <= {reset_sync[0], 1'b1};
 
