@@ -446,3 +446,70 @@ parameters of that corner's block runs, "transistors" the pa deck run beside it.
   one code, chosen at typical, serves every corner (the turn-on voltage row holds at every corner with code 8:
   transistors 6.15 / 3.54 / 2.92 %), and the model's row on the trim code is judged at tt only. The model's
   turn-on voltage at code 8 (7.11 / 3.26 / 2.78 %) is within 1 point of the transistors' at each corner.
+
+## Sequencer (rtl/ook_seq.sv, flow/)
+
+The sequencer keeps the segment code as a 16-bit thermometer shift register, so a clock can move the code by one
+step at most, whatever DATA does. A 3-bit timer that saturates at 7 paces the steps (a step is due once the code
+has been held 2^RAMP clocks) and counts the 8 clocks of hold-off and settle. Three kit clock gates
+(sky130_fd_sc_hd__dlclkp_1) feed the segment register (enabled on a step), the control registers (enabled when
+their next value differs) and the reset synchroniser (enabled until its release). In the on state and in a
+resting hold-off, only the two data-synchroniser flops and the three gates see the clock. Two timing choices
+follow from the state table. The step out of key takes its direction from the synchronised DATA like every
+other step, so a bit that has already ended goes to settle with no segment turned on. A settle with DATA high
+ramps up at the next step time, so the ramp keeps its cadence through code 0.
+
+Figures below are from `signoff sim signoff/autern.toml BENCH` (seq and flow once, seq_power at each corner)
+on the committed tree.
+
+- **The gate netlist merged DATA with the synchronised data.** The first power run stayed in hold-off at every
+  clock, with DATA at 0.26 V. Cause: the RTL's internal net `data` and the port `DATA` are one node in SPICE,
+  which folds case, so the synchroniser's output fought the pin. Fix: the net is `data_now`, and
+  flow/netlist.tcl stops on any two nets whose names differ only in case.
+- **The stock clock tree spent the on state's budget.** The flow's defaults built 17 clock buffers, all
+  clkbuf_16, with a chain of three on the ungated root that balanced its latency against the gated branches.
+  Fix: CTS_ARGS with clkbuf_2 as root and tree buffer, no insertion delay and no dummy loads. The tree now has
+  12 buffers, 3 of them on the root.
+- **The reset synchroniser was clocked in the on state.** Its two flops hold still once the reset is released,
+  and cost about 5 uW of clock power at tt. Fix: a third clock gate, enabled while the reset is asserted.
+- **The first power deck took 8 minutes for 200 ns.** Cause: a 10 ps print step, which ngspice also takes as
+  the largest time step. Fix: 500 ps. A corner now takes about 5 minutes, most of it model loading and
+  device evaluation.
+- **The power bench reads low (open, noted).** The kit's standard-cell SPICE gives its transistors no junction
+  areas, and the synthesis netlist has neither the clock tree nor wires. As a check, the routed netlist
+  (6_final.v, converted by flow/netlist.tcl with SEQ_ROUTED) gave 0.0124 mW at tt in the same bench before the
+  reset gate was added, against 0.0059 mW for the synthesis netlist. OpenSTA's report_power on the routed
+  design, with its SPEF and the activity of an Icarus run of the routed netlist in the on state, gives 0.0214 mW
+  at tt, 0.0180 mW at ss_100C_1v60, 0.0245 mW at ff_n40C_1v95 and 0.0273 mW at ff_100C_1v95, the closest
+  Liberty to ff_hot. The margin against the 0.03 mW of design review K1 is therefore about 9 % at the fast,
+  hot corner, not the fivefold margin that the bench shows.
+
+The seq bench runs 326,773 clocks in Icarus and compares every output with a reference model at each falling
+edge (327,034 checks, 25 s). It covers a reversal in both directions at every code for every RAMP and PD
+asserted and released in each sixteenth of the clock period. It also runs the rules without the model: a
+thermometer code, no BLEED with a segment on, BLEED off one clock before the first segment, and no step larger
+than one code. It gave 0 failures and 0 unknown outputs after reset. The planted fault
+(tests/cases/faults/seq_reversal_restart.patch) gave 67,095 failures on a patched copy of the tree.
+
+The flow (flow/run.sh, NUM_CORES = 2) takes 102 s. Its figures are in the following table.
+
+| figure | slow (ss, 100 C, 1.60 V) | fast (ff, -40 C, 1.95 V) |
+|---|---|---|
+| worst setup slack, 5 % derate | 9.130 ns | 11.204 ns |
+| worst hold slack, 5 % derate | 0.790 ns | 0.091 ns |
+| routing violations | 0 | |
+| antenna violations | 0 | |
+
+The kit's fast Liberty is at 1.95 V, 0.03 V under the 1.98 V top of the logic supply, so the fast figures are
+taken at 1.95 V. The routed design holds 28 flops, 3 clock gates, 12 clock buffers and 41 timing-repair buffers,
+39 of the latter being delay cells that the hold repair at the fast corner added.
+
+The seq_power bench gives the sequencer's supply power at 64 MHz for each corner, as the following table shows.
+The bench drives the synthesis netlist, with RAMP = 0 for the ramp, and with PD asserted while CLK runs.
+
+| corner | on (mW) | ramp (mW) | PD asserted, CLK running (mW) |
+|---|---|---|---|
+| tt | 0.00454 | 0.0306 | 0.0103 |
+| ss_hot | 0.00359 | 0.0240 | 0.0081 |
+| ff_hot | 0.00639 | 0.0433 | 0.0141 |
+| fs_cold | 0.00359 | 0.0238 | 0.0080 |
