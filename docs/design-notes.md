@@ -479,10 +479,10 @@ on the committed tree.
   areas, and the synthesis netlist has neither the clock tree nor wires. As a check, the routed netlist
   (6_final.v, converted by flow/netlist.tcl with SEQ_ROUTED) gave 0.0124 mW at tt in the same bench before the
   reset gate was added, against 0.0059 mW for the synthesis netlist. OpenSTA's report_power on the routed
-  design, with its SPEF and the activity of an Icarus run of the routed netlist in the on state, gives 0.0214 mW
-  at tt, 0.0180 mW at ss_100C_1v60, 0.0245 mW at ff_n40C_1v95 and 0.0273 mW at ff_100C_1v95, the closest
-  Liberty to ff_hot. The margin against the 0.03 mW of design review K1 is therefore about 9 % at the fast,
-  hot corner, not the fivefold margin that the bench shows.
+  design (`make flow-power`), with its SPEF and the activity of an Icarus run of the routed netlist in the on
+  state, gives 0.0216 mW at tt, 0.0182 mW at ss_100C_1v60, 0.0248 mW at ff_n40C_1v95 and 0.0276 mW at
+  ff_100C_1v95, the closest Liberty to ff_hot. The margin against the 0.03 mW of design review K1 is therefore
+  about 8 % at the fast, hot corner, not the fivefold margin that the bench shows.
 
 The seq bench runs 326,773 clocks in Icarus and compares every output with a reference model at each falling
 edge (327,034 checks, 25 s). It covers a reversal in both directions at every code for every RAMP and PD
@@ -502,7 +502,7 @@ The flow (flow/run.sh, NUM_CORES = 2) takes 102 s. Its figures are in the follow
 
 The kit's fast Liberty is at 1.95 V, 0.03 V under the 1.98 V top of the logic supply, so the fast figures are
 taken at 1.95 V. The routed design holds 28 flops, 3 clock gates, 12 clock buffers and 41 timing-repair buffers,
-39 of the latter being delay cells that the hold repair at the fast corner added.
+39 of the latter being delay cells that the hold repair added.
 
 The seq_power bench gives the sequencer's supply power at 64 MHz for each corner, as the following table shows.
 The bench drives the synthesis netlist, with RAMP = 0 for the ramp, and with PD asserted while CLK runs.
