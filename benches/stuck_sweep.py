@@ -116,7 +116,7 @@ def render(results, steps, commands, plot_name):
         f"{steps[1] - steps[0]:g} ns from a rising edge after ten normal cycles, then falls and resumes at "
         "its first rising edge at least half a period later (benches/stuck_sweep.spice, one run a length, "
         "committed trim code, core extracted). The trip is the gate pulse at the longest length. The "
-        f"table gives each corner's worst drain peak against the {LIMIT_V:g} V limit, the runs over it, "
+        f"table gives each corner's worst drain peak against the {LIMIT_V:.1f} V limit, the runs over it, "
         "the runs with other than one gate pulse in the stuck period, and the runs that failed.",
         "",
         "| corner | conditions | trip (ns) | worst peak (V) | at length (ns) | over 5.0 V | not one pulse "
@@ -129,7 +129,8 @@ def render(results, steps, commands, plot_name):
         text += [f"![drain peak against stuck length]({plot_name})", ""]
     text += ["## 2. Every run", "",
              "Each cell holds the drain peak (V), the time of the peak after the stuck edge (ns), the gate "
-             "pulse (ns) and the gate pulses in the stuck period, by stuck length.", "",
+             "pulse (ns) and the gate pulses in the stuck period, by stuck length. A negative time marks "
+             "a peak in the start-up, before the carrier stuck.", "",
              "| length (ns) | " + " | ".join(results) + " |",
              "|---|" + "---|" * len(results)]
     for s in steps:
