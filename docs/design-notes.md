@@ -359,8 +359,11 @@ benches with the core extracted and buf18 and ls25 schematic, run one at a time 
   -40 C, against 1.2 ns in normal running. The limit never touches a normal pulse: the duty bench with
   TRIP tied low in a scratch copy of the netlist gives 51.928 / 51.360 / 54.032 / 52.377 % at tt / ss_hot /
   ff_hot / fs_cold and 52.065 / 49.841 % at ff, -40 C / ss, -40 C, against 51.941 / 51.377 / 54.042 /
-  52.380 % and 52.075 / 49.843 % with the limit (0.02 points at most). In a normal cycle at ff, -40 C the
-  sense inverter's output dips to 1.76 V of 1.98 V and TRIP stays at 24 mV. buf18's logic supply power at
+  52.380 % and 52.075 / 49.843 % with the limit (0.02 points at most). Over 30 mismatch samples at tt the duty
+  spans 50.82-53.15 % with the limit and 50.81-53.14 % with TRIP tied low; the previous circuit's
+  50.93-52.79 % came from other draws, because the changed device list changes the fixed-seed draws (the
+  unchanged switch replica's threshold went from 0.7866-0.7904 V to 0.7863-0.7900 V). At ss, -40 C: 48.23-52.27 %. In a normal cycle at
+  ff, -40 C the sense inverter's output dips to 1.76 V of 1.98 V and TRIP stays at 24 mV. buf18's logic supply power at
   tt is unchanged (pa bench: 0.104 mW).
 - **Result of the sweep (`make sweep-stuck`, the *Stuck-carrier sweep*).** From 1.25 to 5.25 ns in 0.1 ns
   steps, every run with one gate pulse per stuck period, the worst drain peak is 4.68 V at ff, -40 C with
