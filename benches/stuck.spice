@@ -2,7 +2,7 @@
 * Five copies of the macro, each on its own board, supply wires and pins, run side by side:
 *   x185 the carrier rests high for 1.85 ns, then resumes: the worst length of the stuck-length
 *        sweep at ff, -40 C with the high supplies (design review E1)
-*   x2   the carrier rests high for 2 ns (a short stretch, under the on-time bound), then resumes
+*   x2   the carrier rests high for 2 ns (past the on-time bound at ff, under it elsewhere), then resumes
 *   x5   it rests high for 5 ns, then falls and stays low (the carrier stops)
 *   x20  it rests high for 20 ns, then resumes at the next carrier edge
 *   xpd  it stops high for good, and PD is asserted 10 ns later while IN is still high
