@@ -1,8 +1,9 @@
 # AUTERN — a 0 dBm Class-E power amplifier macro at 400 MHz on SKY130
 
 AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a switching (Class-E) power
-amplifier macro on SKY130 that delivers +1 dBm into 50 ohms at typical from 3.2 mW in total, gate drive included
-(+1.06 dBm from 3.19 mW at tt with the core drawn and extracted, in the sign-off run of the Results below). A 1.8 V
+amplifier macro on SKY130 that delivers about +1 dBm into 50 ohms at typical from 3.2 mW in total, gate drive
+included (+0.98 dBm from 3.18 mW at tt with the core drawn and extracted, in the sign-off run of the Results
+below), and keys on and off along a shaped ramp of its drain supply. A 1.8 V
 carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives one gate pulse
 of 1.8-4.1 ns, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it to a 2.5 V
 gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch, and a
@@ -15,66 +16,98 @@ design point that chooses the switch width and the choke together for overall ef
 (model/sizing.py).
 
 ```
-  on chip: the macro autern_pa                                         off chip (benches/board.spice)
-          VDDL 1.8 V         VDDG 2.5 V                                        VDD_PA 0.7-0.9 V
-  IN ──►[buf18]─A,AB─►[ls25]─Y─►[drv_pre]─►[drv_out]─G─┐                            │
-  PD ──►  (PD or an idle-low IN parks G low)            │                      Lch 240 nH (choke)
-                                                  D ┌───┴───┐                        │
+  on chip: the macro autern_pa, and ook_seq beside it                  off chip (benches/board.spice)
+          VDDL 1.8 V         VDDG 2.5 V                         VPA 0.7-0.9 V ─► [mod] ─► VMOD ──┬── Cmod 47 pF
+  IN ──►[buf18]─A,AB─►[ls25]─Y─►[drv_pre]─►[drv_out]─G─┐        SEG15..0, BLEED ─┘                │
+  PD, PDG ─►  (PD, PDG or an idle-low IN park G low)    │                               Lch 240 nH (choke)
+                                                  D ┌───┴───┐                                    │
   TRIM[3:0] ─►[bank]────────────────────────────────┤  sw   ├──── DRAIN ──┬── 100 fF pad, ESD, package
               MIM + g5v0d10v5 switches              └───┬───┘             │
                                                         VSS               └─ Ls ─ Cs ─ M ─┬─ Lm ─ OUT ── 50 ohm
-                                                                           111 nH  10 pF   │  42.7 nH
-                                                                                          Cm 2.9 pF
+  CLK, PD, DATA, RAMP[1:0] ─►[ook_seq]─► SEG15..0, BLEED, PDG             111 nH  10 pF   │  42.7 nH
+     (on VDDS, mod's header)                                                             Cm 2.9 pF
 ```
 
-Macro ports: `IN` (carrier, 1.8 V CMOS, must idle low), `PD` (1 = power down), `TRIM3..TRIM0` (static, 1.8 V),
-`DRAIN` (switch drain and pad), `VDDL` 1.8 V, `VDDG` 2.5 V, `VSS` (ground and substrate). Supplies: drain
-0.7-0.9 V through the choke, gate rail 2.3-2.7 V, logic 1.62-1.98 V; -40 to 85 C.
+The macro's ports are listed in the following table.
+
+| port | function |
+|---|---|
+| IN | carrier, 1.8 V CMOS, must idle low |
+| PD | 1 = power down: gate parked, modulator, bleeder and the sequencer's supply VDDS off |
+| PDG | 1 = gate parked, from the sequencer |
+| TRIM3..TRIM0 | static trim code of the shunt bank, 1.8 V |
+| DRAIN | switch drain and pad |
+| VPA | drain supply in, 0.7-0.9 V |
+| VMOD | modulated drain supply out, to the off-chip choke and Cmod |
+| SEG15..SEG0 | modulator segments, thermometer code from the sequencer (SEG0 first) |
+| BLEED | 1 = bleeder empties Cmod |
+| VDDL, VDDG, VDDS | 1.8 V logic, 2.5 V gate rail, the sequencer's switched 1.8 V supply |
+| VSS | ground and substrate |
+
+Supplies: drain 0.7-0.9 V, gate rail 2.3-2.7 V, logic 1.62-1.98 V; -40 to 85 C. The sequencer ook_seq
+(rtl/ook_seq.sv, sky130_fd_sc_hd through the stock OpenROAD flow) steps the modulator's code by one every 2^RAMP
+clocks (CLK up to 64 MHz) from the synchronised DATA, parks the gate and bleeds Cmod in hold-off, and holds its
+registers still in the on state behind the kit's clock gates. DATA held high is the continuous-wave mode.
 
 ## Results
 
-Every figure below is from transistors in ngspice with the **core drawn and extracted** (the two model rows
-compare the Verilog-A model, with its parameters from block runs on the same cells, with them): sw, drv_pre, drv_out
-and bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18 and ls25 stay
-schematic (signoff labels such a mixed run "schematic"). From `signoff run signoff/autern.toml` and
-`signoff run signoff/autern_core.toml` on 2026-12-23, committed trim code 8 at every corner, Ls 111 nH. The
-corners: tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot (0.7/2.3/1.62 V, 85 C, passives high),
-ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p; 0.7/2.7/1.62 V, -40 C, passives low).
-Margin: the worst corner's distance to the limit. The [AUTERN datasheet](docs/datasheet.md) holds every
-row at every corner as generated from the sign-off run (`make datasheet`), with pins, conditions and limits.
+Every figure below is from transistors in ngspice with the **core drawn and extracted**: sw, drv_pre, drv_out and
+bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18, ls25 and mod stay
+schematic (signoff labels such a mixed run "schematic"). The two model rows compare the Verilog-A model, with its
+parameters from block runs on the same cells, with them. From `signoff run signoff/autern.toml` on 2026-12-23
+(20:00 UTC, a working tree of this commit's circuits), committed trim code 8 at every corner, Ls 111 nH, the drain
+supply through the modulator fully on. The corners: tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot
+(0.7/2.3/1.62 V, 85 C, passives high), ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p;
+0.7/2.7/1.62 V, -40 C, passives low). Margin: the worst corner's distance to the limit.
 
 | row | limit | tt | ss_hot | ff_hot | fs_cold | status, margin at the worst corner |
 |---|---|---|---|---|---|---|
-| output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **1.06** | -1.03 | 2.24 | 0.38 | met; 1.97 dB (ss_hot), 1.06 dB at tt |
-| drain efficiency (%) | ≥ 50 | 70.5 | 66.0 | 69.0 | 72.7 | met; 16.0 points (ss_hot) |
-| overall efficiency (%) | ≥ 30 | 40.0 | 33.7 | 40.9 | 35.7 | met; 3.7 points (ss_hot) |
-| turn-on voltage, % of peak | ≤ 10 | 0.28 | 6.15 | 3.54 | 2.92 | met; 3.85 points (ss_hot) |
-| peak drain-source voltage (V) | ≤ 5.0 | 3.29 | 2.53 | 3.88 | 3.12 | met; 1.12 V (ff_hot) |
-| peak drain-gate voltage (V) | ≤ 5.0 | 3.29 | 2.52 | 3.87 | 3.12 | met; 1.13 V (ff_hot) |
-| total DC power (mW) | ≤ 5 at tt | 3.19 | 2.34 | 4.10 | 3.06 | met; 1.81 mW |
-| power-down current, all supplies (nA) | ≤ 200 at ff_hot | -6.0 | -0.3 | **16.2** | -1.8 | met; 184 nA (the negative figures are the integration's noise about zero) |
-| conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.9-52.8 | | | | met; 2.2 points |
+| output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **0.98** | -1.11 | 2.16 | 0.27 | met; 1.89 dB (ss_hot), 0.98 dB at tt |
+| drain efficiency (%) | ≥ 50 | 69.5 | 64.8 | 68.1 | 71.4 | met; 14.8 points (ss_hot) |
+| overall efficiency (%) | ≥ 30 | 39.3 | 33.0 | 40.2 | 34.9 | met; 3.0 points (ss_hot) |
+| turn-on voltage, % of peak | ≤ 10 | 0.16 | 6.42 | 3.15 | 2.58 | met; 3.58 points (ss_hot) |
+| peak drain-source voltage (V) | ≤ 5.0 | 3.46 | 2.70 | 4.02 | 3.31 | met; 0.98 V (ff_hot) |
+| peak drain-gate voltage (V) | ≤ 5.0 | 3.45 | 2.69 | 4.01 | 3.31 | met; 0.99 V (ff_hot) |
+| total DC power (mW) | ≤ 5 at tt | 3.18 | 2.34 | 4.09 | 3.05 | met; 1.82 mW |
+| power-down current, all supplies, sequencer in (nA) | ≤ 200 at ff_hot | 98 | 91 | **119** | 79 | met; 81 nA |
+| conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.6-52.9 | | | | met; 2.1 points |
 | trim: committed code against a search at tt (codes) | 0 | 0 | | | | met |
-| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.07 | 0.14 | 0.07 | 0.02 | met; 0.36 dB (ss_hot) |
-| Verilog-A model's own trim search at tt against the committed code (codes) | 0 | 0 | | | | met |
-| stretch: overall efficiency at tt (%) | ≥ 45 | 40.0 | | | | missed (three attempts, docs/design-notes.md) |
-| stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.28 | | | | met |
-| stretch: output power at tt (dBm) | ≥ +1 | 1.06 | | | | met |
+| keyed: output power on the plateau (dBm) | ≥ -3; ≥ 0 at tt | **0.98** | -1.11 | 2.16 | 0.27 | met; 1.89 dB (ss_hot) |
+| keyed: peak drain-source voltage over the run (V) | ≤ 5.0 | 2.93 | 2.29 | 3.45 | 2.75 | met; 1.55 V |
+| sequencer: mismatches against its reference model | 0 | 0 (327,034 checks) | | | | met |
+| sequencer: unknown outputs after reset | 0 | 0 | | | | met |
+| sequencer's flow: routing and antenna violations | 0 | 0 and 0 | | | | met |
+| sequencer's flow: setup slack, slow and fast (ns) | ≥ 0 | 9.13 and 11.20 | | | | met |
+| sequencer's flow: hold slack, slow and fast (ns) | ≥ 0 | 0.79 and 0.09 | | | | met; the fast Liberty is at 1.95 V, 0.03 V under the logic range's 1.98 V |
+| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.07 | 0.13 | 0.07 | 0.02 | met; 0.37 dB (ss_hot) |
+| Verilog-A model's own trim search at tt against the committed code (codes) | 0 | **1** | | | | missed (signoff/pending): the model picks code 7 |
+| stretch: overall efficiency at tt (%) | ≥ 45 | 39.3 | | | | missed (three attempts, docs/design-notes.md) |
+| stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.16 | | | | met |
+| stretch: output power at tt (dBm) | ≥ +1 | 0.977 | | | | missed by 0.023 dB since the modulator is in the supply path |
 
-The project's own rows, same run: duty at every corner 51.9 / 51.4 / 54.0 / 52.4 % (45-55 %); with the carrier
-stuck high (stuck bench: 2, 5 and 20 ns, then released, resumed or followed by PD) the drain peaks at 4.01 / 3.11 /
-4.64 / 3.80 V (≤ 5.0 V) with one gate pulse per stuck period at every corner; an off bank bit's bottom plate peaks
-at 2.80 / 2.24 / 3.08 / 2.43 V over the whole pa run and 3.26 / 2.62 / 3.54 / 2.85 V in the stuck bench (≤ 5.0 V);
-the gate stays parked while PD is released with the carrier idle (nV), and with VDDL missing while VDDG ramps it
-peaks at 0.20-0.22 V. Crossings kept as rows: ss at -40 C (ss_hot's supplies) turn-on voltage 3.45 % and duty
-48.2-51.7 % over 30 mismatch samples; ff at 85 C with a 0.7 V drain overall efficiency 32.2 %. Every crossing's
-figures are in docs/crossings.md (`make crossings`).
+The project's own rows, same run: duty at every corner 52.1 / 51.6 / 54.1 / 52.5 % (45-55 %); with the carrier
+stuck high (stuck bench: 1.85, 2, 5 and 20 ns, then released, resumed or followed by PD) the drain peaks at 3.92 /
+3.04 / 4.47 / 3.69 V (≤ 5.0 V) and at 4.57 V at ff, -40 C with the high supplies, with one gate pulse per stuck
+period at every corner; an off bank bit's bottom plate peaks at 3.23 / 2.67 / 3.52 / 2.84 V over the whole pa run
+and 3.41 / 2.80 / 3.63 / 2.94 V in the stuck bench (≤ 5.0 V); the gate stays parked while PD is released with the
+carrier idle (mV), and with VDDL missing while VDDG ramps it peaks at 0.20-0.22 V. The modulator alone (mod_dc) has
+1.51 / 2.76 / 1.21 / 2.50 ohm fully on (≤ 4), rises at every code, bleeds Cmod in 31-42 ns (≤ 125) and leaks
+0.15 uA from VPA in an off bit at ff_hot (≤ 20). The keyed bench's own rows: VMOD at the gate's release 3-17 uV
+(≤ 5 mV), the modulator's drop 0.42 % of VPA at tt (≤ 1.5 %), VPA's off-bit current 0.14 uA at ff_hot (≤ 20 uA),
+and the envelope when the gate parks 6.9 / 8.6 / 6.2 / 8.0 % of the plateau against 1 %, **missed** (signoff/pending):
+the running gate drives the output through the switch's C_gd even with VMOD at 0 V (design notes, three attempts).
+The sequencer's on-state power on its synthesised gate netlist is 0.0045 / 0.0036 / 0.0064 / 0.0036 mW (≤ 0.03;
+this bench reads low, and OpenSTA on the routed design gives 0.0276 mW at ff, 100 C, `make flow-power`). Crossings
+kept as rows: ss at -40 C (ss_hot's supplies) turn-on voltage 3.76 % and duty 47.5-51.6 % over 30 mismatch
+samples; ff at 85 C with a 0.7 V drain overall efficiency 31.7 %. docs/crossings.md predates the modulator.
 
-Supporting figures of the same run (pa bench, tt / ss_hot / ff_hot / fs_cold): drain supply 1.81 / 1.20 / 2.43 /
-1.50 mW, gate rail 1.28 / 1.06 / 1.54 / 1.48 mW, logic 0.10 / 0.08 / 0.13 / 0.08 mW; gate rise (10-90 %) 456 / 611 /
-430 / 330 ps and fall 254 / 338 / 265 / 195 ps. The headline's product figure, "+1 dBm from about 2.6 mW", is met
-in output and missed in power (3.19 mW: the gate rail is 1.28 mW against the 0.9 mW it would need); the
-analysis and the three recorded attempts are in docs/design-notes.md.
+Supporting figures of the same run (pa bench, tt / ss_hot / ff_hot / fs_cold): drain supply 1.80 / 1.19 / 2.42 /
+1.49 mW, gate rail 1.28 / 1.07 / 1.54 / 1.48 mW, logic 0.10 / 0.08 / 0.14 / 0.08 mW; gate rise (10-90 %) 457 / 611 /
+432 / 330 ps and fall 254 / 338 / 264 / 195 ps. The headline's product figure, "+1 dBm from about 2.6 mW", is
+missed in both now (+0.98 dBm from 3.18 mW: the gate rail is 1.28 mW against the 0.9 mW it would need); the
+analysis and the three recorded attempts are in docs/design-notes.md. The keyed bench (RAMP = 0, 64 MHz) gives an
+envelope rise of 142-166 ns and a fall of 174-200 ns (10-90 %), steps between carrier cycles of at most 5.1 % of
+the plateau in a ramp and 3.6 % at a reversal, and -67 to -69 dBc in an off bit.
 
 ![drain and gate at tt](docs/pa_tt.png)
 
@@ -102,7 +135,8 @@ maxima).
 ## Using it
 
 Tools this project needs, all on the machine image: ngspice 45, xschem, Magic with the kit's device generators,
-Netgen and KLayout (used by the sign-off for DRC, LVS and extraction), the SKY130 kit (sky130A) under
+Netgen and KLayout (used by the sign-off for DRC, LVS and extraction), Icarus Verilog (the sequencer's bench and
+its run inside ngspice through d_cosim), Yosys and the OpenROAD flow in `$FLOW_HOME` (the sequencer), the SKY130 kit (sky130A) under
 `$PDK_ROOT`, OpenVAF (the Verilog-A model), Python 3 with numpy, scipy, pytest and matplotlib, GNU make, and **`signoff`**, the sign-off
 command. Its last line is the verdict: only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`).
@@ -137,6 +171,12 @@ four. `.ci/run` installs what it uses, builds the netlists, the layout and the m
 | benches/core_sw.spice, core_drv.spice, core_bank.spice | block benches of the drawn cells, each loaded by its next stage |
 | benches/trim.py, benches/crossings.py | trim bench (committed code and its neighbours, in parallel); the crossing runs |
 | benches/stuck_sweep.spice, benches/stuck_sweep.py | one stuck length a run; the sweep of lengths at six corners and its record |
+| cells/mod.sch | the drain-supply modulator: 16 thermometer segments, bleeder, the sequencer's supply header |
+| rtl/ook_seq.sv, benches/ook_seq_tb.sv, benches/seq.py | the sequencer, its self-checking bench with a reference model and reset test, the seq bench |
+| flow/ | the sequencer through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc), its figures, the gate netlist script, the routed power estimate |
+| benches/ook.spice, ook_cosim.sv, ook_measure.py | the keyed bench with the sequencer in Icarus through d_cosim, its port map, its envelope figures |
+| benches/on_state.spice | the sequencer's on state from pins, for the continuous-wave benches |
+| benches/mod_dc.spice, model_mod.spice, seq_power.spice, seq_power.py | the modulator's block runs, the sequencer's power bench |
 | benches/datasheet.py | the datasheet's results section (docs/datasheet.md) from build/signoff/, the limits and signoff/pending (`make datasheet`) |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
 | model/classe.py | the Class-E equations: closed form for any duty, feedback-capacitance (Miller) correction, conduction loss |
@@ -156,12 +196,15 @@ four. `.ci/run` installs what it uses, builds the netlists, the layout and the m
 ## Status
 
 Built: the whole circuit on transistors at every corner with sw, drv_pre, drv_out and bank drawn and extracted,
-the on-time limit and its stuck-carrier bench, the sizing script with its design point, every bench, the crossing
-runs, three planted faults (buf18's gating, the bank's unit MIM, one switch finger's drain open in the layout),
-all caught, the bank's twice (by the trim search on transistors and by the Verilog-A model's own search). The
-Verilog-A model with its parameters from block runs at each corner agrees with the transistors within 0.14 dB
-at every corner; its records (supply sweep, trim sweep at every corner, spectra, loss budget) and the datasheet
-are in docs/. Open (signoff/pending): the switch's extracted drain capacitance against its first estimate, and
-on-off keying (later work of the specification). Missed stretch: overall efficiency at tt
-(40.0 % against 45 %). Design failures, their fixes and the recorded attempts are in docs/design-notes.md; the
-review findings and the run that answers each are in docs/review.md.
+the on-time limit timed by a MOS channel and its stuck-carrier bench and sweep, the sizing script with its design
+point, every bench, three planted faults in circuits and layout (buf18's gating, the bank's unit MIM, one switch
+finger's drain open in the layout) and one in the logic (a reversal that restarts from code 0), the Verilog-A model
+and its records, the datasheet, and on-off keying: the modulator, the sequencer with its self-checking bench, reset
+test, flow, gate netlist and power bench, and the keyed amplifier on transistors at every corner with the RTL in the
+run. Open (signoff/pending): the envelope's step when the gate parks (6-9 % against 1 %, three attempts), the
+model's own trim search (code 7 against 8) and with it the bank fault's model entry, the switch's extracted drain
+capacitance (out of reach, three drawings), and later work (the keyed spectra, mod, buf18 and ls25 drawn, the
+documents restyled, power levels). Missed stretch rows: overall efficiency at tt (39.3 % against 45 %) and output
+power at tt (+0.977 dBm against +1). The amplifier's sign-off takes about 34 minutes on 8 cores, over the 30 aimed
+at. Design failures, their fixes and the recorded attempts are in docs/design-notes.md; the review findings and the
+run that answers each are in docs/review.md.

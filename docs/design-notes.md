@@ -647,3 +647,81 @@ The bench drives the synthesis netlist, with RAMP = 0 for the ramp, and with PD 
 | ss_hot | 0.00359 | 0.0240 | 0.0081 |
 | ff_hot | 0.00639 | 0.0433 | 0.0141 |
 | fs_cold | 0.00359 | 0.0238 | 0.0080 |
+
+## The keyed amplifier (cells/autern_pa.spice, benches/ook.spice, benches/ook_measure.py)
+
+The macro gains the modulator between VPA and VMOD, and the ports VPA, VMOD, SEG15..SEG0, BLEED, PDG and VDDS.
+The board feeds VPA through its bond wire, and VMOD leaves through a 100 fF pad and a bond wire to the choke's
+supply end, where Cmod (47 pF, C0G) decouples it. The continuous-wave benches drive SEG high and BLEED and PDG
+low through 10 kohm (benches/on_state.spice), which is the sequencer's on state. The top carries estimates of
+the VPA and VMOD wiring to and from the modulator (0.15 ohm and 10 fF each), because mod is not drawn yet.
+The figures below are from `signoff run signoff/autern.toml` of 2026-12-23 (20:00 UTC), with the core
+extracted and buf18, ls25 and mod as schematic.
+
+- **The sequencer's PDG cannot park the gate alone.** In power-down the header removes the sequencer's supply,
+  so every output, PDG included, falls to about 0 V and would release the gate (about 1.3 mW of gate rail
+  in power-down). Fix: buf18's PD inverter became a NOR of PD and PDG (M1, M2, M24, M25), so the PD pin
+  parks the gate itself and PDG parks it in the sequencer's hold-off and power-down states (design review K1).
+- **The modulator costs the continuous-wave headline about 0.08 dB.** At tt the output fell from +1.06 to
+  +0.98 dBm, because the modulator (1.5 ohm), the wiring estimates and the two bond wires add about 2.2 ohm in
+  series with the drain supply. Every binding row holds at every corner; the stretch row pout_headline
+  (+1 dBm) now reads +0.977 dBm and is missed by 0.023 dB. Overall efficiency at tt is 39.3 % (40.0 % before).
+- **The model's trim search moved by a code.** The model takes the modulator as a series resistance from a
+  block run (benches/model_mod.spice, 1.81 ohm at tt) plus the top's wiring. Its output power still agrees
+  with the transistors within 0.13 dB at every corner, but its least turn-on voltage at tt is now at code 7
+  (0.15 % against 0.71 % at code 8), where the transistors keep code 8 (0.16 % against 0.50 % at code 7).
+  Scratch runs of the model deck at code 8 showed the cause: the VMOD bond wire and Cmod alone take the
+  model's turn-on voltage from 0.40 to 0.71 %, and 2 pF of modulator capacitance on VMOD changes nothing.
+  Before the modulator the model's search was already a near tie (0.27 % at code 8, 0.29 % at code 7). Not
+  fixed: model_trim_code and the bank fault's model entry stand in signoff/pending.
+- **The pd bench with the sequencer behind its header.** With PD high, the carrier and CLK running and the
+  gate netlist of ook_seq on the kit's standard cells, the power-down current is 98 / 91 / 119 / 79 nA (tt /
+  ss_hot / ff_hot / fs_cold) against 16 nA at ff_hot before, most of it from VDDL (74 nA at ff_hot in a
+  first run). The row's limit is 200 nA at ff_hot. The bench now takes about 5 minutes a corner.
+- **The keyed bench runs the RTL in ngspice.** Icarus runs rtl/ook_seq.sv with the kit's functional model of
+  the clock gate (benches/ook_cosim.sv maps the ports onto one input and one output vector, most significant
+  bit first). The input bridges have equal thresholds at VDDL/2, and the outputs have 100 ps edges into
+  2 kohm. CLK runs at 64 MHz with 200 ps edges and RAMP = 0. The run is 1.345 us at a 20 ps largest step and
+  takes 9 to 10 minutes a corner with the other sign-off benches beside it (5.5 minutes on an idle machine).
+
+The keyed bench's figures at the four corners are in the following table.
+
+| figure | tt | ss_hot | ff_hot | fs_cold | limit |
+|---|---|---|---|---|---|
+| output power on the plateau (dBm) | 0.98 | -1.11 | 2.16 | 0.27 | ≥ -3, ≥ 0 at tt |
+| drain peak over the run (V) | 2.93 | 2.29 | 3.45 | 2.75 | ≤ 5.0 |
+| envelope rise, 10-90 % (ns) | 144 | 159 | 142 | 166 | |
+| envelope fall, 90-10 % (ns) | 178 | 200 | 174 | 195 | |
+| largest step between cycles in a ramp (% of plateau) | 4.4 | 4.2 | 3.9 | 5.1 | |
+| largest step at the reversal (% of plateau) | 3.3 | 2.8 | 3.6 | 3.4 | |
+| envelope at the reversal's dip (% of plateau) | 53 | 49 | 55 | 47 | |
+| envelope when the gate parks (% of plateau) | 6.9 | 8.6 | 6.2 | 8.0 | ≤ 1 (unmet) |
+| VMOD when the gate is released (uV) | 5.9 | 3.4 | 17 | 7.6 | ≤ 5000 |
+| modulator drop on the plateau (% of VPA) | 0.42 | 0.67 | 0.36 | 0.75 | ≤ 1.5 at tt |
+| output in an off bit (dBc) | -67.9 | -69.0 | -68.5 | -66.9 | |
+| VPA's current in an off bit (uA) | 0.00 | 0.00 | 0.14 | 0.00 | ≤ 20 at ff_hot |
+
+- **Parking the gate steps the envelope by 6-9 % of the plateau (design review K4, unmet).** Cause: with VMOD
+  at 0 V the running gate still drives the drain through the switch's C_gd (about 54 fF against about 450 fF
+  of shunt capacitance), so the drain swings about ±0.15 V at the carrier and the output holds 7.2 % of the
+  plateau's amplitude (pa deck at tt with the drain supply at 0 V). That floor does not depend on VMOD, so
+  no supply ramp or Cmod can take the envelope below it before the park, and the release steps it up by the
+  same amount. Three attempts, each a scratch run at tt on the extracted core:
+  1. As built: 6.9 % on the ook bench, 7.2 % on the pa deck at 0 V.
+  2. A neutralising capacitor from drv_out's input (YB, the gate's complement) to the drain: 4.6 / 3.1 / 1.8 /
+     0.44 / 0.68 % at 30 / 50 / 70 / 100 / 130 fF with the drain supply at 0 V. At 100 fF and 0.8 V the drain
+     couples back into YB: duty 58.7 % (row 45-55 %), turn-on voltage 9.7 %, output +0.79 dBm, overall
+     efficiency 36.1 %, before any retrim.
+  3. A neutralising inverter on VDDG (5/8 um, L = 0.5 um) driven by the gate into 100 fF to the drain: 2.5 %
+     at 0 V, and at 0.8 V the gate rail rises by 0.31 mW (1.59 mW), overall efficiency 35.9 % at tt, which
+     would take ss_hot (33.0 % now) under the 30 % row.
+  The row stays unmet in signoff/pending. A remedy that costs no efficiency would act on the gate drive's
+  amplitude near the ends of the ramp, which the architecture's gate drive does not provide.
+- **At the crossing ss, -40 C with a 0.9 V drain and a 1.62 V logic supply (design review K5)** the modulator
+  has 31.5 ohm fully on (mod_dc). The pa bench there gives +1.24 dBm, 66.2 % drain and 42.3 % overall
+  efficiency and 2.7 % turn-on voltage (`signoff sim signoff/autern.toml pa --corner ss_hot --at temp=-40
+  --at vdd=0.9`), so every binding row holds. The keyed bench was not run at that crossing.
+- **The stuck-length sweep predates the modulator.** docs/stuck-sweep.md was made on the macro before the
+  modulator and the VMOD path were added. The stuck bench through the modulator gives 3.92 / 3.04 / 4.47 /
+  3.69 V at the four corners and 4.57 V at ff, -40 C (stuck_vds_peak_ff_cold), all at the sweep's worst
+  length of 1.85 ns or the bench's other lengths.

@@ -61,3 +61,20 @@ voltage and drain efficiency indicative only); `signoff sim` of each bench at ea
 | L2 (duty) | duty 45.4 % at ss, -40 C, 10 of 30 samples under 45 % | duty at ss_hot with temp = -40, 30 samples; duty at every corner, ff at -40 C, sf at both ends (by hand) | 49.7 % nominal, 46.7-50.9 % over 30 samples; tt 51.6 % (49.8-52.2 %), ss_hot 50.1, ff_hot 53.5, fs_cold 51.2, ff, -40 C 52.0, sf 51.8-54.1 % | sf at 85 C with the high supplies 54.1 % (0.1 over the ±4 points); no project row for the crossing yet |
 | L4 | a carrier stuck high with PD low overvolts the drain (10.9 V) | stuck bench at every corner: IN high 2, 5 and 20 ns, then released, resumed, or PD asserted; rows stuck_vds_peak (≤ 5.0 V) and stuck_pulses (= 1) | drain peak 3.91 / 3.03 / 4.48 / 3.66 V (tt / ss_hot / ff_hot / fs_cold), 3.63 V at ss, -40 C, 4.80 V at ff, -40 C; one gate pulse per stuck period everywhere | stuck lengths up to the bound swept by hand only (4.89 V at 2.4 ns, ff, -40 C); the off bank bits' bottom plate reaches 5.04 V at ff_hot and 5.33 V at ff, -40 C (P4, the bank) |
 | P2 | a timer on IN breaks ipd; a re-arming timer makes a boost converter | pd at ff_hot with the limit in; stuck_pulses at every corner | ipd 11.9 nA at ff_hot; the limit holds A low for the whole stuck period (one pulse); it moves duty by under 0.02 points | no |
+
+## Review of the extracted amplifier and of the on-off keying plan (findings E1-E4, K1-K5)
+
+Results are from `signoff run signoff/autern.toml` of 2026-12-23 (20:00 UTC; core extracted, buf18, ls25 and mod
+schematic) unless another run is named.
+
+| # | finding | severity | test or run | result | open |
+|---|---|---|---|---|---|
+| E1 | a carrier stuck high just under the limit's trip put 5.05 V on the drain at ff, -40 C | serious | `make sweep-stuck` (1.25-5.25 ns in 0.1 ns steps, six corners, docs/stuck-sweep.md); the stuck bench's copy at the worst length (1.85 ns); row stuck_vds_peak_ff_cold | the limit trips after 1.65 ns at ff, -40 C; sweep worst 4.675 V there (before the modulator); sign-off run 4.57 V at ff, -40 C and 3.04-4.47 V at the corners | no |
+| E2 | the limit's poly resistor loses its temperature coefficient in ngspice | moderate | the timer is a MOS channel (M22, pfet_01v8_hvt 0.42/2.8 um), whose temperature behaviour the models carry | trip 1.65 ns at ff, -40 C and 1.79 ns at ff, 85 C | no |
+| E3 | the documents do not follow the specification's own rules | moderate | reading the tree | the new files carry the ruled banner; the restyle of the older files, doc/ and doc/design_review.rst are not done | yes |
+| E4 | sw_cdrain stays open after three drawings | minor | the core sign-off; the row carries its three attempts as out_of_reach | 92.4-98.6 fF against 85 fF | yes, out of reach |
+| K1 | the sequencer's supply breaks the power-down row | serious | pd bench with the gate netlist of ook_seq behind the modulator's header, CLK and carrier running; seq_power bench | ipd 119 nA at ff_hot (≤ 200); on-state logic power 0.0036-0.0064 mW (≤ 0.03), 0.0276 mW at ff, 100 C by OpenSTA on the routed design (`make flow-power`); buf18 parks the gate from PD itself (NOR of PD and PDG) | no |
+| K2 | the split final stage saves nothing | serious | the design notes' attempts; pa bench | overall efficiency 39.3 % at tt (stretch 45 %) | stretch missed |
+| K3 | the keyed bench could not fit CI's 30 minutes | serious | ook at 20 ps, the logic fault on the seq bench | ook 9-10 minutes a corner in the sign-off run; the amplifier's sign-off took 34 minutes in all | yes: CI over 30 minutes |
+| K4 | with 220 pF the envelope steps at the park | serious | ook bench: park_pct, rise and fall; mod_dc at every code and corner | Cmod 47 pF, VMOD at the release 3-17 uV, rise 142-166 ns, fall 174-200 ns; the park still steps by 6.2-8.6 % because the running gate drives the output through C_gd at VMOD = 0 V (three attempts, design notes) | yes, out of reach |
+| K5 | the modulator runs out of overdrive at 0.9 V drain and 1.62 V logic | moderate | mod_dc and pa at ss, -40 C, 0.9 V drain | 31.5 ohm fully on; pa +1.24 dBm, 42.3 % overall, turn-on 2.7 %; the keyed bench not run there | keyed run at the crossing |
