@@ -55,7 +55,7 @@ Every figure below is from transistors in ngspice with the **core drawn and extr
 bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18, ls25 and mod stay
 schematic (signoff labels such a mixed run "schematic"). The two model rows compare the Verilog-A model, with its
 parameters from block runs on the same cells, with them. From `signoff run signoff/autern.toml` on 2026-12-23
-(20:00 UTC, a working tree of this commit's circuits), committed trim code 8 at every corner, Ls 111 nH, the drain
+(the clean-clone CI run finished at 21:03 UTC; a work-tree run at 20:00 UTC gave the same figures), committed trim code 8 at every corner, Ls 111 nH, the drain
 supply through the modulator fully on. The corners: tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot
 (0.7/2.3/1.62 V, 85 C, passives high), ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p;
 0.7/2.7/1.62 V, -40 C, passives low). Margin: the worst corner's distance to the limit.
