@@ -157,18 +157,7 @@ def measure(wave, sc):
 
 
 def main(argv=None, env=None):
-    argv = sys.argv if argv is None else argv
-    env = os.environ if env is None else env
-    try:
-        d = pa_measure.run_dir(argv, env)
-        figs = measure(read_wave(os.path.join(d, "ook_wave.txt")),
-                       read_scalars(os.path.join(d, "ook_scalars.txt")))
-    except MeasureError as e:
-        print(f"ook_measure.py: error: {e}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return pa_measure.post("ook_measure.py", "ook", read_wave, read_scalars, measure, argv, env)
 
 
 if __name__ == "__main__":

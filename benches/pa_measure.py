@@ -212,19 +212,25 @@ def run_dir(argv, env):
     return d
 
 
-def main(argv=None, env=None):
+def post(script, stem, read_wave, read_scalars, measure, argv=None, env=None):
+    """A post script's run: STEM_wave.txt and STEM_scalars.txt of the run folder measured and printed
+    as 'name = number'; 1 with a message on stderr, and no figures, on any MeasureError."""
     argv = sys.argv if argv is None else argv
     env = os.environ if env is None else env
     try:
         d = run_dir(argv, env)
-        figs = measure(read_wave(os.path.join(d, "pa_wave.txt")),
-                       read_scalars(os.path.join(d, "pa_scalars.txt")))
+        figs = measure(read_wave(os.path.join(d, f"{stem}_wave.txt")),
+                       read_scalars(os.path.join(d, f"{stem}_scalars.txt")))
     except MeasureError as e:
-        print(f"pa_measure.py: error: {e}", file=sys.stderr)
+        print(f"{script}: error: {e}", file=sys.stderr)
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def main(argv=None, env=None):
+    return post("pa_measure.py", "pa", read_wave, read_scalars, measure, argv, env)
 
 
 if __name__ == "__main__":
