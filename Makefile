@@ -13,8 +13,9 @@
 #   make layout-plot docs/layout.png: the four drawn cells from their GDS
 #   make datasheet   docs/datasheet.md's results section from a finished sign-off run in build/signoff/
 #   make seq         the sequencer's self-checking bench in Icarus (benches/ook_seq_tb.sv)
-#   make flow        the sequencer through the stock OpenROAD flow (flow/run.sh) -> build/flow/
-#   make flow-power  the routed sequencer's on-state power by Liberty, from a finished flow run
+#   make flow        the sequencer through the stock OpenROAD flow (flow/run.sh) -> build/flow/:
+#                    violations, slack, and the routed design's on-state power by Liberty
+#   make seq-power   the gate netlist's power by state on transistors at every corner (seq_power bench)
 # Records too long for CI, by the model bench at every corner (benches/records.py renders them):
 #   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
 #   make sweep-trim-corners  all 16 codes at every corner, the committed code marked
@@ -32,7 +33,7 @@ export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
 .PHONY: all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
-	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow flow-power
+	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow seq-power
 
 # sequencer
 SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -90,18 +91,8 @@ seq:
 flow:
 	flow/run.sh
 
-# Liberty's figure beside the seq_power bench: the routed netlist in Icarus, its on-state activity,
-# and OpenSTA with the flow's SPEF at four Liberty corners
-FLOW_RESULTS := build/flow/results/sky130hd/ook_seq/base
-flow-power:
-	@test -s $(FLOW_RESULTS)/6_final.spef || { echo "no routed sequencer: make flow first"; exit 1; }
-	@mkdir -p build/flow-power
-	iverilog $(SEQ_IVFLAGS) -o build/flow-power/on_state.vvp $(FLOW_RESULTS)/6_final.v flow/on_state_tb.sv
-	cd build/flow-power && vvp -n on_state.vvp
-	RESULTS=$(FLOW_RESULTS) VCD=build/flow-power/on_state.vcd openroad -no_init -exit flow/power.tcl \
-	    > build/flow-power/power.log
-	@grep -q '^unannotated *0$$' build/flow-power/power.log || { echo "pins without activity"; exit 1; }
-	@grep -E '^(corner|Total)' build/flow-power/power.log
+seq-power: netlists
+	signoff sim signoff/autern.toml seq_power --corner $(ALL_CORNERS) --out build/records/seq-power
 
 # The behavioural model, compiled by OpenVAF; signoff's [spice] osdi loads it into every run.
 model: build/osdi/autern_pa.osdi

@@ -13,12 +13,12 @@
 
 .control
 set num_threads=1
-dc vrg 0 2.7 2m
+dc vrg 0.3 1.5 5m
 let icrit = v(icrit)[0]
 meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"
 save v(xpa.g)
-tran 2p 40n 0 5p
+tran 2p 40n 0 10p
 * mean over 4 whole cycles, the 10th to the 13th rising crossing of the threshold
 meas tran tr1 when v(xpa.g)=$vthv rise=10
 meas tran tr5 when v(xpa.g)=$vthv rise=14

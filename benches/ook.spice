@@ -8,18 +8,18 @@
 
 * ------------------------------------------------------------------ timeline (s)
 .param tclk   = 15.625n
-.param t_car  = 2n
+.param t_car  = 120n
 .param t_rel  = 10n
 .param t_pd   = 2
 .param t_d1   = 100n
-.param t_df1  = 530n
+.param t_df1  = 500n
 .param t_dr   = 't_df1 + 8*tclk'
-.param t_df2  = 880n
+.param t_df2  = 780n
 .param t_pla  = 470n
 .param t_plb  = 't_df1'
-.param t_offa = 1300n
-.param t_offb = 1340n
-.param t_stop = 1345n
+.param t_offa = 1195n
+.param t_offb = 1215n
+.param t_stop = 1220n
 
 .include sources.spice
 

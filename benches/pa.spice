@@ -28,7 +28,7 @@ Bbp BPOFF 0 V = {wb0}*v(xpa.xbank.bp0) + {wb1}*v(xpa.xbank.bp1) + {wb2}*v(xpa.xb
 
 .control
 set num_threads=1
-dc vrg 0 2.7 2m
+dc vrg 0.3 1.5 5m
 let icrit = v(icrit)[0]
 meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"

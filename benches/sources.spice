@@ -17,8 +17,10 @@ Xb  DRAIN OUT VMOD board
 * ---- replica of the switch: its threshold at this corner by a constant-current criterion,
 * I_D = 100 nA * W/L at V_DS = 0.1 V. W/L is the sw cell's own: build/netlist/sw_size.spice is
 * written by `make netlists` from the sw netlist, so the size is set in one place (the schematic).
-* A deck runs `dc vrg 0 2.7 2m`, then `let icrit = v(icrit)[0]` and
-* `meas dc vth find v(rg) when i(vrd)=-$&icrit` (braces are not evaluated in .control).
+* A deck runs `dc vrg 0.3 1.5 5m`, then `let icrit = v(icrit)[0]` and
+* `meas dc vth find v(rg) when i(vrd)=-$&icrit` (braces are not evaluated in .control). The sweep
+* solves the whole macro at every point, so it spans only 0.3-1.5 V about the thresholds (0.66-0.99 V over
+* the corners); a threshold outside it fails the measure and voids the run.
 .include ../build/netlist/sw_size.spice
 Xrep RD RG 0 sw
 Vrd  RD 0 0.1

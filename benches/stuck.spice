@@ -110,7 +110,7 @@ Vwpd WPD 0 PWL(0 0 {t_s-200p} 0 {t_s-190p} 1)
 set num_threads=1
 save d185 d2 d5 d20 dpd bpx185 bpx2 bpx5 bpx20 bpxpd h5 h20 hpd w5 w20 wpd x5.xpa.g x20.xpa.g xpd.xpa.g
 * braces are not evaluated here: 75 ns = t_s (33 ns) + 20 ns + 22 ns
-tran 2p 75n 0 5p
+tran 2p 75n 0 10p
 meas tran vpk185 max v(d185)
 meas tran vpk2  max v(d2)
 meas tran vpk5  max v(d5)

@@ -12,6 +12,11 @@ DESIGN = "sky130hd/ook_seq/base"
 CORNERS = ("slow", "fast")
 FAST_NOTE = "fast Liberty at 1.95 V, 0.03 V under the logic range's 1.98 V"
 
+# Liberty corners of the power report: the figure's name and the corner's voltage
+POWER_CORNERS = {"tt": ("tt", 1.80), "ss_100C_1v60": ("ss_hot", 1.60),
+                 "ff_n40C_1v95": ("ff_cold", 1.95), "ff_100C_1v95": ("ff_hot", 1.95)}
+VDDL_MAX = 1.98
+
 
 class FlowError(Exception):
     pass
@@ -70,6 +75,39 @@ def worst_slack(path, corner):
     return min(slacks)
 
 
+def on_state_power(path):
+    """Total power of each Liberty corner in OpenSTA's report_power output, in mW."""
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise FlowError(f"{path}: {err}") from None
+    m = re.search(r"^unannotated\s+(\d+)\s*$", text, re.M)
+    if not m:
+        raise FlowError(f"{path}: no activity annotation")
+    if int(m.group(1)):
+        raise FlowError(f"{path}: {m.group(1)} pins without activity from the on-state run")
+    totals, corner = {}, None
+    for line in text.splitlines():
+        if line.startswith("corner "):
+            corner = line.split()[1]
+        elif line.startswith("Total"):
+            fields = line.split()
+            if corner is None or corner in totals:
+                raise FlowError(f"{path}: a Total line without its own corner")
+            try:
+                totals[corner] = float(fields[4]) * 1e3
+            except (IndexError, ValueError):
+                raise FlowError(f"{path}: unread Total line {line.strip()!r}") from None
+            if not totals[corner] > 0:
+                raise FlowError(f"{path}: corner {corner} draws no power")
+    if set(totals) != set(POWER_CORNERS):
+        raise FlowError(f"{path}: corners {sorted(totals)}, not {sorted(POWER_CORNERS)}")
+    result = {f"p_on_{POWER_CORNERS[c][0]}_mw": p for c, p in totals.items()}
+    top = max(v for _, v in POWER_CORNERS.values())
+    result["p_on_mw"] = max(totals.values()) * (VDDL_MAX / top) ** 2
+    return result
+
+
 def figures(work):
     work = Path(work)
     logs, reports = work / "logs" / DESIGN, work / "reports" / DESIGN
@@ -80,6 +118,7 @@ def figures(work):
     for check in ("setup", "hold"):
         for corner in CORNERS:
             result[f"{check}_slack_{corner}_ns"] = worst_slack(reports / f"6_finish_{check}_{corner}.rpt", corner)
+    result.update(on_state_power(work / "power.log"))
     return result
 
 
@@ -99,6 +138,12 @@ def main():
     print(f"note: {FAST_NOTE}")
     print(f"setup_slack_fast_ns = {values['setup_slack_fast_ns']:.4f}")
     print(f"hold_slack_fast_ns = {values['hold_slack_fast_ns']:.4f}")
+    for name, _ in POWER_CORNERS.values():
+        print(f"p_on_{name}_mw = {values[f'p_on_{name}_mw']:.5f}")
+    # Dynamic power goes with the square of the supply: the highest corner is scaled from the fast
+    # Liberty's 1.95 V to the logic range's top.
+    print("note: p_on_mw is the highest corner scaled by (1.98 / 1.95)^2")
+    print(f"p_on_mw = {values['p_on_mw']:.5f}")
 
 
 if __name__ == "__main__":
