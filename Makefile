@@ -21,6 +21,7 @@
 #   make sweep-trim-corners  all 16 codes at every corner, the committed code marked
 #   make spectra             the output's 2nd to 5th harmonics, model and transistors
 #   make loss-budget         where the drain supply's power goes, at tt and the worst corner
+#   make feedthrough         the gate's feedthrough at a drain supply near 0 V, on transistors
 
 CELLS   := buf18 ls25 drv_pre drv_out sw bank mod
 NETDIR  := build/netlist
@@ -32,7 +33,7 @@ export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
-.PHONY: all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
+.PHONY: feedthrough all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
 	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow seq-power
 
 # sequencer
@@ -162,6 +163,13 @@ spectra: netlists layout model
 loss-budget: netlists layout model
 	$(call record,loss)
 	$(PYTHON) benches/records.py loss $(RECORDS)/loss
+
+feedthrough: netlists layout model
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) --out $(RECORDS)/feedthrough \
+	    > $(RECORDS)/feedthrough.log
+	$(PYTHON) benches/feedthrough.py --render $(RECORDS)/feedthrough.log docs/feedthrough.md \
+	    --runs "signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) of $$(date -u +%Y-%m-%d)"
 
 CORE   := sw drv_out drv_pre bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
