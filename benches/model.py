@@ -4,8 +4,8 @@
 Run by signoff as a command bench at each corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR):
   1. block runs at the corner, each a one-thread ngspice process in its own folder: the switch
      (benches/model_sw.spice), the drive into the switch's gate (model_drive.spice), the bank at
-     every code (model_bank.spice) and the modulator fully on (model_mod.spice), on the cells of $SIGNOFF_NETLIST (the drawn ones extracted);
-     beside them, the transistor pa deck (benches/pa.spice) at the committed code;
+     every code and its harmonics (model_bank.spice) and the modulator fully on (model_mod.spice),
+     on the cells of $SIGNOFF_NETLIST (the drawn ones extracted); beside them, the transistor pa deck (benches/pa.spice) at the committed code;
   2. the model's parameters from the block runs (model/params.py);
   3. the model on the board (benches/model_pa.spice) at the committed code, measured by the pa bench's
      own post script over the same window, and at all 16 codes for the model's own trim search.
@@ -129,7 +129,7 @@ def model_params_text(p, code, vdd=None, vddg=None, t_car=8e-9, window=(50e-9, 6
         # the run goes one period past the window, so the window's last gate edges are whole
         f".param t_stop = {t_end + period:.6g} t_start = {t_start:.6g} t_end = {t_end:.6g}",
         ".model sw_model autern_switch " + " ".join(f"{k}={sw[k]:.6g}" for k in SWITCH_CARD),
-        f".model bank_model autern_bank cb={bk['cb']:.6g} rb={bk['rb']:.6g}",
+        f".model bank_model autern_bank cb={bk['cb']:.6g} rb={bk['rb']:.6g} cx={bk['cx']:.6g} rx={bk['rx']:.6g}",
         f".model drive_model autern_drive f0={F0:.6g} eg={e_gate:.6g} el={dr['e_logic']:.6g}"
         f" vg_nom={vddg:.6g} vl_nom={p['vddl']:.6g}",
     ]
@@ -239,8 +239,11 @@ def main():
     print(f"drive_fall_ps = {dr['t_fall'] * 1e12:.4g}")
     print(f"drive_e_gate_pj = {dr['e_gate'] * 1e12:.4g}")
     print(f"drive_e_logic_pj = {dr['e_logic'] * 1e12:.4g}")
-    print(f"bank_c_code_ff = {bk['cb'] * 1e15:.4g}")
-    print(f"bank_r_code_ohm = {bk['rb']:.4g}")
+    print(f"bank_c_code_ff = {bk['c_f0'] * 1e15:.4g}")
+    print(f"bank_r_code_ohm = {bk['r_f0']:.4g}")
+    print(f"bank_rb_code_ohm = {bk['rb']:.4g}")
+    print(f"bank_cx_code_ff = {bk['cx'] * 1e15:.4g}")
+    print(f"bank_rx_code_kohm = {bk['rx'] * 1e-3:.4g}")
     print(f"mod_r_ohm = {p['r_mod']:.4g}")
 
 

@@ -1,9 +1,9 @@
 * AUTERN model bench, block run of the trim bank: the bank cell alone (extracted where drawn), its
 * drain biased at the corner's drain supply (the drain's mean) by the source that measures it, its
-* TRIM pins through 10 kohm from VDDL or VSS and VDDL through the package as in every bench. One AC
-* point at 400 MHz at each of the 16 codes gives the bank's admittance Y = G + jB at that code; run by
-* benches/model.py, which includes the corner's header and cells and reads bank_ac.txt
-* (model/params.py: the series-equivalent capacitance and resistance at each code).
+* TRIM pins through 10 kohm from VDDL or VSS and VDDL through the package as in every bench. AC at
+* 400 MHz and its harmonics up to the fifth, at each of the 16 codes, gives the bank's admittance
+* Y = G + jB there; run by benches/model.py, which includes the corner's header and cells and reads
+* bank_ac.txt (model/params.py: the bank's two R-C branches at each code).
 .include board.spice
 
 Vd    D DS dc 0 ac 0
@@ -23,7 +23,7 @@ Xbank D TRIM3 TRIM2 TRIM1 TRIM0 0 VDDL bank
 
 .control
 set num_threads=1
-echo "code g_s b_s" > bank_ac.txt
+echo "code f_hz g_s b_s" > bank_ac.txt
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
   let b0 = c - 2*floor(c/2)
@@ -38,11 +38,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt2 dc = $&v2
   let v3 = vl*b3
   alter vt3 dc = $&v3
-  ac lin 1 400meg 400meg
+  * the off plates' loss moves with frequency: a series R-C at 400 MHz alone puts it all in series
+  ac lin 5 400meg 2g
   let y = -i(vd)
-  let gs = real(y)
-  let bs = imag(y)
-  echo "$code $&gs $&bs" >> bank_ac.txt
+  let fr = real(frequency)
+  let k = 0
+  while k < length(fr)
+    let fk = fr[k]
+    let gk = real(y[k])
+    let bk = imag(y[k])
+    echo "$code $&fk $&gk $&bk" >> bank_ac.txt
+    let k = k + 1
+  end
 end
 .endc
 .end

@@ -159,10 +159,10 @@ def loss_budget(folder, p, code, gate):
     res["choke"] = mw * mean(tw, (w["v_vdd"] - w["d"]) ** 2) / coil_rp(coils["lch"], cp, q, f0)
     res["ls"] = mw * mean(tw, (w["d"] - w["ns"]) ** 2) / coil_rp(coils["ls"], cp, q, f0)
     res["lm"] = mw * mean(tw, (w["m"] - w["out"]) ** 2) / coil_rp(coils["lm"], cp, q, f0)
-    # the bank's series resistance, by harmonic: i_k = v_k / (rb + 1/(j k w cb))
+    # the bank's two branches, by harmonic: i_k = v_k Y(k w)
     c_d = fourier(tw, w["d"], f0, 20)
-    res["bank_r"] = mw * sum(abs(c_d[k]) ** 2 / 2 * (1.0 / (bank["rb"] + 1.0 / (2j * math.pi * k * f0 * bank["cb"]))).real
-                             for k in range(1, 21))
+    res["bank_r"] = mw * sum(abs(c_d[k]) ** 2 / 2 * P.branch_admittance(
+        2 * math.pi * k * f0, bank["rb"], bank["cb"], bank["rx"], bank["cx"]).real for k in range(1, 21))
     res["sum"] = sum(res[k] for k in LOSS_PARTS)
     res["residual"] = res["drain_supply"] + res["gate_input"] - res["sum"]
     res["gate_rail"] = mw * mean(tw, w["v_vddg"] * w["i_vddg"])

@@ -120,15 +120,19 @@ module autern_switch(d, g, s);
 endmodule
 
 // ------------------------------------------------------------------------------------------------
-// The trim bank at one code: its capacitance at the drain in series with the resistance of its on
-// bits' switches, both as the bank's block run gives them at 400 MHz for that code.
+// The trim bank at one code: two series R-C branches fitted to the bank's block run at 400 MHz and
+// its harmonics for that code. The main branch is the capacitance behind the on bits' switches; the
+// loss branch holds the off bits' plates, whose loss lies behind their bias parts, not in series with
+// the whole bank.
 // ------------------------------------------------------------------------------------------------
 module autern_bank(d, s);
     inout d, s;
-    electrical d, s, x;
+    electrical d, s, x, y;
 
-    parameter real cb = 300e-15 from (0:inf);    // F, series-equivalent capacitance at this code
-    parameter real rb = 10.0 from [0:inf);       // ohm, series-equivalent resistance at this code
+    parameter real cb = 300e-15 from (0:inf);    // F, main branch
+    parameter real rb = 10.0 from [0:inf);       // ohm, main branch
+    parameter real cx = 0.0 from [0:inf);        // F, loss branch
+    parameter real rx = 50e3 from (0:inf);       // ohm, loss branch
 
     analog begin
         if (rb > 0)
@@ -136,6 +140,8 @@ module autern_bank(d, s);
         else
             V(d, x) <+ 0.0;
         I(x, s) <+ ddt(cb * V(x, s));
+        I(d, y) <+ V(d, y) / rx;
+        I(y, s) <+ ddt(cx * V(y, s));
     end
 endmodule
 

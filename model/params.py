@@ -21,7 +21,7 @@ The equations fitted are the model's own (model/autern_pa.va):
             Capacitance in Class-E Power Amplifiers", section II.B (printed with their weight)
   q_ch      cch sch ln(1 + e^((V_GS - vch)/sch)): the charge the drain gives the forming channel as
             the gate rises with the drain at 0 V, beyond C_gd's own
-  bank      a series R-C at 400 MHz at each code
+  bank      two series R-C branches at each code, fitted to its admittance at 400 MHz and its harmonics
 """
 import glob
 import math
@@ -352,18 +352,76 @@ def series_rc(g, b, f):
     return g / mag2, mag2 / (w * b)
 
 
-def bank_params(folder, f):
-    """Series-equivalent capacitance and resistance at each of the 16 codes."""
+def branch_admittance(w, rb, cb, rx, cx):
+    """The bank's two branches at angular frequency w: rb in series with cb, rx in series with cx."""
+    w = np.asarray(w, float)
+    y = 1.0 / (rb + 1.0 / (1j * w * cb))
+    if cx > 0:
+        y = y + 1.0 / (rx + 1.0 / (1j * w * cx))
+    return y
+
+
+def fit_bank_branches(f, g, b):
+    """rb, cb, rx, cx of the bank's two branches, fitted to its admittance g + jb at the frequencies f.
+
+    The main branch is the capacitance behind the on bits' switches; the loss branch holds the off
+    bits' plates, whose conductance rises with frequency and levels off, so it is kept at or above
+    10 kohm, apart from the switches. Each point's conductance and susceptance count by their own size."""
+    f, g, b = (np.asarray(a, float) for a in (f, g, b))
+    if f.size < 3:
+        raise ParamError("bank fit: fewer than 3 frequencies")
+    for gk, bk, fk in zip(g, b, f):
+        series_rc(gk, bk, fk)
+    if np.any(g <= 0):
+        raise ParamError("bank fit: a conductance is not positive")
+    w = 2 * math.pi * f
+    c_f0 = series_rc(g[0], b[0], f[0])[1]
+    r_hi = series_rc(g[-1], b[-1], f[-1])[0]
+
+    def unpack(p):
+        return math.exp(p[0]), p[1] * c_f0, math.exp(p[2]), p[3] * c_f0
+
+    def resid(p):
+        y = branch_admittance(w, *unpack(p))
+        return np.concatenate([(y.real - g) / g, (y.imag - b) / b])
+
+    lo = [math.log(1e-3), 0.0, math.log(1e4), 0.0]
+    hi = [math.log(1e3), 2.0, math.log(1e8), 1.0]
+    best = None
+    for rx0 in (1e4, 1e5, 1e6):
+        for share in (0.02, 0.1):
+            p0 = [math.log(min(max(r_hi, 2e-3), 5e2)), 1.0 - share, math.log(rx0), share]
+            sol = scipy.optimize.least_squares(resid, p0, bounds=(lo, hi))
+            if best is None or sol.cost < best.cost:
+                best = sol
+    rb, cb, rx, cx = unpack(best.x)
+    err_g = float(np.max(np.abs(best.fun[:f.size])))
+    err_b = float(np.max(np.abs(best.fun[f.size:])))
+    if err_b > 0.01 or err_g > 0.05:
+        raise ParamError(f"bank fit: worst point {100 * err_g:.1f} % off in conductance (limit 5 %), "
+                         f"{100 * err_b:.2f} % in susceptance (limit 1 %)")
+    return {"rb": rb, "cb": cb, "rx": rx, "cx": cx, "fit_err_g": err_g}
+
+
+def bank_params(folder, f0):
+    """The bank's two branches at each of the 16 codes, from its admittance at f0 and its harmonics, and
+    the series-equivalent capacitance and resistance at f0 (c_f0, r_f0)."""
     path = os.path.join(folder, "bank_ac.txt")
-    col = read_columns(path, ["code", "g_s", "b_s"])
-    codes = [int(round(c)) for c in col["code"]]
-    if codes != list(range(16)):
-        raise ParamError(f"{path}: codes are {codes}, not 0..15")
+    col = read_columns(path, ["code", "f_hz", "g_s", "b_s"])
     out = {}
     for k in range(16):
-        r, c = series_rc(col["g_s"][k], col["b_s"][k], f)
-        out[k] = {"rb": r, "cb": c}
-    steps = [out[k + 1]["cb"] - out[k]["cb"] for k in range(15)]
+        sel = np.round(col["code"]) == k
+        harm = col["f_hz"][sel] / f0
+        if harm.size < 3 or np.any(np.abs(harm - np.arange(1, harm.size + 1)) > 1e-6):
+            raise ParamError(f"{path}: code {k} has frequencies {list(col['f_hz'][sel])}, "
+                             f"not the carrier and its harmonics from the first on")
+        fit = fit_bank_branches(col["f_hz"][sel], col["g_s"][sel], col["b_s"][sel])
+        r0, c0 = series_rc(col["g_s"][sel][0], col["b_s"][sel][0], f0)
+        out[k] = {**fit, "r_f0": r0, "c_f0": c0}
+    extra = sorted(set(int(round(c)) for c in col["code"]) - set(range(16)))
+    if extra:
+        raise ParamError(f"{path}: codes {extra} outside 0..15")
+    steps = [out[k + 1]["c_f0"] - out[k]["c_f0"] for k in range(15)]
     if min(steps) <= 0:
         raise ParamError(f"bank: capacitance not monotonic in the code (least step {min(steps):.3g} F)")
     return out

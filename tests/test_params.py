@@ -1,7 +1,7 @@
 """Tests of model/params.py, the model bench's parameter extraction, on synthetic block-run data with
 known answers: a resistor's I-V gives its R_on, a charge ramp gives its capacitance, the bank's
-admittance gives its series R and C, a straight-edged gate gives its duty, edges and energy; a factor
-of 2 and a swapped sign are caught; a missing or garbled file fails."""
+admittance over the harmonics gives its two R-C branches, a straight-edged gate gives its duty, edges
+and energy; a factor of 2 and a swapped sign are caught; a missing or garbled file fails."""
 import math
 import os
 import sys
@@ -139,23 +139,75 @@ def test_series_rc_catches_a_swapped_sign():
         P.series_rc(1.7e-5, -7.7e-4, 400e6)
 
 
+def two_branches(f, rb=10.8, cb=302.5 * fF, rx=57e3, cx=9.2 * fF):
+    """A bank's admittance at the frequencies f: rb with cb, beside rx with cx."""
+    w = 2 * math.pi * np.asarray(f, float)
+    return 1 / (rb + 1 / (1j * w * cb)) + 1 / (rx + 1 / (1j * w * cx))
+
+
+HARMONICS = 400e6 * np.arange(1, 6)
+
+
+def test_bank_branches_are_given_back():
+    y = two_branches(HARMONICS)
+    fit = P.fit_bank_branches(HARMONICS, y.real, y.imag)
+    assert fit["cb"] == pytest.approx(302.5 * fF, rel=0.01)
+    assert fit["rb"] == pytest.approx(10.8, rel=0.05)
+    assert fit["cx"] == pytest.approx(9.2 * fF, rel=0.05)
+    assert fit["rx"] == pytest.approx(57e3, rel=0.1)
+
+
+def test_bank_without_loss_branch_keeps_it_small():
+    w = 2 * math.pi * HARMONICS
+    y = 1 / (11.4 + 1 / (1j * w * 413 * fF))
+    fit = P.fit_bank_branches(HARMONICS, y.real, y.imag)
+    assert fit["cx"] < 0.01 * fit["cb"]
+    assert fit["rb"] == pytest.approx(11.4, rel=0.05)
+
+
+def test_bank_series_equivalent_is_not_the_main_branch():
+    # at 400 MHz the off plates' loss reads as about 29 ohm in series, the switches' 10.8 ohm
+    y = two_branches(HARMONICS)
+    r_f0, _ = P.series_rc(y.real[0], y.imag[0], 400e6)
+    assert r_f0 > 2 * 10.8
+
+
+def test_bank_fit_catches_a_swapped_sign():
+    y = two_branches(HARMONICS)
+    with pytest.raises(P.ParamError, match="swapped sign"):
+        P.fit_bank_branches(HARMONICS, y.real, -y.imag)
+
+
+def test_bank_fit_fails_on_a_loss_that_falls_with_frequency():
+    y = two_branches(HARMONICS)
+    g = y.real[0] * (HARMONICS[0] / HARMONICS) ** 2
+    with pytest.raises(P.ParamError, match="bank fit"):
+        P.fit_bank_branches(HARMONICS, g, y.imag)
+
+
+def bank_file(path, cb_of_code, freqs=HARMONICS):
+    rows = [(k, f, y.real, y.imag) for k in range(16) for f, y in zip(freqs, two_branches(freqs, cb=cb_of_code(k)))]
+    write_table(path / "bank_ac.txt", ["code", "f_hz", "g_s", "b_s"], list(zip(*rows)))
+
+
 def test_bank_file_of_16_codes(tmp_path):
-    f, codes = 400e6, np.arange(16)
-    c = (182 + 15.5 * codes) * fF
-    y = 1 / (20.0 + 1 / (2j * math.pi * f * c))
-    write_table(tmp_path / "bank_ac.txt", ["code", "g_s", "b_s"], [codes, y.real, y.imag])
-    bank = P.bank_params(tmp_path, f)
-    assert bank[8]["cb"] == pytest.approx(c[8], rel=1e-6)
-    assert bank[8]["rb"] == pytest.approx(20.0, rel=1e-6)
+    bank_file(tmp_path, lambda k: (176 + 15.5 * k) * fF)
+    bank = P.bank_params(tmp_path, 400e6)
+    assert bank[8]["cb"] == pytest.approx(300 * fF, rel=0.01)
+    assert bank[8]["rb"] == pytest.approx(10.8, rel=0.05)
+    assert bank[8]["c_f0"] == pytest.approx(300 * fF + 9.2 * fF, rel=0.02)
 
 
 def test_bank_out_of_order_fails(tmp_path):
-    f, codes = 400e6, np.arange(16)
-    c = (182 + 15.5 * codes[::-1]) * fF
-    y = 2j * math.pi * f * c
-    write_table(tmp_path / "bank_ac.txt", ["code", "g_s", "b_s"], [codes, y.real + 1e-6, y.imag])
+    bank_file(tmp_path, lambda k: (176 + 15.5 * (15 - k)) * fF)
     with pytest.raises(P.ParamError, match="monotonic"):
-        P.bank_params(tmp_path, f)
+        P.bank_params(tmp_path, 400e6)
+
+
+def test_bank_missing_harmonic_fails(tmp_path):
+    bank_file(tmp_path, lambda k: (176 + 15.5 * k) * fF, freqs=400e6 * np.array([1, 2, 4, 5]))
+    with pytest.raises(P.ParamError, match="harmonics"):
+        P.bank_params(tmp_path, 400e6)
 
 
 # ----------------------------------------------------------------------------------- drive
