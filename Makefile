@@ -17,7 +17,7 @@
 #   make flow-power  the routed sequencer's on-state power by Liberty, from a finished flow run
 # Records too long for CI, by the model bench at every corner (benches/records.py renders them):
 #   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
-#   make sweep-trim-corners  all 16 codes at every corner, the committed code marked
+#   make sweep-trim-corners  all 16 codes at every corner, the committed code marked, tt's transistors beside
 #   make spectra             the output's 2nd to 5th harmonics, model and transistors
 #   make loss-budget         where the drain supply's power goes, at tt and the worst corner
 
@@ -162,7 +162,9 @@ sweep-supply: netlists layout model
 
 sweep-trim-corners: netlists layout model
 	$(call record,trim)
-	$(PYTHON) benches/records.py trim $(RECORDS)/trim
+	rm -rf $(RECORDS)/trim-pa
+	signoff sim signoff/autern.toml trim --corner tt --samples 0 --out $(RECORDS)/trim-pa -D trim_args="--all"
+	$(PYTHON) benches/records.py trim $(RECORDS)/trim --trim-pa $(RECORDS)/trim-pa/spec/trim/tt
 
 spectra: netlists layout model
 	$(call record,spectra)

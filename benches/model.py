@@ -5,7 +5,8 @@ Run by signoff as a command bench at each corner ($SIGNOFF_HEADER, $SIGNOFF_NETL
   1. block runs at the corner, each a one-thread ngspice process in its own folder: the switch
      (benches/model_sw.spice), the drive into the switch's gate (model_drive.spice), the bank at
      every code and its harmonics (model_bank.spice) and the modulator fully on (model_mod.spice),
-     on the cells of $SIGNOFF_NETLIST (the drawn ones extracted); beside them, the transistor pa deck (benches/pa.spice) at the committed code;
+     on the cells of $SIGNOFF_NETLIST (the drawn ones extracted); beside them, the transistor pa
+     deck (benches/pa.spice) at the committed code;
   2. the model's parameters from the block runs (model/params.py);
   3. the model on the board (benches/model_pa.spice) at the committed code, measured by the pa bench's
      own post script over the same window, and at all 16 codes for the model's own trim search.

@@ -3,11 +3,12 @@
 spectrum and the loss budget, made by the model bench (benches/model.py --record KIND --record-dir
 DIR, one JSON file a corner) and rendered here into docs/ as a table and a small plot.
 
-    python3 benches/records.py KIND DIR [--pa RUN_DIR ...] [--docs docs]
+    python3 benches/records.py KIND DIR [--pa RUN_DIR ...] [--trim-pa RUN_DIR] [--docs docs]
 
 KIND is supply, trim, spectra or loss. --pa names transistor pa runs of `signoff sim ... pa --at`
-(their run folders), the supply sweep's points checked on transistors. A missing corner, file or
-figure is an error: nothing is rendered from part of a record.
+(their run folders), the supply sweep's points checked on transistors; --trim-pa the trim bench's
+run on all 16 codes at tt, set beside the model's trim sweep. A missing corner, file or figure is an
+error: nothing is rendered from part of a record.
 
 The analysis of one model run (harmonics, loss budget) is here too; benches/model.py imports it.
 """
@@ -234,16 +235,19 @@ def render_supply(recs, pa_runs):
     return "".join(out)
 
 
-def render_trim(recs):
+def render_trim(recs, pa_codes):
     code = recs["tt"]["code"]
     out = [header("trim", recs, " **Bold**: the committed code; the best code of each corner by least "
-                  "turn-on voltage is marked *.")]
-    out.append("Turn-on voltage, % of the peak drain voltage, and output power (dBm):\n\n| code | "
-               + " | ".join(f"{c} turn-on | {c} output" for c in CORNERS) + " |\n|---|"
+                  "turn-on voltage is marked *. The column of tt on transistors is the trim bench on all 16 "
+                  "codes (`signoff sim signoff/autern.toml trim --corner tt -D trim_args=--all`, pa bench, "
+                  "extracted core).")]
+    out.append("Turn-on voltage, % of the peak drain voltage, and output power (dBm):\n\n| code | tt turn-on, "
+               "transistors | " + " | ".join(f"{c} turn-on | {c} output" for c in CORNERS) + " |\n|---|---|"
                + "---|---|" * len(CORNERS) + "\n")
     best = {c: min(recs[c]["codes"], key=lambda r: r["von_pct"])["code"] for c in CORNERS}
+    best_pa = min(range(16), key=lambda i: pa_codes[i]["von_pct"])
     for i in range(16):
-        cells = []
+        cells = [f"{pa_codes[i]['von_pct']:.2f}" + ("*" if i == best_pa else "")]
         for c in CORNERS:
             r = recs[c]["codes"][i]
             mark = "*" if r["code"] == best[c] else ""
@@ -251,7 +255,8 @@ def render_trim(recs):
         label = f"**{i}**" if i == code else str(i)
         out.append(f"| {label} | " + " | ".join(cells) + " |\n")
     out.append("\nBest code by the model: " + ", ".join(f"{c} {best[c]}" for c in CORNERS)
-               + f"; the committed code {code} was chosen at typical on transistors (benches/trim.py).\n")
+               + f"; by the transistors at tt: {best_pa}. The committed code {code} was chosen at typical on "
+               "transistors (benches/trim.py).\n")
     return "".join(out)
 
 
@@ -338,12 +343,13 @@ def plot(kind, recs, pa_runs, png):
         fig, ax = plt.subplots(figsize=(5, 3.2))
         for c in CORNERS:
             ax.plot(range(16), [r["von_pct"] for r in recs[c]["codes"]], "-o", ms=3, color=colors[c], label=c)
+        ax.plot(range(16), [r["von_pct"] for r in pa_runs], "kx", label="tt transistors")
         ax.axvline(recs["tt"]["code"], color="gray", ls="--", lw=0.8)
         ax.set_xlabel("trim code")
         ax.set_ylabel("turn-on voltage (% of peak)")
         ax.grid(alpha=0.3)
         ax.legend(fontsize=7)
-        ax.set_title("AUTERN trim sweep by the model; dashed: committed code", fontsize=9)
+        ax.set_title("AUTERN trim sweep: model lines, transistors at tt as crosses", fontsize=9)
     elif kind == "spectra":
         fig, ax = plt.subplots(figsize=(5, 3.2))
         width = 0.18
@@ -396,11 +402,26 @@ def pa_point(run_dir):
     return {**vals, **figs}
 
 
+def trim_points(run_dir):
+    """The trim bench's run on all 16 codes (its folders code_00 .. code_15): each code's figures."""
+    run_dir = Path(run_dir)
+    codes = []
+    for i in range(16):
+        folder = run_dir / f"code_{i:02d}"
+        try:
+            codes.append(pa_measure.measure(pa_measure.read_wave(folder / "pa_wave.txt"),
+                                            pa_measure.read_scalars(folder / "pa_scalars.txt")))
+        except pa_measure.MeasureError as err:
+            raise RecordError(f"{folder}: {err}") from None
+    return codes
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("kind", choices=KINDS)
     ap.add_argument("dir", type=Path, help="the model bench's records, one JSON a corner")
     ap.add_argument("--pa", nargs="*", default=[], help="transistor pa run folders (supply sweep)")
+    ap.add_argument("--trim-pa", type=Path, help="the trim bench's run on all 16 codes at tt (trim sweep)")
     ap.add_argument("--docs", type=Path, default=ROOT / "docs")
     args = ap.parse_args()
     try:
@@ -408,11 +429,14 @@ def main():
         pa_runs = [pa_point(d) for d in args.pa]
         if args.kind == "supply" and not pa_runs:
             raise RecordError("the supply sweep needs its transistor points (--pa RUN_DIR ...)")
-        text = {"supply": lambda: render_supply(recs, pa_runs), "trim": lambda: render_trim(recs),
+        if args.kind == "trim" and not args.trim_pa:
+            raise RecordError("the trim sweep needs the transistors' 16 codes at tt (--trim-pa RUN_DIR)")
+        pa_codes = trim_points(args.trim_pa) if args.kind == "trim" else []
+        text = {"supply": lambda: render_supply(recs, pa_runs), "trim": lambda: render_trim(recs, pa_codes),
                 "spectra": lambda: render_spectra(recs), "loss": lambda: render_loss(recs)}[args.kind]()
         stem = KINDS[args.kind]
         (args.docs / f"{stem}.md").write_text(text)
-        plot(args.kind, recs, pa_runs, args.docs / f"{stem}.png")
+        plot(args.kind, recs, pa_runs or pa_codes, args.docs / f"{stem}.png")
     except (RecordError, KeyError, ValueError, OSError) as err:
         sys.exit(f"records: {args.kind}: {err!r}")
     print(f"records: wrote {args.docs / (stem + '.md')} and {stem}.png")

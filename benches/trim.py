@@ -43,7 +43,8 @@ def main():
         header, netlist, base = runs.signoff_env()
         code = runs.committed_code()
         codes = list(CODES) if args.all else [c for c in (code - 1, code, code + 1) if c in CODES]
-        workers = 3 if not args.all else 4
+        # two at a time on all 16 codes: the cores are shared with the other benches
+        workers = 3 if not args.all else 2
         with ThreadPoolExecutor(max_workers=workers) as pool:
             results = dict(pool.map(lambda c: run_code(c, header, netlist, Path(base)), codes))
     except RunError as err:

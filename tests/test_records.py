@@ -92,3 +92,24 @@ def test_a_record_of_another_kind_fails(tmp_path):
         (tmp_path / f"{c}.json").write_text(json.dumps({"kind": "loss"}))
     with pytest.raises(records.RecordError, match="not 'trim'"):
         records.load("trim", tmp_path)
+
+
+def _trim_recs(best_model):
+    """Model records at every corner whose least turn-on voltage lies at best_model."""
+    codes = [{"code": i, "von_pct": 0.1 + abs(i - best_model), "pout_dbm": 1.0} for i in range(16)]
+    return {c: {"code": 8, "codes": codes, "command": "model.py --record trim", "date": "d"} for c in records.CORNERS}
+
+
+@pytest.mark.parametrize("best_pa", [7, 9])
+def test_trim_table_marks_the_transistors_best_code(best_pa):
+    pa = [{"von_pct": 0.2 + abs(i - best_pa)} for i in range(16)]
+    text = records.render_trim(_trim_recs(8), pa)
+    row = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    assert row[str(best_pa)].split("|")[2].strip() == "0.20*"
+    assert row["**8**"].split("|")[3].strip() == "0.10*"
+    assert f"by the transistors at tt: {best_pa}." in text
+
+
+def test_trim_points_need_every_code(tmp_path):
+    with pytest.raises(records.RecordError, match="code_00"):
+        records.trim_points(tmp_path)
