@@ -497,10 +497,57 @@ parameters of that corner's block runs, "transistors" the pa deck run beside it.
   it is linear. The codes came from the switch's edge charges above, which the sizing script's steady state
   holds only as a lumped edge charge.
 - **The model's best code at the other corners is not the committed code** (model bench, `make
-  sweep-trim-corners`, docs/sweep-trim-corners.md): 5 at ss_hot, 13 at ff_hot, 12 at fs_cold. Not a failure:
-  one code, chosen at typical, serves every corner (the turn-on voltage row holds at every corner with code 8:
-  transistors 6.15 / 3.54 / 2.92 %), and the model's row on the trim code is judged at tt only. The model's
-  turn-on voltage at code 8 (7.11 / 3.26 / 2.78 %) is within 1 point of the transistors' at each corner.
+  sweep-trim-corners`, the record "Trim sweep at every corner"): 4 at ss_hot, 12 at ff_hot, 12 at fs_cold
+  with the two-branch bank below (5, 13 and 12 with the series bank). Not a failure: one code, chosen at
+  typical, serves every corner (the turn-on voltage row holds at every corner with code 8: transistors 6.42 /
+  3.15 / 2.58 % at ss_hot / ff_hot / fs_cold), and the model's row on the trim code is judged at tt only. The
+  model's turn-on voltage at code 8 (6.61 / 3.59 / 3.14 %) is within 0.6 points of the transistors' at each
+  corner.
+- **The model's trim search picked code 7 at tt once the modulator was in (design review Q2).** The cause
+  was the bank, not the supply path. Scratch copies of the model deck and the pa deck at tt, codes 7 and 8,
+  on the extracted core, gave the drain voltage at the gate's threshold crossing (signed) as shown in the next table.
+
+  | case | transistors, code 7 / 8 (mV) | model, code 7 / 8 (mV) |
+  |---|---|---|
+  | board as built | -14.4 / +4.2 | +3.4 / +19.4 |
+  | VMOD's bond wire and Cmod taken off | -23.6 / -4.8 | -6.7 / +9.4 |
+  | model deck, the extracted bank in place of the model's | | -22.2 / -3.3 |
+  | model deck, the extracted switch in place of the model's | | +1.3 / +15.4 |
+  | model deck, the bank as a parallel G-C at 400 MHz | | -41.7 / -20.9 |
+  | model deck, the two-branch bank (fix) | | -22.5 / -3.5 |
+
+  VMOD's bond wire and Cmod move both by the same +10 mV, about half a code, so the board and the modulator
+  are modelled alike. The model's zero already lay about one code below the transistors' (14-18 mV at
+  turn-on), and the half code carried it past the midpoint between codes 7 and 8. Before the modulator the
+  same offset gave the near tie at code 8 that the search had then. The extracted bank alone removes the
+  offset; the extracted switch moves it by 2-4 mV. The bank had been a series R-C at 400 MHz (29.4 ohm with
+  305.9 fF at code 8), which is right at the fundamental but puts the off plates' loss in series with the
+  whole bank. Its admittance over frequency shows two parts. The on bits' switches give a series resistance
+  that does not change with frequency (11.4 ohm at code 15, where every bit is on). The off plates' bias
+  parts give a conductance that rises with frequency and levels off (code 0: 23 uS at 400 MHz, 43 uS at
+  3.2 GHz). Where that loss sits moves the turn-on by more than a code, as the parallel G-C case shows.
+  Fix: the bank's block run (benches/model_bank.spice) takes its admittance at 400 MHz and its harmonics up
+  to the fifth at every code, and the model's bank is two series R-C branches fitted to it
+  (params.fit_bank_branches, within 1 % in susceptance and 5 % in conductance). At code 8 and tt this gives
+  10.8 ohm with 302.5 fF beside 57 kohm with 9.2 fF, which in the model deck gives the extracted bank's
+  turn-on within 0.4 mV. The board, the switch and the modulator's series resistance are unchanged, and
+  every value still comes from the corner's block runs.
+- **Figures with the two-branch bank.** The model bench at each corner (`signoff sim signoff/autern.toml
+  model --corner C --samples 0`, extracted core, buf18, ls25 and mod schematic) gives the figures in the
+  next table.
+
+  | figure | tt | ss_hot | ff_hot | fs_cold |
+  |---|---|---|---|---|
+  | model against transistors, output at code 8 (dB) | 0.030 | 0.088 | 0.032 | 0.011 |
+  | model's best code by least turn-on voltage | 8 | 4 | 12 | 12 |
+
+  At tt the model's turn-on voltage at codes 6 to 10 is 1.26 / 0.76 / 0.12 / 0.80 / 1.79 %, the
+  transistors' 1.05 / 0.50 / 0.16 / 0.95 / 1.83 % (trim bench on all 16 codes at tt, the record "Trim sweep
+  at every corner"). With the series bank the agreement in output was 0.07-0.14 dB. The bank fault (unit
+  MIM 2.95 um) applied to a scratch copy and built with `make netlists layout model` gives 263 fF at code 8
+  (305.9 fF without it), and the model's search at tt picks code 12 (turn-on 0.13 %, 1.72 % at code 8),
+  code_error 4, so bank_unit_mim_small_model is caught again. The fault's other rows and the full
+  sign-off were not run on this change.
 
 ## Drain-supply modulator (cells/mod.sch, benches/mod_dc.spice)
 
@@ -672,8 +719,8 @@ extracted and buf18, ls25 and mod as schematic.
   (0.15 % against 0.71 % at code 8), where the transistors keep code 8 (0.16 % against 0.50 % at code 7).
   Scratch runs of the model deck at code 8 showed the cause: the VMOD bond wire and Cmod alone take the
   model's turn-on voltage from 0.40 to 0.71 %, and 2 pF of modulator capacitance on VMOD changes nothing.
-  Before the modulator the model's search was already a near tie (0.27 % at code 8, 0.29 % at code 7). Not
-  fixed: model_trim_code and the bank fault's model entry stand in signoff/pending.
+  Before the modulator the model's search was already a near tie (0.27 % at code 8, 0.29 % at code 7). The
+  cause was later found in the model's bank, and fixed there (the behavioural model's section).
 - **The pd bench with the sequencer behind its header.** With PD high, the carrier and CLK running and the
   gate netlist of ook_seq on the kit's standard cells, the power-down current is 98 / 91 / 119 / 79 nA (tt /
   ss_hot / ff_hot / fs_cold) against 16 nA at ff_hot before, most of it from VDDL (74 nA at ff_hot in a
