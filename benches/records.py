@@ -282,7 +282,7 @@ LOSS_ROWS = (("drain_supply", "drain supply (DC in)"), ("gate_input", "gate inpu
              ("turn_on", "switch at turn-on (gate rising: discharge of what is left on the drain)"),
              ("turn_off", "switch at turn-off (gate falling)"), ("off", "switch off (gate low)"),
              ("charge", "switch, channel charge and C_gd currents (its terminals' power less its channel's)"),
-             ("choke", "choke"), ("ls", "Ls"), ("lm", "Lm"), ("bank_r", "bank series resistance"),
+             ("choke", "choke"), ("ls", "Ls"), ("lm", "Lm"), ("bank_r", "bank, both branches"),
              ("sum", "sum of the parts"), ("residual", "drain supply + gate input - sum"))
 
 

@@ -148,6 +148,16 @@ def two_branches(f, rb=10.8, cb=302.5 * fF, rx=57e3, cx=9.2 * fF):
 HARMONICS = 400e6 * np.arange(1, 6)
 
 
+def test_branch_admittance_known_answer():
+    w = 2 * math.pi * 400e6
+    y = P.branch_admittance(w, 10.0, 300 * fF, 50e3, 0.0)
+    x = 1 / (w * 300 * fF)
+    assert y.real == pytest.approx(10.0 / (100.0 + x * x), rel=1e-9)
+    assert y.imag == pytest.approx(x / (100.0 + x * x), rel=1e-9)
+    both = P.branch_admittance(w, 10.0, 300 * fF, 50e3, 10 * fF)
+    assert both.real > y.real and both.imag > y.imag
+
+
 def test_bank_branches_are_given_back():
     y = two_branches(HARMONICS)
     fit = P.fit_bank_branches(HARMONICS, y.real, y.imag)

@@ -183,8 +183,8 @@ four. `.ci/run` installs what it uses, builds the netlists, the layout and the m
 | model/steady_state.py | periodic steady state of the board with an ideal switch and the gate's edge charge; the board and the ideal networks, the L-match, the zero-voltage tune |
 | model/sizing.py, sizing_report.md | Class-E sizing (switch block run, design point of width and choke, bank code), its generated report and command line |
 | benches/pa_measure.py, benches/plot_pa.py | the pa bench's post script (output power, efficiencies, turn-on voltage, peaks, edges, bank plates) and its waveform plot |
-| model/autern_pa.va | the Verilog-A model: switch (channel, junction, C_ds(V), C_gd(V) to the gate input, channel charge), bank at one code, driver supply power |
-| model/params.py | the model's parameters from block runs: channel fit, charge-step capacitances, bank per code, drive edges, duty and energy |
+| model/autern_pa.va | the Verilog-A model: switch (channel, junction, C_ds(V), C_gd(V) to the gate input, channel charge), bank at one code as two R-C branches, driver supply power |
+| model/params.py | the model's parameters from block runs: channel fit, charge-step capacitances, bank's two branches per code, drive edges, duty and energy |
 | benches/model.py, model_sw.spice, model_drive.spice, model_bank.spice, model_pa.spice | the model bench: block runs at the corner, the model on the board beside the transistor pa deck, its 16-code search; with --record, the records |
 | benches/runs.py | the command benches' shared runner: deck assembly, one-thread ngspice in its own folder, the pa figures |
 | benches/records.py | the records too long for CI (supply sweep, trim sweep at every corner, spectra, loss budget): analysis of the model's runs and their tables and plots in docs/ |
@@ -202,9 +202,8 @@ finger's drain open in the layout) and one in the logic (a reversal that restart
 and its records, the datasheet, and on-off keying: the modulator, the sequencer with its self-checking bench, reset
 test, flow, gate netlist and power bench, and the keyed amplifier on transistors at every corner with the RTL in the
 run. Open (signoff/pending): the envelope's step when the gate parks (6-9 % against 1 %, three attempts), the
-model's own trim search (code 7 against 8) and with it the bank fault's model entry, the switch's extracted drain
-capacitance (out of reach, three drawings), and later work (the keyed spectra, mod, buf18 and ls25 drawn, the
-documents restyled, power levels). Missed stretch rows: overall efficiency at tt (39.3 % against 45 %) and output
+switch's extracted drain capacitance (out of reach, three drawings), and later work (the keyed spectra, mod, buf18
+and ls25 drawn, the documents restyled, power levels). Missed stretch rows: overall efficiency at tt (39.3 % against 45 %) and output
 power at tt (+0.977 dBm against +1). The amplifier's sign-off takes about 34 minutes on 8 cores, over the 30 aimed
 at. Design failures, their fixes and the recorded attempts are in docs/design-notes.md; the review findings and the
 run that answers each are in docs/review.md.
