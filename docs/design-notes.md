@@ -772,3 +772,34 @@ The keyed bench's figures at the four corners are in the following table.
   modulator and the VMOD path were added. The stuck bench through the modulator gives 3.92 / 3.04 / 4.47 /
   3.69 V at the four corners and 4.57 V at ff, -40 C (stuck_vds_peak_ff_cold), all at the sweep's worst
   length of 1.85 ns or the bench's other lengths.
+
+## CI's run time (design review Q5, Q6)
+
+The sign-off's runs were cut to what their figures need, every row, corner, sample count and fault kept.
+Each figure below is from a single run at tt on this machine with other runs beside it, old and new settings
+side by side (`ngspice -b` on copies of the sign-off's run folders, or `signoff sim ... --corner tt`).
+
+- **The threshold replica's DC sweep was most of a duty run.** The replica of the switch sits in the same
+  circuit as the macro, so `dc vrg 0 2.7 2m` solved the whole macro at 1351 points: 25.8 s of a 42 s duty
+  run. The sweep now spans 0.3-1.5 V in 5 mV steps (5.3 s), and the threshold moved by 0.05 mV (0.788282
+  to 0.788235 V). The pa deck shares the sweep, so the pa, trim and model benches gain the same 20 s a run.
+- **The duty and stuck benches at a 10 ps largest step.** Duty at 5 / 10 / 20 ps: 52.0443 / 52.0429 /
+  52.0085 %, 42 / 34 / 31 s. The stuck bench (five copies of the macro for 75 ns) at 5 ps took 219 s and
+  at 20 ps 81 s, with the drain peak 3.9241 and 3.9204 V; at 10 ps it reads 3.9233 V. Both benches take
+  10 ps, where the figures move by less than 1 mV or 0.002 points.
+- **The keyed bench is bound by the carrier's edges, not its step.** 300 ns of the keyed run took 91 s at
+  a 20 ps largest step and 87 s at 40 ps, so the step stays at 20 ps. The first 170 ns (hold-off, gate
+  parked) took 40 s with the carrier running and 16 s with the carrier started at 160 ns. The timeline
+  now starts the carrier at 120 ns, 58 ns before the gate's release (the wake bench runs the release with
+  the carrier on), holds the first plateau for 30 ns, lets DATA fall again 30 ns after the reversal's
+  ramp has come back to code 16, and reads the off bit 17-37 ns after the park: 1220 ns instead of 1345.
+  At tt: output 0.982 dBm (was 0.98), rise 144.6 ns (144), fall 177.8 ns (178), park 6.93 % (6.9), drain
+  peak 2.93 V (2.93), off-bit output -73.1 dBc (-67.9 dBc 45-85 ns after the park). The run took 5.8
+  minutes beside three others.
+- **The logic's on-state power is the routed design's (design review Q6).** The flow bench now simulates
+  the routed netlist into its on state in Icarus and hands that activity to OpenSTA with the flow's SPEF at
+  the kit's four Liberty corners: 0.0216 / 0.0182 / 0.0248 / 0.0276 mW (tt; ss, 100 C, 1.60 V; ff, -40 C,
+  1.95 V; ff, 100 C, 1.95 V). The row seq_power_on reads the highest scaled by (1.98 / 1.95)^2 to the
+  logic range's top, 0.0285 mW against 0.03 mW: 1.5 uW of margin. The transistor bench seq_power (about
+  12 minutes a corner, and four times low because the synthesis netlist has no clock tree or wires) left
+  the sign-off and is `make seq-power`.
