@@ -20,18 +20,18 @@ R1 a b {30*xeff}
 * DRAIN: the macro's drain pad. VMOD: the macro's modulated drain supply pin. OUT: the 50 ohm load.
 .subckt board DRAIN OUT VMOD
 .param lch = 240n
-.param ls  = 111n
-* Lch: 240 nH, from the design point of model/sizing.py (width and choke together; the script's own search
-* on its grid now gives 250 nH, where the bank's corner spread costs 5.9 % of turn-on voltage against 6.1 %
-* at 240 nH; the transistors at ss_hot show the margin, so the board keeps the value it was centred at).
-* Ls: 111 nH, chosen on the extracted core at tt (make sweep-trim) so that the least |v_on| falls on code 8
-* with a sharp minimum: with the steady state's 107-108 nH the drain reaches 0 V before the gate reaches V_th
-* at every lower code, the switch's reverse conduction holds it there, and |v_on| is flat (0.13-0.54 % from
-* code 0 to 7, no minimum); a larger Ls leaves the drain still falling at turn-on (106: flat, 111: minimum
-* at code 8, 113: at 9, 116: at 10) and costs output power (+1.06 dBm at code 8 with 111 nH).
+.param ls  = 109n
+* Ls: 109 nH, chosen on the extracted core at tt with the 275-ohm match below so that the least |v_on| falls
+* on code 8 with a sharp minimum (|v_on| 0.50 / 0.05 / 0.75 % at codes 7 / 8 / 9). With the 283-ohm match
+* the same criterion gave 111 nH; a smaller Ls or a lower match resistance each move the zero down by codes.
+* Below the zero the drain reaches 0 V before the gate reaches V_th, the switch's reverse conduction holds it
+* there, and |v_on| goes flat over the lower codes (283 ohm: 107 nH flat, 111 nH minimum at code 8).
 .param cs  = 10p
-.param cm  = 2.907p
-.param lm  = 42.73n
+* Cm, Lm: the L-match solved with its coil (model/steady_state.py, l_match) for 275 ohm, not the sizing
+* report's 283 ohm: the supply path through the modulator (about 2.2 ohm with both bond wires) cost the
+* headline 0.08 dB, which no lower resistance there can return (+1.04 dBm with the path at 0 ohm)
+.param cm  = 2.939p
+.param lm  = 42.02n
 * VMOD pad and bond wire to the choke's supply end, decoupled there by Cmod (C0G)
 Cpadm VMOD 0 100f
 Xbwm  VMOD VCH supply
@@ -43,7 +43,7 @@ Cpad DRAIN 0 100f
 * series branch: excess reactance L_X (Ls) and the DC block / series tuning (Cs, C0G part)
 Xls  DRAIN NS coil l={ls}
 Cs   NS M {cs}
-* L-match from R_L (about 283 ohm) to 50 ohm: Q_m = 2.16
+* L-match from R_L (275 ohm) to 50 ohm: Q_m = 2.12
 Cm   M 0 {cm}
 Xlm  M OUT coil l={lm}
 Rl   OUT 0 50

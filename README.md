@@ -24,7 +24,7 @@ design point that chooses the switch width and the choke together for overall ef
   TRIM[3:0] ─►[bank]────────────────────────────────┤  sw   ├──── DRAIN ──┬── 100 fF pad, ESD, package
               MIM + g5v0d10v5 switches              └───┬───┘             │
                                                         VSS               └─ Ls ─ Cs ─ M ─┬─ Lm ─ OUT ── 50 ohm
-  CLK, PD, DATA, RAMP[1:0] ─►[ook_seq]─► SEG15..0, BLEED, PDG             111 nH  10 pF   │  42.7 nH
+  CLK, PD, DATA, RAMP[1:0] ─►[ook_seq]─► SEG15..0, BLEED, PDG             109 nH  10 pF   │  42.0 nH
      (on VDDS, mod's header)                                                             Cm 2.9 pF
 ```
 

@@ -21,7 +21,7 @@ corners (the sign-off run of the results, finished 2026-12-23 12:16 UTC, core ex
   TRIM[3:0] ─►[bank]────────────────────────────────┤  sw   ├──── DRAIN ──┬── 100 fF pad, ESD, package
               MIM + g5v0d10v5 switches              └───┬───┘             │
                                                         VSS               └─ Ls ─ Cs ─ M ─┬─ Lm ─ OUT ── 50 ohm
-                                                                           111 nH  10 pF   │  42.7 nH
+                                                                           109 nH  10 pF   │  42.0 nH
                                                                                           Cm 2.9 pF
 ```
 
