@@ -38,12 +38,13 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--all", action="store_true", help="run all 16 codes (make sweep-trim)")
     ap.add_argument("--table", help="with --all: write the results as a Markdown table here")
+    ap.add_argument("--jobs", type=int, help="ngspice runs at once (default: 3, or 4 with --all)")
     args = ap.parse_args()
     try:
         header, netlist, base = runs.signoff_env()
         code = runs.committed_code()
         codes = list(CODES) if args.all else [c for c in (code - 1, code, code + 1) if c in CODES]
-        workers = 3 if not args.all else 4
+        workers = args.jobs or (3 if not args.all else 4)
         with ThreadPoolExecutor(max_workers=workers) as pool:
             results = dict(pool.map(lambda c: run_code(c, header, netlist, Path(base)), codes))
     except RunError as err:
