@@ -8,10 +8,10 @@
 * Stage, sources and times
 * ==================================================================
 * The Class-E stage seen from VMOD is a resistor: its DC input resistance V/I from the pa bench's
-* drain power at each corner (tt 354, ss_hot 408, ff_hot 333, fs_cold 327 ohm). The deck sees no
+* drain power at each corner (tt 344, ss_hot 399, ff_hot 325, fs_cold 318 ohm). The deck sees no
 * corner name or temperature, so the value is picked by the corner's rails; a run of a corner at
 * another temperature keeps that corner's value.
-.param rstage = 'vddg < 2.4 ? 408 : (vddl > 1.9 ? 333 : (vddg > 2.6 ? 327 : 354))'
+.param rstage = 'vddg < 2.4 ? 399 : (vddl > 1.9 ? 325 : (vddg > 2.6 ? 318 : 344))'
 .param rcell  = 1.5k
 .param cmod   = 47p
 .param tedge  = 2n

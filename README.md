@@ -60,6 +60,13 @@ supply through the modulator fully on. The corners: tt (0.8 V drain, 2.5 V gate 
 (0.7/2.3/1.62 V, 85 C, passives high), ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p;
 0.7/2.7/1.62 V, -40 C, passives low). Margin: the worst corner's distance to the limit.
 
+After that run the L-match was solved again for 275 ohm and Ls lowered from 111 to 109 nH, because the
+modulator's supply path had taken the headline under +1 dBm (design notes, section "The headline with the
+modulator in the supply path"). On that board the pa bench (`signoff sim`, no mismatch samples) gives +1.10 /
+-1.02 / +2.28 / +0.40 dBm, 39.7 / 33.3 / 40.6 / 35.4 % overall, 0.05 / 6.30 / 3.24 / 2.71 % of turn-on voltage
+and a drain peak of 3.47 / 2.71 / 4.02 / 3.33 V at tt / ss_hot / ff_hot / fs_cold, and the trim bench still finds
+code 8 at tt. The table below stays as the sign-off run gave it until the next one.
+
 | row | limit | tt | ss_hot | ff_hot | fs_cold | status, margin at the worst corner |
 |---|---|---|---|---|---|---|
 | output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **0.98** | -1.11 | 2.16 | 0.27 | met; 1.89 dB (ss_hot), 0.98 dB at tt |

@@ -447,7 +447,7 @@ benches with the core extracted and buf18 and ls25 schematic, run one at a time 
   drain still falling at turn-on at the optimum, so less capacitance reads as a negative v_on again. Sweeps of all
   16 codes at tt: Ls 100 nH, a shallow bowl (least 3.0 % at code 5); 107 nH, flat; 111 nH, least 0.28 % at code
   8 (neighbours 0.88 / 0.53 %, +1.06 dBm); 113 nH, 0.05 % at code 9; 116 nH, 0.18 % at code 10 (+0.73 dBm). The
-  board takes 111 nH (docs/trim-sweep.md).
+  board took 111 nH; with the 275-ohm match of the section below it takes 109 nH.
 
 ### The headline at typical: the recorded attempts (pout_headline >= +1 dBm, eta_total_typ >= 45 %)
 
@@ -460,6 +460,9 @@ benches with the core extracted and buf18 and ls25 schematic, run one at a time 
    about 62 fF switched at 2.5 V (0.155 mW); the leaner wiring took 0.02 mW back: gate rail 1.28 mW at tt.
    With Ls 111 nH and code 8 (make sweep-trim): +1.06 dBm and 40.3 % overall at tt (the sign-off run's figures
    are in the README).
+4. **Load network retuned for the modulator's supply path** (design review Q3; the match for 275 ohm, Ls 109 nH;
+   extracted core; pa bench at tt): +1.096 dBm and 39.7 % overall, against +0.977 dBm with the modulator in
+   the path on the 283-ohm board. Output met; overall still missed (section below).
 
 Analysis: the overall efficiency at tt is P_out / (P_drain + P_gate + P_logic) = 1.28 / (1.78 + 1.28 + 0.10) mW.
 45 % would need the gate rail near 0.9 mW with the same drain; the switch's own gate charge is 0.57 mW at
@@ -467,6 +470,78 @@ Analysis: the overall efficiency at tt is P_out / (P_drain + P_gate + P_logic) =
 (turn-on voltage <= 10 %, the drawn driver's fall <= 350 ps and rise <= 700 ps) and the duty spread. A narrower
 switch gives up the output (sizing report: 150 um, +1.01 dBm before the drawn core's buses). The product's "about
 2.6 mW in total" is out of reach at +1 dBm with this switch and driver: 3.1-3.2 mW (stretch, printed).
+
+### The headline with the modulator in the supply path (design review Q3)
+
+With the modulator between VPA and the choke, the drain supply reaches the choke through the VPA bond wire
+(0.2 ohm), the VPA wiring estimate (0.15 ohm), mod fully on (1.51 ohm at tt), the VMOD wiring estimate (0.15 ohm)
+and the VMOD bond wire (0.2 ohm), about 2.2 ohm against the stage's DC input resistance of about 350 ohm. The
+pa bench at tt read +0.977 dBm against the row's +1 dBm. The load network was retuned instead of the supply
+path, because the path cannot return the loss: with all of it taken to 1 mohm the output is only +1.044 dBm,
+and the VMOD bond wire and Cmod at the choke's supply end cost the rest of the +1.06 dBm that the board had
+before the modulator.
+
+The L-match now presents 275 ohm (Cm 2.939 pF, Lm 42.02 nH, solved with its coil by the steady state's l_match
+routine) instead of the sizing report's 283 ohm, and Ls is 109 nH instead of 111 nH. The lower load resistance
+needs more shunt capacitance and moves the trim's zero up by about 1.5 codes; the smaller Ls moves it back onto
+code 8. Both raise the output. The sizing rule of the specification (the load sized for 0 dBm at 0.7 V with a
+lossless Class-E stage, near 283 ohm) is kept as the basis, and the 3 % lower resistance covers the supply
+path's loss. The peak drain voltage depends on the supply, not the load, and stays near 3.5 V at tt.
+
+The runs are listed in the following table. Each is the pa deck at tt as `signoff sim signoff/autern.toml pa
+--corner tt` writes it (core extracted, buf18, ls25 and mod schematic, code 8 unless named), with the one change
+given; the last row is the signoff run of the committed board. The turn-on voltage is the pa bench's worst
+cycle with its sign (negative: the drain is below 0 V when the gate crosses V_th).
+
+| run | change | output (dBm) | v_on (%) | overall (%) | kept |
+|---|---|---|---|---|---|
+| base | 283 ohm, Ls 111 nH (committed before) | 0.977 | +0.16 | 39.33 | no, the headline is missed |
+| path at 0 ohm | mod bypassed by 1 mohm, both wiring estimates and both bond wires' 0.2 ohm at 1 mohm | 1.044 | 0.09, either sign | 40.03 | diagnostic only |
+| mod 1.5x | mod's last segment 1766/0.15 um (nf 354) instead of 1178/0.15 um | 0.987 | +0.17 | 39.43 | no, +0.010 dB for 50 % more segment gate |
+| Ls 110 | Ls 110 nH | 1.009 | +0.45 | 39.46 | no, the zero moves towards code 7 |
+| 270 ohm | match for 270 ohm, Ls 111 nH | 1.066 | -1.09 | 39.55 | no, the zero lies near code 9.8 |
+| 270 ohm, Ls 107 | match for 270 ohm, Ls 107 nH | 1.196 | +0.26 | 40.06 | no |
+| 270 ohm, Ls 108 | match for 270 ohm, Ls 108 nH | 1.164 | -0.10 | 39.94 | no, more than needed and 4.5 % from 283 ohm |
+| 275 ohm, Ls 110 | match for 275 ohm, Ls 110 nH | 1.063 | -0.30 | 39.60 | no, 0.06 dB of margin and the zero above code 8 |
+| 275 ohm, Ls 109, code 7 | as committed, code 7 | 1.169 | -0.50 | 39.87 | neighbour |
+| 275 ohm, Ls 109, code 9 | as committed, code 9 | 1.020 | +0.75 | 39.54 | neighbour |
+| committed | match for 275 ohm, Ls 109 nH (signoff run) | 1.096 | +0.05 | 39.73 | yes |
+
+The options on the supply path were weighed on the 0-ohm run, which gives about 0.03 dB for each ohm of the
+path at tt. Halving mod's on resistance (a last segment twice as wide, about 0.75 ohm less) would give about
++0.02 dB and raise the segment gates from 1.3 to about 2.3 pF, so SEG15's gate (its inverter is sized for 1 pF
+and was not changed) would take most of a 64 MHz clock to rise at ss_hot. A double bond on VPA and VMOD (a package choice) takes 0.2 ohm off the path, about
++0.006 dB. A shorter or wider supply path in the top's estimates is not justified until mod is drawn, and the
+whole 0.3 ohm of the two estimates is worth about 0.009 dB. These three were estimated from the 0-ohm run, not
+run, apart from the 1.5 times wider last segment in the table.
+
+The committed board at the four corners is compared with the sign-off run of the 283-ohm board (2026-12-23,
+21:03 UTC, the datasheet's results) in the following table. Each figure is from `signoff sim
+signoff/autern.toml pa --corner C --samples 0` (core extracted, buf18, ls25 and mod schematic, code 8), with
+the earlier figure in parentheses.
+
+| row | limit | tt | ss_hot | ff_hot | fs_cold | least margin |
+|---|---|---|---|---|---|---|
+| output power (dBm) | ≥ -3; ≥ +1 at tt (stretch) | 1.096 (0.977) | -1.02 (-1.11) | 2.28 (2.16) | 0.40 (0.27) | 1.98 dB at ss_hot; 0.096 dB over the headline |
+| drain efficiency (%) | ≥ 50 | 69.2 (69.5) | 64.4 (64.8) | 67.7 (68.1) | 71.1 (71.4) | 14.4 points at ss_hot |
+| overall efficiency (%) | ≥ 30 | 39.7 (39.3) | 33.3 (33.0) | 40.6 (40.2) | 35.4 (34.9) | 3.27 points at ss_hot |
+| turn-on voltage (% of peak) | ≤ 10 | 0.05 (0.16) | 6.30 (6.42) | 3.24 (3.14) | 2.71 (2.58) | 3.70 points at ss_hot |
+| peak drain-source voltage (V) | ≤ 5.0 | 3.47 (3.46) | 2.71 (2.70) | 4.02 (4.02) | 3.33 (3.31) | 0.977 V at ff_hot |
+| peak drain-gate voltage (V) | ≤ 5.0 | 3.47 (3.45) | 2.70 (2.69) | 4.01 (4.01) | 3.33 (3.31) | 0.988 V at ff_hot |
+| total DC power (mW) | ≤ 5 at tt | 3.24 (3.18) | | | | 1.76 mW |
+| off bit's bottom plate, whole run (V) | ≤ 5 | 3.24 (3.23) | 2.67 (2.67) | 3.52 (3.52) | 2.85 (2.84) | 1.48 V at ff_hot |
+
+The same runs give the crossings: 3.63 % of turn-on voltage at ss, -40 C (row ≤ 10 %) and 32.1 % overall at
+ff, 85 C with a 0.7 V drain (row ≥ 30 %, 31.7 % before). The drain supply draws more (1.86 against 1.80 mW at
+tt) and the stage's DC input resistance falls by about 3 %, which the mod_dc bench now uses (section
+"Drain-supply modulator"). Every mod_dc row holds at the four corners with mod unchanged: fully on 1.51 /
+2.76 / 1.21 / 2.50 ohm (≤ 4), least step 15.3 / 9.7 / 15.8 / 13.3 mV (≥ 1), 0.147 uA from VPA in an off bit
+at ff_hot (≤ 20) and a bleed of 31-42 ns (≤ 125).
+
+The trim bench at tt (`signoff sim signoff/autern.toml trim --corner tt`) gives |v_on| of 0.50 / 0.05 / 0.75 %
+at codes 7 / 8 / 9, so the committed code 8 is still the best (code_error 0). The 16-code sweep on the same
+board (*Trim sweep at tt*) has its least |v_on| at code 8 and 0.76-1.40 % over codes 0-6, where the drain
+reaches 0 V before the gate's threshold, against 1.39-1.95 % there on the 283-ohm board.
 
 ## The behavioural model (model/autern_pa.va, benches/model.py)
 
@@ -516,10 +591,12 @@ sees V_GS close to VDDL and acts as a current source. From code 5 on L = 0.15 um
 1178 of the 1419 um, because VMOD moves little near the top.
 
 Figures from the mod_dc bench on the schematic (`signoff sim signoff/autern.toml mod_dc --corner C`), the
-modulator alone with a resistor of the stage's DC input resistance on VMOD (354 / 408 / 333 / 327 ohm),
-VPA through the supply's bond wire, SEG and BLEED through 1.5 kohm. VMOD at each code as a share of VPA at
-the pin is given in the table below, with the K5 crossing (ss_hot's process and supplies at -40 C with a
-0.9 V drain, `--at temp=-40 --at vdd=0.9`, R_dc kept at ss_hot's 408 ohm).
+modulator alone with a resistor of the stage's DC input resistance on VMOD, VPA through the supply's bond
+wire, SEG and BLEED through 1.5 kohm. VMOD at each code as a share of VPA at the pin is given in the table
+below, with the K5 crossing (ss_hot's process and supplies at -40 C with a 0.9 V drain, `--at temp=-40 --at
+vdd=0.9`, R_dc kept at ss_hot's value). This table was run with the stage resistances of the 283-ohm match
+(354 / 408 / 333 / 327 ohm). The 275-ohm match (section "The headline with the modulator in the supply
+path") lowered them to 344 / 399 / 325 / 318 ohm, and the 50 % point then moves by 0.05 to 0.06 codes.
 
 | code | tt (%) | ss_hot (%) | ff_hot (%) | fs_cold (%) | ss, -40 C, 0.9 V (%) |
 |---|---|---|---|---|---|
@@ -541,16 +618,17 @@ the pin is given in the table below, with the K5 crossing (ss_hot's process and 
 | 16 | 99.52 | 99.28 | 99.58 | 99.18 | 92.79 |
 
 At tt the curve lies within about 1 point of a raised cosine scaled to the full-on VMOD. The block's
-figures at each corner are listed in the next table (the crossing's in the last column).
+figures at each corner are listed in the next table, from runs at the present stage resistances (the crossing's
+in the last column, from the earlier run at 408 ohm).
 
 | figure | tt | ss_hot | ff_hot | fs_cold | ss, -40 C, 0.9 V | row |
 |---|---|---|---|---|---|---|
 | resistance fully on, ron_full_ohm (ohm) | 1.51 | 2.76 | 1.21 | 2.50 | 31.5 | ≤ 4 at the four corners |
-| drop fully on (% of VPA) | 0.43 | 0.67 | 0.36 | 0.76 | 7.17 | |
-| 50 % point, half_code (code) | 8.02 | 8.63 | 7.79 | 8.64 | 9.31 | |
-| least step, step_min_mv (mV) | 15.7 | 9.9 | 15.5 | 13.6 | 16.6 | ≥ 1 |
+| drop fully on (% of VPA) | 0.44 | 0.69 | 0.37 | 0.78 | 7.17 | |
+| 50 % point, half_code (code) | 8.08 | 8.68 | 7.85 | 8.70 | 9.31 | |
+| least step, step_min_mv (mV) | 15.3 | 9.7 | 15.8 | 13.3 | 16.6 | ≥ 1 |
 | VPA in an off bit, ivpa_off_ua (uA) | 0.002 | 0.015 | 0.147 | 0.00001 | 0.00002 | ≤ 20 at ff_hot |
-| bleed of 47 pF to 5 mV, bleed_ns (ns) | 31.5 | 41.9 | 31.6 | 30.7 | 35.7 | ≤ 125 |
+| bleed of 47 pF to 5 mV, bleed_ns (ns) | 31.5 | 41.8 | 31.7 | 30.6 | 35.7 | ≤ 125 |
 | header drop at 1 mA, vdds_drop_mv (mV) | 21.3 | 26.5 | 19.3 | 22.4 | 27.2 | |
 | VDDL in power-down, ivddl_pd_na (nA) | 0.12 | 0.10 | 1.97 | 0.07 | 0.07 | |
 | segment gates, seg_gate_pf (pF) | 1.32 | 1.30 | 1.44 | 1.24 | 1.12 | |
