@@ -541,7 +541,18 @@ at ff_hot (≤ 20) and a bleed of 31-42 ns (≤ 125).
 The trim bench at tt (`signoff sim signoff/autern.toml trim --corner tt`) gives |v_on| of 0.50 / 0.05 / 0.75 %
 at codes 7 / 8 / 9, so the committed code 8 is still the best (code_error 0). The 16-code sweep on the same
 board (*Trim sweep at tt*) has its least |v_on| at code 8 and 0.76-1.40 % over codes 0-6, where the drain
-reaches 0 V before the gate's threshold, against 1.39-1.95 % there on the 283-ohm board.
+reaches 0 V before the gate's threshold, against 1.39-1.95 % there on the 283-ohm board. The bank
+fault (unit MIM 2.95 um instead of 3.25 um, applied to a copy) is still caught: the trim bench then reads 1.53 /
+1.40 / 1.15 % at codes 7 / 8 / 9 and picks code 9.
+
+The keyed bench was run once on the new board at tt (`signoff sim signoff/autern.toml ook --corner tt`): +1.10
+dBm on the plateau (row ≥ -3, and ≥ 0 at tt), a drain peak of 2.96 V over the run (≤ 5.0), a drop of 0.44 % of
+VPA across the modulator (≤ 1.5 %), VMOD at the release 6 uV and the envelope's rise and fall 144 and 176 ns.
+Its park step is 6.80 % of the plateau against the 1 % row, still missed for the reason recorded in the keyed
+amplifier's section. The stuck bench at ff_hot gives a drain peak of 4.48 V (4.47 V before) and 4.60 V at ff,
+-40 C with the high supplies (4.57 V before), both under 5.0 V, with one gate pulse. The keyed bench at the
+other corners, the duty, pd and model benches, the mismatch rows and the stuck-length sweep were not run on this
+board.
 
 ## The behavioural model (model/autern_pa.va, benches/model.py)
 
