@@ -118,8 +118,9 @@ the plateau in a ramp and 3.6 % at a reversal, and -67 to -69 dBc in an off bit.
 
 ![drain and gate at tt](docs/pa_tt.png)
 
-The drain waveform at tt (`make plots`, pa bench, core extracted): the switch turns on at the bottom of the drain's
-swing, and the drain peaks at 2.95 V in steady state (3.7 times the 0.8 V supply; 3.29 V over the whole run).
+The drain waveform at tt on the board with the 275-ohm match (`make plots`, pa bench, core extracted): the switch
+turns on at the bottom of the drain's swing, and the drain peaks at 2.95 V in steady state (3.7 times the 0.8 V
+supply; 3.47 V over the whole run).
 
 The drawn core (`make layout-plot`, from the GDS of `make layout`; areas from the core sign-off run): sw 256 um²,
 drv_pre 308 um², drv_out 6146 um² (most of it its 9 pF VDDG decoupling MIM), bank 7298 um². Zero DRC errors (the
