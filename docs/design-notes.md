@@ -477,9 +477,9 @@ With the modulator between VPA and the choke, the drain supply reaches the choke
 (0.2 ohm), the VPA wiring estimate (0.15 ohm), mod fully on (1.51 ohm at tt), the VMOD wiring estimate (0.15 ohm)
 and the VMOD bond wire (0.2 ohm), about 2.2 ohm against the stage's DC input resistance of about 350 ohm. The
 pa bench at tt read +0.977 dBm against the row's +1 dBm. The load network was retuned instead of the supply
-path, because the path cannot return the loss: with all of it taken to 1 mohm the output is only +1.044 dBm,
-and the VMOD bond wire and Cmod at the choke's supply end cost the rest of the +1.06 dBm that the board had
-before the modulator.
+path, because the path cannot return the loss: with all of it taken to 1 mohm the output is only +1.044 dBm.
+The other 0.016 dB of the +1.06 dBm that the board gave before the modulator goes with the choke's supply end,
+which now sees VMOD's bond wire, pad and Cmod instead of an ideal source (not split further).
 
 The L-match now presents 275 ohm (Cm 2.939 pF, Lm 42.02 nH, solved with its coil by the steady state's l_match
 routine) instead of the sizing report's 283 ohm, and Ls is 109 nH instead of 111 nH. The lower load resistance
