@@ -24,7 +24,7 @@ design point that chooses the switch width and the choke together for overall ef
   TRIM[3:0] ─►[bank]────────────────────────────────┤  sw   ├──── DRAIN ──┬── 100 fF pad, ESD, package
               MIM + g5v0d10v5 switches              └───┬───┘             │
                                                         VSS               └─ Ls ─ Cs ─ M ─┬─ Lm ─ OUT ── 50 ohm
-  CLK, PD, DATA, RAMP[1:0] ─►[ook_seq]─► SEG15..0, BLEED, PDG             111 nH  10 pF   │  42.7 nH
+  CLK, PD, DATA, RAMP[1:0] ─►[ook_seq]─► SEG15..0, BLEED, PDG             109 nH  10 pF   │  42.0 nH
      (on VDDS, mod's header)                                                             Cm 2.9 pF
 ```
 
@@ -59,6 +59,13 @@ parameters from block runs on the same cells, with them. From `signoff run signo
 supply through the modulator fully on. The corners: tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot
 (0.7/2.3/1.62 V, 85 C, passives high), ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p;
 0.7/2.7/1.62 V, -40 C, passives low). Margin: the worst corner's distance to the limit.
+
+After that run the L-match was solved again for 275 ohm and Ls lowered from 111 to 109 nH, because the
+modulator's supply path had taken the headline under +1 dBm (design notes, section "The headline with the
+modulator in the supply path"). On that board the pa bench (`signoff sim`, no mismatch samples) gives +1.10 /
+-1.02 / +2.28 / +0.40 dBm, 39.7 / 33.3 / 40.6 / 35.4 % overall, 0.05 / 6.30 / 3.24 / 2.71 % of turn-on voltage
+and a drain peak of 3.47 / 2.71 / 4.02 / 3.33 V at tt / ss_hot / ff_hot / fs_cold, and the trim bench still finds
+code 8 at tt. The table below stays as the sign-off run gave it until the next one.
 
 | row | limit | tt | ss_hot | ff_hot | fs_cold | status, margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -111,8 +118,9 @@ the plateau in a ramp and 3.6 % at a reversal, and -67 to -69 dBc in an off bit.
 
 ![drain and gate at tt](docs/pa_tt.png)
 
-The drain waveform at tt (`make plots`, pa bench, core extracted): the switch turns on at the bottom of the drain's
-swing, and the drain peaks at 2.95 V in steady state (3.7 times the 0.8 V supply; 3.29 V over the whole run).
+The drain waveform at tt on the board with the 275-ohm match (`make plots`, pa bench, core extracted): the switch
+turns on at the bottom of the drain's swing, and the drain peaks at 2.95 V in steady state (3.7 times the 0.8 V
+supply; 3.47 V over the whole run).
 
 The drawn core (`make layout-plot`, from the GDS of `make layout`; areas from the core sign-off run): sw 256 um²,
 drv_pre 308 um², drv_out 6146 um² (most of it its 9 pF VDDG decoupling MIM), bank 7298 um². Zero DRC errors (the
