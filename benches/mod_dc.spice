@@ -45,7 +45,7 @@ XslA   VDDL_SA VDDL_A supply
 XmodA  VPA_A VMOD_A
 +      SEGA15 SEGA14 SEGA13 SEGA12 SEGA11 SEGA10 SEGA9 SEGA8
 +      SEGA7 SEGA6 SEGA5 SEGA4 SEGA3 SEGA2 SEGA1 SEGA0
-+      BLEED_A PD_A VDDL_A VDDS_A 0 mod
++      BLEED_A PD_A PD_A VDDL_A VDDS_A 0 mod
 * VMOD's pad and bond wire, as the supplies', then the stage
 XbwA   VMOD_A VCH_A supply
 RstA   VCH_A 0 {rstage}
@@ -79,7 +79,7 @@ XslB   VDDL_SB VDDL_B supply
 XmodB  VPA_B VMOD_B
 +      SEGB SEGB SEGB SEGB SEGB SEGB SEGB SEGB
 +      SEGB SEGB SEGB SEGB SEGB SEGB SEGB SEGB
-+      BLEED_B PD_B VDDL_B VDDS_B 0 mod
++      BLEED_B PD_B PD_B VDDL_B VDDS_B 0 mod
 XbwB   VMOD_B VCH_B supply
 CmB    VCH_B 0 {cmod}
 RsgB   SEGB 0 {rcell}
@@ -96,7 +96,7 @@ XsvC   VPA_SC VPA_C supply
 XmodC  VPA_C VMOD_C
 +      SEGC SEGC SEGC SEGC SEGC SEGC SEGC SEGC
 +      SEGC SEGC SEGC SEGC SEGC SEGC SEGC SEGC
-+      BLEED_C PD_C VDDL_B VDDS_C 0 mod
++      BLEED_C PD_C PD_C VDDL_B VDDS_C 0 mod
 XbwC   VMOD_C VCH_C supply
 CmC    VCH_C 0 {cmod}
 XdCs   SEGC fall t={tfall}
@@ -115,7 +115,7 @@ XslD   VDDL_SD VDDL_D supply
 XmodD  VPA_D VMOD_D
 +      SEGD SEGD SEGD SEGD SEGD SEGD SEGD SEGD
 +      SEGD SEGD SEGD SEGD SEGD SEGD SEGD SEGD
-+      BLEED_D PD_D VDDL_D VDDS_D 0 mod
++      BLEED_D PD_D PD_D VDDL_D VDDS_D 0 mod
 XbwD   VMOD_D VCH_D supply
 RstD   VCH_D 0 {rstage}
 RdsD   VDDS_D 0 {vddl/1m}

@@ -35,7 +35,7 @@ Rrmp0 RAMP0 0 10k
 * ------------------------------------------------------------------ sequencer (Icarus)
 * Equal thresholds: an input between in_low and in_high is unknown, which Icarus would take as an
 * edge.
-Ain   [CLK PD DATA RAMP1 RAMP0] [dclk dpd ddata dramp1 dramp0] seq_in
+Ain   [CLK PD_INT DATA RAMP1 RAMP0] [dclk dpd ddata dramp1 dramp0] seq_in
 .model seq_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
 Aseq  [dclk dpd ddata dramp1 dramp0]
 +     [dseg15 dseg14 dseg13 dseg12 dseg11 dseg10 dseg9 dseg8 dseg7 dseg6 dseg5 dseg4 dseg3 dseg2

@@ -27,14 +27,14 @@ Vdat  DATA_S 0 {vddl}
 Rdat  DATA_S DATA 10k
 Rrmp1 RAMP1 0 10k
 Rrmp0 RAMP0 0 10k
-Xseq  CLK PD DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
+Xseq  CLK PD_INT DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
 +     SEG3 SEG2 SEG1 SEG0 PDG BLEED VDDS 0 ook_seq
 
 * ---- case 2: VDDL missing; VDDG ramps up in 20 ns with the drain supply already up
 Vvdd2  VPA2 0 {vdd}
 Vvddg2 VDDG2_S 0 PWL(0 0 5n 0 25n {vddg})
 Xsg2   VDDG2_S VDDG2 supply
-Xpa2   0 0 0 0 0 0 0 DRAIN2 VPA2 VMOD2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDG2 VDDS2 0 autern_pa
+Xpa2   0 0 0 0 0 0 0 DRAIN2 VPA2 VMOD2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PDI2 0 VDDG2 VDDS2 0 autern_pa
 Xb2    DRAIN2 OUT2 VMOD2 board
 
 .control

@@ -74,7 +74,7 @@ Xsg  VDDG_S VDDG supply
 Xsl  VDDL_S VDDL supply
 Xsp  VPA VPAP supply
 Xpa  IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPAP VMOD
-+ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED
++ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED PD_INT
 + VDDL VDDG VDDS 0 autern_pa
 Xb   DRAIN OUT VMOD board
 .include on_state.spice

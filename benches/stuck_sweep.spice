@@ -44,7 +44,7 @@ Rt3   T3_S TRIM3 10k
 
 * ---- macro and board
 Xpa  IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPA VMOD
-+ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED
++ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED PD_INT
 + VDDL VDDG VDDS 0 autern_pa
 Xb   DRAIN OUT VMOD board
 .include on_state.spice

@@ -9,12 +9,14 @@
 .include ../build/netlist/ook_seq.spice
 
 * ------------------------------------------------------------------ timeline (s)
-* PD falls 4.8 ns after a rising edge of CLK, 2.8 ns before its falling edge
+* PD falls 6.9 ns after a rising edge of CLK. PD_INT follows 10-22 ns later (ff_hot to ss_hot), between
+* the edges at 16.7 and 32.4 ns and at least 1.6 ns from either, so the reset is released at the edge at
+* 48.0 ns at every corner.
 .param tclk   = 15.625n
-.param t_clk  = 3n
+.param t_clk  = 1.1n
 .param t_car  = 2n
 .param t_rel  = 8n
-.param t_stop = 45n
+.param t_stop = 51n
 
 * ------------------------------------------------------------------ macro pins
 .include supplies.spice
@@ -38,7 +40,7 @@ Rt3   T3_S TRIM3 10k
 
 * ------------------------------------------------------------------ macro and board
 Xpa   IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPA VMOD
-+     SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED
++     SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED PD_INT
 +     VDDL VDDG VDDS 0 autern_pa
 Xb    DRAIN OUT VMOD board
 
@@ -49,7 +51,7 @@ Vdat  DATA_S 0 {vddl}
 Rdat  DATA_S DATA 10k
 Rrmp1 RAMP1 0 10k
 Rrmp0 RAMP0 0 10k
-Xseq  CLK PD DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
+Xseq  CLK PD_INT DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
 +     SEG3 SEG2 SEG1 SEG0 PDG BLEED VDDS 0 ook_seq
 
 * ------------------------------------------------------------------ probes (measurement only)
@@ -61,9 +63,9 @@ Bseg  SEGG_MAX 0 V = max(max(max(max(v(xpa.xmod.g0), v(xpa.xmod.g1)), max(v(xpa.
 
 .control
 set num_threads=1
-save v(vdds) v(vddl) v(pd) v(resetb_max) v(segg_max) v(xpa.g)
-* braces are not evaluated here: 45 ns is t_stop, 8 ns t_rel
-tran 10p 45n 0 20p
+save v(vdds) v(vddl) v(pd) v(pd_int) v(resetb_max) v(segg_max) v(xpa.g) v(xseq.xcells.reset_n)
+* braces are not evaluated here: 51 ns is t_stop, 8 ns t_rel
+tran 10p 51n 0 20p
 
 * window: VDDS from 0.3 V until 0.9 VDDL
 let vdds_share = v(vdds)/v(vddl)
@@ -73,10 +75,13 @@ let resetb_share = v(resetb_max)/v(vdds)
 meas tran resetb_share_max max resetb_share from=$&t_vdds_low_s to=$&t_vdds_up_s
 meas tran vdds_start_v find v(vdds) at=7n
 
-* gate and segments after the release
-meas tran g_wake_max_v max v(xpa.g) from=8n to=45n
-meas tran seg_wake_max_v max v(segg_max) from=8n to=45n
+* gate and segments from PD's release until after the reset's
+meas tran t_reset_release_s when v(xseq.xcells.reset_n)=0.5*v(vdds) rise=1 from=$&t_vdds_up_s
+meas tran g_wake_max_v max v(xpa.g) from=8n to=51n
+meas tran seg_wake_max_v max v(segg_max) from=8n to=51n
 let vdds_rise_ns = (t_vdds_up_s - t_vdds_low_s)*1e9
-print vdds_rise_ns
+meas tran t_pd_int_fall_s when v(pd_int)=0.5*v(vddl) fall=1
+let release_after_up_ns = (t_pd_int_fall_s - t_vdds_up_s)*1e9
+print vdds_rise_ns release_after_up_ns
 .endc
 .end

@@ -1,26 +1,29 @@
 * AUTERN top: a 0 dBm Class-E power amplifier macro at 400 MHz.
-* The six leaf cells (xschem schematics in cells/) and estimated wire loads. A block's wire loads
+* The leaf cells (xschem schematics in cells/) and estimated wire loads. A block's wire loads
 * are removed here once that block is drawn and extracted.
 *
 * IN        carrier, 1.8 V CMOS; must idle low (an idle-low carrier parks the gate low)
-* PD        1 = power down: the switch gate is parked low, the modulator and the sequencer's supply off
-* PDG       1 = gate parked (from the sequencer); PD parks it too
+* PD        1 = power down: the header turns the sequencer's supply off; through PD_INT the switch gate
+*           is parked low and the modulator is off
+* PD_INT    out: PD, or VDDS not yet up (pdrx on VDDL); to the sequencer's PD input, its reset
+* PDG       1 = gate parked (from the sequencer); PD_INT parks it too
 * TRIM3..0  static shunt-bank code, 1.8 V levels
 * DRAIN     the switch's drain and the pad
 * VPA       drain supply in; VMOD the modulated drain supply out, to the off-chip choke
 * SEG15..0  modulator segments, thermometer code; BLEED empties the choke's supply decoupling
 * VDDL 1.8 V logic, VDDG 2.5 V gate rail, VDDS the sequencer's supply (switched), VSS ground and substrate
 .subckt autern_pa IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPA VMOD
-+ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED
++ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED PD_INT
 + VDDL VDDG VDDS VSS
-Xbuf  IN PD PDG A AB VDDL VSS buf18
+Xrx   PD VDDS PD_INT VDDL VSS pdrx
+Xbuf  IN PD_INT PDG A AB VDDL VSS buf18
 Xls   A AB Y VDDG VSS ls25
 Xpre  Y YB VDDG VSS drv_pre
 Xout  YB G VDDG VSS drv_out
 Xsw   DRAIN G VSS sw
 Xbank DRAIN TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL bank
 Xmod  VPAM VMODM SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0
-+ BLEED PD VDDL VDDS VSS mod
++ BLEED PD PD_INT VDDL VDDS VSS mod
 * Wire loads of the nets between blocks. The drawn blocks (sw, drv_pre, drv_out, bank; layout/core.tcl) are
 * simulated from their extracted layouts, which carry their own wiring (the gate bus across the switch's
 * fingers, the bank's drain bus); what stays here are the nets of the top level, sized from the floorplan:
@@ -29,6 +32,8 @@ Xmod  VPAM VMODM SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SE
 * buf18 and ls25 are not drawn yet: short local nets inside the driver row, 10-30 um
 Cwa   A  VSS 2f
 Cwab  AB VSS 2f
+* PD_INT from the receiver beside the header to buf18 and to the sequencer's pin: about 150 um of met1
+Cwpdi PD_INT VSS 15f
 Cwy   Y  VSS 3f
 * drv_pre's OUT to drv_out's IN: the two cells abut, about 10 um of met1
 Cwyb  YB VSS 1f

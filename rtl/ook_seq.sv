@@ -37,7 +37,10 @@ module ook_seq (
     if (PD) reset_sync <= 2'b00;
     else    reset_sync <= {reset_sync[0], 1'b1};
 
-  assign reset_n = reset_sync[1];
+  // PD (the receiver's PD_INT, from VDDL) also holds reset_n low through a gate of its own: while VDDS
+  // rises, a flop's output shows its power-up state until its clear takes hold, and so does any gate
+  // whose pull-up is turned off from VDDS. A high PD turns this gate's pull-up off and its pull-down on.
+  sky130_fd_sc_hd__nor2b_1 reset_hold (.A(PD), .B_N(reset_sync[1]), .Y(reset_n));
 
   // data synchroniser
   logic [1:0]  data_sync;

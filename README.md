@@ -19,13 +19,15 @@ design point that chooses the switch width and the choke together for overall ef
   on chip: the macro autern_pa, and ook_seq beside it                  off chip (benches/board.spice)
           VDDL 1.8 V         VDDG 2.5 V                         VPA 0.7-0.9 V ─► [mod] ─► VMOD ──┬── Cmod 47 pF
   IN ──►[buf18]─A,AB─►[ls25]─Y─►[drv_pre]─►[drv_out]─G─┐        SEG15..0, BLEED ─┘                │
-  PD, PDG ─►  (PD, PDG or an idle-low IN park G low)    │                               Lch 240 nH (choke)
+  PDG ─►  (PD_INT, PDG or an idle-low IN park G low)    │                               Lch 240 nH (choke)
                                                   D ┌───┴───┐                                    │
   TRIM[3:0] ─►[bank]────────────────────────────────┤  sw   ├──── DRAIN ──┬── 100 fF pad, ESD, package
               MIM + g5v0d10v5 switches              └───┬───┘             │
                                                         VSS               └─ Ls ─ Cs ─ M ─┬─ Lm ─ OUT ── 50 ohm
-  CLK, PD, DATA, RAMP[1:0] ─►[ook_seq]─► SEG15..0, BLEED, PDG             111 nH  10 pF   │  42.7 nH
+  CLK, PD_INT, DATA, RAMP[1:0] ─►[ook_seq]─► SEG15..0, BLEED, PDG         111 nH  10 pF   │  42.7 nH
      (on VDDS, mod's header)                                                             Cm 2.9 pF
+  PD ─►[pdrx]─► PD_INT = PD or VDDS not yet up (on VDDL): to buf18, mod's segments and bleeder, ook_seq's reset
+    └─► mod's header (VDDL to VDDS)
 ```
 
 The macro's ports are listed in the following table.
@@ -33,7 +35,8 @@ The macro's ports are listed in the following table.
 | port | function |
 |---|---|
 | IN | carrier, 1.8 V CMOS, must idle low |
-| PD | 1 = power down: gate parked, modulator, bleeder and the sequencer's supply VDDS off |
+| PD | 1 = power down: the header turns the sequencer's supply VDDS off; through PD_INT the gate is parked and the modulator and bleeder are off |
+| PD_INT | output: PD, or VDDS not yet up (the receiver pdrx on VDDL, Schmitt input); to the sequencer's PD input, its reset |
 | PDG | 1 = gate parked, from the sequencer |
 | TRIM3..TRIM0 | static trim code of the shunt bank, 1.8 V |
 | DRAIN | switch drain and pad |
