@@ -10,8 +10,8 @@
 
 * ---- timeline (s)
 .param t_rel  = 3n
-.param t_car  = 8n
-.param t_win  = 50n
+.param t_car  = 35n
+.param t_win  = 77n
 .param n_win  = 4
 .param t_stop = 't_win + n_win*tper'
 .param t_pd   = 't_stop + 1n'
@@ -32,12 +32,14 @@ dc vrg 0 2.7 2m
 let icrit = v(icrit)[0]
 meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"
-save v(drain) v(xpa.g) v(out) v(vpa_s) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff)
-* braces are not evaluated here: 70 ns = t_pd + 9 ns, and the window below is t_win to t_stop
-tran 2p 70n 0 5p
-* PD released (from 4 ns) while the carrier still rests low (until 8 ns): the gate must stay parked
-meas tran g_idle_max_v max v(xpa.g) from=4.5n to=8n
-meas tran idle_ivdd avg vvdd#branch from=7n to=8n
+save v(drain) v(xpa.g) v(out) v(vpa_s) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff) v(pd_int)
+* braces are not evaluated here: 97 ns = t_pd + 9 ns, and the window below is t_win to t_stop
+tran 2p 97n 0 5p
+* PD released while the carrier still rests low (until 35 ns): the gate must stay parked. PD_INT
+* follows PD once VDDS is up, 16-24 ns after the release, so the check starts at 30 ns.
+meas tran g_idle_max_v max v(xpa.g) from=30n to=35n
+meas tran pd_int_idle_max_v max v(pd_int) from=30n to=35n
+meas tran idle_ivdd avg vvdd#branch from=34n to=35n
 let ivdd_idle_na = -idle_ivdd*1e9
 print ivdd_idle_na
 let d = v(drain)
@@ -53,8 +55,8 @@ let bp = v(bpoff)
 set wr_singlescale
 set wr_vecnames
 wrdata pa_wave.txt d g out i_vdd i_vddg i_vddl v_vdd v_vddg v_vddl bp
-let t0 = 50n
-let t1 = 60n
+let t0 = 77n
+let t1 = 87n
 echo "vth_v $vthv" > pa_scalars.txt
 echo "f0_hz 400e6" >> pa_scalars.txt
 echo "rload_ohm 50" >> pa_scalars.txt

@@ -40,17 +40,19 @@ Xb2    DRAIN2 OUT2 VMOD2 board
 .control
 set num_threads=1
 save vvdd#branch vvddg#branch vvddl#branch v(xpa2.g)
-tran 5p 60n 0 10p
-* mean of each supply's delivered current over 8 whole carrier cycles, 40 ns to 60 ns
-meas tran qvdd  integ vvdd#branch  from=40n to=60n
-meas tran qvddg integ vvddg#branch from=40n to=60n
-meas tran qvddl integ vvddl#branch from=40n to=60n
+* The state is reached by 25 ns, when case 2's VDDG ramp also ends. A window from 15 ns still caught
+* VDDL settling (-121 nA at ff_hot); 50 ps largest steps moved ipd by 1 % and saved no time.
+tran 10p 45n 0 25p
+* mean of each supply's delivered current over 8 whole carrier cycles, 25 ns to 45 ns
+meas tran qvdd  integ vvdd#branch  from=25n to=45n
+meas tran qvddg integ vvddg#branch from=25n to=45n
+meas tran qvddl integ vvddl#branch from=25n to=45n
 let ipd = -(qvdd + qvddg + qvddl)/20n
 let ipd_na = ipd*1e9
 let ivdd_na = -qvdd/20n*1e9
 let ivddg_na = -qvddg/20n*1e9
 let ivddl_na = -qvddl/20n*1e9
 print ipd_na ivdd_na ivddg_na ivddl_na
-meas tran vg_vddl_off_max_v max v(xpa2.g) from=0 to=60n
+meas tran vg_vddl_off_max_v max v(xpa2.g) from=0 to=45n
 .endc
 .end

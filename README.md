@@ -175,6 +175,8 @@ four. `.ci/run` installs what it uses, builds the netlists, the layout and the m
 | benches/trim.py, benches/crossings.py | trim bench (committed code and its neighbours, in parallel); the crossing runs |
 | benches/stuck_sweep.spice, benches/stuck_sweep.py | one stuck length a run; the sweep of lengths at six corners and its record |
 | cells/mod.sch | the drain-supply modulator: 16 thermometer segments, bleeder, the sequencer's supply header |
+| cells/pdrx.sch | the PD receiver on VDDL: a Schmitt inverter on PD and a VDDS detector, PD_INT = PD or VDDS not yet up |
+| benches/wake.spice, pdrx_dc.spice, seq_resets.py | the wake from power-down with the sequencer's gate netlist behind the header (its flops' reset pins, the gate, the segment gates); the receiver's thresholds; the wake bench's probe on every flop's reset pin |
 | rtl/ook_seq.sv, benches/ook_seq_tb.sv, benches/seq.py | the sequencer, its self-checking bench with a reference model and reset test, the seq bench |
 | flow/ | the sequencer through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc), its figures, the gate netlist script, the routed power estimate |
 | benches/ook.spice, ook_cosim.sv, ook_measure.py | the keyed bench with the sequencer in Icarus through d_cosim, its port map, its envelope figures |

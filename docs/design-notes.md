@@ -725,3 +725,133 @@ The keyed bench's figures at the four corners are in the following table.
   modulator and the VMOD path were added. The stuck bench through the modulator gives 3.92 / 3.04 / 4.47 /
   3.69 V at the four corners and 4.57 V at ff, -40 C (stuck_vds_peak_ff_cold), all at the sweep's worst
   length of 1.85 ns or the bench's other lengths.
+
+## PD receiver and the wake (cells/pdrx.sch, benches/pdrx_dc.spice, benches/wake.spice)
+
+The sequencer sits on VDDS behind mod's header. PD used to open the header and reset the sequencer
+asynchronously, so the reset acted only while the sequencer was unpowered, and mod's PD inverter, buf18's NOR
+and the standard cells each received PD at their own threshold (design review Q1, Q7). One receiver, pdrx, now
+sits on VDDL beside the header and makes PD_INT = PD or VDDS not yet up. mod's segment and bleeder gates,
+buf18's park and the sequencer's PD input (its reset) take PD_INT, and only the header takes the PD pin. The
+macro gains the output port PD_INT, which the product wires to the sequencer's PD input. The synchroniser stays
+on VDDS, since on VDDL its clock would run in power-down (about 5 uA at ff_hot, Q8).
+
+pdrx has three parts, with the reasons for each size on the schematic:
+- a Schmitt inverter on PD (6 devices, hvt pfets) giving PDN = NOT PD with hysteresis;
+- a VDDS detector, an inverter on VDDL whose input is VDDS, with a weak long nfet (0.42/8 um) against a
+  pfet_01v8 (1/0.15 um) so that it switches at 0.61-0.75 VDDL, and a 4 x 4 um MIM on its output that the weak
+  nfet discharges slowly, followed by an inverter with a low threshold;
+- a NAND of PDN and the detector's output that drives PD_INT.
+
+The detector's threshold alone cannot reach 0.9 VDDL without a subthreshold pfet, so the release is delayed
+instead: after VDDS crosses the threshold, the weak nfet takes 6-14 ns to pull its output through the next
+inverter's threshold, by which time VDDS has long reached 0.9 VDDL. A falling VDDS recharges that node through
+the pfet at once, so PD_INT rises without delay. For a slow PD edge the Schmitt inverter governs: PD is at
+least 0.39 VDDL when PD_INT falls, so the header then has at least 0.61 VDDL of gate drive and VDDS is up.
+No path conducts statically: in power-down one device of every stack is off, and in the on state VDDS is within
+millivolts of VDDL, so the detector's pfet is off. The receiver draws 0.16 nA from VDDL at ff_hot in power-down
+and 52 nA in the on state, the latter the detector pfet's leakage.
+
+The thresholds come from the pdrx_dc bench (`signoff sim signoff/autern.toml pdrx_dc --corner C`, schematic),
+PD swept up and down with VDDS at VDDL, then VDDS swept up with PD low. They are listed in the following table.
+
+| corner | PD rising (V / share of VDDL) | PD falling (V / share of VDDL) | hysteresis (mV) | VDDS at which PD_INT falls (share of VDDL) |
+|---|---|---|---|---|
+| tt | 1.009 / 0.561 | 0.738 / 0.410 | 271 | 0.644 |
+| ss_hot | 0.935 / 0.577 | 0.671 / 0.414 | 265 | 0.682 |
+| ff_hot | 1.058 / 0.534 | 0.887 / 0.448 | 171 | 0.752 |
+| fs_cold | 1.022 / 0.631 | 0.631 / 0.390 | 391 | 0.608 |
+
+Both thresholds lie inside the 1.8 V CMOS input levels of JESD8-7 (0.35-0.65 VDDL) at every corner; the rows
+pdrx_hysteresis (at least 100 mV), pdrx_rise_threshold and pdrx_fall_threshold hold them.
+
+The wake bench runs the macro with the sequencer's gate netlist on the kit's standard cells behind the header,
+the carrier running, DATA high and CLK at 64 MHz with 200 ps edges through 1 kohm. PD falls in 100 ps through
+200 ohm, 6.9 ns after a rising edge of CLK, and the run lasts 51 ns, past the reset's release two clocks later.
+Its figures are the highest reset or set pin of any flop as a share of VDDS, from VDDS = 0.3 V until VDDS reaches
+0.9 VDDL (benches/seq_resets.py writes that probe from the gate netlist, so no flop is left out), and the highest
+switch gate and segment gate from PD's release to the end. The rows hold them to 0.1 of VDDS, 0.1 V and 0.2 V,
+the last being under half of the segments' least threshold (lvt, about 0.4 V at ff_hot).
+
+The bench was run once on the design before the fix (commit "Wake bench: ...", `signoff sim
+signoff/autern.toml wake --corner tt,ss_hot,ff_hot`, schematic with the core extracted), where it must fail. The
+results are listed in the following table.
+
+| corner | reset pins (share of VDDS) | switch gate (V) | segment gates (mV) |
+|---|---|---|---|
+| tt | 0.466 | 2.5e-6 | 11.6 |
+| ss_hot | 0.462 | 2.4e-6 | 10.7 |
+| ff_hot | 0.806 | 3.7e-6 | 12.2 |
+
+The reset synchroniser's own reset pins follow NOT PD, which is already low while VDDS rises, so they rose with
+VDDS. The gate and the segments stayed off in that run because each flop happened to power up harmlessly, which
+is what the review found: nothing held them.
+
+After the fix the same bench gives the figures in the following table (`signoff sim signoff/autern.toml wake
+--corner C`, schematic with the core extracted).
+
+| corner | reset pins (share of VDDS) | VDDS 0.3 V to 0.9 VDDL (ns) | PD_INT falls after 0.9 VDDL (ns) | reset released (ns) | switch gate (V) | segment gates (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.033 | 2.97 | 7.0 | 49.3 | 1.4e-7 | 0.62 |
+| ss_hot | 0.038 | 3.53 | 13.7 | 49.8 | 1.0e-7 | 0.51 |
+| ff_hot | 0.038 | 2.48 | 5.7 | 49.0 | 2.6e-7 | 0.86 |
+| fs_cold | 0.031 | 2.87 | 6.3 | 49.4 | 8.1e-8 | 0.43 |
+
+The five fixed-seed mismatch samples at tt (row wake_reset_held_mismatch) give 0.031-0.033 of VDDS, and
+PD_INT falls 6.9-7.1 ns after VDDS reaches 0.9 VDDL. A corner takes about 80 s.
+
+Design failures met on the way, with cause and fix:
+- **The flops' reset net rose with VDDS although PD_INT held the reset.** With the receiver in, the reset pins
+  still reached 0.466 of VDDS at tt. The synchroniser's own reset pins stayed low, but reset_n, the output of
+  its second flop and the reset pin of the other 26 flops, rose to 0.81 V while VDDS rose, until the flop's
+  clear took hold 0.3 ns later. Cause: reset_n was a flop's output, which shows its power-up state first. A
+  first fix, reset_n = reset_sync[1] AND NOT PD in the RTL, was built by Yosys as an inverter after the clock
+  gate's enable and still reached 0.458. The kit's nor2b_1, instantiated with PD on its A input so that a high
+  PD turns its pull-up off and its pull-down on, still reached 0.353.
+- **VDDS rose in 50 ps.** Cause: the 200 um header charges the sequencer's few picofarads in tens of
+  picoseconds when its gate falls in 100 ps, and that current through 27 flops' reset-pin capacitance outran
+  the nor2b's 0.65 um pull-down. The same step dipped VDDL by 0.2 V through its bond wire. Fix: the header's
+  gate is fed through RH, 50 um of res_high_po 0p35 (about 47 kohm), so VDDS takes 2.5-3.5 ns from 0.3 V to 0.9
+  VDDL. With 10 and 30 um the reset pins reached 0.097 and 0.044 of VDDS at tt. PD's rise now turns the header
+  off over some tens of nanoseconds, after PD_INT has already parked the gate and reset the sequencer.
+- **ngspice's DC sweep lost the Schmitt trigger's branch.** The first pdrx_dc bench swept PD with `dc` and gave
+  -410 mV of hysteresis at tt: across the jump each point was re-solved with gmin stepping and landed on the
+  other branch. Fix: the sweep is a slow ramp, 9 us each way, thousands of times the receiver's delays.
+- **The first detector leaked 411 nA in the on state at ff_hot.** An lvt pfet put the VDDS threshold at
+  0.77-0.85 VDDL but leaked with VDDS at VDDL. Fix: pfet_01v8, 0.61-0.75 VDDL and 52 nA, with the delay
+  covering the rest of the rise (an hvt pfet gave 0.58-0.68 VDDL and 0.3 nA).
+
+The power-down current rose with the receiver, as the following table shows (pd bench, schematic with the core
+extracted; before the fix from a scratch copy of the tree at the wake bench's commit, ff_hot only).
+
+| corner | before (nA) | after (nA) | after, VDDL's share (nA) |
+|---|---|---|---|
+| tt | 98 (earlier run) | 137.2 | 137.1 |
+| ss_hot | 91 (earlier run) | 119.7 | 118.8 |
+| ff_hot | 119.2 | 146.8 | 144.2 |
+| fs_cold | 79 (earlier run) | 111.4 | 111.4 |
+
+The row's limit is 200 nA at ff_hot, so the margin there is 53 nA. The receiver alone draws 0.2 nA in pdrx_dc
+with VDDS at 0.2 V, as in power-down at ff_hot. Most of the rise follows PD_INT's driver: the sequencer's PD
+input and buf18's park input were driven from the bench's PD source, which ipd does not count, and are now
+driven from VDDL. With the sequencer's PD input moved back to the PD pin in a scratch run, ipd was 135.8 nA at
+ff_hot. At tt the same move gave 127.2 against 137.2 nA. The rest was not traced further.
+
+The pd bench was cut to what its figures need: the transient ends at 45 ns instead of 60 ns, the mean is taken
+over the same 8 carrier cycles from 25 ns (the VDDG ramp of the VDDL-missing case ends at 25 ns), and the largest
+time step is 25 ps instead of 10 ps. At ff_hot, with one other run beside it, the bench took 186 s before and
+93 s after, and gave 146.3 and 146.8 nA. A window from 15 ns still caught VDDL settling (-121 nA), and a 50 ps
+largest step moved ipd by 1 % and saved no time.
+
+With the benches' own PD drive (10 kohm, 1 ns edge), PD_INT falls 15.7 ns after PD's release at tt and 23.8 ns at
+ss_hot (the wake bench with that drive, a scratch run), and the gate stays parked until then whatever the
+carrier does. The pa bench's idle check (gate_parked_idle) would have run with PD_INT still high, so its carrier
+now starts at 35 ns and its window at 77 ns, 27 ns later than before, and the check reads from 30 ns (the run grows
+from 70 to 97 ns). The stuck bench (carrier from 8 ns, stuck at 33 ns), the duty bench (carrier from 2 ns, measured
+from 26 ns) and the ook bench (PD released at 10 ns) keep their timelines, so in them the gate starts switching only
+when PD_INT falls. The pa bench at tt with the new timeline
+(`signoff sim signoff/autern.toml pa --corner tt`) gives +0.98 dBm, 39.4 % overall efficiency and 0.15 % turn-on
+voltage as before, the gate at 0.19 mV in the idle window with PD_INT at 0 V, and whole-run peaks of 3.21 V on the
+drain and 2.92 V on an off bank plate, against 3.46 and 3.23 V in the last sign-off run: the carrier now starts
+on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. The pa bench was
+run at tt only.
