@@ -23,7 +23,7 @@
 #   make loss-budget         where the drain supply's power goes, at tt and the worst corner
 #   make feedthrough         the gate's feedthrough at a drain supply near 0 V, on transistors
 
-CELLS   := buf18 ls25 drv_pre drv_out sw bank mod
+CELLS   := buf18 ls25 drv_pre drv_out sw bank mod pdrx
 NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
@@ -46,7 +46,8 @@ SEQ_IMAGE   ?= build/sim/ook_seq_tb.vvp
 
 all: netlists
 
-netlists: $(NETLISTS) $(NETDIR)/sw_size.spice $(NETDIR)/ook_seq.spice $(NETDIR)/sc_hd.spice build/sim/ook_cosim
+netlists: $(NETLISTS) $(NETDIR)/sw_size.spice $(NETDIR)/ook_seq.spice $(NETDIR)/ook_seq_resets.spice \
+	$(NETDIR)/sc_hd.spice build/sim/ook_cosim
 
 # The switch's W and L for the benches' threshold criterion (100 nA x W/L), read from its netlist:
 # the size is set in one place, cells/sw.sch. Generated; never edited by hand.
@@ -68,6 +69,11 @@ $(NETDIR)/ook_seq.spice: $(SEQ_SOURCES) flow/netlist.tcl
 	yosys -q -l $(NETDIR)/ook_seq_yosys.log -c flow/netlist.tcl
 	@grep -q '^\.subckt ook_seq CLK PD DATA RAMP1 RAMP0 SEG15 ' $@ || { echo "$@: no .subckt ook_seq"; exit 1; }
 	@grep -q 'sky130_fd_sc_hd__dlclkp_' $@ || { echo "$@: the clock gates are gone"; exit 1; }
+
+# The wake bench's probe: the highest reset or set pin of every flop of the gate netlist, as one
+# measurement-only source. Generated, so that a new flop is never left out.
+$(NETDIR)/ook_seq_resets.spice: $(NETDIR)/ook_seq.spice benches/seq_resets.py
+	$(PYTHON) benches/seq_resets.py $< > $@.tmp && mv $@.tmp $@
 
 # The kit's standard-cell SPICE for the decks that hold the gate netlist: ngspice reads no
 # environment variables in .include, so the path is written out here. Generated.

@@ -27,30 +27,32 @@ Vdat  DATA_S 0 {vddl}
 Rdat  DATA_S DATA 10k
 Rrmp1 RAMP1 0 10k
 Rrmp0 RAMP0 0 10k
-Xseq  CLK PD DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
+Xseq  CLK PD_INT DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
 +     SEG3 SEG2 SEG1 SEG0 PDG BLEED VDDS 0 ook_seq
 
 * ---- case 2: VDDL missing; VDDG ramps up in 20 ns with the drain supply already up
 Vvdd2  VPA2 0 {vdd}
 Vvddg2 VDDG2_S 0 PWL(0 0 5n 0 25n {vddg})
 Xsg2   VDDG2_S VDDG2 supply
-Xpa2   0 0 0 0 0 0 0 DRAIN2 VPA2 VMOD2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDG2 VDDS2 0 autern_pa
+Xpa2   0 0 0 0 0 0 0 DRAIN2 VPA2 VMOD2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PDI2 0 VDDG2 VDDS2 0 autern_pa
 Xb2    DRAIN2 OUT2 VMOD2 board
 
 .control
 set num_threads=1
 save vvdd#branch vvddg#branch vvddl#branch v(xpa2.g)
-tran 5p 60n 0 10p
-* mean of each supply's delivered current over 8 whole carrier cycles, 40 ns to 60 ns
-meas tran qvdd  integ vvdd#branch  from=40n to=60n
-meas tran qvddg integ vvddg#branch from=40n to=60n
-meas tran qvddl integ vvddl#branch from=40n to=60n
+* The state is reached by 25 ns, when case 2's VDDG ramp also ends. A window from 15 ns still caught
+* VDDL settling (-121 nA at ff_hot); 50 ps largest steps moved ipd by 1 % and saved no time.
+tran 10p 45n 0 25p
+* mean of each supply's delivered current over 8 whole carrier cycles, 25 ns to 45 ns
+meas tran qvdd  integ vvdd#branch  from=25n to=45n
+meas tran qvddg integ vvddg#branch from=25n to=45n
+meas tran qvddl integ vvddl#branch from=25n to=45n
 let ipd = -(qvdd + qvddg + qvddl)/20n
 let ipd_na = ipd*1e9
 let ivdd_na = -qvdd/20n*1e9
 let ivddg_na = -qvddg/20n*1e9
 let ivddl_na = -qvddl/20n*1e9
 print ipd_na ivdd_na ivddg_na ivddl_na
-meas tran vg_vddl_off_max_v max v(xpa2.g) from=0 to=60n
+meas tran vg_vddl_off_max_v max v(xpa2.g) from=0 to=45n
 .endc
 .end
