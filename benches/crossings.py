@@ -22,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "autern.toml"
-BENCHES = ("pa", "duty", "pd", "stuck")
+BENCHES = ("pa", "duty", "pd", "stuck", "pdrx_dc", "wake")
 # the keyed bench takes minutes a run: only at the crossings that bound the modulator and the drain peak
 KEYED = {"ss_cold_vdd09": ("pa", "ook"), "ff_cold": BENCHES + ("ook",)}
 
@@ -57,6 +57,8 @@ FIGURES = {  # bench: figures shown in the table
     "duty": ("duty_pct",),
     "pd": ("ipd_na",),
     "stuck": ("stuck_vds_peak_v", "stuck_pulses"),
+    "pdrx_dc": ("hyst_mv", "vt_rise_share", "vt_fall_share", "vdds_up_share"),
+    "wake": ("resetb_share_max", "g_wake_max_v", "seg_wake_max_v"),
     "ook": ("pout_dbm", "vds_peak_v", "park_pct", "drop_pct", "rise_ns", "fall_ns"),
 }
 COLUMN_BENCHES = BENCHES + ("ook",)
