@@ -15,6 +15,7 @@
 #   make seq         the sequencer's self-checking bench in Icarus (benches/ook_seq_tb.sv)
 #   make flow        the sequencer through the stock OpenROAD flow (flow/run.sh) -> build/flow/
 #   make flow-power  the routed sequencer's on-state power by Liberty, from a finished flow run
+#   make wake-long   the wake from power-down through the first key-on at tt (about 7 minutes)
 # Records too long for CI, by the model bench at every corner (benches/records.py renders them):
 #   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
 #   make sweep-trim-corners  all 16 codes at every corner, the committed code marked
@@ -32,7 +33,7 @@ export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
 .PHONY: all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
-	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow flow-power
+	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow flow-power wake-long
 
 # sequencer
 SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -108,6 +109,12 @@ flow-power:
 	    > build/flow-power/power.log
 	@grep -q '^unannotated *0$$' build/flow-power/power.log || { echo "pins without activity"; exit 1; }
 	@grep -E '^(corner|Total)' build/flow-power/power.log
+
+# The wake bench's deck at tt, run on through the hold-off, the key and the first ramp steps
+wake-long: netlists layout model
+	rm -rf build/wake-long
+	signoff sim signoff/autern.toml wake --corner tt --samples 0 --out build/wake-long
+	$(PYTHON) benches/wake_long.py build/wake-long/spec/wake/tt
 
 # The behavioural model, compiled by OpenVAF; signoff's [spice] osdi loads it into every run.
 model: build/osdi/autern_pa.osdi

@@ -855,3 +855,32 @@ voltage as before, the gate at 0.19 mV in the idle window with PD_INT at 0 V, an
 drain and 2.92 V on an off bank plate, against 3.46 and 3.23 V in the last sign-off run: the carrier now starts
 on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. The pa bench was
 run at tt only.
+
+The full-length wake through the first key-on is a record outside CI (`make wake-long`, tt only, 240 ns): the wake
+bench's assembled deck is run on through the hold-off, the key and the first ramp steps (benches/wake_long.py).
+Its figures are listed in the following table. The run took 355 s; its measures of the first segments were
+corrected once and the script run again on the same folder.
+
+| figure | value |
+|---|---|
+| highest reset pin while VDDS rises (share of VDDS) | 0.033 |
+| PD_INT falls | 22.1 ns |
+| reset released | 49.3 ns |
+| BLEED on (hold-off) | 64.1 ns |
+| key: PDG and BLEED fall | 189.1 ns, 8.95 clocks after the reset's release |
+| first and second segment on | 204.8 and 220.5 ns, one clock apart from the key |
+| switch gate before the key | 7.1 uV at most |
+| segment gates before the key | 1.1 mV at most |
+| VMOD at the key | -6.7 uV |
+| switch gate after the key | 2.56 V (switching) |
+
+The ook bench at tt with the receiver in (`signoff sim signoff/autern.toml ook --corner tt`, 388 s) gives the same
+figures as the last sign-off run: +0.98 dBm on the plateau, 2.93 V drain peak, rise 144 ns, fall 178 ns, park 6.9 %
+(the pending row), VMOD at the release 2.9 uV. The duty bench at tt gives 52.05 % and mod_dc at tt is unchanged
+(1.51 ohm fully on, bleed 31.5 ns).
+
+What was run for this work: wake at the four corners and 5 mismatch samples at tt, once before the fix at tt,
+ss_hot and ff_hot; pdrx_dc at the four corners; pd at the four corners; pa, duty, ook and mod_dc at tt;
+`make wake-long` at tt; the seq bench. What was not run: pa, duty, ook, stuck and mod_dc beyond tt, the model and
+trim benches (their decks gained only the new pin: model_mod.spice and model_drive.spice), seq_power, the flow
+(the RTL gained one kit cell, sky130_fd_sc_hd__nor2b_1, on the reset net) and the planted faults.

@@ -78,3 +78,15 @@ schematic) unless another run is named.
 | K3 | the keyed bench could not fit CI's 30 minutes | serious | ook at 20 ps, the logic fault on the seq bench | ook 9-10 minutes a corner in the sign-off run; the amplifier's sign-off took 34 minutes in all | yes: CI over 30 minutes |
 | K4 | with 220 pF the envelope steps at the park | serious | ook bench: park_pct, rise and fall; mod_dc at every code and corner | Cmod 47 pF, VMOD at the release 3-17 uV, rise 142-166 ns, fall 174-200 ns; the park still steps by 6.2-8.6 % because the running gate drives the output through C_gd at VMOD = 0 V (three attempts, design notes) | yes, out of reach |
 | K5 | the modulator runs out of overdrive at 0.9 V drain and 1.62 V logic | moderate | mod_dc and pa at ss, -40 C, 0.9 V drain | 31.5 ohm fully on; pa +1.24 dBm, 42.3 % overall, turn-on 2.7 %; the keyed bench not run there | keyed run at the crossing |
+
+## Review of the keyed amplifier as built: the wake (findings Q1, Q7, Q8, Q10)
+
+Results are from `signoff sim signoff/autern.toml BENCH --corner C` on the schematic with the core extracted,
+on the tree named in each row.
+
+| # | finding | severity | test or run | result | open |
+|---|---|---|---|---|---|
+| Q1 | the sequencer's reset is asserted only while the sequencer is unpowered | serious | wake bench (gate netlist behind the header, PD in 100 ps through 200 ohm): the highest reset or set pin of any flop from VDDS = 0.3 V until 0.9 VDDL, at most 0.1 of VDDS | before the fix (the wake bench's commit): 0.466 / 0.462 / 0.806 of VDDS at tt / ss_hot / ff_hot, failed; after: 0.033 / 0.038 / 0.038 / 0.031 at the four corners and 0.031-0.033 over 5 mismatch samples at tt; gate at most 0.26 uV, segment gates at most 0.86 mV | no |
+| Q7 | PD reaches the blocks through receivers of different thresholds | serious | pdrx_dc bench: PD swept up and down (9 us ramps), every corner | one receiver (pdrx, Schmitt inverter on VDDL) feeds mod, buf18 and the sequencer; thresholds 0.53-0.63 VDDL rising and 0.39-0.45 VDDL falling, hysteresis 171-391 mV | no |
+| Q8 | the synchroniser on VDDL would break the power-down row | serious | pd bench at every corner with the receiver in | synchroniser kept on VDDS; ipd 137 / 120 / 147 / 111 nA (≤ 200 at ff_hot) | no |
+| Q10 | a full-length wake does not fit CI | serious | wake bench 51 ns, about 80 s a corner; `make wake-long` through the first key-on at tt, outside CI | make wake-long at tt (240 ns, 355 s): reset released at 49.3 ns, key 8.95 clocks later at 189.1 ns with VMOD at -6.7 uV, first segment one clock after the key; gate at most 7.1 uV and segment gates at most 1.1 mV before the key | no |
