@@ -1,6 +1,6 @@
 * AUTERN pdrx_dc bench
 * ------------------------------------------------------------------
-* pdrx_dc.spice: PD receiver thresholds, DC sweeps
+* pdrx_dc.spice: PD receiver thresholds, slow sweeps
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------ supplies and pins
@@ -11,7 +11,8 @@
 *   21-22 us VDDS up from 0 with PD low: the detector
 *   from 22.1 us PD high, VDDS at 0: power-down
 Vvddl VDDL 0 {vddl}
-Vpd   PD 0 PWL(0 0 1u 0 10u {vddl} 11u {vddl} 20u 0 22u 0 22.1u {vddl})
+Vpd   PD_S 0 PWL(0 0 1u 0 10u {vddl} 11u {vddl} 20u 0 22u 0 22.1u {vddl})
+Rpd   PD_S PD 200
 Vvdds VDDS 0 PWL(0 {vddl} 20u {vddl} 20.1u 0 21u 0 22u {vddl} 22.1u 0)
 Xrx   PD VDDS PD_INT VDDL 0 pdrx
 * the receiver's load in the macro: mod's and buf18's gates, the sequencer's inputs, wiring

@@ -753,12 +753,12 @@ millivolts of VDDL, so the detector's pfet is off. The receiver draws 0.16 nA fr
 and 52 nA in the on state, the latter the detector pfet's leakage.
 
 The thresholds come from the pdrx_dc bench (`signoff sim signoff/autern.toml pdrx_dc --corner C`, schematic),
-PD swept up and down with VDDS at VDDL, then VDDS swept up with PD low. They are listed in the following table.
+PD swept up and down through 200 ohm with VDDS at VDDL, then VDDS swept up with PD low. They are listed in the following table.
 
 | corner | PD rising (V / share of VDDL) | PD falling (V / share of VDDL) | hysteresis (mV) | VDDS at which PD_INT falls (share of VDDL) |
 |---|---|---|---|---|
-| tt | 1.009 / 0.561 | 0.738 / 0.410 | 271 | 0.644 |
-| ss_hot | 0.935 / 0.577 | 0.671 / 0.414 | 265 | 0.682 |
+| tt | 1.009 / 0.560 | 0.738 / 0.410 | 270 | 0.644 |
+| ss_hot | 0.935 / 0.577 | 0.671 / 0.414 | 264 | 0.682 |
 | ff_hot | 1.058 / 0.534 | 0.887 / 0.448 | 171 | 0.752 |
 | fs_cold | 1.022 / 0.631 | 0.631 / 0.390 | 391 | 0.608 |
 
@@ -853,8 +853,9 @@ when PD_INT falls. The pa bench at tt with the new timeline
 (`signoff sim signoff/autern.toml pa --corner tt`) gives +0.98 dBm, 39.4 % overall efficiency and 0.15 % turn-on
 voltage as before, the gate at 0.19 mV in the idle window with PD_INT at 0 V, and whole-run peaks of 3.21 V on the
 drain and 2.92 V on an off bank plate, against 3.46 and 3.23 V in the last sign-off run: the carrier now starts
-on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. The pa bench was
-run at tt only.
+on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. At ss_hot the pa bench gives
+-1.11 dBm, 33.1 % overall efficiency and 6.40 % turn-on voltage as before, and PD_INT at 0 V in the idle window.
+The pa bench was run at tt and ss_hot only.
 
 The full-length wake through the first key-on is a record outside CI (`make wake-long`, tt only, 240 ns): the wake
 bench's assembled deck is run on through the hold-off, the key and the first ramp steps (benches/wake_long.py).
@@ -877,10 +878,13 @@ corrected once and the script run again on the same folder.
 The ook bench at tt with the receiver in (`signoff sim signoff/autern.toml ook --corner tt`, 388 s) gives the same
 figures as the last sign-off run: +0.98 dBm on the plateau, 2.93 V drain peak, rise 144 ns, fall 178 ns, park 6.9 %
 (the pending row), VMOD at the release 2.9 uV. The duty bench at tt gives 52.05 % and mod_dc at tt is unchanged
-(1.51 ohm fully on, bleed 31.5 ns).
+(1.51 ohm fully on, bleed 31.5 ns). The stuck bench at tt, where the gate now runs from PD_INT's fall at about
+19 ns until the carrier sticks at 33 ns, gives a 3.95 V drain peak (3.92 V in the last sign-off run), one gate
+pulse and 3.42 V on an off bank plate; at ss_hot PD_INT falls at about 27 ns, so only two or three cycles precede
+the stuck carrier there (not run).
 
 What was run for this work: wake at the four corners and 5 mismatch samples at tt, once before the fix at tt,
-ss_hot and ff_hot; pdrx_dc at the four corners; pd at the four corners; pa, duty, ook and mod_dc at tt;
-`make wake-long` at tt; the seq bench. What was not run: pa, duty, ook, stuck and mod_dc beyond tt, the model and
+ss_hot and ff_hot; pdrx_dc at the four corners; pd at the four corners; pa at tt and ss_hot;
+duty, ook, stuck and mod_dc at tt; `make wake-long` at tt; the seq bench. What was not run: pa at ff_hot and fs_cold, duty, ook, stuck and mod_dc beyond tt, the model and
 trim benches (their decks gained only the new pin: model_mod.spice and model_drive.spice), seq_power, the flow
 (the RTL gained one kit cell, sky130_fd_sc_hd__nor2b_1, on the reset net) and the planted faults.
