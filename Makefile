@@ -16,6 +16,7 @@
 #   make flow        the sequencer through the stock OpenROAD flow (flow/run.sh) -> build/flow/:
 #                    violations, slack, and the routed design's on-state power by Liberty
 #   make seq-power   the gate netlist's power by state on transistors at every corner (seq_power bench)
+#   make wake-long   the wake from power-down through the first key-on at tt (about 7 minutes)
 # Records too long for CI, by the model bench at every corner (benches/records.py renders them):
 #   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
 #   make sweep-trim-corners  all 16 codes at every corner, the committed code marked, tt's transistors beside
@@ -34,7 +35,7 @@ export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
 .PHONY: feedthrough all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
-	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow seq-power
+	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow seq-power wake-long
 
 # sequencer
 SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -100,6 +101,12 @@ flow:
 
 seq-power: netlists
 	signoff sim signoff/autern.toml seq_power --corner $(ALL_CORNERS) --out build/records/seq-power
+
+# The wake bench's deck at tt, run on through the hold-off, the key and the first ramp steps
+wake-long: netlists layout model
+	rm -rf build/wake-long
+	signoff sim signoff/autern.toml wake --corner tt --samples 0 --out build/wake-long
+	$(PYTHON) benches/wake_long.py build/wake-long/spec/wake/tt
 
 # The behavioural model, compiled by OpenVAF; signoff's [spice] osdi loads it into every run.
 model: build/osdi/autern_pa.osdi
