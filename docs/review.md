@@ -90,3 +90,18 @@ on the tree named in each row.
 | Q7 | PD reaches the blocks through receivers of different thresholds | serious | pdrx_dc bench: PD swept up and down (9 us ramps), every corner | one receiver (pdrx, Schmitt inverter on VDDL) feeds mod, buf18 and the sequencer; thresholds 0.53-0.63 VDDL rising and 0.39-0.45 VDDL falling, hysteresis 171-391 mV | no |
 | Q8 | the synchroniser on VDDL would break the power-down row | serious | pd bench at every corner with the receiver in | synchroniser kept on VDDS; ipd 137 / 120 / 147 / 111 nA (≤ 200 at ff_hot) | no |
 | Q10 | a full-length wake does not fit CI | serious | wake bench 51 ns, about 80 s a corner; `make wake-long` through the first key-on at tt, outside CI | make wake-long at tt (240 ns, 355 s): reset released at 49.3 ns, key 8.95 clocks later at 189.1 ns with VMOD at -6.7 uV, first segment one clock after the key; gate at most 7.1 uV and segment gates at most 1.1 mV before the key | no |
+
+## Review of the keyed amplifier as built: the model, the headline, the park step and CI (findings Q2-Q6, Q9, Q11)
+
+Results are from `signoff run signoff/autern.toml` of 2026-12-24 (work tree, 02:05 UTC; core extracted, buf18,
+ls25, mod and pdrx schematic, the 275-ohm board) unless another run is named.
+
+| # | finding | severity | test or run | result | open |
+|---|---|---|---|---|---|
+| Q2 | the fault that must move a model figure caught nothing, because the model's own trim search picked code 7 | serious | model bench at every corner (its bank now two series R-C branches fitted to the bank's block run at 400 MHz and its harmonics); model_trim_code at tt; the fault entry bank_unit_mim_small_model; the model's turn-on voltage at codes 6-10 against the transistors' (docs/sweep-trim-corners.md) | model_trim_code 0 (the model picks code 8); output power within 0.040 / 0.111 / 0.042 / 0.008 dB of the transistors; the fault is caught (faults 4 of 4; on a scratch copy the model's search picks code 12 with the fault); turn-on at codes 6-10, model 1.26 / 0.76 / 0.12 / 0.80 / 1.79 %, transistors 1.05 / 0.50 / 0.16 / 0.95 / 1.83 % (board before the 275-ohm match) | no |
+| Q3 | the headline was missed with the modulator in the supply path | moderate | pa at every corner; trim at tt; a pa run with the whole supply path at 1 mohm (+1.044 dBm at most, so no resistance fix reaches +1.05 dBm); the L-match solved for 275 ohm, Ls 109 nH | pout_headline +1.098 dBm at tt; pout -1.02 dBm at ss_hot (1.98 dB margin), every binding row met at every corner; trim picks code 8 | no |
+| Q4 | parking the gate steps the envelope by about 7 % and no code gives a null | moderate | ook at every corner; `make feedthrough` (the pa deck at five drain supplies near 0 V, the output as a phasor, docs/feedthrough.md); ook_park's three records in docs/attempts/ | park 6.8 / 8.4 / 6.1 / 7.8 % against 1 %; at tt the output holds 7.09 % at a 1 mV supply and 6.85 % at 20 mV, the feedthrough 109 degrees from the Class-E part, so the least of their sum is about 0.96 of the feedthrough | yes: out of reach (three attempts); the keyed spectra must carry the release and park steps (their envelope model is not built) |
+| Q5 | CI took more than twice its 30 minutes | serious | CI's time line; each bench's run time (design notes, CI's run time) | the threshold sweep 25.8 to 5.3 s a pa or duty run, duty and stuck at a 10 ps step (stuck 219 to about 120 s), the keyed run 1345 to 1220 ns with the carrier started before the release, seq_power out of the sign-off; the work-tree sign-off took 14.6 minutes on 8 cores, about 84 CPU-minutes; the clean-clone CI time is in the README | no |
+| Q6 | the logic's on-state power passed on a figure four times low | minor | the flow bench: the routed netlist in Icarus into its on state, OpenSTA with the flow's SPEF at four Liberty corners; seq_power_on | 0.0216 / 0.0182 / 0.0248 / 0.0276 mW (tt; ss 100 C 1.60 V; ff -40 C 1.95 V; ff 100 C 1.95 V); the row reads the highest scaled to 1.98 V, 0.0285 mW against 0.03 mW | no |
+| Q9 | a neutraliser switched on only in key and settle would move the step | moderate | the remark corrected in the ook_park records (attempt 3) | no neutraliser built; the step stays in the records | no |
+| Q11 | the out-of-reach rows named their attempts in sentences | moderate | both configurations' spec checks | each attempt a file in docs/attempts/ (its run, conditions, figure and why it was not kept); the sign-off reads them (ook_park and sw_cdrain) | no |
