@@ -55,69 +55,69 @@ registers still in the on state behind the kit's clock gates. DATA held high is 
 ## Results
 
 Every figure below is from transistors in ngspice with the **core drawn and extracted**: sw, drv_pre, drv_out and
-bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18, ls25 and mod stay
+bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18, ls25, mod and pdrx stay
 schematic (signoff labels such a mixed run "schematic"). The two model rows compare the Verilog-A model, with its
-parameters from block runs on the same cells, with them. From `signoff run signoff/autern.toml` on 2026-12-23
-(the clean-clone CI run finished at 21:03 UTC; a work-tree run at 20:00 UTC gave the same figures), committed trim code 8 at every corner, Ls 111 nH, the drain
-supply through the modulator fully on. The corners: tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot
-(0.7/2.3/1.62 V, 85 C, passives high), ff_hot (0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p;
-0.7/2.7/1.62 V, -40 C, passives low). Margin: the worst corner's distance to the limit.
-
-After that run the L-match was solved again for 275 ohm and Ls lowered from 111 to 109 nH, because the
-modulator's supply path had taken the headline under +1 dBm (design notes, section "The headline with the
-modulator in the supply path"). On that board the pa bench (`signoff sim`, no mismatch samples) gives +1.10 /
--1.02 / +2.28 / +0.40 dBm, 39.7 / 33.3 / 40.6 / 35.4 % overall, 0.05 / 6.30 / 3.24 / 2.71 % of turn-on voltage
-and a drain peak of 3.47 / 2.71 / 4.02 / 3.33 V at tt / ss_hot / ff_hot / fs_cold, and the trim bench still finds
-code 8 at tt. The table below stays as the sign-off run gave it until the next one.
+parameters from block runs on the same cells, with them. From `signoff run signoff/autern.toml` of 2026-12-24
+(work tree, 02:05 UTC; the clean-clone CI run named under Status gave the same verdicts), committed trim code 8 at
+every corner, the L-match at 275 ohm with Ls 109 nH, the drain supply through the modulator fully on. The corners:
+tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot (0.7/2.3/1.62 V, 85 C, passives high), ff_hot
+(0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p; 0.7/2.7/1.62 V, -40 C, passives low). Margin: the
+worst corner's distance to the limit.
 
 | row | limit | tt | ss_hot | ff_hot | fs_cold | status, margin at the worst corner |
 |---|---|---|---|---|---|---|
-| output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **0.98** | -1.11 | 2.16 | 0.27 | met; 1.89 dB (ss_hot), 0.98 dB at tt |
-| drain efficiency (%) | ≥ 50 | 69.5 | 64.8 | 68.1 | 71.4 | met; 14.8 points (ss_hot) |
-| overall efficiency (%) | ≥ 30 | 39.3 | 33.0 | 40.2 | 34.9 | met; 3.0 points (ss_hot) |
-| turn-on voltage, % of peak | ≤ 10 | 0.16 | 6.42 | 3.15 | 2.58 | met; 3.58 points (ss_hot) |
-| peak drain-source voltage (V) | ≤ 5.0 | 3.46 | 2.70 | 4.02 | 3.31 | met; 0.98 V (ff_hot) |
-| peak drain-gate voltage (V) | ≤ 5.0 | 3.45 | 2.69 | 4.01 | 3.31 | met; 0.99 V (ff_hot) |
-| total DC power (mW) | ≤ 5 at tt | 3.18 | 2.34 | 4.09 | 3.05 | met; 1.82 mW |
-| power-down current, all supplies, sequencer in (nA) | ≤ 200 at ff_hot | 98 | 91 | **119** | 79 | met; 81 nA |
-| conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.6-52.9 | | | | met; 2.1 points |
+| output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **1.10** | -1.02 | 2.28 | 0.40 | met; 1.98 dB (ss_hot), 1.10 dB at tt |
+| drain efficiency (%) | ≥ 50 | 69.3 | 64.5 | 67.8 | 71.2 | met; 14.5 points (ss_hot) |
+| overall efficiency (%) | ≥ 30 | 39.8 | 33.3 | 40.6 | 35.4 | met; 3.3 points (ss_hot) |
+| turn-on voltage, % of peak | ≤ 10 | 0.04 | 6.29 | 3.25 | 2.73 | met; 3.71 points (ss_hot) |
+| peak drain-source voltage (V) | ≤ 5.0 | 3.24 | 2.48 | 3.82 | 3.05 | met; 1.18 V (ff_hot) |
+| peak drain-gate voltage (V) | ≤ 5.0 | 3.23 | 2.47 | 3.81 | 3.05 | met; 1.19 V (ff_hot) |
+| total DC power (mW) | ≤ 5 at tt | 3.24 | | | | met; 1.76 mW |
+| power-down current, all supplies, sequencer in (nA) | ≤ 200 at ff_hot | 137 | 120 | **147** | 111 | met; 53 nA |
+| conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.8-53.1 | | | | met; 1.9 points |
 | trim: committed code against a search at tt (codes) | 0 | 0 | | | | met |
-| keyed: output power on the plateau (dBm) | ≥ -3; ≥ 0 at tt | **0.98** | -1.11 | 2.16 | 0.27 | met; 1.89 dB (ss_hot) |
-| keyed: peak drain-source voltage over the run (V) | ≤ 5.0 | 2.93 | 2.29 | 3.45 | 2.75 | met; 1.55 V |
-| sequencer: mismatches against its reference model | 0 | 0 (327,034 checks) | | | | met |
+| keyed: output power on the plateau (dBm) | ≥ -3; ≥ 0 at tt | **1.10** | -1.02 | 2.28 | 0.40 | met; 1.98 dB (ss_hot) |
+| keyed: peak drain-source voltage over the run (V) | ≤ 5.0 | 2.96 | 2.30 | 3.48 | 2.78 | met; 1.52 V |
+| sequencer: mismatches against its reference model | 0 | 0 | | | | met |
 | sequencer: unknown outputs after reset | 0 | 0 | | | | met |
 | sequencer's flow: routing and antenna violations | 0 | 0 and 0 | | | | met |
-| sequencer's flow: setup slack, slow and fast (ns) | ≥ 0 | 9.13 and 11.20 | | | | met |
-| sequencer's flow: hold slack, slow and fast (ns) | ≥ 0 | 0.79 and 0.09 | | | | met; the fast Liberty is at 1.95 V, 0.03 V under the logic range's 1.98 V |
-| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.07 | 0.13 | 0.07 | 0.02 | met; 0.37 dB (ss_hot) |
-| Verilog-A model's own trim search at tt against the committed code (codes) | 0 | **1** | | | | missed (signoff/pending): the model picks code 7 |
-| stretch: overall efficiency at tt (%) | ≥ 45 | 39.3 | | | | missed (three attempts, docs/design-notes.md) |
-| stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.16 | | | | met |
-| stretch: output power at tt (dBm) | ≥ +1 | 0.977 | | | | missed by 0.023 dB since the modulator is in the supply path |
+| sequencer's flow: setup slack, slow and fast (ns) | ≥ 0 | 9.11 and 11.20 | | | | met |
+| sequencer's flow: hold slack, slow and fast (ns) | ≥ 0 | 0.81 and 0.09 | | | | met; the fast Liberty is at 1.95 V, 0.03 V under the logic range's 1.98 V |
+| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.04 | 0.11 | 0.04 | 0.01 | met; 0.39 dB (ss_hot) |
+| Verilog-A model's own trim search at tt against the committed code (codes) | 0 | 0 | | | | met |
+| stretch: overall efficiency at tt (%) | ≥ 45 | 39.8 | | | | missed (three attempts, docs/design-notes.md) |
+| stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.04 | | | | met |
+| stretch: output power at tt (dBm) | ≥ +1 | 1.098 | | | | met; 0.098 dB |
 
-The project's own rows, same run: duty at every corner 52.1 / 51.6 / 54.1 / 52.5 % (45-55 %); with the carrier
-stuck high (stuck bench: 1.85, 2, 5 and 20 ns, then released, resumed or followed by PD) the drain peaks at 3.92 /
-3.04 / 4.47 / 3.69 V (≤ 5.0 V) and at 4.57 V at ff, -40 C with the high supplies, with one gate pulse per stuck
-period at every corner; an off bank bit's bottom plate peaks at 3.23 / 2.67 / 3.52 / 2.84 V over the whole pa run
-and 3.41 / 2.80 / 3.63 / 2.94 V in the stuck bench (≤ 5.0 V); the gate stays parked while PD is released with the
-carrier idle (mV), and with VDDL missing while VDDG ramps it peaks at 0.20-0.22 V. The modulator alone (mod_dc) has
-1.51 / 2.76 / 1.21 / 2.50 ohm fully on (≤ 4), rises at every code, bleeds Cmod in 31-42 ns (≤ 125) and leaks
-0.15 uA from VPA in an off bit at ff_hot (≤ 20). The keyed bench's own rows: VMOD at the gate's release 3-17 uV
-(≤ 5 mV), the modulator's drop 0.42 % of VPA at tt (≤ 1.5 %), VPA's off-bit current 0.14 uA at ff_hot (≤ 20 uA),
-and the envelope when the gate parks 6.9 / 8.6 / 6.2 / 8.0 % of the plateau against 1 %, **missed** (signoff/pending):
-the running gate drives the output through the switch's C_gd even with VMOD at 0 V (design notes, three attempts).
-The sequencer's on-state power on its synthesised gate netlist is 0.0045 / 0.0036 / 0.0064 / 0.0036 mW (≤ 0.03;
-this bench reads low, and OpenSTA on the routed design gives 0.0276 mW at ff, 100 C, `make flow-power`). Crossings
-kept as rows: ss at -40 C (ss_hot's supplies) turn-on voltage 3.76 % and duty 47.5-51.6 % over 30 mismatch
-samples; ff at 85 C with a 0.7 V drain overall efficiency 31.7 %. docs/crossings.md predates the modulator.
+The project's own rows, same run: duty at every corner 52.1 / 51.7 / 54.2 / 52.5 % (45-55 %); with the carrier
+stuck high (stuck bench: 1.85, 2, 5 and 20 ns, then released, resumed or followed by PD) the drain peaks at 3.95 /
+3.05 / 4.51 / 3.70 V (≤ 5.0 V) and at 4.62 V at ff, -40 C with the high supplies, with one gate pulse per stuck
+period at every corner; an off bank bit's bottom plate peaks at 2.94 / 2.39 / 3.20 / 2.53 V over the whole pa run
+and 3.42 / 2.80 / 3.64 / 2.95 V in the stuck bench (≤ 5.0 V); the gate stays parked while PD is released with the
+carrier idle (under 1 mV), and with VDDL missing while VDDG ramps it peaks at 0.20-0.22 V. The modulator alone
+(mod_dc) has 1.51 / 2.76 / 1.21 / 2.50 ohm fully on (≤ 4), rises at every code, bleeds Cmod in 31-42 ns (≤ 125) and
+leaks 0.15 uA from VPA in an off bit at ff_hot (≤ 20). The PD receiver (pdrx_dc) switches at 0.53-0.63 VDDL as PD
+rises and 0.39-0.45 VDDL as it falls, 171-391 mV of hysteresis (≥ 100 mV). The wake bench (the sequencer's gate
+netlist behind the header, PD released in 100 ps through 200 ohm) holds every flop's reset pin at 0.033 / 0.038 /
+0.038 / 0.031 of VDDS while VDDS rises from 0.3 V to 0.9 VDDL (≤ 0.1; 0.031-0.033 over 5 mismatch samples at tt),
+the gate under 1 uV and the segment gates under 1 mV. The keyed bench's own rows: VMOD at the gate's release 0-20 uV
+(≤ 5 mV), the modulator's drop 0.44 % of VPA at tt (≤ 1.5 %), VPA's off-bit current 0.14 uA at ff_hot (≤ 20 uA),
+and the envelope when the gate parks 6.8 / 8.4 / 6.1 / 7.8 % of the plateau against 1 %, **missed** and out of reach
+(signoff/pending, docs/attempts/): the running gate drives the output through the switch's C_gd even with VMOD at
+0 V. The sequencer's on-state power, routed design by OpenSTA with the flow's wires at the kit's four Liberty
+corners (flow bench), is 0.0216 / 0.0182 / 0.0248 / 0.0276 mW (tt; ss 100 C 1.60 V; ff -40 C 1.95 V; ff 100 C
+1.95 V), 0.0285 mW scaled to 1.98 V against 0.03 mW. Crossings kept as rows: ss at -40 C (ss_hot's supplies)
+turn-on voltage 3.62 % and duty 48.1-51.8 % over 30 mismatch samples; ff at 85 C with a 0.7 V drain overall
+efficiency 32.1 %. Every bench once at the crossings beyond the four corners: docs/crossings.md (`make crossings`).
 
-Supporting figures of the same run (pa bench, tt / ss_hot / ff_hot / fs_cold): drain supply 1.80 / 1.19 / 2.42 /
-1.49 mW, gate rail 1.28 / 1.07 / 1.54 / 1.48 mW, logic 0.10 / 0.08 / 0.14 / 0.08 mW; gate rise (10-90 %) 457 / 611 /
-432 / 330 ps and fall 254 / 338 / 264 / 195 ps. The headline's product figure, "+1 dBm from about 2.6 mW", is
-missed in both now (+0.98 dBm from 3.18 mW: the gate rail is 1.28 mW against the 0.9 mW it would need); the
-analysis and the three recorded attempts are in docs/design-notes.md. The keyed bench (RAMP = 0, 64 MHz) gives an
-envelope rise of 142-166 ns and a fall of 174-200 ns (10-90 %), steps between carrier cycles of at most 5.1 % of
-the plateau in a ramp and 3.6 % at a reversal, and -67 to -69 dBc in an off bit.
+The keyed mode's power with the sequencer: the logic's power in the keyed mode comes from the seq_power bench
+(`make seq-power`, the synthesised gate netlist on the kit's standard-cell SPICE, no clock tree or wires, so it
+reads low) and from the flow bench above for the on state; it is not part of the overall-efficiency row, whose
+scope is the driver and the level shifter.
+
+The headline's product figure, "+1 dBm from about 2.6 mW", is met in output power (+1.10 dBm) and missed in power
+(3.24 mW: the gate rail is about 1.26 mW against the 0.9 mW it would need); the analysis and the three recorded
+attempts are in docs/design-notes.md.
 
 ![drain and gate at tt](docs/pa_tt.png)
 
@@ -165,7 +165,9 @@ compiled by OpenVAF). Records too long for CI, by the model bench at the four co
 `make sweep-supply` (drain supply 0.6-1.0 V by gate rail 2.3-2.7 V, four points on transistors at tt),
 `make sweep-trim-corners` (all 16 codes), `make spectra` (2nd to 5th harmonics, model and transistors),
 `make loss-budget` (where the drain supply's power goes, at tt and the worst corner); `make records` runs all
-four. `.ci/run` installs what it uses, builds the netlists, the layout and the model, runs `make test` and
+four. On transistors: `make feedthrough` (the pa deck at five drain supplies near 0 V at every corner, the gate's
+feedthrough as a phasor, into docs/feedthrough.md), `make wake-long` (the wake through the first key-on at tt) and
+`make seq-power` (the sequencer's gate netlist by state at every corner). `.ci/run` installs what it uses, builds the netlists, the layout and the model, runs `make test` and
 `signoff run` on each configuration.
 
 ## What is where
@@ -190,6 +192,8 @@ four. `.ci/run` installs what it uses, builds the netlists, the layout and the m
 | benches/ook.spice, ook_cosim.sv, ook_measure.py | the keyed bench with the sequencer in Icarus through d_cosim, its port map, its envelope figures |
 | benches/on_state.spice | the sequencer's on state from pins, for the continuous-wave benches |
 | benches/mod_dc.spice, model_mod.spice, seq_power.spice, seq_power.py | the modulator's block runs, the sequencer's power bench |
+| benches/feedthrough.py | the gate's feedthrough at a drain supply near 0 V: the pa deck at low supplies, the output's phasor, its record |
+| docs/attempts/ | one record a recorded attempt of each row kept out of reach (its run, conditions, figure) |
 | benches/datasheet.py | the datasheet's results section (docs/datasheet.md) from build/signoff/, the limits and signoff/pending (`make datasheet`) |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
 | model/classe.py | the Class-E equations: closed form for any duty, feedback-capacitance (Miller) correction, conduction loss |
@@ -210,13 +214,13 @@ four. `.ci/run` installs what it uses, builds the netlists, the layout and the m
 
 Built: the whole circuit on transistors at every corner with sw, drv_pre, drv_out and bank drawn and extracted,
 the on-time limit timed by a MOS channel and its stuck-carrier bench and sweep, the sizing script with its design
-point, every bench, three planted faults in circuits and layout (buf18's gating, the bank's unit MIM, one switch
-finger's drain open in the layout) and one in the logic (a reversal that restarts from code 0), the Verilog-A model
-and its records, the datasheet, and on-off keying: the modulator, the sequencer with its self-checking bench, reset
-test, flow, gate netlist and power bench, and the keyed amplifier on transistors at every corner with the RTL in the
-run. Open (signoff/pending): the envelope's step when the gate parks (6-9 % against 1 %, three attempts), the
-switch's extracted drain capacitance (out of reach, three drawings), and later work (the keyed spectra, mod, buf18
-and ls25 drawn, the documents restyled, power levels). Missed stretch rows: overall efficiency at tt (39.3 % against 45 %) and output
-power at tt (+0.977 dBm against +1). The amplifier's sign-off takes about 34 minutes on 8 cores, over the 30 aimed
-at. Design failures, their fixes and the recorded attempts are in docs/design-notes.md; the review findings and the
-run that answers each are in docs/review.md.
+point, every bench, three planted faults in circuits and layout (buf18's gating, the bank's unit MIM caught on
+transistors and by the Verilog-A model, one switch finger's drain open in the layout) and one in the logic (a
+reversal that restarts from code 0), the Verilog-A model and its records, the datasheet, and on-off keying: the
+modulator, the sequencer with its self-checking bench, reset test, flow, gate netlist and routed power, the PD
+receiver with the wake bench, and the keyed amplifier on transistors at every corner with the RTL in the run.
+Open (signoff/pending): the envelope's step when the gate parks (6-8 % against 1 %, out of reach after three
+attempts), the switch's extracted drain capacitance (out of reach, three drawings), and later work (the keyed
+spectra by an envelope model, mod, buf18, ls25 and pdrx drawn, the documents restyled). Missed stretch row: overall
+efficiency at tt (39.8 % against 45 %). Design failures, their fixes and the recorded attempts are in
+docs/design-notes.md; the review findings and the run that answers each are in docs/review.md.
