@@ -992,6 +992,14 @@ drain and 2.92 V on an off bank plate, against 3.46 and 3.23 V in the last sign-
 on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. The pa bench was
 run at tt only.
 
+- **In the benches without the sequencer, VDDS starts up, so PD_INT follows PD at once.** The pa, duty and
+  stuck decks leave VDDS with no load but mod's header, whose leakage holds it at VDDL in the operating point
+  even with PD high; the receiver's detector then sees VDDS up from the start. Scratch copies of the sign-off's
+  runs show PD_INT falling 1.2 ns after PD's release in the duty deck at tt (the gate's first pulse at 3.8 ns)
+  and 1.3 ns after it in the stuck deck at ss_hot (first pulse at 10 ns, so about nine carrier cycles run
+  before the carrier sticks at 33 ns). The continuous-wave figures do not depend on it; the wake and pd
+  benches, which carry the sequencer behind the header, show the real rise (VDDS near 0 V in power-down).
+
 ## CI's run time (design review Q5, Q6)
 
 The sign-off's runs were cut to what their figures need, every row, corner, sample count and fault kept.
