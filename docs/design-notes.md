@@ -861,6 +861,12 @@ The keyed bench's figures at the four corners are in the following table.
   modulator and the VMOD path were added. The stuck bench through the modulator gives 3.92 / 3.04 / 4.47 /
   3.69 V at the four corners and 4.57 V at ff, -40 C (stuck_vds_peak_ff_cold), all at the sweep's worst
   length of 1.85 ns or the bench's other lengths.
+- **The gate's feedthrough at every corner (`make feedthrough`, docs/feedthrough.md).** The pa deck at drain
+  supplies of 1, 20, 40, 60 and 100 mV and at the corner's own gives the output's fundamental as a phasor. At
+  1 mV it holds 6.97 / 8.64 / 6.20 / 7.99 % of the plateau (tt / ss_hot / ff_hot / fs_cold), 108-110 degrees
+  from the Class-E part, against 6.80 / 8.42 / 6.09 / 7.80 % for the envelope at the park on the keyed bench
+  (sign-off run of 2026-12-24, 02:05 UTC): within 0.22 points at every corner. These phasors are what the keyed
+  spectra's envelope model needs for its release and park steps; that model is not built yet.
 
 ## PD receiver and the wake (cells/pdrx.sch, benches/pdrx_dc.spice, benches/wake.spice)
 
@@ -1066,9 +1072,3 @@ ss_hot and ff_hot; pdrx_dc at the four corners; pd at the four corners; pa at tt
 duty, ook, stuck and mod_dc at tt; `make wake-long` at tt; the seq bench. What was not run: pa at ff_hot and fs_cold, duty, ook, stuck and mod_dc beyond tt, the model and
 trim benches (their decks gained only the new pin: model_mod.spice and model_drive.spice), seq_power, the flow
 (the RTL gained one kit cell, sky130_fd_sc_hd__nor2b_1, on the reset net) and the planted faults.
-- **The gate's feedthrough at every corner (`make feedthrough`, docs/feedthrough.md).** The pa deck at drain
-  supplies of 1, 20, 40, 60 and 100 mV and at the corner's own gives the output's fundamental as a phasor. At
-  1 mV it holds 6.97 / 8.64 / 6.20 / 7.99 % of the plateau (tt / ss_hot / ff_hot / fs_cold), 108-110 degrees
-  from the Class-E part, against 6.80 / 8.42 / 6.09 / 7.80 % for the envelope at the park on the keyed bench
-  (sign-off run of 2026-12-24, 02:05 UTC): within 0.22 points at every corner. These phasors are what the keyed
-  spectra's envelope model needs for its release and park steps; that model is not built yet.
