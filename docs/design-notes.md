@@ -995,8 +995,41 @@ when PD_INT falls. The pa bench at tt with the new timeline
 (`signoff sim signoff/autern.toml pa --corner tt`) gives +0.98 dBm, 39.4 % overall efficiency and 0.15 % turn-on
 voltage as before, the gate at 0.19 mV in the idle window with PD_INT at 0 V, and whole-run peaks of 3.21 V on the
 drain and 2.92 V on an off bank plate, against 3.46 and 3.23 V in the last sign-off run: the carrier now starts
-on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. The pa bench was
-run at tt only.
+on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. At ss_hot the pa bench gives
+-1.11 dBm, 33.1 % overall efficiency and 6.40 % turn-on voltage as before, and PD_INT at 0 V in the idle window.
+The pa bench was run at tt and ss_hot only.
+
+The full-length wake through the first key-on is a record outside CI (`make wake-long`, tt only, 240 ns): the wake
+bench's assembled deck is run on through the hold-off, the key and the first ramp steps (benches/wake_long.py).
+Its figures are listed in the following table. The run took 355 s; its measures of the first segments were
+corrected once and the script run again on the same folder.
+
+| figure | value |
+|---|---|
+| highest reset pin while VDDS rises (share of VDDS) | 0.033 |
+| PD_INT falls | 22.1 ns |
+| reset released | 49.3 ns |
+| BLEED on (hold-off) | 64.1 ns |
+| key: PDG and BLEED fall | 189.1 ns, 8.95 clocks after the reset's release |
+| first and second segment on | 204.8 and 220.5 ns, one clock apart from the key |
+| switch gate before the key | 7.1 uV at most |
+| segment gates before the key | 1.1 mV at most |
+| VMOD at the key | -6.7 uV |
+| switch gate after the key | 2.56 V (switching) |
+
+The ook bench at tt with the receiver in (`signoff sim signoff/autern.toml ook --corner tt`, 388 s) gives the same
+figures as the last sign-off run: +0.98 dBm on the plateau, 2.93 V drain peak, rise 144 ns, fall 178 ns, park 6.9 %
+(the pending row), VMOD at the release 2.9 uV. The duty bench at tt gives 52.05 % and mod_dc at tt is unchanged
+(1.51 ohm fully on, bleed 31.5 ns). The stuck bench at tt, where the gate now runs from PD_INT's fall at about
+19 ns until the carrier sticks at 33 ns, gives a 3.95 V drain peak (3.92 V in the last sign-off run), one gate
+pulse and 3.42 V on an off bank plate; at ss_hot PD_INT falls at about 27 ns, so only two or three cycles precede
+the stuck carrier there (not run).
+
+What was run for this work: wake at the four corners and 5 mismatch samples at tt, once before the fix at tt,
+ss_hot and ff_hot; pdrx_dc at the four corners; pd at the four corners; pa at tt and ss_hot;
+duty, ook, stuck and mod_dc at tt; `make wake-long` at tt; the seq bench. What was not run: pa at ff_hot and fs_cold, duty, ook, stuck and mod_dc beyond tt, the model and
+trim benches (their decks gained only the new pin: model_mod.spice and model_drive.spice), seq_power, the flow
+(the RTL gained one kit cell, sky130_fd_sc_hd__nor2b_1, on the reset net) and the planted faults.
 
 - **In the benches without the sequencer, VDDS starts up, so PD_INT follows PD at once.** The pa, duty and
   stuck decks leave VDDS with no load but mod's header, whose leakage holds it at VDDL in the operating point
@@ -1036,39 +1069,3 @@ side by side (`ngspice -b` on copies of the sign-off's run folders, or `signoff 
   logic range's top, 0.0285 mW against 0.03 mW: 1.5 uW of margin. The transistor bench seq_power (about
   12 minutes a corner, and four times low because the synthesis netlist has no clock tree or wires) left
   the sign-off and is `make seq-power`.
-
-on a VMOD that has settled, where it used to start while the modulator was still charging Cmod. At ss_hot the pa bench gives
--1.11 dBm, 33.1 % overall efficiency and 6.40 % turn-on voltage as before, and PD_INT at 0 V in the idle window.
-The pa bench was run at tt and ss_hot only.
-
-The full-length wake through the first key-on is a record outside CI (`make wake-long`, tt only, 240 ns): the wake
-bench's assembled deck is run on through the hold-off, the key and the first ramp steps (benches/wake_long.py).
-Its figures are listed in the following table. The run took 355 s; its measures of the first segments were
-corrected once and the script run again on the same folder.
-
-| figure | value |
-|---|---|
-| highest reset pin while VDDS rises (share of VDDS) | 0.033 |
-| PD_INT falls | 22.1 ns |
-| reset released | 49.3 ns |
-| BLEED on (hold-off) | 64.1 ns |
-| key: PDG and BLEED fall | 189.1 ns, 8.95 clocks after the reset's release |
-| first and second segment on | 204.8 and 220.5 ns, one clock apart from the key |
-| switch gate before the key | 7.1 uV at most |
-| segment gates before the key | 1.1 mV at most |
-| VMOD at the key | -6.7 uV |
-| switch gate after the key | 2.56 V (switching) |
-
-The ook bench at tt with the receiver in (`signoff sim signoff/autern.toml ook --corner tt`, 388 s) gives the same
-figures as the last sign-off run: +0.98 dBm on the plateau, 2.93 V drain peak, rise 144 ns, fall 178 ns, park 6.9 %
-(the pending row), VMOD at the release 2.9 uV. The duty bench at tt gives 52.05 % and mod_dc at tt is unchanged
-(1.51 ohm fully on, bleed 31.5 ns). The stuck bench at tt, where the gate now runs from PD_INT's fall at about
-19 ns until the carrier sticks at 33 ns, gives a 3.95 V drain peak (3.92 V in the last sign-off run), one gate
-pulse and 3.42 V on an off bank plate; at ss_hot PD_INT falls at about 27 ns, so only two or three cycles precede
-the stuck carrier there (not run).
-
-What was run for this work: wake at the four corners and 5 mismatch samples at tt, once before the fix at tt,
-ss_hot and ff_hot; pdrx_dc at the four corners; pd at the four corners; pa at tt and ss_hot;
-duty, ook, stuck and mod_dc at tt; `make wake-long` at tt; the seq bench. What was not run: pa at ff_hot and fs_cold, duty, ook, stuck and mod_dc beyond tt, the model and
-trim benches (their decks gained only the new pin: model_mod.spice and model_drive.spice), seq_power, the flow
-(the RTL gained one kit cell, sky130_fd_sc_hd__nor2b_1, on the reset net) and the planted faults.
