@@ -990,8 +990,8 @@ ss_hot (the wake bench with that drive, a scratch run), and the gate stays parke
 carrier does. The pa bench's idle check (gate_parked_idle) would have run with PD_INT still high, so its carrier
 now starts at 35 ns and its window at 77 ns, 27 ns later than before, and the check reads from 30 ns (the run grows
 from 70 to 97 ns). The stuck bench (carrier from 8 ns, stuck at 33 ns), the duty bench (carrier from 2 ns, measured
-from 26 ns) and the ook bench (PD released at 10 ns) keep their timelines, so in them the gate starts switching only
-when PD_INT falls. The pa bench at tt with the new timeline
+from 26 ns) and the ook bench (PD released at 10 ns) keep their timelines; in them PD_INT falls within about
+1.3 ns of PD, because VDDS starts up there (the note below). The pa bench at tt with the new timeline
 (`signoff sim signoff/autern.toml pa --corner tt`) gives +0.98 dBm, 39.4 % overall efficiency and 0.15 % turn-on
 voltage as before, the gate at 0.19 mV in the idle window with PD_INT at 0 V, and whole-run peaks of 3.21 V on the
 drain and 2.92 V on an off bank plate, against 3.46 and 3.23 V in the last sign-off run: the carrier now starts
@@ -1020,10 +1020,8 @@ corrected once and the script run again on the same folder.
 The ook bench at tt with the receiver in (`signoff sim signoff/autern.toml ook --corner tt`, 388 s) gives the same
 figures as the last sign-off run: +0.98 dBm on the plateau, 2.93 V drain peak, rise 144 ns, fall 178 ns, park 6.9 %
 (the pending row), VMOD at the release 2.9 uV. The duty bench at tt gives 52.05 % and mod_dc at tt is unchanged
-(1.51 ohm fully on, bleed 31.5 ns). The stuck bench at tt, where the gate now runs from PD_INT's fall at about
-19 ns until the carrier sticks at 33 ns, gives a 3.95 V drain peak (3.92 V in the last sign-off run), one gate
-pulse and 3.42 V on an off bank plate; at ss_hot PD_INT falls at about 27 ns, so only two or three cycles precede
-the stuck carrier there (not run).
+(1.51 ohm fully on, bleed 31.5 ns). The stuck bench at tt gives a 3.95 V drain peak (3.92 V in the last sign-off run), one gate
+pulse and 3.42 V on an off bank plate.
 
 What was run for this work: wake at the four corners and 5 mismatch samples at tt, once before the fix at tt,
 ss_hot and ff_hot; pdrx_dc at the four corners; pd at the four corners; pa at tt and ss_hot;
