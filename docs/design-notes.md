@@ -990,8 +990,9 @@ ss_hot (the wake bench with that drive, a scratch run), and the gate stays parke
 carrier does. The pa bench's idle check (gate_parked_idle) would have run with PD_INT still high, so its carrier
 now starts at 35 ns and its window at 77 ns, 27 ns later than before, and the check reads from 30 ns (the run grows
 from 70 to 97 ns). The stuck bench (carrier from 8 ns, stuck at 33 ns), the duty bench (carrier from 2 ns, measured
-from 26 ns) and the ook bench (PD released at 10 ns) keep their timelines; in them PD_INT falls within about
-1.3 ns of PD, because VDDS starts up there (the note below). The pa bench at tt with the new timeline
+from 26 ns) and the ook bench (PD released at 10 ns) keep their timelines. In the duty and stuck decks PD_INT falls within about 1.3 ns of PD,
+because VDDS starts up there (the note below); the ook deck's sequencer runs in Icarus and loads VDDS with
+nothing, so the same is expected there (not measured). The pa bench at tt with the new timeline
 (`signoff sim signoff/autern.toml pa --corner tt`) gives +0.98 dBm, 39.4 % overall efficiency and 0.15 % turn-on
 voltage as before, the gate at 0.19 mV in the idle window with PD_INT at 0 V, and whole-run peaks of 3.21 V on the
 drain and 2.92 V on an off bank plate, against 3.46 and 3.23 V in the last sign-off run: the carrier now starts
