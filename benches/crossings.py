@@ -62,6 +62,14 @@ FIGURES = {  # bench: figures shown in the table
     "ook": ("pout_dbm", "vds_peak_v", "park_pct", "drop_pct", "rise_ns", "fall_ns"),
 }
 COLUMN_BENCHES = BENCHES + ("ook",)
+# Supplies a bench never sees: a crossing that sets only these is that bench's own corner again, which
+# signoff refuses to run, so the table names the corner instead.
+BLIND = {"pdrx_dc": {"vdd", "vddg"}}
+
+
+def blind(bench, at):
+    keys = {a.partition("=")[0] for a in at.split()}
+    return bool(keys) and keys <= BLIND.get(bench, set())
 
 
 def extra_config(path):
@@ -112,6 +120,8 @@ def main():
         if only and name not in only:
             continue
         for bench in KEYED.get(name, BENCHES):
+            if base is not None and blind(bench, base[1]):
+                continue
             if base is not None:
                 jobs.append((name, bench, CONFIG, base[0], base[1]))
             else:
@@ -128,7 +138,9 @@ def main():
         cells = []
         for b, f in cols:
             r = next((r for r in results if r[0] == name and r[1] == b), None)
-            if r is None:
+            if r is None and base is not None and b in KEYED.get(name, BENCHES) and blind(b, base[1]):
+                cells.append(f"as {base[0]}")
+            elif r is None:
                 cells.append("not run")
             else:
                 cells.append("failed" if r[2] is None else (f"{r[2][f]:.4g}" if f in r[2] else "-"))

@@ -3,17 +3,18 @@
 
 Each bench once at each crossing of process, supply and temperature beyond the four sign-off corners, on transistors with the committed trim code; the view (schematic or extracted core) is the sign-off configuration's at the time of the run. Figures as printed by the benches; 'failed' marks a run that failed or printed no figures.
 
-| crossing | conditions | pa.pout_dbm | pa.eta_drain_pct | pa.eta_total_pct | pa.von_pct | pa.vds_peak_v | pa.pdc_mw | pa.bp_max_v | duty.duty_pct | pd.ipd_na | stuck.stuck_vds_peak_v | stuck.stuck_pulses |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, -40 C, low supplies (0.7 / 2.3 / 1.62 V), passives high | -0.2914 | 72.16 | 38.47 | 3.447 | 2.746 | 2.43 | 2.378 | 49.85 | -2.222 | 3.702 | 1 |
-| ff_hot_vdd07 | ff, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V | 0.03199 | 69.19 | 32.18 | 3.077 | 3.009 | 3.131 | 2.681 | 54.01 | 15.87 | 3.611 | 1 |
-| ff_hot_vdd07_g23 | ff, 85 C, 0.7 V drain, low gate rail 2.3 V, logic 1.98 V | -0.3045 | 66.08 | 35.33 | 0.3539 | 2.887 | 2.639 | 2.608 | 52.41 | 15.76 | 3.467 | 1 |
-| ff_cold | ff, -40 C, high supplies (0.9 / 2.7 / 1.98 V), passives low | 2.728 | 73.29 | 45.03 | 4.106 | 4.107 | 4.162 | 3.274 | 52.08 | -1.341 | 4.973 | 1 |
-| ss_hot_g27 | ss, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.62 V, passives high | -0.5206 | 69.94 | 31.03 | 4.306 | 2.674 | 2.858 | 2.328 | 53.77 | -0.2854 | 3.273 | 1 |
-| sf_cold | sf (fast n, slow p), -40 C, typical supplies (0.8 / 2.5 / 1.8 V) | 1.41 | 73.53 | 42.58 | 2.533 | 3.448 | 3.25 | 2.911 | 52.43 | 3.796 | 4.212 | 1 |
-| sf_hot | sf (fast n, slow p), 85 C, typical supplies | 0.88 | 68.58 | 38.43 | 0.734 | 3.239 | 3.187 | 2.681 | 53.77 | 25.07 | 3.918 | 1 |
-| ff_hot_pass_high | ff, 85 C, ff_hot's supplies, passives high | 1.861 | 71.18 | 39.83 | 1.997 | 3.52 | 3.854 | 3.054 | 53.95 | 16.25 | 4.302 | 1 |
-| ss_hot_pass_low | ss, 85 C, ss_hot's supplies, passives low | -0.7312 | 63.24 | 34.19 | 3.533 | 2.757 | 2.472 | 2.238 | 51.78 | -0.3235 | 3.322 | 1 |
+| crossing | conditions | pa.pout_dbm | pa.eta_drain_pct | pa.eta_total_pct | pa.von_pct | pa.vds_peak_v | pa.pdc_mw | pa.bp_max_v | duty.duty_pct | pd.ipd_na | stuck.stuck_vds_peak_v | stuck.stuck_pulses | pdrx_dc.hyst_mv | pdrx_dc.vt_rise_share | pdrx_dc.vt_fall_share | pdrx_dc.vdds_up_share | wake.resetb_share_max | wake.g_wake_max_v | wake.seg_wake_max_v | ook.pout_dbm | ook.vds_peak_v | ook.park_pct | ook.drop_pct | ook.rise_ns | ook.fall_ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, -40 C, low supplies (0.7 / 2.3 / 1.62 V), passives high | -0.262 | 70.68 | 38.19 | 3.618 | 2.684 | 2.465 | 2.56 | 50.09 | 124.1 | 3.333 | 1 | 469 | 0.6113 | 0.3218 | 0.5961 | 0.02461 | 8.021e-08 | 0.0003935 | not run | not run | not run | not run | not run | not run |
+| ss_cold_vdd09 | ss, -40 C, 0.9 V drain, gate rail 2.3 V, logic 1.62 V, passives high: the modulator's least overdrive | 1.349 | 65.91 | 42.56 | 2.696 | 3.196 | 3.205 | 2.847 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | 1.347 | 2.995 | 6.42 | 7.488 | 171.8 | 200.6 |
+| ff_hot_vdd07 | ff, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V | 0.08303 | 68.21 | 32.15 | 2.828 | 2.974 | 3.171 | 2.772 | 54.1 | 146.8 | 3.512 | 1 | failed | failed | failed | failed | 0.03755 | 2.563e-07 | 0.000863 | not run | not run | not run | not run | not run | not run |
+| ff_hot_vdd07_g23 | ff, 85 C, 0.7 V drain, low gate rail 2.3 V, logic 1.98 V | -0.2805 | 65.05 | 35.1 | 0.9247 | 2.85 | 2.671 | 2.697 | 52.54 | 146.2 | 3.387 | 1 | failed | failed | failed | failed | 0.03755 | 2.609e-07 | 0.0008649 | not run | not run | not run | not run | not run | not run |
+| ff_cold | ff, -40 C, high supplies (0.9 / 2.7 / 1.98 V), passives low | 2.793 | 72.34 | 44.91 | 3.783 | 4.049 | 4.236 | 3.409 | 52.16 | 143.1 | 4.625 | 1 | 288.6 | 0.5448 | 0.399 | 0.6221 | 0.02542 | 1.486e-07 | 0.0006519 | 2.789 | 3.659 | 5.561 | 0.2835 | 137.6 | 173.1 |
+| ss_hot_g27 | ss, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.62 V, passives high | -0.4986 | 68.41 | 30.83 | 4.121 | 2.619 | 2.892 | 2.481 | 53.99 | 120.2 | 3.204 | 1 | failed | failed | failed | failed | 0.03761 | 1.046e-07 | 0.0005075 | not run | not run | not run | not run | not run | not run |
+| sf_cold | sf (fast n, slow p), -40 C, typical supplies (0.8 / 2.5 / 1.8 V) | 1.47 | 72.48 | 42.48 | 2.385 | 3.389 | 3.302 | 3.066 | 52.62 | 153.1 | 4.143 | 1 | 367.1 | 0.5421 | 0.3382 | 0.5367 | 0.0244 | 7.943e-08 | 0.0003604 | not run | not run | not run | not run | not run | not run |
+| sf_hot | sf (fast n, slow p), 85 C, typical supplies | 0.9136 | 67.37 | 38.19 | 0.5576 | 3.184 | 3.232 | 2.822 | 53.96 | 158.7 | 3.86 | 1 | 212 | 0.5239 | 0.4062 | 0.6621 | 0.03526 | 1.706e-07 | 0.000595 | not run | not run | not run | not run | not run | not run |
+| ff_hot_pass_high | ff, 85 C, ff_hot's supplies, passives high | 1.915 | 70.09 | 39.67 | 1.889 | 3.473 | 3.917 | 3.256 | 54.04 | 147.8 | 4.158 | 1 | 170.8 | 0.5344 | 0.4481 | 0.7541 | 0.02961 | 2.951e-07 | 0.0008931 | not run | not run | not run | not run | not run | not run |
+| ss_hot_pass_low | ss, 85 C, ss_hot's supplies, passives low | -0.7497 | 61.7 | 33.69 | 3.895 | 2.696 | 2.498 | 2.325 | 52.08 | 119.2 | 3.26 | 1 | 264.4 | 0.5773 | 0.414 | 0.6721 | 0.04726 | 1.111e-07 | 0.0004947 | not run | not run | not run | not run | not run | not run |
 
 Runs (each in build/crossings/):
 
@@ -21,35 +22,56 @@ Runs (each in build/crossings/):
 - `signoff sim signoff/autern.toml duty --corner ss_hot --samples 0 --out build/crossings/ss_cold_duty --at temp=-40`
 - `signoff sim signoff/autern.toml pd --corner ss_hot --samples 0 --out build/crossings/ss_cold_pd --at temp=-40`
 - `signoff sim signoff/autern.toml stuck --corner ss_hot --samples 0 --out build/crossings/ss_cold_stuck --at temp=-40`
+- `signoff sim signoff/autern.toml pdrx_dc --corner ss_hot --samples 0 --out build/crossings/ss_cold_pdrx_dc --at temp=-40`
+- `signoff sim signoff/autern.toml wake --corner ss_hot --samples 0 --out build/crossings/ss_cold_wake --at temp=-40`
+- `signoff sim signoff/autern.toml pa --corner ss_hot --samples 0 --out build/crossings/ss_cold_vdd09_pa --at temp=-40 --at vdd=0.9`
+- `signoff sim signoff/autern.toml ook --corner ss_hot --samples 0 --out build/crossings/ss_cold_vdd09_ook --at temp=-40 --at vdd=0.9`
 - `signoff sim signoff/autern.toml pa --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_pa --at vdd=0.7`
 - `signoff sim signoff/autern.toml duty --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_duty --at vdd=0.7`
 - `signoff sim signoff/autern.toml pd --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_pd --at vdd=0.7`
 - `signoff sim signoff/autern.toml stuck --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_stuck --at vdd=0.7`
+- `signoff sim signoff/autern.toml pdrx_dc --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_pdrx_dc --at vdd=0.7`
+- `signoff sim signoff/autern.toml wake --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_wake --at vdd=0.7`
 - `signoff sim signoff/autern.toml pa --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_pa --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml duty --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_duty --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml pd --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_pd --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml stuck --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_stuck --at vdd=0.7 --at vddg=2.3`
+- `signoff sim signoff/autern.toml pdrx_dc --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_pdrx_dc --at vdd=0.7 --at vddg=2.3`
+- `signoff sim signoff/autern.toml wake --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_wake --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml pa --corner ff_hot --samples 0 --out build/crossings/ff_cold_pa --at temp=-40`
 - `signoff sim signoff/autern.toml duty --corner ff_hot --samples 0 --out build/crossings/ff_cold_duty --at temp=-40`
 - `signoff sim signoff/autern.toml pd --corner ff_hot --samples 0 --out build/crossings/ff_cold_pd --at temp=-40`
 - `signoff sim signoff/autern.toml stuck --corner ff_hot --samples 0 --out build/crossings/ff_cold_stuck --at temp=-40`
+- `signoff sim signoff/autern.toml pdrx_dc --corner ff_hot --samples 0 --out build/crossings/ff_cold_pdrx_dc --at temp=-40`
+- `signoff sim signoff/autern.toml wake --corner ff_hot --samples 0 --out build/crossings/ff_cold_wake --at temp=-40`
+- `signoff sim signoff/autern.toml ook --corner ff_hot --samples 0 --out build/crossings/ff_cold_ook --at temp=-40`
 - `signoff sim signoff/autern.toml pa --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_pa --at vddg=2.7`
 - `signoff sim signoff/autern.toml duty --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_duty --at vddg=2.7`
 - `signoff sim signoff/autern.toml pd --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_pd --at vddg=2.7`
 - `signoff sim signoff/autern.toml stuck --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_stuck --at vddg=2.7`
+- `signoff sim signoff/autern.toml pdrx_dc --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_pdrx_dc --at vddg=2.7`
+- `signoff sim signoff/autern.toml wake --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_wake --at vddg=2.7`
 - `signoff sim build/crossings/autern_x.toml pa --corner sf_cold --samples 0 --out build/crossings/sf_cold_pa`
 - `signoff sim build/crossings/autern_x.toml duty --corner sf_cold --samples 0 --out build/crossings/sf_cold_duty`
 - `signoff sim build/crossings/autern_x.toml pd --corner sf_cold --samples 0 --out build/crossings/sf_cold_pd`
 - `signoff sim build/crossings/autern_x.toml stuck --corner sf_cold --samples 0 --out build/crossings/sf_cold_stuck`
+- `signoff sim build/crossings/autern_x.toml pdrx_dc --corner sf_cold --samples 0 --out build/crossings/sf_cold_pdrx_dc`
+- `signoff sim build/crossings/autern_x.toml wake --corner sf_cold --samples 0 --out build/crossings/sf_cold_wake`
 - `signoff sim build/crossings/autern_x.toml pa --corner sf_hot --samples 0 --out build/crossings/sf_hot_pa`
 - `signoff sim build/crossings/autern_x.toml duty --corner sf_hot --samples 0 --out build/crossings/sf_hot_duty`
 - `signoff sim build/crossings/autern_x.toml pd --corner sf_hot --samples 0 --out build/crossings/sf_hot_pd`
 - `signoff sim build/crossings/autern_x.toml stuck --corner sf_hot --samples 0 --out build/crossings/sf_hot_stuck`
+- `signoff sim build/crossings/autern_x.toml pdrx_dc --corner sf_hot --samples 0 --out build/crossings/sf_hot_pdrx_dc`
+- `signoff sim build/crossings/autern_x.toml wake --corner sf_hot --samples 0 --out build/crossings/sf_hot_wake`
 - `signoff sim build/crossings/autern_x.toml pa --corner ff_hot_pass_high --samples 0 --out build/crossings/ff_hot_pass_high_pa`
 - `signoff sim build/crossings/autern_x.toml duty --corner ff_hot_pass_high --samples 0 --out build/crossings/ff_hot_pass_high_duty`
 - `signoff sim build/crossings/autern_x.toml pd --corner ff_hot_pass_high --samples 0 --out build/crossings/ff_hot_pass_high_pd`
 - `signoff sim build/crossings/autern_x.toml stuck --corner ff_hot_pass_high --samples 0 --out build/crossings/ff_hot_pass_high_stuck`
+- `signoff sim build/crossings/autern_x.toml pdrx_dc --corner ff_hot_pass_high --samples 0 --out build/crossings/ff_hot_pass_high_pdrx_dc`
+- `signoff sim build/crossings/autern_x.toml wake --corner ff_hot_pass_high --samples 0 --out build/crossings/ff_hot_pass_high_wake`
 - `signoff sim build/crossings/autern_x.toml pa --corner ss_hot_pass_low --samples 0 --out build/crossings/ss_hot_pass_low_pa`
 - `signoff sim build/crossings/autern_x.toml duty --corner ss_hot_pass_low --samples 0 --out build/crossings/ss_hot_pass_low_duty`
 - `signoff sim build/crossings/autern_x.toml pd --corner ss_hot_pass_low --samples 0 --out build/crossings/ss_hot_pass_low_pd`
 - `signoff sim build/crossings/autern_x.toml stuck --corner ss_hot_pass_low --samples 0 --out build/crossings/ss_hot_pass_low_stuck`
+- `signoff sim build/crossings/autern_x.toml pdrx_dc --corner ss_hot_pass_low --samples 0 --out build/crossings/ss_hot_pass_low_pdrx_dc`
+- `signoff sim build/crossings/autern_x.toml wake --corner ss_hot_pass_low --samples 0 --out build/crossings/ss_hot_pass_low_wake`
