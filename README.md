@@ -222,5 +222,12 @@ receiver with the wake bench, and the keyed amplifier on transistors at every co
 Open (signoff/pending): the envelope's step when the gate parks (6-8 % against 1 %, out of reach after three
 attempts), the switch's extracted drain capacitance (out of reach, three drawings), and later work (the keyed
 spectra by an envelope model, mod, buf18, ls25 and pdrx drawn, the documents restyled). Missed stretch row: overall
-efficiency at tt (39.8 % against 45 %). Design failures, their fixes and the recorded attempts are in
+efficiency at tt (39.8 % against 45 %).
+
+CI: `.ci/run` on a clean clone of commit b3a2d5b with an empty HOME (8 cores, two other one-thread runs beside
+it) was green in 1357 s: 201 tests passed, the amplifier's spec check took 1157 s and its faults 154 s, and
+both configurations ended SIGNOFF OPEN with only their out-of-reach rows failing (ook_park, sw_cdrain). A
+work-tree run of the amplifier's sign-off on the same tree took 14.6 minutes and about 84 CPU-minutes.
+
+Design failures, their fixes and the recorded attempts are in
 docs/design-notes.md; the review findings and the run that answers each are in docs/review.md.
