@@ -139,8 +139,9 @@ gate resistance, which a capacitance-only extraction leaves out, is about 23 ohm
 **Absolute maximum: the carrier.** IN must idle low. With PD low, IN may rest high for any length: the on-time
 limit, a MOS timer in buf18, ends the gate pulse after 1.79 ns (ff_hot) to 4.13 ns (ss_hot), 1.65 ns at ff, -40 C,
 and holds the gate low until IN falls (stuck bench, core extracted). Over every stuck length from 1.25 to 5.25 ns
-(`make sweep-stuck`, docs/stuck-sweep.md) the drain peaks at most at 4.56 V at the sign-off corners (ff_hot) and at
-4.68 V at ff, -40 C with the high supplies and low passives, under the 5.0 V limit (docs/datasheet.md, absolute
+(`make sweep-stuck`, docs/stuck-sweep.md, rerun on 2026-12-24 through the modulator on the 275-ohm board) the
+drain peaks at most at 4.51 V at the sign-off corners (ff_hot) and at 4.63 V at ff, -40 C with the high supplies
+and low passives, under the 5.0 V limit (docs/datasheet.md, absolute
 maxima).
 
 ## Using it
