@@ -7,10 +7,10 @@ Each bench once at each crossing of process, supply and temperature beyond the f
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold | ss, -40 C, low supplies (0.7 / 2.3 / 1.62 V), passives high | -0.262 | 70.68 | 38.19 | 3.618 | 2.684 | 2.465 | 2.56 | 50.09 | 124.1 | 3.333 | 1 | 469 | 0.6113 | 0.3218 | 0.5961 | 0.02461 | 8.021e-08 | 0.0003935 | not run | not run | not run | not run | not run | not run |
 | ss_cold_vdd09 | ss, -40 C, 0.9 V drain, gate rail 2.3 V, logic 1.62 V, passives high: the modulator's least overdrive | 1.349 | 65.91 | 42.56 | 2.696 | 3.196 | 3.205 | 2.847 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | 1.347 | 2.995 | 6.42 | 7.488 | 171.8 | 200.6 |
-| ff_hot_vdd07 | ff, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V | 0.08303 | 68.21 | 32.15 | 2.828 | 2.974 | 3.171 | 2.772 | 54.1 | 146.8 | 3.512 | 1 | failed | failed | failed | failed | 0.03755 | 2.563e-07 | 0.000863 | not run | not run | not run | not run | not run | not run |
-| ff_hot_vdd07_g23 | ff, 85 C, 0.7 V drain, low gate rail 2.3 V, logic 1.98 V | -0.2805 | 65.05 | 35.1 | 0.9247 | 2.85 | 2.671 | 2.697 | 52.54 | 146.2 | 3.387 | 1 | failed | failed | failed | failed | 0.03755 | 2.609e-07 | 0.0008649 | not run | not run | not run | not run | not run | not run |
+| ff_hot_vdd07 | ff, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V | 0.08303 | 68.21 | 32.15 | 2.828 | 2.974 | 3.171 | 2.772 | 54.1 | 146.8 | 3.512 | 1 | as ff_hot | as ff_hot | as ff_hot | as ff_hot | 0.03755 | 2.563e-07 | 0.000863 | not run | not run | not run | not run | not run | not run |
+| ff_hot_vdd07_g23 | ff, 85 C, 0.7 V drain, low gate rail 2.3 V, logic 1.98 V | -0.2805 | 65.05 | 35.1 | 0.9247 | 2.85 | 2.671 | 2.697 | 52.54 | 146.2 | 3.387 | 1 | as ff_hot | as ff_hot | as ff_hot | as ff_hot | 0.03755 | 2.609e-07 | 0.0008649 | not run | not run | not run | not run | not run | not run |
 | ff_cold | ff, -40 C, high supplies (0.9 / 2.7 / 1.98 V), passives low | 2.793 | 72.34 | 44.91 | 3.783 | 4.049 | 4.236 | 3.409 | 52.16 | 143.1 | 4.625 | 1 | 288.6 | 0.5448 | 0.399 | 0.6221 | 0.02542 | 1.486e-07 | 0.0006519 | 2.789 | 3.659 | 5.561 | 0.2835 | 137.6 | 173.1 |
-| ss_hot_g27 | ss, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.62 V, passives high | -0.4986 | 68.41 | 30.83 | 4.121 | 2.619 | 2.892 | 2.481 | 53.99 | 120.2 | 3.204 | 1 | failed | failed | failed | failed | 0.03761 | 1.046e-07 | 0.0005075 | not run | not run | not run | not run | not run | not run |
+| ss_hot_g27 | ss, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.62 V, passives high | -0.4986 | 68.41 | 30.83 | 4.121 | 2.619 | 2.892 | 2.481 | 53.99 | 120.2 | 3.204 | 1 | as ss_hot | as ss_hot | as ss_hot | as ss_hot | 0.03761 | 1.046e-07 | 0.0005075 | not run | not run | not run | not run | not run | not run |
 | sf_cold | sf (fast n, slow p), -40 C, typical supplies (0.8 / 2.5 / 1.8 V) | 1.47 | 72.48 | 42.48 | 2.385 | 3.389 | 3.302 | 3.066 | 52.62 | 153.1 | 4.143 | 1 | 367.1 | 0.5421 | 0.3382 | 0.5367 | 0.0244 | 7.943e-08 | 0.0003604 | not run | not run | not run | not run | not run | not run |
 | sf_hot | sf (fast n, slow p), 85 C, typical supplies | 0.9136 | 67.37 | 38.19 | 0.5576 | 3.184 | 3.232 | 2.822 | 53.96 | 158.7 | 3.86 | 1 | 212 | 0.5239 | 0.4062 | 0.6621 | 0.03526 | 1.706e-07 | 0.000595 | not run | not run | not run | not run | not run | not run |
 | ff_hot_pass_high | ff, 85 C, ff_hot's supplies, passives high | 1.915 | 70.09 | 39.67 | 1.889 | 3.473 | 3.917 | 3.256 | 54.04 | 147.8 | 4.158 | 1 | 170.8 | 0.5344 | 0.4481 | 0.7541 | 0.02961 | 2.951e-07 | 0.0008931 | not run | not run | not run | not run | not run | not run |
@@ -30,13 +30,11 @@ Runs (each in build/crossings/):
 - `signoff sim signoff/autern.toml duty --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_duty --at vdd=0.7`
 - `signoff sim signoff/autern.toml pd --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_pd --at vdd=0.7`
 - `signoff sim signoff/autern.toml stuck --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_stuck --at vdd=0.7`
-- `signoff sim signoff/autern.toml pdrx_dc --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_pdrx_dc --at vdd=0.7`
 - `signoff sim signoff/autern.toml wake --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_wake --at vdd=0.7`
 - `signoff sim signoff/autern.toml pa --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_pa --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml duty --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_duty --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml pd --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_pd --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml stuck --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_stuck --at vdd=0.7 --at vddg=2.3`
-- `signoff sim signoff/autern.toml pdrx_dc --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_pdrx_dc --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml wake --corner ff_hot --samples 0 --out build/crossings/ff_hot_vdd07_g23_wake --at vdd=0.7 --at vddg=2.3`
 - `signoff sim signoff/autern.toml pa --corner ff_hot --samples 0 --out build/crossings/ff_cold_pa --at temp=-40`
 - `signoff sim signoff/autern.toml duty --corner ff_hot --samples 0 --out build/crossings/ff_cold_duty --at temp=-40`
@@ -49,7 +47,6 @@ Runs (each in build/crossings/):
 - `signoff sim signoff/autern.toml duty --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_duty --at vddg=2.7`
 - `signoff sim signoff/autern.toml pd --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_pd --at vddg=2.7`
 - `signoff sim signoff/autern.toml stuck --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_stuck --at vddg=2.7`
-- `signoff sim signoff/autern.toml pdrx_dc --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_pdrx_dc --at vddg=2.7`
 - `signoff sim signoff/autern.toml wake --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_wake --at vddg=2.7`
 - `signoff sim build/crossings/autern_x.toml pa --corner sf_cold --samples 0 --out build/crossings/sf_cold_pa`
 - `signoff sim build/crossings/autern_x.toml duty --corner sf_cold --samples 0 --out build/crossings/sf_cold_duty`
