@@ -1035,8 +1035,8 @@ trim benches (their decks gained only the new pin: model_mod.spice and model_dri
 - **The receiver's falling threshold misses its row at the cold crossings (open).** `make crossings` of
   2026-12-24 ran pdrx_dc and wake at every crossing: the falling threshold is 0.322 VDDL at ss, -40 C and
   0.338 VDDL at sf, -40 C against the row's 0.35 VDDL, with 469 and 367 mV of hysteresis; the rising
-  threshold stays at 0.61 and 0.54 VDDL. Cause: the Schmitt's feedback pair strengthens at the cold end and
-  widens the hysteresis downwards. The wake rows hold there (0.025 and 0.024 of VDDS), and a driver that
+  threshold stays at 0.61 and 0.54 VDDL. The hysteresis widens downwards at the cold end; its cause in the
+  Schmitt's devices is not traced yet. The wake rows hold there (0.025 and 0.024 of VDDS), and a driver that
   pulls PD below 0.5 V still releases the part. Not mended yet; listed in signoff/pending.
 
 - **In the benches without the sequencer, VDDS starts up, so PD_INT follows PD at once.** The pa, duty and
