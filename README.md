@@ -221,7 +221,8 @@ reversal that restarts from code 0), the Verilog-A model and its records, the da
 modulator, the sequencer with its self-checking bench, reset test, flow, gate netlist and routed power, the PD
 receiver with the wake bench, and the keyed amplifier on transistors at every corner with the RTL in the run.
 Open (signoff/pending): the envelope's step when the gate parks (6-8 % against 1 %, out of reach after three
-attempts), the switch's extracted drain capacitance (out of reach, three drawings), and later work (the keyed
+attempts), the switch's extracted drain capacitance (out of reach, three drawings), the PD receiver's falling
+threshold at the two cold crossings (0.32 and 0.34 VDDL against 0.35, `make crossings`), and later work (the keyed
 spectra by an envelope model, mod, buf18, ls25 and pdrx drawn, the documents restyled). Missed stretch row: overall
 efficiency at tt (39.8 % against 45 %).
 
