@@ -229,7 +229,9 @@ efficiency at tt (39.8 % against 45 %).
 CI: `.ci/run` on a clean clone of commit b3a2d5b with an empty HOME (8 cores, two other one-thread runs beside
 it) was green in 1357 s: 201 tests passed, the amplifier's spec check took 1157 s and its faults 154 s, and
 both configurations ended SIGNOFF OPEN with only their out-of-reach rows failing (ook_park, sw_cdrain). A
-work-tree run of the amplifier's sign-off on the same tree took 14.6 minutes and about 84 CPU-minutes.
+work-tree run of the amplifier's sign-off on the same tree took 14.6 minutes and about 84 CPU-minutes. A second clean-clone
+run, of commit cf0d45e (records and documents added), on an otherwise idle machine took 1042 s with the same
+results (spec check 883 s, faults 116 s).
 
 Design failures, their fixes and the recorded attempts are in
 docs/design-notes.md; the review findings and the run that answers each are in docs/review.md.
