@@ -3,15 +3,15 @@
 #   make sim         the whole amplifier at typical (pa bench, core extracted), its results printed
 #   make test        the project's tests (sizing, measurement) and netlists
 #   make sizing      regenerate model/sizing_report.md from the Class-E equations and a switch run
-#   make sweep-trim  all 16 trim codes on transistors at typical -> docs/trim-sweep.md
-#   make plots       docs/pa_tt.png: drain and gate at typical (pa bench, core extracted)
-#   make crossings   each bench once at the crossings beyond the four corners -> docs/crossings.md
-#   make sweep-stuck drain peak against the stuck carrier's length at six corners -> docs/stuck-sweep.md
+#   make sweep-trim  all 16 trim codes on transistors at typical -> doc/trim-sweep.md
+#   make plots       doc/pa_tt.png: drain and gate at typical (pa bench, core extracted)
+#   make crossings   each bench once at the crossings beyond the four corners -> doc/crossings.md
+#   make sweep-stuck drain peak against the stuck carrier's length at six corners -> doc/stuck-sweep.md
 #   make signoff     the whole sign-off run (what CI runs)
 #   make model       the Verilog-A model (model/autern_pa.va) -> build/osdi/autern_pa.osdi (OpenVAF)
 #   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
-#   make layout-plot docs/layout.png: the four drawn cells from their GDS
-#   make datasheet   docs/datasheet.md's results section from a finished sign-off run in build/signoff/
+#   make layout-plot doc/layout.png: the four drawn cells from their GDS
+#   make datasheet   doc/datasheet.md's results section from a finished sign-off run in build/signoff/
 #   make seq         the sequencer's self-checking bench in Icarus (benches/ook_seq_tb.sv)
 #   make flow        the sequencer through the stock OpenROAD flow (flow/run.sh) -> build/flow/:
 #                    violations, slack, and the routed design's on-state power by Liberty
@@ -125,20 +125,20 @@ sizing:
 	$(PYTHON) model/sizing.py --report model/sizing_report.md
 
 sweep-trim: netlists layout model
-	signoff sim signoff/autern.toml trim --corner tt -D trim_args="--all --table $(CURDIR)/docs/trim-sweep.md"
+	signoff sim signoff/autern.toml trim --corner tt -D trim_args="--all --table $(CURDIR)/doc/trim-sweep.md"
 
 plots: netlists layout model
 	signoff sim signoff/autern.toml pa --corner tt --out build/plots
-	$(PYTHON) benches/plot_pa.py build/plots/spec/pa/tt docs/pa_tt.png \
+	$(PYTHON) benches/plot_pa.py build/plots/spec/pa/tt doc/pa_tt.png \
 	    --label "AUTERN at tt (0.8 V drain, 27 C), core extracted, pa bench: last 3 cycles"
 
 crossings: netlists layout model
-	$(PYTHON) benches/crossings.py --table docs/crossings.md
+	$(PYTHON) benches/crossings.py --table doc/crossings.md
 
 # one signoff sim a corner, at most two one-thread runs at once; about 40 minutes with two
 STUCK_JOBS ?= 2
 sweep-stuck: netlists layout model
-	$(PYTHON) benches/stuck_sweep.py --jobs $(STUCK_JOBS) --table docs/stuck-sweep.md --plot docs/stuck-sweep.png
+	$(PYTHON) benches/stuck_sweep.py --jobs $(STUCK_JOBS) --table doc/stuck-sweep.md --plot doc/stuck-sweep.png
 
 RECORDS := build/records
 ALL_CORNERS := tt,ss_hot,ff_hot,fs_cold
@@ -183,7 +183,7 @@ feedthrough: netlists layout model
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) --out $(RECORDS)/feedthrough \
 	    > $(RECORDS)/feedthrough.log
-	$(PYTHON) benches/feedthrough.py --render $(RECORDS)/feedthrough.log docs/feedthrough.md \
+	$(PYTHON) benches/feedthrough.py --render $(RECORDS)/feedthrough.log doc/feedthrough.md \
 	    --runs "signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) of $$(date -u +%Y-%m-%d)"
 
 CORE   := sw drv_out drv_pre bank
@@ -198,7 +198,7 @@ layout: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CORE)))
 
 layout-plot:
 	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds: make layout first"; exit 1; }; done
-	$${PYTHON_EXE:-python3} layout/plot.py docs/layout.png $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
+	$${PYTHON_EXE:-python3} layout/plot.py doc/layout.png $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
 
 signoff: netlists layout model
 	signoff run signoff/autern.toml
@@ -206,7 +206,7 @@ signoff: netlists layout model
 # The datasheet's results table from build/signoff/{autern,autern_core}/ (report.json, spec/values.csv),
 # the rows' limits and signoff/pending; it starts no run, and stops if a run is missing or incomplete.
 datasheet:
-	$(PYTHON) benches/datasheet.py --signoff build/signoff --out docs/datasheet.md
+	$(PYTHON) benches/datasheet.py --signoff build/signoff --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -8,10 +8,10 @@ that need another process or passive corner (sf, or fast devices with high passi
 their own in a configuration written to build/crossings/autern_x.toml: signoff/autern.toml with these
 extra [[corner]] entries appended. Each run has its own folder under build/crossings/. The figures of
 each run are read from the line "BENCH CORNER...: name=value, ..." that signoff prints, and written as
-a table to docs/crossings.md. A run that prints no figures (a failed simulation) is written as failed and makes
+a table to doc/crossings.md. A run that prints no figures (a failed simulation) is written as failed and makes
 the script exit 1 after the table is written.
 
-    python3 benches/crossings.py [--jobs 4] [--table docs/crossings.md] [--only NAME,...]
+    python3 benches/crossings.py [--jobs 4] [--table doc/crossings.md] [--only NAME,...]
 """
 import argparse
 import re
@@ -109,7 +109,7 @@ def run(job):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=4)
-    ap.add_argument("--table", default=str(ROOT / "docs" / "crossings.md"))
+    ap.add_argument("--table", default=str(ROOT / "doc" / "crossings.md"))
     ap.add_argument("--only", default="", help="crossing names, commas between")
     args = ap.parse_args()
     xcfg = ROOT / "build" / "crossings" / "autern_x.toml"

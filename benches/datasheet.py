@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""AUTERN datasheet: the results section of docs/datasheet.md from a finished sign-off run.
+"""AUTERN datasheet: the results section of doc/datasheet.md from a finished sign-off run.
 
 Reads, for each configuration NAME (autern, autern_core): build/signoff/NAME/spec/values.csv and
 build/signoff/NAME/report.json (from `signoff run signoff/NAME.toml`), the rows, corners and limits of

@@ -18,7 +18,7 @@ Benches share no results: every run here is made here. Exits non-zero when any r
 With --record KIND --record-dir DIR it also makes one of the records too long for CI (the supply
 sweep, the trim sweep, the output's spectrum or the loss budget: benches/records.py) and writes it
 to DIR/<run>.json, where <run> is the run folder's name (the corner); `make sweep-supply` and the
-other record targets render them into docs/.
+other record targets render them into doc/.
 """
 import argparse
 import datetime

@@ -4,7 +4,7 @@ pa_scalars.txt, as the pa deck writes them) over the last carrier cycles of its 
 
     python3 benches/plot_pa.py RUN_DIR OUT.png [--cycles N] [--label TEXT]
 
-Used by `make plots` for docs/pa_tt.png; the picture says which run and which view made it.
+Used by `make plots` for doc/pa_tt.png; the picture says which run and which view made it.
 """
 import argparse
 import sys

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """AUTERN records too long for CI: the supply sweep, the trim sweep at every corner, the output's
 spectrum and the loss budget, made by the model bench (benches/model.py --record KIND --record-dir
-DIR, one JSON file a corner) and rendered here into docs/ as a table and a small plot.
+DIR, one JSON file a corner) and rendered here into doc/ as a table and a small plot.
 
-    python3 benches/records.py KIND DIR [--pa RUN_DIR ...] [--trim-pa RUN_DIR] [--docs docs]
+    python3 benches/records.py KIND DIR [--pa RUN_DIR ...] [--trim-pa RUN_DIR] [--docs doc]
 
 KIND is supply, trim, spectra or loss. --pa names transistor pa runs of `signoff sim ... pa --at`
 (their run folders), the supply sweep's points checked on transistors; --trim-pa the trim bench's
@@ -422,7 +422,7 @@ def main():
     ap.add_argument("dir", type=Path, help="the model bench's records, one JSON a corner")
     ap.add_argument("--pa", nargs="*", default=[], help="transistor pa run folders (supply sweep)")
     ap.add_argument("--trim-pa", type=Path, help="the trim bench's run on all 16 codes at tt (trim sweep)")
-    ap.add_argument("--docs", type=Path, default=ROOT / "docs")
+    ap.add_argument("--docs", type=Path, default=ROOT / "doc")
     args = ap.parse_args()
     try:
         recs = load(args.kind, args.dir)

@@ -1,4 +1,4 @@
-"""docs/layout.png: the drawn core cells from their GDS, side by side at one scale, in the kit's colours.
+"""doc/layout.png: the drawn core cells from their GDS, side by side at one scale, in the kit's colours.
 
     $PYTHON_EXE layout/plot.py OUT.png build/gds/sw.gds build/gds/drv_out.gds ...
 

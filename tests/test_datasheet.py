@@ -26,18 +26,18 @@ def case(tmp_path):
 
 def run(root):
     return datasheet.main(["--root", str(root), "--signoff", str(root / "runs"),
-                           "--out", str(root / "docs/datasheet.md"), "--config", "autern"])
+                           "--out", str(root / "doc/datasheet.md"), "--config", "autern"])
 
 
 def rows(root):
-    text = (root / "docs/datasheet.md").read_text()
+    text = (root / "doc/datasheet.md").read_text()
     return {line.split("(`")[1].split("`)")[0]: line
             for line in text.splitlines() if line.startswith("| ") and "(`" in line}
 
 
 def test_renders_the_case(case):
     assert run(case) == 0
-    assert (case / "docs/datasheet.md").read_text() == open(os.path.join(CASE, "expected.md")).read()
+    assert (case / "doc/datasheet.md").read_text() == open(os.path.join(CASE, "expected.md")).read()
 
 
 def test_met_missed_pending(case):
@@ -47,20 +47,20 @@ def test_met_missed_pending(case):
     assert "missed by 4.98 at tt (stretch)" in found["eta_typ"]
     assert "| 5.30 | — | — | pending: missed by 0.300 at tt (note 1) |" in found["pdc"]
     assert "Note 1, from signoff/pending: `autern:spec:pdc`: over its limit by 0.3 mW at tt" in \
-        (case / "docs/datasheet.md").read_text()
+        (case / "doc/datasheet.md").read_text()
     assert "50.9–52.8 at tt, 3 samples" in found["duty_mismatch"]
     assert "3.45 at ss_hot temp=-40" in found["von_cold"]
     assert "core extracted" in found["pout"]
 
 
 def test_text_outside_the_markers_is_kept(case):
-    before = (case / "docs/datasheet.md").read_bytes()
+    before = (case / "doc/datasheet.md").read_bytes()
     assert run(case) == 0
-    after = (case / "docs/datasheet.md").read_bytes()
+    after = (case / "doc/datasheet.md").read_bytes()
     begin, end = datasheet.BEGIN.encode() + b"\n", datasheet.END.encode()
     assert after.split(begin)[0] == before.split(begin)[0]
     assert after.split(end)[1] == before.split(end)[1]
-    assert run(case) == 0 and (case / "docs/datasheet.md").read_bytes() == after
+    assert run(case) == 0 and (case / "doc/datasheet.md").read_bytes() == after
 
 
 def edit(path, old, new):
@@ -79,18 +79,18 @@ def edit(path, old, new):
     ("runs/autern/report.json", '"name": "pout", "status": "pass"',
      '"name": "pout", "status": "fail"'),                                                   # disagreeing report
     ("runs/autern/report.json", '"verdict": "OPEN",', ""),                         # no verdict
-    ("docs/datasheet.md", "<!-- end of results -->\n", ""),                                 # a marker missing
+    ("doc/datasheet.md", "<!-- end of results -->\n", ""),                                 # a marker missing
 ])
 def test_fails_on_bad_input(case, fault, capsys):
     edit(case / fault[0], fault[1], fault[2])
-    before = (case / "docs/datasheet.md").read_bytes()
+    before = (case / "doc/datasheet.md").read_bytes()
     assert run(case) == 1
     assert "datasheet:" in capsys.readouterr().err
-    assert (case / "docs/datasheet.md").read_bytes() == before
+    assert (case / "doc/datasheet.md").read_bytes() == before
 
 
 @pytest.mark.parametrize("name", ["runs/autern/spec/values.csv", "runs/autern/report.json",
-                                  "signoff/autern.limits.toml", "docs/datasheet.md"])
+                                  "signoff/autern.limits.toml", "doc/datasheet.md"])
 def test_fails_on_a_missing_file(case, name, capsys):
     os.remove(case / name)
     assert run(case) == 1

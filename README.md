@@ -85,7 +85,7 @@ worst corner's distance to the limit.
 | sequencer's flow: hold slack, slow and fast (ns) | ≥ 0 | 0.81 and 0.09 | | | | met; the fast Liberty is at 1.95 V, 0.03 V under the logic range's 1.98 V |
 | Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.04 | 0.11 | 0.04 | 0.01 | met; 0.39 dB (ss_hot) |
 | Verilog-A model's own trim search at tt against the committed code (codes) | 0 | 0 | | | | met |
-| stretch: overall efficiency at tt (%) | ≥ 45 | 39.8 | | | | missed (three attempts, docs/design-notes.md) |
+| stretch: overall efficiency at tt (%) | ≥ 45 | 39.8 | | | | missed (three attempts, doc/design-notes.md) |
 | stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.04 | | | | met |
 | stretch: output power at tt (dBm) | ≥ +1 | 1.098 | | | | met; 0.098 dB |
 
@@ -103,12 +103,12 @@ netlist behind the header, PD released in 100 ps through 200 ohm) holds every fl
 the gate under 1 uV and the segment gates under 1 mV. The keyed bench's own rows: VMOD at the gate's release 0-20 uV
 (≤ 5 mV), the modulator's drop 0.44 % of VPA at tt (≤ 1.5 %), VPA's off-bit current 0.14 uA at ff_hot (≤ 20 uA),
 and the envelope when the gate parks 6.8 / 8.4 / 6.1 / 7.8 % of the plateau against 1 %, **missed** and out of reach
-(signoff/pending, docs/attempts/): the running gate drives the output through the switch's C_gd even with VMOD at
+(signoff/pending, doc/attempts/): the running gate drives the output through the switch's C_gd even with VMOD at
 0 V. The sequencer's on-state power, routed design by OpenSTA with the flow's wires at the kit's four Liberty
 corners (flow bench), is 0.0216 / 0.0182 / 0.0248 / 0.0276 mW (tt; ss 100 C 1.60 V; ff -40 C 1.95 V; ff 100 C
 1.95 V), 0.0285 mW scaled to 1.98 V against 0.03 mW. Crossings kept as rows: ss at -40 C (ss_hot's supplies)
 turn-on voltage 3.62 % and duty 48.1-51.8 % over 30 mismatch samples; ff at 85 C with a 0.7 V drain overall
-efficiency 32.1 %. Every bench once at the crossings beyond the four corners: docs/crossings.md (`make crossings`).
+efficiency 32.1 %. Every bench once at the crossings beyond the four corners: doc/crossings.md (`make crossings`).
 
 The keyed mode's power with the sequencer: the logic's power in the keyed mode comes from the seq_power bench
 (`make seq-power`, the synthesised gate netlist on the kit's standard-cell SPICE, no clock tree or wires, so it
@@ -117,9 +117,9 @@ scope is the driver and the level shifter.
 
 The headline's product figure, "+1 dBm from about 2.6 mW", is met in output power (+1.10 dBm) and missed in power
 (3.24 mW: the gate rail is about 1.26 mW against the 0.9 mW it would need); the analysis and the three recorded
-attempts are in docs/design-notes.md.
+attempts are in doc/design-notes.md.
 
-![drain and gate at tt](docs/pa_tt.png)
+![drain and gate at tt](doc/pa_tt.png)
 
 The drain waveform at tt on the board with the 275-ohm match (`make plots`, pa bench, core extracted): the switch
 turns on at the bottom of the drain's swing, and the drain peaks at 2.95 V in steady state (3.7 times the 0.8 V
@@ -134,14 +134,14 @@ Open: the switch's drain capacitance, 92-99 fF against the 85 fF first estimate 
 gate resistance, which a capacitance-only extraction leaves out, is about 23 ohm by hand from the drawn geometry
 (fingers contacted at both ends): about 5.5 ps of RC against 254 ps edges.
 
-![the drawn core](docs/layout.png)
+![the drawn core](doc/layout.png)
 
 **Absolute maximum: the carrier.** IN must idle low. With PD low, IN may rest high for any length: the on-time
 limit, a MOS timer in buf18, ends the gate pulse after 1.79 ns (ff_hot) to 4.13 ns (ss_hot), 1.65 ns at ff, -40 C,
 and holds the gate low until IN falls (stuck bench, core extracted). Over every stuck length from 1.25 to 5.25 ns
-(`make sweep-stuck`, docs/stuck-sweep.md, rerun on 2026-12-24 through the modulator on the 275-ohm board) the
+(`make sweep-stuck`, doc/stuck-sweep.md, rerun on 2026-12-24 through the modulator on the 275-ohm board) the
 drain peaks at most at 4.51 V at the sign-off corners (ff_hot) and at 4.63 V at ff, -40 C with the high supplies
-and low passives, under the 5.0 V limit (docs/datasheet.md, absolute
+and low passives, under the 5.0 V limit (doc/datasheet.md, absolute
 maxima).
 
 ## Using it
@@ -158,16 +158,16 @@ that failed stands in `signoff/pending`).
 
 Further targets: `make signoff` (the whole sign-off, what CI runs), `make layout` (the drawn core into
 build/gds/), `make layout-plot`, `make sweep-trim` (all 16 trim codes on transistors at typical into
-docs/trim-sweep.md), `make crossings` (each bench once at the crossings beyond the four corners into
-docs/crossings.md), `make sweep-stuck` (the stuck carrier's length from 1.25 to 5.25 ns at ff, -40 C with both
-passive corners and at the four corners into docs/stuck-sweep.md, about 40 minutes), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
+doc/trim-sweep.md), `make crossings` (each bench once at the crossings beyond the four corners into
+doc/crossings.md), `make sweep-stuck` (the stuck carrier's length from 1.25 to 5.25 ns at ff, -40 C with both
+passive corners and at the four corners into doc/stuck-sweep.md, about 40 minutes), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
 datasheet's results section from a finished sign-off run; it starts none), `make model` (the Verilog-A model
 compiled by OpenVAF). Records too long for CI, by the model bench at the four corners (a few minutes each):
 `make sweep-supply` (drain supply 0.6-1.0 V by gate rail 2.3-2.7 V, four points on transistors at tt),
 `make sweep-trim-corners` (all 16 codes), `make spectra` (2nd to 5th harmonics, model and transistors),
 `make loss-budget` (where the drain supply's power goes, at tt and the worst corner); `make records` runs all
 four. On transistors: `make feedthrough` (the pa deck at five drain supplies near 0 V at every corner, the gate's
-feedthrough as a phasor, into docs/feedthrough.md), `make wake-long` (the wake through the first key-on at tt) and
+feedthrough as a phasor, into doc/feedthrough.md), `make wake-long` (the wake through the first key-on at tt) and
 `make seq-power` (the sequencer's gate netlist by state at every corner). `.ci/run` installs what it uses, builds the netlists, the layout and the model, runs `make test` and
 `signoff run` on each configuration.
 
@@ -194,8 +194,8 @@ feedthrough as a phasor, into docs/feedthrough.md), `make wake-long` (the wake t
 | benches/on_state.spice | the sequencer's on state from pins, for the continuous-wave benches |
 | benches/mod_dc.spice, model_mod.spice, seq_power.spice, seq_power.py | the modulator's block runs, the sequencer's power bench |
 | benches/feedthrough.py | the gate's feedthrough at a drain supply near 0 V: the pa deck at low supplies, the output's phasor, its record |
-| docs/attempts/ | one record a recorded attempt of each row kept out of reach (its run, conditions, figure) |
-| benches/datasheet.py | the datasheet's results section (docs/datasheet.md) from build/signoff/, the limits and signoff/pending (`make datasheet`) |
+| doc/attempts/ | one record a recorded attempt of each row kept out of reach (its run, conditions, figure) |
+| benches/datasheet.py | the datasheet's results section (doc/datasheet.md) from build/signoff/, the limits and signoff/pending (`make datasheet`) |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
 | model/classe.py | the Class-E equations: closed form for any duty, feedback-capacitance (Miller) correction, conduction loss |
 | model/steady_state.py | periodic steady state of the board with an ideal switch and the gate's edge charge; the board and the ideal networks, the L-match, the zero-voltage tune |
@@ -205,10 +205,10 @@ feedthrough as a phasor, into docs/feedthrough.md), `make wake-long` (the wake t
 | model/params.py | the model's parameters from block runs: channel fit, charge-step capacitances, bank's two branches per code, drive edges, duty and energy |
 | benches/model.py, model_sw.spice, model_drive.spice, model_bank.spice, model_pa.spice | the model bench: block runs at the corner, the model on the board beside the transistor pa deck, its 16-code search; with --record, the records |
 | benches/runs.py | the command benches' shared runner: deck assembly, one-thread ngspice in its own folder, the pa figures |
-| benches/records.py | the records too long for CI (supply sweep, trim sweep at every corner, spectra, loss budget): analysis of the model's runs and their tables and plots in docs/ |
+| benches/records.py | the records too long for CI (supply sweep, trim sweep at every corner, spectra, loss budget): analysis of the model's runs and their tables and plots in doc/ |
 | benches/pins.spice, supplies.spice | the benches' pins (carrier, PD, TRIM) and supplies, shared by the transistor decks and the model's |
 | signoff/ | sign-off configurations (autern: the amplifier; autern_core: the drawn blocks), the locked limits, the pending list |
-| docs/ | the datasheet, design notes (failures, causes, fixes, attempts), the design-review table, trim sweep, crossings, the model's records (sweep-supply, sweep-trim-corners, spectra, loss-budget), plots |
+| doc/ | the datasheet, design notes (failures, causes, fixes, attempts), the design-review table, trim sweep, crossings, the model's records (sweep-supply, sweep-trim-corners, spectra, loss-budget), plots |
 | tests/ | pytest tests; tests/cases/ holds the project's own test inputs and planted faults (two in circuits, one in the layout) |
 
 ## Status
@@ -234,4 +234,4 @@ run, of commit cf0d45e (records and documents added), on an otherwise idle machi
 results (spec check 883 s, faults 116 s).
 
 Design failures, their fixes and the recorded attempts are in
-docs/design-notes.md; the review findings and the run that answers each are in docs/review.md.
+doc/design-notes.md; the review findings and the run that answers each are in doc/review.md.

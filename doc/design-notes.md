@@ -857,13 +857,13 @@ The keyed bench's figures at the four corners are in the following table.
   has 31.5 ohm fully on (mod_dc). The pa bench there gives +1.24 dBm, 66.2 % drain and 42.3 % overall
   efficiency and 2.7 % turn-on voltage (`signoff sim signoff/autern.toml pa --corner ss_hot --at temp=-40
   --at vdd=0.9`), so every binding row holds. The keyed bench was not run at that crossing.
-- **The stuck-length sweep predates the modulator.** docs/stuck-sweep.md was made on the macro before the
+- **The stuck-length sweep predates the modulator.** doc/stuck-sweep.md was made on the macro before the
   modulator and the VMOD path were added. The stuck bench through the modulator gives 3.92 / 3.04 / 4.47 /
   3.69 V at the four corners and 4.57 V at ff, -40 C (stuck_vds_peak_ff_cold), all at the sweep's worst
   length of 1.85 ns or the bench's other lengths. `make sweep-stuck` was run again on 2026-12-24 through the modulator, on the 275-ohm board with the PD
   receiver: worst 4.626 V at ff, -40 C (1.85 ns, the stuck bench's own length), 4.511 V at ff_hot (2.05 ns),
-  no length over 5.0 V and one gate pulse at every length (docs/stuck-sweep.md).
-- **The gate's feedthrough at every corner (`make feedthrough`, docs/feedthrough.md).** The pa deck at drain
+  no length over 5.0 V and one gate pulse at every length (doc/stuck-sweep.md).
+- **The gate's feedthrough at every corner (`make feedthrough`, doc/feedthrough.md).** The pa deck at drain
   supplies of 1, 20, 40, 60 and 100 mV and at the corner's own gives the output's fundamental as a phasor. At
   1 mV it holds 6.97 / 8.64 / 6.20 / 7.99 % of the plateau (tt / ss_hot / ff_hot / fs_cold), 108-110 degrees
   from the Class-E part, against 6.80 / 8.42 / 6.09 / 7.80 % for the envelope at the park on the keyed bench

@@ -35,8 +35,8 @@ drawn by layout/core.tcl and extracted (capacitance only), buf18 and ls25 schema
 
 | # | finding | test or run | result | open |
 |---|---|---|---|---|
-| L1 | the headline is missed: +0.49 dBm from 2.89 mW at tt | design point in model/sizing.py (width and choke chosen together; tests in tests/test_sizing.py); pa at tt on the extracted core; rows pout_headline, eta_total_typ (stretch) | 160 um switch, 240 nH choke (the script's search now gives 250 nH), bank re-sized; extracted core at tt: +1.06 dBm from 3.19 mW (pout_headline met), overall 40.0 % (eta_total_typ missed); three recorded attempts on the gate rail and the headline in docs/design-notes.md | eta_total_typ (45 %) out of reach with this switch and drive: gate rail 1.28 mW against about 0.9 mW needed |
-| L2 | crossings not run; ss, -40 C missed von and duty; ff, 85 C, 0.7 V missed eta_total | `make crossings` (docs/crossings.md); project rows von_ss_cold, duty_mismatch_ss_cold (30 samples), eta_total_ff_vdd07 | rows met on the extracted core: von_ss_cold 3.45 %, duty_mismatch_ss_cold 48.2-51.7 %, eta_total_ff_vdd07 32.2 %; every crossing's figures in docs/crossings.md | the sf and passive-corner crossings have no row (they need another process or passive corner than the sign-off corners: run by `make crossings` only) |
+| L1 | the headline is missed: +0.49 dBm from 2.89 mW at tt | design point in model/sizing.py (width and choke chosen together; tests in tests/test_sizing.py); pa at tt on the extracted core; rows pout_headline, eta_total_typ (stretch) | 160 um switch, 240 nH choke (the script's search now gives 250 nH), bank re-sized; extracted core at tt: +1.06 dBm from 3.19 mW (pout_headline met), overall 40.0 % (eta_total_typ missed); three recorded attempts on the gate rail and the headline in doc/design-notes.md | eta_total_typ (45 %) out of reach with this switch and drive: gate rail 1.28 mW against about 0.9 mW needed |
+| L2 | crossings not run; ss, -40 C missed von and duty; ff, 85 C, 0.7 V missed eta_total | `make crossings` (doc/crossings.md); project rows von_ss_cold, duty_mismatch_ss_cold (30 samples), eta_total_ff_vdd07 | rows met on the extracted core: von_ss_cold 3.45 %, duty_mismatch_ss_cold 48.2-51.7 %, eta_total_ff_vdd07 32.2 %; every crossing's figures in doc/crossings.md | the sf and passive-corner crossings have no row (they need another process or passive corner than the sign-off corners: run by `make crossings` only) |
 | L3 | thin margins before extraction | every binding row at every corner on the extracted core | margins at the worst corner: output 1.97 dB, drain efficiency 16.0 points, overall 3.7 points, turn-on voltage 3.85 points (all ss_hot), peaks 1.12 V (ff_hot) | eta_total at ss_hot and fs_cold stays under the 34 % aim |
 | L4 | a carrier stuck high with PD low overvolts the drain (10.9 V) | on-time limit in buf18; stuck bench at every corner; rows stuck_vds_peak (≤ 5.0 V), stuck_pulses (= 1), stuck_bp_peak (≤ 5.0 V) | drain peak 4.01 / 3.11 / 4.64 / 3.80 V (tt / ss_hot / ff_hot / fs_cold), one gate pulse per stuck period, off plates at most 3.54 V | stuck lengths near the bound swept by hand only (4.89 V at 2.4 ns, ff, -40 C, schematic) |
 | L5 | extraction is capacitance only: the switch's gate resistance is never simulated | every finger's gate contacted at both ends on one gate bus (layout/core.tcl); hand estimate from the drawn geometry | poly 48.2 ohm/sq x 16 um / (12 x 0.5 um x 10 fingers) = 12.9 ohm, contacts (20 ends of about 152 ohm in parallel) 7.6 ohm, bus and strap about 3 ohm: about 23 ohm; with about 240 fF of gate, RC about 5.5 ps, 2.2 RC about 12 ps against a 245 ps fall and 500 ps rise at tt | no |
@@ -48,7 +48,7 @@ drawn by layout/core.tcl and extracted (capacitance only), buf18 and ls25 schema
 | P4 | off trim bits see more voltage than the switch | off plates held at VL (1.0-1.3 V, leakage only); bp_min_v/bp_max_v over the whole pa run; rows bp_off_peak and stuck_bp_peak | off plates over the whole pa run 0.35-3.08 V (fs_cold / ff_hot), in the stuck bench at most 3.54 V (ff_hot) | no |
 | P5 | a larger bank moves the one trim code further at the capacitance corners | the design point's spread bound (6 % of turn-on voltage for +-17 % MIM); trim at tt and pa at ss_hot on the extracted bank | turn-on voltage 6.15 % at ss_hot and 3.45 % at ss, -40 C with the code chosen at tt (row 10 %) | range +22.3 % / -25.7 % about code 8 on the extracted bank: the 4 % step at ss_hot caps it |
 | P6 | the threshold criterion was fixed to one width | build/netlist/sw_size.spice (from the sw netlist by `make netlists`) read by benches/sources.spice: 100 nA x W/L | 32 uA at 160 um; V_th 0.788 V at tt | no |
-| M1 | the bank seemed to act larger at turn-on than its capacitance (about 3 codes on the first circuit; architecture section 6) | the bank alone under the pa run's own drain waveform (a scratch run at tt, not a committed bench) against its AC values at code 8; the Verilog-A model bench at every corner (its own 16-code search; `make sweep-trim-corners`) | the bank is linear: 305.4 fF and 29.9 ohm under the drain waveform, 305.9 fF and 29.4 ohm by AC; the codes came from the switch's edge charges (C_gd's charge moving on the gate's edges and the channel's charge), which the model carries: its search at tt finds code 8, and its output power is within 0.07 / 0.14 / 0.07 / 0.02 dB of the transistors (tt / ss_hot / ff_hot / fs_cold; docs/design-notes.md) | no |
+| M1 | the bank seemed to act larger at turn-on than its capacitance (about 3 codes on the first circuit; architecture section 6) | the bank alone under the pa run's own drain waveform (a scratch run at tt, not a committed bench) against its AC values at code 8; the Verilog-A model bench at every corner (its own 16-code search; `make sweep-trim-corners`) | the bank is linear: 305.4 fF and 29.9 ohm under the drain waveform, 305.9 fF and 29.4 ohm by AC; the codes came from the switch's edge charges (C_gd's charge moving on the gate's edges and the channel's charge), which the model carries: its search at tt finds code 8, and its output power is within 0.07 / 0.14 / 0.07 / 0.02 dB of the transistors (tt / ss_hot / ff_hot / fs_cold; doc/design-notes.md) | no |
 
 ### Gate-drive runs on the schematic (before the bank was re-sized)
 
@@ -69,7 +69,7 @@ schematic) unless another run is named.
 
 | # | finding | severity | test or run | result | open |
 |---|---|---|---|---|---|
-| E1 | a carrier stuck high just under the limit's trip put 5.05 V on the drain at ff, -40 C | serious | `make sweep-stuck` (1.25-5.25 ns in 0.1 ns steps, six corners, docs/stuck-sweep.md); the stuck bench's copy at the worst length (1.85 ns); row stuck_vds_peak_ff_cold | the limit trips after 1.65 ns at ff, -40 C; sweep worst 4.675 V there (before the modulator); sign-off run 4.57 V at ff, -40 C and 3.04-4.47 V at the corners | no |
+| E1 | a carrier stuck high just under the limit's trip put 5.05 V on the drain at ff, -40 C | serious | `make sweep-stuck` (1.25-5.25 ns in 0.1 ns steps, six corners, doc/stuck-sweep.md); the stuck bench's copy at the worst length (1.85 ns); row stuck_vds_peak_ff_cold | the limit trips after 1.65 ns at ff, -40 C; sweep worst 4.675 V there (before the modulator); sign-off run 4.57 V at ff, -40 C and 3.04-4.47 V at the corners | no |
 | E2 | the limit's poly resistor loses its temperature coefficient in ngspice | moderate | the timer is a MOS channel (M22, pfet_01v8_hvt 0.42/2.8 um), whose temperature behaviour the models carry | trip 1.65 ns at ff, -40 C and 1.79 ns at ff, 85 C | no |
 | E3 | the documents do not follow the specification's own rules | moderate | reading the tree | the new files carry the ruled banner; the restyle of the older files, doc/ and doc/design_review.rst are not done | yes |
 | E4 | sw_cdrain stays open after three drawings | minor | the core sign-off; the row carries its three attempts as out_of_reach | 92.4-98.6 fF against 85 fF | yes, out of reach |
@@ -98,10 +98,10 @@ ls25, mod and pdrx schematic, the 275-ohm board) unless another run is named.
 
 | # | finding | severity | test or run | result | open |
 |---|---|---|---|---|---|
-| Q2 | the fault that must move a model figure caught nothing, because the model's own trim search picked code 7 | serious | model bench at every corner (its bank now two series R-C branches fitted to the bank's block run at 400 MHz and its harmonics); model_trim_code at tt; the fault entry bank_unit_mim_small_model; the model's turn-on voltage at codes 6-10 against the transistors' (docs/sweep-trim-corners.md) | model_trim_code 0 (the model picks code 8); output power within 0.040 / 0.111 / 0.042 / 0.008 dB of the transistors; the fault is caught (faults 4 of 4; on a scratch copy the model's search picks code 12 with the fault); turn-on at codes 6-10, model 1.26 / 0.76 / 0.12 / 0.80 / 1.79 %, transistors 1.05 / 0.50 / 0.16 / 0.95 / 1.83 % (board before the 275-ohm match) | no |
+| Q2 | the fault that must move a model figure caught nothing, because the model's own trim search picked code 7 | serious | model bench at every corner (its bank now two series R-C branches fitted to the bank's block run at 400 MHz and its harmonics); model_trim_code at tt; the fault entry bank_unit_mim_small_model; the model's turn-on voltage at codes 6-10 against the transistors' (doc/sweep-trim-corners.md) | model_trim_code 0 (the model picks code 8); output power within 0.040 / 0.111 / 0.042 / 0.008 dB of the transistors; the fault is caught (faults 4 of 4; on a scratch copy the model's search picks code 12 with the fault); turn-on at codes 6-10, model 1.26 / 0.76 / 0.12 / 0.80 / 1.79 %, transistors 1.05 / 0.50 / 0.16 / 0.95 / 1.83 % (board before the 275-ohm match) | no |
 | Q3 | the headline was missed with the modulator in the supply path | moderate | pa at every corner; trim at tt; a pa run with the whole supply path at 1 mohm (+1.044 dBm at most, so no resistance fix reaches +1.05 dBm); the L-match solved for 275 ohm, Ls 109 nH | pout_headline +1.098 dBm at tt; pout -1.02 dBm at ss_hot (1.98 dB margin), every binding row met at every corner; trim picks code 8 | no |
-| Q4 | parking the gate steps the envelope by about 7 % and no code gives a null | moderate | ook at every corner; `make feedthrough` (the pa deck at five drain supplies near 0 V, the output as a phasor, docs/feedthrough.md); ook_park's three records in docs/attempts/ | park 6.8 / 8.4 / 6.1 / 7.8 % against 1 %; at tt the output holds 7.09 % at a 1 mV supply and 6.85 % at 20 mV, the feedthrough 109 degrees from the Class-E part, so the least of their sum is about 0.96 of the feedthrough | yes: out of reach (three attempts); the keyed spectra must carry the release and park steps (their envelope model is not built) |
+| Q4 | parking the gate steps the envelope by about 7 % and no code gives a null | moderate | ook at every corner; `make feedthrough` (the pa deck at five drain supplies near 0 V, the output as a phasor, doc/feedthrough.md); ook_park's three records in doc/attempts/ | park 6.8 / 8.4 / 6.1 / 7.8 % against 1 %; at tt the output holds 7.09 % at a 1 mV supply and 6.85 % at 20 mV, the feedthrough 109 degrees from the Class-E part, so the least of their sum is about 0.96 of the feedthrough | yes: out of reach (three attempts); the keyed spectra must carry the release and park steps (their envelope model is not built) |
 | Q5 | CI took more than twice its 30 minutes | serious | CI's time line; each bench's run time (design notes, CI's run time) | the threshold sweep 25.8 to 5.3 s a pa or duty run, duty and stuck at a 10 ps step (stuck 219 to about 120 s), the keyed run 1345 to 1220 ns with the carrier started before the release, seq_power out of the sign-off; the work-tree sign-off took 14.6 minutes on 8 cores, about 84 CPU-minutes; the clean-clone CI time is in the README | no |
 | Q6 | the logic's on-state power passed on a figure four times low | minor | the flow bench: the routed netlist in Icarus into its on state, OpenSTA with the flow's SPEF at four Liberty corners; seq_power_on | 0.0216 / 0.0182 / 0.0248 / 0.0276 mW (tt; ss 100 C 1.60 V; ff -40 C 1.95 V; ff 100 C 1.95 V); the row reads the highest scaled to 1.98 V, 0.0285 mW against 0.03 mW | no |
 | Q9 | a neutraliser switched on only in key and settle would move the step | moderate | the remark corrected in the ook_park records (attempt 3) | no neutraliser built; the step stays in the records | no |
-| Q11 | the out-of-reach rows named their attempts in sentences | moderate | both configurations' spec checks | each attempt a file in docs/attempts/ (its run, conditions, figure and why it was not kept); the sign-off reads them (ook_park and sw_cdrain) | no |
+| Q11 | the out-of-reach rows named their attempts in sentences | moderate | both configurations' spec checks | each attempt a file in doc/attempts/ (its run, conditions, figure and why it was not kept); the sign-off reads them (ook_park and sw_cdrain) | no |

@@ -164,8 +164,8 @@ Finished 2026-12-24 03:15 UTC (the time of its report.json), signoff 1.6c, verdi
 
 View: extracted means sw, drv_out, drv_pre, bank simulated from their layouts, extracted with capacitance only.
 
-Note 1, from signoff/pending: `autern:spec:ook_park`: 6.8 / 8.4 / 6.1 / 7.8 % of the plateau (tt / ss_hot / ff_hot / fs_cold) against 1 % (design review K4, Q4): with VMOD at 0 V the running gate still drives the output through the switch's C_gd, a feedthrough about 106-109 degrees from the Class-E component, so no code gives a null (7.1 % at a 1 mV drain supply, pa deck at tt; make feedthrough); out of reach after three recorded attempts (docs/attempts/ook_park-*.md): as built, a neutralising capacitor (duty 58.7 %), a neutralising inverter (overall 35.9 % at tt)
-Note 2, from signoff/pending: `autern_core:spec:sw_cdrain`: extracted switch 93.9 / 96.2 / 92.4 / 98.6 fF (tt / ss_hot / ff_hot / fs_cold) against the 85 fF first estimate of the device alone (architecture section 2; schematic 67.1 fF at tt): the drawn finger stripes add 15 fF drain-source and 8 fF drain-gate; three drawings tried (105.6, 94.1, 93.9 fF with the leaner gate wiring); the bank's fixed part gave the excess back, so the Class-E shunt is unchanged (docs/design-notes.md)
+Note 1, from signoff/pending: `autern:spec:ook_park`: 6.8 / 8.4 / 6.1 / 7.8 % of the plateau (tt / ss_hot / ff_hot / fs_cold) against 1 % (design review K4, Q4): with VMOD at 0 V the running gate still drives the output through the switch's C_gd, a feedthrough about 106-109 degrees from the Class-E component, so no code gives a null (7.1 % at a 1 mV drain supply, pa deck at tt; make feedthrough); out of reach after three recorded attempts (doc/attempts/ook_park-*.md): as built, a neutralising capacitor (duty 58.7 %), a neutralising inverter (overall 35.9 % at tt)
+Note 2, from signoff/pending: `autern_core:spec:sw_cdrain`: extracted switch 93.9 / 96.2 / 92.4 / 98.6 fF (tt / ss_hot / ff_hot / fs_cold) against the 85 fF first estimate of the device alone (architecture section 2; schematic 67.1 fF at tt): the drawn finger stripes add 15 fF drain-source and 8 fF drain-gate; three drawings tried (105.6, 94.1, 93.9 fF with the leaner gate wiring); the bank's fixed part gave the excess back, so the Class-E shunt is unchanged (doc/design-notes.md)
 
 <!-- end of results -->
 
