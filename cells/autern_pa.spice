@@ -30,11 +30,11 @@ Xmod  VPAM VMODM SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SE
 * one row drv_pre | drv_out | sw under the bank, the switch under the bank's drain end (its D port), the
 * pad beside it. Metal over field, about 0.1 fF/um for narrow tracks, area plus fringe for wide ones.
 * buf18 and ls25 are not drawn yet: short local nets inside the driver row, 10-30 um
-Cwa   A  VSS 2f
-Cwab  AB VSS 2f
+Cwa   A  VSS 0.5f
+Cwab  AB VSS 0.5f
 * PD_INT from the receiver beside the header to buf18 and to the sequencer's pin: about 150 um of met1
 Cwpdi PD_INT VSS 15f
-Cwy   Y  VSS 3f
+Cwy   Y  VSS 1f
 * drv_pre's OUT to drv_out's IN: the two cells abut, about 10 um of met1
 Cwyb  YB VSS 1f
 * drv_out's G (its right edge) to the switch's gate strap, the cells side by side: about 15 um of met2

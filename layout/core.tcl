@@ -6,7 +6,7 @@
 # CORE_CELLS (environment) limits the run to some cells.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set cells {sw drv_out drv_pre bank}
+set cells {sw drv_out drv_pre bank buf18 ls25 pdrx}
 if {[info exists env(CORE_CELLS)]} {set cells $env(CORE_CELLS)}
 file mkdir $root/build/gds
 
@@ -643,6 +643,292 @@ proc draw_bank {} {
     pin D m4 $xr $yd [expr {$xr + 2}] [expr {$yd + 0.8}]
     pin VSS m2 [expr {min(0, $x0)}] 1.0 [expr {$xv + 0.5}] 2.5
     finish bank
+}
+
+# ==================================================================================================
+# The chain ahead of the driver: buf18, ls25 and the PD receiver pdrx
+# ==================================================================================================
+# Each cell is one column a device, nfets in a row below and pfets in a row above, with a routing
+# channel between them: one m3 track a net (nets share a track where they do not overlap), m2
+# straps from the S/D stripes and the gate vias down or up to their tracks. Sources and bodies on
+# a row's rail strap outward onto it (VSS below on m2, the pfets' body net above). Input ports leave
+# the channel on the left, outputs on the right. Every nfet's guard ring ties the substrate to VSS.
+
+set K(pfet_01v8_hvt) $K(pfet_01v8)
+array set S {nfet_01v8 0.31 pfet_01v8_hvt 0.35 pfet_01v8 0.35}
+set chain(pitch) 0.8
+
+# the instance's bounding box (its n-well for a pfet)
+proc chainbox {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return [lmap v $b {magic::i2u $v}]
+}
+
+# a stripe's or a gate's landing on its track: via2 on the m2 strap, the track's m3 over it
+proc landing {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Place and wire the columns. cols: device names, left to right, with "gap" for extra room; ins
+# and outs: port nets that leave on the left and right; match: groups of nets drawn at one length.
+# Returns a dict of the drawing's extent and track positions.
+proc chain {cols ins outs {match {}} {stack {}}} {
+    global chain
+    set nrail VSS
+    set prail ""
+    foreach c [concat {*}$cols] {
+        if {$c eq "gap"} continue
+        if {[string match pfet* [model $c]]} {
+            set b [lindex [nodes $c] 3]
+            if {$prail eq ""} {set prail $b} elseif {$b ne $prail} {error "chain: pfet $c body $b"}
+        } elseif {[lindex [nodes $c] 3] ne "VSS"} {error "chain: nfet $c body not VSS"}
+    }
+
+    # ---- placement: a column holds one device, or an nfet under a pfet of the same stripes
+    set x 0
+    set prev {0 0}
+    foreach group $cols {
+        if {$group eq "gap"} {set x [expr {$x + 1.0}]; continue}
+        set rxd 0
+        set hv 0
+        set hvp 0
+        foreach c $group {
+            set mod [model $c]
+            set L [P $c L]
+            set nf [P $c nf]
+            lassign $::K($mod) gpi gbo ry rx effl
+            set rxd [expr {max($rxd, $nf / 2.0 * (($nf > 1 ? max($L, $effl) : $L) + 0.29) + $rx)}]
+            if {[string match *g5v0d10v5 $mod]} {
+                set hv 1
+                if {[string match pfet* $mod]} {set hvp 1}
+            }
+        }
+        # HV devices 1 um further from their neighbours, HV n-wells 2 um apart
+        if {$x > 0 && ($hv || [lindex $prev 0])} {set x [expr {$x + 1.0}]}
+        if {$hvp && [lindex $prev 1]} {set x [expr {$x + 1.2}]}
+        set cx [expr {$x + 0.85 + $rxd}]
+        foreach c $group {
+            set mod [model $c]
+            lassign $::K($mod) gpi gbo ry rx effl
+            set wf [expr {double([P $c W]) / [P $c nf]}]
+            set row [expr {[string match pfet* $mod] ? "p" : "n"}]
+            set hfull [expr {$wf / 2.0 + $ry}]
+            set col($c) [list $row $cx [expr {$hfull - $::S($mod)}] $hfull]
+            lappend devs $c
+        }
+        set x [expr {$cx + $rxd + 0.45}]
+        set prev [list $hv $hvp]
+    }
+    set xr $x
+
+    # ---- channel connections: net -> x list; per device the terminals that go to a track
+    set nets {}
+    foreach c $devs {
+        lassign $col($c) row cx
+        lassign [nodes $c] d g s
+        set rail [expr {$row eq "n" ? $nrail : $prail}]
+        lassign $::K([model $c]) gpi gbo ry rx
+        set nf [P $c nf]
+        set L [P $c L]
+        set p [expr {($nf > 1 ? max($L, [lindex $::K([model $c]) 4]) : $L) + 0.29}]
+        set xs {}
+        for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$cx + ($k - $nf / 2.0) * $p}]}
+        set term($c) {}
+        set k 0
+        foreach xsd $xs {
+            set net [expr {$k % 2 ? $d : $s}]
+            if {$net ne $rail} {lappend term($c) [list sd $xsd $net]; lappend at($net) $xsd}
+            incr k
+        }
+        set xg [expr {$cx - $nf / 2.0 * $p - $rx - 0.55}]
+        lappend term($c) [list g $xg $g]
+        lappend at($g) $xg
+        set stripes($c) $xs
+    }
+    set xl -2.0
+    set xe [expr {$xr + 1.5}]
+    set xv -1.0
+    foreach net [array names at] {
+        set a [expr {[tcl::mathfunc::min {*}$at($net)] - 0.3}]
+        set b [expr {[tcl::mathfunc::max {*}$at($net)] + 0.3}]
+        if {$net in $ins} {set a $xl}
+        if {$net in $outs} {set b $xe}
+        if {$net eq $nrail || $net eq $prail} {set a [expr {$xv - 0.3}]}
+        set span($net) [list $a $b]
+    }
+    # matched nets: each as long as the longest of its group, lengthened on the left
+    foreach group $match {
+        set len 0
+        foreach net $group {lassign $span($net) a b; set len [expr {max($len, $b - $a)}]}
+        foreach net $group {lassign $span($net) a b; set span($net) [list [expr {$b - $len}] $b]}
+    }
+
+    # ---- tracks: VSS lowest, the pfets' rail highest, the rest packed left to right (or in the
+    # order given by stack, bottom up, where stacked devices share a column)
+    set order [lsort -command {apply {{m n} {upvar span span
+        expr {[lindex $span($m) 0] < [lindex $span($n) 0] ? -1 : 1}}}} [array names span]]
+    set tracks {}
+    foreach net $order {
+        if {$net eq $nrail || $net eq $prail || $net in $stack} continue
+        lassign $span($net) a b
+        set placed 0
+        for {set t 0} {$t < [llength $tracks]} {incr t} {
+            if {[lindex $tracks $t] + 1.0 <= $a} {
+                lset tracks $t $b
+                set track($net) $t
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {set track($net) [llength $tracks]; lappend tracks $b}
+    }
+    foreach net $stack {set track($net) [llength $tracks]; lappend tracks 0}
+    set nt [llength $tracks]
+    set lo [expr {[info exists span($nrail)] ? 1 : 0}]
+    foreach net [array names track] {incr track($net) $lo}
+    if {$lo} {set track($nrail) 0}
+    set ntot [expr {$nt + $lo}]
+    if {[info exists span($prail)]} {set track($prail) $ntot; incr ntot}
+
+    # ---- heights: channel above the tallest N device, P ring tops above the channel
+    set ntop 0
+    set pmax 0
+    foreach c $devs {
+        lassign $col($c) row cx hcut hfull
+        if {$row eq "n"} {set ntop [expr {max($ntop, $hcut + $hfull)}]} else {set pmax [expr {max($pmax, $hcut + $hfull)}]}
+    }
+    set ynt [expr {$ntop + 0.5}]
+    set yc0 [expr {$ynt + 0.9}]
+    foreach net [array names track] {set ytr($net) [expr {$yc0 + 0.3 + $track($net) * $chain(pitch)}]}
+    set yc1 [expr {$yc0 + 0.6 + ($ntot - 1) * $chain(pitch)}]
+
+    # stacked devices: a strap up from the nfet must end below one down from the pfet
+    foreach c $devs {
+        if {[lindex $col($c) 0] ne "n"} continue
+        foreach o $devs {
+            if {[lindex $col($o) 0] ne "p" || [lindex $col($o) 1] != [lindex $col($c) 1]} continue
+            foreach tn $term($c) {
+                foreach tp $term($o) {
+                    if {abs([lindex $tn 1] - [lindex $tp 1]) < 0.45 && [lindex $tn 2] ne [lindex $tp 2] &&
+                        $ytr([lindex $tn 2]) >= $ytr([lindex $tp 2])} {error "chain: $c and $o cross at [lindex $tn 1]"}
+                }
+            }
+        }
+    }
+    set ypb [expr {$yc1 + 0.9}]
+    set ypt [expr {$ypb + $pmax + 0.5}]
+
+    # ---- devices and their straps
+    foreach c $devs {
+        lassign $col($c) row cx hcut hfull
+        set rail [expr {$row eq "n" ? $nrail : $prail}]
+        if {$row eq "n"} {
+            set d [dev $c $cx [expr {$ynt - $hfull}] viagb 100 cut bot]
+            gates $d [lindex $term($c) end 1] 0 top
+            ringvia $d bot
+            set yrail [expr {[bot $d] - 0.1}]
+            rect m2 [expr {$cx - 0.5}] 0 [expr {$cx + 0.5}] [bot $d]
+        } else {
+            set d [dev $c $cx [expr {$ypb + $hfull}] viagt 100 cut top]
+            gates $d [lindex $term($c) end 1] 0 bot
+            ringvia $d top
+            set yrail [expr {[top $d] + 0.1}]
+            rect m2 [expr {$cx - 0.5}] [top $d] [expr {$cx + 0.5}] $ypt
+        }
+        set info($c) $d
+        dict with d {
+            # stripes of 2 um and more take their via1 and m2 on the half that faces the strap's end
+            # only (m1 the whole length), so that no signal strap runs beside a rail strap
+            set inward [expr {$row eq "n" ? 1 : -1}]
+            set half [expr {2 * $h >= 2.0}]
+            set k 0
+            foreach xsd $xs {
+                set net [expr {$k % 2 ? [lindex [nodes $c] 0] : [lindex [nodes $c] 2]}]
+                set dir [expr {$net eq $rail ? -$inward : $inward}]
+                set ya [expr {$half ? $cy + $dir * 0.2 : $cy - $dir * $h}]
+                set yz [expr {$cy + $dir * $h}]
+                rect m1 [expr {$xsd - 0.145}] [expr {$cy - $h}] [expr {$xsd + 0.145}] [expr {$cy + $h}]
+                rect via1 [expr {$xsd - 0.13}] [expr {min($ya, $yz) + 0.06}] [expr {$xsd + 0.13}] [expr {max($ya, $yz) - 0.06}]
+                if {$net eq $rail} {
+                    rect m2 [expr {$xsd - 0.15}] $ya [expr {$xsd + 0.15}] $yrail
+                } else {
+                    set yt $ytr($net)
+                    rect m2 [expr {$xsd - 0.15}] $ya [expr {$xsd + 0.15}] [expr {$yt + $inward * 0.2}]
+                    landing $xsd $yt
+                }
+                incr k
+            }
+            # gate: via1 at the bus's end beside the ring, m2 to its track
+            set xg [lindex $term($c) end 1]
+            set yb [expr {$cy + $inward * ($h + $gpi + 0.115)}]
+            rect m1 [expr {$xg - 0.16}] [expr {$yb - 0.25}] [expr {$xg + 0.16}] [expr {$yb + 0.25}]
+            rect via1 [expr {$xg - 0.13}] [expr {$yb - 0.13}] [expr {$xg + 0.13}] [expr {$yb + 0.13}]
+            set yt $ytr([lindex $term($c) end 2])
+            rect m2 [expr {$xg - 0.15}] [expr {$yb - $inward * 0.2}] [expr {$xg + 0.15}] [expr {$yt + $inward * 0.2}]
+            landing $xg $yt
+        }
+    }
+
+    # ---- LV n-wells that lie closer than their spacing are joined
+    set pl {}
+    foreach c $devs {if {[lindex $col($c) 0] eq "p" && ![string match *g5v0d10v5 [model $c]]} {lappend pl $c}}
+    for {set i 1} {$i < [llength $pl]} {incr i} {
+        lassign [chainbox [lindex $pl $i-1]] a1 b1 c1 d1
+        lassign [chainbox [lindex $pl $i]] a2 b2 c2 d2
+        if {$a2 - $c1 < 1.3} {rect nwell $c1 [expr {max($b1, $b2)}] $a2 [expr {min($d1, $d2)}]}
+    }
+
+    # ---- tracks, rails and the rail ties
+    foreach net [array names track] {
+        lassign $span($net) a b
+        set y $ytr($net)
+        rect m3 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]
+    }
+    rect m2 [expr {$xl - 0.5}] -1.3 $xe 0.1
+    rect m2 [expr {$xl - 0.5}] [expr {$ypt - 0.1}] $xe [expr {$ypt + 1.3}]
+    if {[info exists track($nrail)]} {
+        rect m3 [expr {$xv - 0.2}] -0.9 [expr {$xv + 0.2}] [expr {$ytr($nrail) + 0.2}]
+        landing $xv -0.6
+    }
+    if {[info exists track($prail)]} {
+        rect m3 [expr {$xv - 0.2}] [expr {$ytr($prail) - 0.2}] [expr {$xv + 0.2}] [expr {$ypt + 0.9}]
+        landing $xv [expr {$ypt + 0.6}]
+    }
+
+    # ---- ports: inputs at the left end of their tracks, outputs at the right, rails on the left
+    foreach net $ins {
+        set y $ytr($net)
+        pin $net m3 $xl [expr {$y - 0.2}] [expr {$xl + 0.8}] [expr {$y + 0.2}]
+    }
+    foreach net $outs {
+        set y $ytr($net)
+        pin $net m3 [expr {$xe - 0.8}] [expr {$y - 0.2}] $xe [expr {$y + 0.2}]
+    }
+    pin $nrail m2 [expr {$xl - 0.5}] -1.3 [expr {$xl + 0.5}] 0.1
+    pin $prail m2 [expr {$xl - 0.5}] [expr {$ypt - 0.1}] [expr {$xl + 0.5}] [expr {$ypt + 1.3}]
+    foreach net [array names span] {lassign $span($net) a b; puts "CHAIN net $net: track [expr {[info exists track($net)] ? $track($net) : "-"}], [format %.1f [expr {$b - $a}]] um"}
+    return [dict create xl $xl xe $xe ypt $ypt yc0 $yc0 yc1 $yc1 ytr [array get ytr] span [array get span]]
+}
+
+# ---- buf18: PD gating, the NAND, the on-time limit, the NOR, then the AB inverter and A's
+# transmission gate as a mirrored pair at the right end, their output tracks drawn at one length
+proc draw_buf18 {} {
+    readnet buf18
+    newcell buf18
+    chain {M24 M2 M25 M1 M6 M5 M4 M3 M15 M22 M16 M17 M19 M18 M21 M20 M14 M8 M7 M13 M10 M9 M11 M12} \
+        {IN PD PDG} {A AB} {{A AB}}
+    finish buf18
+}
+
+# ---- ls25: each pull-down under the pull-up that shares its drain, the cross-coupled pair side by
+# side, M5 at the Y end; A and AB on the lowest tracks, so that the stacked gates' straps never meet
+proc draw_ls25 {} {
+    readnet ls25
+    newcell ls25
+    chain {{M1 M3} {M2 M4} M5} {A AB} {Y} {} {A AB Y YB}
+    finish ls25
 }
 
 if {[catch {foreach c $cells {draw_$c}} err]} {puts "LAYOUT ERROR: $err\n$errorInfo"}
