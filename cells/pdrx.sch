@@ -15,7 +15,7 @@ C {lab_pin.sym} -180 -450 0 1 {name=l1 lab=VDDL}
 C {lab_pin.sym} -220 -420 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} -180 -390 0 1 {name=l3 lab=SP}
 C {lab_pin.sym} -180 -420 0 1 {name=l4 lab=VDDL}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -300 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l5 lab=SP}
 C {lab_pin.sym} -220 -300 0 0 {name=l6 lab=PD}
 C {lab_pin.sym} -180 -270 0 1 {name=l7 lab=PDN}
@@ -88,9 +88,11 @@ MP1/MP2 2 um, MN1/MN2 0.84 um: the stacks
 MN3 0.42/0.4 lifts SN: rising threshold
 0.53-0.63 VDDL over the four corners
 MP3 0.42/0.3 pulls SP down: falling threshold
-0.39-0.45 VDDL, hysteresis 171-391 mV
+0.42-0.48 VDDL, hysteresis 127-344 mV
 Both inside JESD8-7's 0.35-0.65 VDDL.
-Pfets hvt for leakage.} -300 80 0 0 0.2 0.2 {}
+MP2 standard Vt: with both pfets hvt the
+falling threshold was 0.32 VDDL at ss, -40 C.
+MP1 stays hvt, so the stack leaks as before.} -300 80 0 0 0.2 0.2 {}
 T {VDDS detector: NUP high until VDDS is up
 MDP pfet_01v8 1/0.15 against MDN 0.42/8:
 VDDS threshold 0.61-0.75 VDDL. hvt gave 0.58-0.68,

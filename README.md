@@ -96,8 +96,9 @@ period at every corner; an off bank bit's bottom plate peaks at 2.94 / 2.39 / 3.
 and 3.42 / 2.80 / 3.64 / 2.95 V in the stuck bench (≤ 5.0 V); the gate stays parked while PD is released with the
 carrier idle (under 1 mV), and with VDDL missing while VDDG ramps it peaks at 0.20-0.22 V. The modulator alone
 (mod_dc) has 1.51 / 2.76 / 1.21 / 2.50 ohm fully on (≤ 4), rises at every code, bleeds Cmod in 31-42 ns (≤ 125) and
-leaks 0.15 uA from VPA in an off bit at ff_hot (≤ 20). The PD receiver (pdrx_dc) switches at 0.53-0.63 VDDL as PD
-rises and 0.39-0.45 VDDL as it falls, 171-391 mV of hysteresis (≥ 100 mV). The wake bench (the sequencer's gate
+leaks 0.15 uA from VPA in an off bit at ff_hot (≤ 20). The PD receiver (pdrx_dc) switches at 0.54-0.63 VDDL as PD
+rises and 0.42-0.48 VDDL as it falls, 127-344 mV of hysteresis (≥ 100 mV; schematic runs of 2026-12-24 after
+its fix for the cold crossings, 0.364 VDDL falling at ss, -40 C). The wake bench (the sequencer's gate
 netlist behind the header, PD released in 100 ps through 200 ohm) holds every flop's reset pin at 0.033 / 0.038 /
 0.038 / 0.031 of VDDS while VDDS rises from 0.3 V to 0.9 VDDL (≤ 0.1; 0.031-0.033 over 5 mismatch samples at tt),
 the gate under 1 uV and the segment gates under 1 mV. The keyed bench's own rows: VMOD at the gate's release 0-20 uV
@@ -221,8 +222,7 @@ reversal that restarts from code 0), the Verilog-A model and its records, the da
 modulator, the sequencer with its self-checking bench, reset test, flow, gate netlist and routed power, the PD
 receiver with the wake bench, and the keyed amplifier on transistors at every corner with the RTL in the run.
 Open (signoff/pending): the envelope's step when the gate parks (6-8 % against 1 %, out of reach after three
-attempts), the switch's extracted drain capacitance (out of reach, three drawings), the PD receiver's falling
-threshold at the two cold crossings (0.32 and 0.34 VDDL against 0.35, `make crossings`), and later work (the keyed
+attempts), the switch's extracted drain capacitance (out of reach, three drawings), and later work (the keyed
 spectra by an envelope model, mod, buf18, ls25 and pdrx drawn, the documents restyled). Missed stretch row: overall
 efficiency at tt (39.8 % against 45 %).
 

@@ -1032,12 +1032,22 @@ duty, ook, stuck and mod_dc at tt; `make wake-long` at tt; the seq bench. What w
 trim benches (their decks gained only the new pin: model_mod.spice and model_drive.spice), seq_power, the flow
 (the RTL gained one kit cell, sky130_fd_sc_hd__nor2b_1, on the reset net) and the planted faults.
 
-- **The receiver's falling threshold misses its row at the cold crossings (open).** `make crossings` of
-  2026-12-24 ran pdrx_dc and wake at every crossing: the falling threshold is 0.322 VDDL at ss, -40 C and
-  0.338 VDDL at sf, -40 C against the row's 0.35 VDDL, with 469 and 367 mV of hysteresis; the rising
-  threshold stays at 0.61 and 0.54 VDDL. The hysteresis widens downwards at the cold end; its cause in the
-  Schmitt's devices is not traced yet. The wake rows hold there (0.025 and 0.024 of VDDS), and a driver that
-  pulls PD below 0.5 V still releases the part. Not mended yet; listed in signoff/pending.
+- **The receiver's falling threshold missed its row at the cold crossings (mended).** `make crossings` of
+  2026-12-24 ran pdrx_dc and wake at every crossing: the falling threshold was 0.322 VDDL at ss, -40 C and
+  0.338 VDDL at sf, -40 C against the row's 0.35 VDDL, with 469 and 367 mV of hysteresis. Cause: PD_INT
+  falls once MP2 conducts, at about SP less MP2's threshold, and SP sits between MP1 and the feedback
+  device MP3. With both pfets hvt, two threshold voltages of a slow, cold pfet (about 0.55 V each at 1.62 V
+  logic) leave little of VDDL. Scratch copies of the bench at six corners showed that a longer MP3 lifts
+  the cold threshold only to 0.36 VDDL (L = 1.5 um) while the hysteresis at ff_hot falls to 133 mV, and that
+  wider pfets barely move it (0.336 VDDL at 4 um). Fix: MP2 is a standard-Vt pfet and MP1 stays hvt, so the
+  stack leaks no more in power-down (the receiver's own 0.15 nA at ff_hot). With both pfets standard-Vt the
+  hysteresis at ff_hot fell to 85 mV and the power-down current rose by 18 nA, so that variant was dropped.
+  pdrx_dc on the schematic after the fix (signoff sim, 2026-12-24): hysteresis 229 / 224 / 127 / 344 mV,
+  rising 0.56 / 0.58 / 0.54 / 0.63 VDDL, falling 0.44 / 0.44 / 0.48 / 0.42 VDDL at tt / ss_hot / ff_hot /
+  fs_cold. At the crossings the falling threshold is 0.364 VDDL at ss, -40 C, 0.363 at sf, -40 C, 0.43 at
+  sf, 85 C and ff, -40 C, and 0.44-0.48 with the passives crossed. The ss, -40 C case is kept as row
+  pdrx_fall_threshold_ss_cold. The wake bench at tt (reset pins 0.033 of VDDS) and the pd bench at ff_hot
+  (147 nA) are unchanged.
 
 - **In the benches without the sequencer, VDDS starts up, so PD_INT follows PD at once.** The pa, duty and
   stuck decks leave VDDS with no load but mod's header, whose leakage holds it at VDDL in the operating point
