@@ -234,4 +234,4 @@ run, of commit cf0d45e (records and documents added), on an otherwise idle machi
 results (spec check 883 s, faults 116 s).
 
 Design failures, their fixes and the recorded attempts are in
-doc/design-notes.md; the review findings and the run that answers each are in doc/review.md.
+doc/design-notes.md; the review findings, their fixes and the test or run that covers each are in doc/design_review.rst.
