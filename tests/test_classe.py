@@ -1,5 +1,6 @@
-"""Tests of model/classe.py: Choi and Long's hand case, the closed-form constants and bad inputs."""
-
+# ----------------------------------------------------------------------------------------------
+# test_classe.py: Class-E equations against their hand cases
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import sys

@@ -1,7 +1,6 @@
-"""Tests of benches/datasheet.py, the datasheet's results section, on the hand-written sign-off run in
-tests/cases/datasheet/ (runs/autern/ in place of build/signoff/autern/; two corners, five rows: met, missed
-stretch, pending, mismatch, crossing), copied into pytest's tmp_path. expected.md is that case's rendering,
-checked line by line against the hand-written values and limits when it was written."""
+# ----------------------------------------------------------------------------------------------
+# test_datasheet.py: datasheet results from a hand-written sign-off
+# ----------------------------------------------------------------------------------------------
 import os
 import shutil
 import sys
@@ -12,6 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import datasheet  # noqa: E402
 
+# a cut-down sign-off run (two corners, five rows); expected.md is its rendering, checked line by
+# line against the hand-written values and limits when it was written
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
 WHEN = 1798027200  # 2026-12-23 12:00 UTC, set on the copy's report.json
 
@@ -53,6 +54,14 @@ def test_met_missed_pending(case):
     assert "core extracted" in found["pout"]
 
 
+def test_rows_grouped_under_numbered_headings(case):
+    assert run(case) == 0
+    text = (case / "doc/datasheet.md").read_text()
+    assert "### 4.1 The amplifier on its board" in text
+    wave, crossings = text.index("**Continuous wave.**"), text.index("**Crossings kept as rows.**")
+    assert wave < text.index("(`pout`)") < crossings < text.index("(`von_cold`)")
+
+
 def test_text_outside_the_markers_is_kept(case):
     before = (case / "doc/datasheet.md").read_bytes()
     assert run(case) == 0
@@ -80,6 +89,7 @@ def edit(path, old, new):
      '"name": "pout", "status": "fail"'),                                                   # disagreeing report
     ("runs/autern/report.json", '"verdict": "OPEN",', ""),                         # no verdict
     ("doc/datasheet.md", "<!-- end of results -->\n", ""),                                 # a marker missing
+    ("doc/datasheet.md", "## 4. Results\n", "## Results\n"),                              # no numbered section
 ])
 def test_fails_on_bad_input(case, fault, capsys):
     edit(case / fault[0], fault[1], fault[2])

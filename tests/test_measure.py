@@ -1,5 +1,6 @@
-"""Tests of benches/pa_measure.py, the pa bench's post script, on synthetic waveforms
-with known answers, written into pytest's tmp_path."""
+# ----------------------------------------------------------------------------------------------
+# test_measure.py: pa post script on synthetic waveforms
+# ----------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

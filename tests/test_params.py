@@ -1,7 +1,6 @@
-"""Tests of model/params.py, the model bench's parameter extraction, on synthetic block-run data with
-known answers: a resistor's I-V gives its R_on, a charge ramp gives its capacitance, the bank's
-admittance over the harmonics gives its two R-C branches, a straight-edged gate gives its duty, edges
-and energy; a factor of 2 and a swapped sign are caught; a missing or garbled file fails."""
+# ----------------------------------------------------------------------------------------------
+# test_params.py: model parameters from synthetic block runs
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import sys

@@ -1,4 +1,6 @@
-"""Tests of benches/records.py's analysis on synthetic waveforms with known answers."""
+# ----------------------------------------------------------------------------------------------
+# test_records.py: model records' analysis on synthetic waveforms
+# ----------------------------------------------------------------------------------------------
 import json
 import math
 import os

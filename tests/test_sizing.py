@@ -1,7 +1,6 @@
-"""Tests of model/sizing.py: the switch deck parser, the whole sizing and its design point, the gate
-rail, the committed board's values, the report and the command line. The switch values come from a
-committed copy of the deck's printed lines (tests/cases/sizing/), so no test runs ngspice."""
-
+# ----------------------------------------------------------------------------------------------
+# test_sizing.py: sizing script, design point and report
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import sys

@@ -1,6 +1,6 @@
-"""Tests of model/steady_state.py: the steady-state solver against the closed form and on known networks,
-the gate's edge charge and bad inputs."""
-
+# ----------------------------------------------------------------------------------------------
+# test_steady_state.py: board steady state against known networks
+# ----------------------------------------------------------------------------------------------
 import os
 import sys
 
