@@ -1,23 +1,16 @@
-// AUTERN behavioural model: the Class-E switch, the shunt trim bank and the driver's supply power.
-//
-// Compiled by OpenVAF (`make model` -> build/osdi/autern_pa.osdi) and loaded by ngspice through the
-// sign-off configuration's [spice] osdi. The model bench (benches/model.py) sets every parameter from
-// block runs that it makes at the same corner (benches/model_sw.spice, model_drive.spice,
-// model_bank.spice); the defaults below only let the file compile and are never used for a figure.
-//
-// What the model leaves to its bench (benches/model_pa.spice):
-//   - the gate waveform, an input voltage source built from the driver run's measured edges and duty
-//     (OpenVAF is continuous-time only: no transition, cross or timer here);
-//   - the board (benches/board.spice, the same file the transistor benches use), with its fixed 100 fF
-//     drain pad, and the top level's drain wire estimate (cells/autern_pa.spice);
-//   - the supplies, with their bond wires.
-//
-// Sources, cited by title and section or equation:
+// ------------------------------------------------------------------------------------------------
+// autern_pa.va: switch, trim bank and driver power, behavioural
+// ------------------------------------------------------------------------------------------------
+// Sources:
 //   [CL]  D. K. Choi and S. I. Long, "The Effect of Transistor Feedback Capacitance in Class-E Power
 //         Amplifiers", section II.B, equations 8, 9 and 10.
 //   [ABC] H.-S. Lee and M. H. Perrott, "ABC's of Power Amplifiers" (High Speed Communication Circuits,
 //         lecture 18), section "Class E Amplifier Design and Efficiency": the switch's finite ON
 //         resistance and its off-transients are what take the efficiency below 100 %.
+//
+// The model bench sets every parameter from block runs at the same corner. The defaults below only
+// let the file compile and are never used for a figure. OpenVAF is continuous-time only (no
+// transition, cross or timer), so the gate waveform comes from the bench as a voltage source.
 
 `include "disciplines.vams"
 `include "constants.vams"

@@ -1,16 +1,6 @@
-"""AUTERN Class-E equations: the closed form for any duty and the feedback-capacitance correction.
-
-Pure equations (no other module of the project), each with its source:
-  1. Class-E closed form for any duty D (Choi and Long, "The Effect of Transistor Feedback
-     Capacitance in Class-E Power Amplifiers", section III, equations 12-14, alpha from equation 4,
-     peak voltage from equations 3 and 7); at D = 0.5 the load constant is the one of Lee and Perrott,
-     "ABC's of Power Amplifiers", Class E section; the conduction loss with an infinite choke is
-     Raab and Sokal's ("Transistor power losses in the Class-E tuned power amplifier").
-  2. Miller correction of the feedback capacitance (Choi and Long, section II.B, equations 9 and 10),
-     kept for their hand case, and the weight it gives for a square gate drive (their weight assumes
-     the sinusoidal gate of equation 8).
-"""
-
+# ----------------------------------------------------------------------------------------------
+# classe.py: Class-E closed form and feedback-capacitance correction
+# ----------------------------------------------------------------------------------------------
 import math
 
 D_NOM = 0.5           # conduction duty

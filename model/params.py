@@ -1,28 +1,22 @@
-"""AUTERN model parameters from block runs: what the Verilog-A model (model/autern_pa.va) takes.
+# ----------------------------------------------------------------------------------------------
+# params.py: Verilog-A model parameters from block runs
+# ----------------------------------------------------------------------------------------------
+# Every function checks sign and size: a negative capacitance or resistance, a missing or garbled
+# file, a missing column or a fit that does not reproduce its data raises ParamError. SI units.
 
-The model bench (benches/model.py) runs three block decks at a corner and hands their files here:
+# ------------------------------------------------------------------------------ equations fitted
+# channel   I = kp / (1 + theta V_ov) (V_ov - V_de / 2) V_de / (1 + V_de / ecl),
+#           V_ov = vsm ln(1 + e^((V_GS - vth + sigma V_DS)/vsm)),  V_sat = V_ov ecl / (V_ov + ecl),
+#           V_de = V_DS V_sat / (V_DS^4 + V_sat^4)^(1/4)
+# junction  I = isd (e^(-V_DS / (nd V_T)) - 1), drain below the body
+# C_ds(V)   cds0 + cj0 / (1 + V/pb)^mj, gate held low
+# C_gd(V)   cgd0 + cgj / (1 + V/pbg)^mg against V_DG, gate held low; its charge average over
+#           0..v_DS,max is the one C_gd of Choi and Long, "The Effect of Transistor Feedback
+#           Capacitance in Class-E Power Amplifiers", section II.B
+# q_ch      cch sch ln(1 + e^((V_GS - vch)/sch)), the charge the drain gives the forming channel as
+#           the gate rises with the drain at 0 V, beyond C_gd's own
+# bank      two series R-C branches at each code, fitted to its admittance at 400 MHz and harmonics
 
-  switch  benches/model_sw.spice     sw_vth.txt, sw_iv_<VDS>, sw_rev.txt, sw_ramp.txt
-  drive   benches/model_drive.spice  drive_wave.txt, drive_scalars.txt
-  bank    benches/model_bank.spice   bank_ac.txt
-
-Each function takes arrays (or reads a file strictly) and returns numbers with their sign and size
-checked: a negative capacitance or resistance, a missing or garbled file, a column that is not there
-or a fit that does not reproduce its data raises ParamError. Units are SI throughout.
-
-The equations fitted are the model's own (model/autern_pa.va):
-  channel   I = kp / (1 + theta V_ov) (V_ov - V_de / 2) V_de / (1 + V_de / ecl),
-            V_ov = vsm ln(1 + e^((V_GS - vth + sigma V_DS)/vsm)),  V_sat = V_ov ecl / (V_ov + ecl),
-            V_de = V_DS V_sat / (V_DS^4 + V_sat^4)^(1/4)
-  junction  I = isd (e^(-V_DS / (nd V_T)) - 1), drain below the body
-  C_ds(V)   cds0 + cj0 / (1 + V/pb)^mj, gate held low
-  C_gd(V)   cgd0 + cgj / (1 + V/pbg)^mg against V_DG, gate held low; its charge average over
-            0..v_DS,max is the one C_gd of Choi and Long, "The Effect of Transistor Feedback
-            Capacitance in Class-E Power Amplifiers", section II.B (printed with their weight)
-  q_ch      cch sch ln(1 + e^((V_GS - vch)/sch)): the charge the drain gives the forming channel as
-            the gate rises with the drain at 0 V, beyond C_gd's own
-  bank      two series R-C branches at each code, fitted to its admittance at 400 MHz and its harmonics
-"""
 import glob
 import math
 import os

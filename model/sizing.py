@@ -1,39 +1,7 @@
 #!/usr/bin/env python3
-"""AUTERN Class-E sizing: element values, switch width, shunt budget and trim bank.
-
-The sizing procedure, its report and its command line. The equations are in model/classe.py
-(steps 1 and 2) and the board's steady state in model/steady_state.py (steps 2b and 3); steps 4 and 5
-are sections here.
-
-Steps:
-  1. Class-E closed form for any duty D (Choi and Long, "The Effect of Transistor Feedback
-     Capacitance in Class-E Power Amplifiers", equations 4, 12-14, peak voltage from 3 and 7).
-  2. Miller correction of the feedback capacitance (same paper, equations 9 and 10), kept for their
-     hand case. Their weight assumes a sinusoidal gate (equation 8). This switch has a square gate,
-     quiet while the switch is open, so 2b replaces the weight:
-  2b. The gate's edge charge: C_gd loads the drain once, and while the gate is below V_th on its
-     edges (switch open, drain near 0 V) it moves a charge Q_k out of the drain after turn-off and
-     into it before turn-on. Q_k is measured by a large-signal charge run of the device (about
-     2 C_gd V_th: the forming channel adds to the overlap charge); the edge times and the duty are
-     the driver's, measured on transistors by the pa bench.
-  3. Periodic steady state of the real board network with an ideal switch (R_on when on, open when
-     off) and the edge currents: piecewise-linear state space, x(T) = x(0) solved with matrix
-     exponentials. It sets the total shunt capacitance and the series inductor for zero voltage and
-     zero slope at turn-on, at the typical supply where the trim code is chosen, and the switch width
-     for the conduction budget.
-  4. Switch capacitances, R_on, V_th and Q_k from the ngspice block run benches/sw_caps.spice.
-  5. The design point: the switch width and the choke chosen together on a grid (W_GRID_UM, L_GRID)
-     for the best overall efficiency, with the output at tt at the headline and the bank's corner
-     spread bounded (design review P3, P5). It also reports the bank code that the committed board
-     (benches/board.spice) needs.
-
-Usage:
-  python3 model/sizing.py --report model/sizing_report.md          (runs ngspice once or twice, about a minute)
-  python3 model/sizing.py --choke 420 --report OUT.md               (the choke given in nH, not chosen)
-  python3 model/sizing.py --sw-lines FILE --report OUT.md           (takes the deck's printed lines
-                                                                     from FILE instead of running it)
-"""
-
+# ----------------------------------------------------------------------------------------------
+# sizing.py: Class-E element values, switch width and trim bank
+# ----------------------------------------------------------------------------------------------
 import argparse
 import math
 import os
@@ -550,7 +518,9 @@ def report(res, source):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(
+        description="Class-E sizing of the switch, the board and the trim bank",
+        epilog="Without --sw-lines it runs ngspice on benches/sw_caps.spice once or twice (about a minute).")
     ap.add_argument("--report", help="write the markdown report here")
     ap.add_argument("--sw-lines", help="take the switch deck's printed lines from this file (no ngspice run)")
     ap.add_argument("--choke", type=float, help="use this choke (nH) instead of choosing it")

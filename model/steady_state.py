@@ -1,23 +1,6 @@
-"""AUTERN board steady state: the Class-E board with an ideal switch and the gate's edge charge.
-
-The periodic steady-state solver and the networks it solves (the section numbers follow the
-sizing's steps):
-  2b. The gate's edge charge: a square gate is quiet while the switch is open, so C_gd loads the drain
-     once, and the gate's swing reaches the drain only on its edges, as a charge Q_k moved out of the
-     drain after turn-off and into it before turn-on while the gate is below V_th. It replaces the
-     Miller weight of Choi and Long, "The Effect of Transistor Feedback Capacitance in Class-E Power
-     Amplifiers", equation 9, which assumes a sinusoidal gate.
-  3. Periodic steady state of a piecewise-linear network with an ideal switch (R_on when on, open when
-     off) and the edge currents: x(T) = x(0) solved with matrix exponentials, powers and means exact.
-  The networks: the ideal Class-E circuit of Choi and Long's Fig. 1 (resonator from their equations 15
-     and 16), which tests the solver against the closed form, and the board of the architecture,
-     section 3 (choke, on-chip shunt and switch, series coil and DC block, L-match to the 50 ohm
-     port, every chip coil with its self-capacitance and a Q of 30); the L-match solved with its coil,
-     and the tune to zero voltage and zero slope at turn-on. The board's DC feed is a finite choke,
-     which the closed form leaves out (Grebennikov and Sokal, "Switchmode RF Power Amplifiers",
-     section 6.2).
-"""
-
+# ----------------------------------------------------------------------------------------------
+# steady_state.py: board steady state with an ideal switch
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 
@@ -335,6 +318,8 @@ class SteadyState:
 # ---------------------------------------------------------------------------------------------
 # The two networks: the ideal Class-E circuit of Choi and Long's Fig. 1 (test of the solver) and
 # the board (architecture section 3).
+# The board's DC feed is a finite choke, which the closed form leaves out (Grebennikov and Sokal,
+# "Switchmode RF Power Amplifiers", section 6.2).
 # ---------------------------------------------------------------------------------------------
 def ideal_network(vdd, r_load, c_shunt, l_x, f=F0, r_on=0.05, l_choke=1e-3, q_loaded=1000.0):
     """Very large choke, shunt C, switch, series L_X + resonator L = Q_L R_L / omega (equation 15),
