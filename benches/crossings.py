@@ -1,18 +1,7 @@
 #!/usr/bin/env python3
-"""AUTERN crossing runs: each bench once at the crossings of process, supply and temperature that the
-specification's ranges allow beyond the four sign-off corners (make crossings; too long for CI).
-
-The crossings that change only a supply or the temperature of a sign-off corner are run on the sign-off
-configuration itself (`signoff sim ... --corner C --at temp=-40`), as a project row would run them. Those
-that need another process or passive corner (sf, or fast devices with high passives) get a corner of
-their own in a configuration written to build/crossings/autern_x.toml: signoff/autern.toml with these
-extra [[corner]] entries appended. Each run has its own folder under build/crossings/. The figures of
-each run are read from the line "BENCH CORNER...: name=value, ..." that signoff prints, and written as
-a table to doc/crossings.md. A run that prints no figures (a failed simulation) is written as failed and makes
-the script exit 1 after the table is written.
-
-    python3 benches/crossings.py [--jobs 4] [--table doc/crossings.md] [--only NAME,...]
-"""
+# ----------------------------------------------------------------------------------------------
+# crossings.py: every bench once at the crossings beyond the corners
+# ----------------------------------------------------------------------------------------------
 import argparse
 import re
 import subprocess
@@ -107,7 +96,7 @@ def run(job):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="every bench once at the crossings beyond the sign-off corners")
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--table", default=str(ROOT / "doc" / "crossings.md"))
     ap.add_argument("--only", default="", help="crossing names, commas between")

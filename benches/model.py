@@ -1,25 +1,7 @@
 #!/usr/bin/env python3
-"""AUTERN model bench: the Verilog-A model (model/autern_pa.va) against the transistors at one corner.
-
-Run by signoff as a command bench at each corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR):
-  1. block runs at the corner, each a one-thread ngspice process in its own folder: the switch
-     (benches/model_sw.spice), the drive into the switch's gate (model_drive.spice), the bank at
-     every code and its harmonics (model_bank.spice) and the modulator fully on (model_mod.spice),
-     on the cells of $SIGNOFF_NETLIST (the drawn ones extracted); beside them, the transistor pa
-     deck (benches/pa.spice) at the committed code;
-  2. the model's parameters from the block runs (model/params.py);
-  3. the model on the board (benches/model_pa.spice) at the committed code, measured by the pa bench's
-     own post script over the same window, and at all 16 codes for the model's own trim search.
-It prints the model's figures (pout_dbm, eta_drain_pct, eta_total_pct, von_pct, vds_peak_v, ...), the
-transistors' output power (pa_pout_dbm), pout_err_db = |model - transistors|, the code the model's
-search picks (best_code, code_error against the committed code) and the parameters it used.
-Benches share no results: every run here is made here. Exits non-zero when any run fails.
-
-With --record KIND --record-dir DIR it also makes one of the records too long for CI (the supply
-sweep, the trim sweep, the output's spectrum or the loss budget: benches/records.py) and writes it
-to DIR/<run>.json, where <run> is the run folder's name (the corner); `make sweep-supply` and the
-other record targets render them into doc/.
-"""
+# ----------------------------------------------------------------------------------------------
+# model.py: Verilog-A model against the transistors at one corner
+# ----------------------------------------------------------------------------------------------
 import argparse
 import datetime
 import json
@@ -190,7 +172,7 @@ def record(kind, p, code, base, figs, pa):
 # ------------------------------------------------------------------------------------ main
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="the Verilog-A model against the transistors at one corner")
     ap.add_argument("--no-search", action="store_true", help="skip the model's 16-code trim search")
     ap.add_argument("--record", choices=records.KINDS, help="also make this record (benches/records.py)")
     ap.add_argument("--record-dir", type=Path, help="where the record goes, one JSON file a run")

@@ -1,29 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the pa bench: figures of one transient run of the amplifier.
-
-Run from the project root after the pa deck, with the run folder in $SIGNOFF_DIR
-(or given as the first argument):
-
-    python3 benches/pa_measure.py [RUN_DIR]
-
-It reads two files that the deck wrote there:
-
-  pa_wave.txt     ngspice `wrdata` with wr_singlescale and wr_vecnames: a header of
-                  vector names, then rows of numbers on the simulator's own
-                  (non-uniform) time steps. Columns are found by name:
-                  time d g out i_vdd i_vddg i_vddl v_vdd v_vddg v_vddl bp
-                  (currents positive when the supply delivers power).
-  pa_scalars.txt  lines "name value": vth_v, f0_hz, rload_ohm, t_start_s, t_stop_s;
-                  other names are ignored.
-
-and prints lines "name = number". The window is the whole carrier cycles from
-t_start_s that fit before t_stop_s (at least 2). Powers, efficiencies, turn-on
-voltage, edges and duty are taken over the window; the stress figures over the
-whole run, start-up and power-down included: vds_peak_v, vdg_peak_v, and the off
-bank bit's bottom plate bp_min_v and bp_max_v (bp_win_min_v and bp_win_max_v are
-the same plate over the window). Any missing or garbled input exits with status 1,
-a message on stderr and no figures.
-"""
+# ----------------------------------------------------------------------------------------------
+# pa_measure.py: pa bench figures from one transient run
+# ----------------------------------------------------------------------------------------------
 import os
 import sys
 
@@ -32,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import params  # noqa: E402  (the readers of wrdata and 'name value' files, shared with the model)
 
+# wrdata columns, found by name; supply currents positive when the supply delivers power
 COLUMNS = ("time", "d", "g", "out", "i_vdd", "i_vddg", "i_vddl",
            "v_vdd", "v_vddg", "v_vddl", "bp")
 SCALARS = ("vth_v", "f0_hz", "rload_ohm", "t_start_s", "t_stop_s")

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Plot the drain and gate waveforms of one pa bench run (a run folder holding pa_wave.txt and
-pa_scalars.txt, as the pa deck writes them) over the last carrier cycles of its measurement window.
-
-    python3 benches/plot_pa.py RUN_DIR OUT.png [--cycles N] [--label TEXT]
-
-Used by `make plots` for doc/pa_tt.png; the picture says which run and which view made it.
-"""
+# ----------------------------------------------------------------------------------------------
+# plot_pa.py: drain and gate waveforms of one pa run
+# ----------------------------------------------------------------------------------------------
 import argparse
 import sys
 from pathlib import Path
@@ -19,7 +15,7 @@ import pa_measure as measure  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="drain and gate waveforms of one pa run")
     ap.add_argument("run_dir")
     ap.add_argument("out")
     ap.add_argument("--cycles", type=int, default=3)

@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-"""AUTERN records too long for CI: the supply sweep, the trim sweep at every corner, the output's
-spectrum and the loss budget, made by the model bench (benches/model.py --record KIND --record-dir
-DIR, one JSON file a corner) and rendered here into doc/ as a table and a small plot.
-
-    python3 benches/records.py KIND DIR [--pa RUN_DIR ...] [--trim-pa RUN_DIR] [--docs doc]
-
-KIND is supply, trim, spectra or loss. --pa names transistor pa runs of `signoff sim ... pa --at`
-(their run folders), the supply sweep's points checked on transistors; --trim-pa the trim bench's
-run on all 16 codes at tt, set beside the model's trim sweep. A missing corner, file or figure is an
-error: nothing is rendered from part of a record.
-
-The analysis of one model run (harmonics, loss budget) is here too; benches/model.py imports it.
-"""
+# ----------------------------------------------------------------------------------------------
+# records.py: model records rendered as tables and plots
+# ----------------------------------------------------------------------------------------------
 import argparse
 import json
 import math
@@ -417,7 +407,7 @@ def trim_points(run_dir):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="model records rendered as tables and plots")
     ap.add_argument("kind", choices=KINDS)
     ap.add_argument("dir", type=Path, help="the model bench's records, one JSON a corner")
     ap.add_argument("--pa", nargs="*", default=[], help="transistor pa run folders (supply sweep)")

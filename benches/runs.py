@@ -1,9 +1,6 @@
-"""Runs of the command benches (benches/trim.py, benches/model.py): a deck made whole with the corner's
-header and cells, one single-threaded ngspice process in its own folder, and the pa post script's
-figures. signoff sets $SIGNOFF_HEADER (models, corner, parameters) and $SIGNOFF_NETLIST (the leaf
-cells, extracted where drawn) for a command bench; its .spiceinit (found through the environment)
-loads the compiled model.
-"""
+# ----------------------------------------------------------------------------------------------
+# runs.py: deck assembly and ngspice runs of command benches
+# ----------------------------------------------------------------------------------------------
 import os
 import re
 import subprocess

@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-"""AUTERN trim bench: the committed trim code against its neighbours, on transistors.
-
-Runs the pa bench (benches/pa.spice) at the committed code (benches/trim_code.spice) and at its
-two neighbours, as separate one-thread ngspice processes in parallel, measures each with
-benches/pa_measure.py, and takes the code with the least turn-on voltage |v_on| (von_pct) as the best.
-Prints best_code and code_error (codes from the committed one to the best).
-
-With --all it runs all 16 codes instead (make sweep-trim) and writes a table to --table.
-
-Run by signoff as a command bench: $SIGNOFF_HEADER (models, corner, parameters) and
-$SIGNOFF_NETLIST (the leaf cells) are included in every deck; each run works in its own folder
-under $SIGNOFF_DIR. Exits non-zero when any simulation or measurement fails.
-"""
+# ----------------------------------------------------------------------------------------------
+# trim.py: committed trim code against its neighbours
+# ----------------------------------------------------------------------------------------------
 import argparse
 import os
 import sys
@@ -35,7 +25,7 @@ def run_code(code, header, netlist, base):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="the committed trim code against its neighbours on transistors")
     ap.add_argument("--all", action="store_true", help="run all 16 codes (make sweep-trim)")
     ap.add_argument("--table", help="with --all: write the results as a Markdown table here")
     ap.add_argument("--jobs", type=int, help="ngspice runs at once (default: 3, or 2 with --all)")
