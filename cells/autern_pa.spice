@@ -24,16 +24,21 @@ Xsw   DRAIN G VSS sw
 Xbank DRAIN TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL bank
 Xmod  VPAM VMODM SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0
 + BLEED PD PD_INT VDDL VDDS VSS mod
-* Wire loads of the nets between blocks. The drawn blocks (sw, drv_pre, drv_out, bank; layout/core.tcl) are
-* simulated from their extracted layouts, which carry their own wiring (the gate bus across the switch's
-* fingers, the bank's drain bus); what stays here are the nets of the top level, sized from the floorplan:
-* one row drv_pre | drv_out | sw under the bank, the switch under the bank's drain end (its D port), the
-* pad beside it. Metal over field, about 0.1 fF/um for narrow tracks, area plus fringe for wide ones.
-* buf18 and ls25 are not drawn yet: short local nets inside the driver row, 10-30 um
+* Wire loads of the nets between blocks. The drawn blocks (buf18, ls25, pdrx, sw, drv_pre, drv_out,
+* bank; layout/core.tcl) are simulated from their extracted layouts, which carry their own wiring (the
+* gate bus across the switch's fingers, the bank's drain bus); what stays here are the nets of the top
+* level, sized from the floorplan: one row buf18 | ls25 | drv_pre | drv_out | sw under the bank, the
+* switch under the bank's drain end (its D port), the pad beside it. Metal over field, about 0.1 fF/um for narrow tracks, area plus fringe for wide ones.
+* buf18 (78 x 26 um) and ls25 (18 x 17 um) lead the driver row, VSS rails on one line: A and AB
+* leave buf18's right edge on met3 and reach ls25's pins at its left edge, about 2 um on with a
+* jog under 2 um between their tracks
 Cwa   A  VSS 0.5f
 Cwab  AB VSS 0.5f
-* PD_INT from the receiver beside the header to buf18 and to the sequencer's pin: about 150 um of met1
+* PD_INT from the receiver (pdrx, 38 x 25 um, beside the header) to buf18 and to the sequencer's
+* pin: about 150 um of met1
 Cwpdi PD_INT VSS 15f
+* ls25's Y (its right edge, met3) to drv_pre's input strap: about 8 um of met2 and met3 with the
+* jog between their heights
 Cwy   Y  VSS 1f
 * drv_pre's OUT to drv_out's IN: the two cells abut, about 10 um of met1
 Cwyb  YB VSS 1f

@@ -931,5 +931,34 @@ proc draw_ls25 {} {
     finish ls25
 }
 
+# ---- pdrx: the Schmitt inverter on PD (each stack's nfet under its pfet), the NAND that makes
+# PD_INT, its inverter and the VDDS detector on the right, with the detector's MIM under the VSS
+# rail. Every net has its own track, in an order that keeps the stacked devices' straps apart.
+proc draw_pdrx {} {
+    readnet pdrx
+    newcell pdrx
+    set r [chain {{MN1 MP1} {MN2 MP2} MN3 MP3 {MAN1 MAP1} {MAN2 MAP2} {MIN MIP} MDP MDN} \
+        {PD VDDS} {PD_INT} {} {SN XA PD VDDS PDN UP SP NUP PD_INT}]
+    array set ytr [dict get $r ytr]
+    array set span [dict get $r span]
+    set xe [dict get $r xe]
+
+    # the MIM under the right end of the VSS rail: bottom plate on the rail, top plate up to NUP
+    set c [find cap_mim_m3_1 0 NUP]
+    set w [P $c W]
+    set l [P $c L]
+    set x0 [expr {$xe - $w - 1.86}]
+    set y0 [expr {-1.3 - 0.8 - $l - 0.4}]
+    lassign [lindex [mims $c 1 1 $x0 $y0] 0] xc yc
+    rect m3 [expr {$x0 + 0.5}] [expr {$y0 + $l}] [expr {$x0 + 2.5}] 0
+    rect via2 [expr {$x0 + 0.6}] -1.2 [expr {$x0 + 2.4}] -0.1
+    rect m4 [expr {$xc - 0.5}] $yc [expr {$xc + 0.5}] [expr {$ytr(NUP) + 0.5}]
+    lassign $span(NUP) a b
+    rect m3 [expr {min($a, $xc - 0.5)}] [expr {$ytr(NUP) - 0.2}] [expr {max($b, $xc + 0.5)}] [expr {$ytr(NUP) + 0.2}]
+    rect m3 [expr {$xc - 0.3}] [expr {$ytr(NUP) - 0.3}] [expr {$xc + 0.3}] [expr {$ytr(NUP) + 0.3}]
+    rect via3 [expr {$xc - 0.2}] [expr {$ytr(NUP) - 0.2}] [expr {$xc + 0.2}] [expr {$ytr(NUP) + 0.2}]
+    finish pdrx
+}
+
 if {[catch {foreach c $cells {draw_$c}} err]} {puts "LAYOUT ERROR: $err\n$errorInfo"}
 quit -noprompt

@@ -387,6 +387,79 @@ benches with the core extracted and buf18 and ls25 schematic, run one at a time 
   pulse's fall there, so it printed a negative pulse and no pulse in the stuck window. Fix: the fall is
   taken after the stuck pulse's own rise, and the window runs from the stuck edge to the carrier's return.
 
+## The chain drawn: buf18, ls25 and pdrx (layout/core.tcl, 2026-12-24)
+
+The three cells share one drawing scheme in the layout script (procedure chain). Each device is a
+column with its own guard ring, the nfets in a row over the VSS rail and the pfets in a row under their
+body rail, and a channel of met3 tracks between the rows. The S/D stripes and the gate vias reach their
+tracks on met2 straps. Stripes of 2 um and more carry via1 and met2 only on the half that faces the
+strap's end, so that no signal strap runs beside a rail strap. Inputs leave on the left, outputs on the
+right. In ls25 and pdrx each nfet sits under the pfet that shares its drain (and its gate, in the
+Schmitt stacks), and the track order keeps the straps of a stacked pair apart. Every size is read from
+the schematic's netlist. The figures come from `signoff sim signoff/autern_core.toml` (core benches,
+extracted) and `signoff sim signoff/autern.toml` at tt (pa, duty, pdrx_dc, with sw, drv_pre, drv_out,
+bank, buf18, ls25 and pdrx extracted and mod schematic), and from hand runs of the core decks on the
+schematics, named where quoted.
+
+The drawn cells are listed in the following table (areas from the core sign-off's DRC and LVS run).
+
+| cell | floorplan | area (um²) |
+|---|---|---|
+| buf18 | PD gating, NAND, on-time limit, NOR, then the AB inverter and A's transmission gate as a mirrored pair, A and AB tracks drawn at one length | 2050 |
+| ls25 | M1 under M3, M2 under M4 (the cross-coupled pair side by side), M5 at the Y end | 300 |
+| pdrx | the Schmitt stacks, the NAND and its inverter, the VDDS detector, its 4 x 4 um MIM under the VSS rail | 939 |
+
+All three have zero DRC errors in the kit's KLayout deck and in Magic's full rules and match their
+schematics in LVS.
+
+- **A fell 19 ps ahead of AB's rise at tt on the schematic (core_buf18 deck by hand, ls25 as load).**
+  Cause: N2 falls slowly through the thick-oxide M7, and AB, behind an inverter, moves only once N2 has
+  passed its threshold, while the transmission gate passes N2 at once. Fix: the gate's nfet M11 from 1.5
+  to 0.65 um (A's fall slower) and its pfet M12 from 1.5 to 3.2 um (A's rise kept), set on the drawn
+  cell. Extracted skew: 8.5 / 8.0 / 8.8 ps at tt / ss_hot / ff_hot; 18.3 ps at fs_cold, where A rises
+  late (listed in signoff/pending). The schematic at the final sizes gives 2.9 ps at tt.
+- **The on-time limit tripped twice as late on the drawn cell** (A's pulse with IN held high, hand
+  deck on the extracted buf18: 5.37 ns against 2.76 ns on the schematic at tt). Cause: the timing node T
+  picked up about 7 fF of wiring (4.2 fF to VSS, 1.5 fF to N1), as much as the capacitance it was sized
+  on. Fix: the timing resistor M22 from 2.8 to 1.2 um long. A's pulse on the drawn cell: 2.80 / 1.79 /
+  4.51 ns at tt / ff, -40 C / ss_hot, against 2.76 / 1.80 / 4.34 ns for the first circuit's schematic.
+  The schematic alone now trips sooner (1.45 ns at tt), so buf18 is only simulated from its layout.
+- **A and Y moved 4 points apart on the drawn cells** (core_ls25 at tt: A's high share 57.8 %, Y's
+  40.6 %, against 53.8 % and 43.6 % on the schematics). Causes: N2's wiring (14.7 fF) slows its weak
+  fall more than its rise, so A stays high longer, and Y's rise through the 1.0 um pull-up slows with
+  Y's and YB's drawn wiring (Y 6.1 fF). The first ls25 drawing, one column a device, left Y 0.8 points
+  lower than the stacked columns kept. The top's estimates of A, AB and Y, 2, 2 and 3 fF for
+  10-30 um, shrink to 0.5, 0.5 and 1 fF with the cells abutted in the driver row. The switch's duty at
+  tt is 51.2 % (duty bench) against 52.1 % before.
+- **ls25's own duty error misses its 2 point budget** (core_ls25: -17.3 / -24.2 / -14.6 / -15.6 points
+  at tt / ss_hot / ff_hot / fs_cold; -10.2 on the schematic at tt). This is the level shifter as sized,
+  not the drawing: Y's rise waits on a pull-up held at 1.0 um by the ratio of 2 at fs_cold, and the chain
+  centres the switch's duty further down. Listed in signoff/pending.
+- **buf18's logic power rose from 0.104 to 0.169 mW at tt** (pa bench), about 25 fF more switched at
+  400 MHz on the drawn nets. Overall efficiency at tt fell from 39.8 to 38.3 %, with 8.3 points of margin
+  to the row. A compact buf18 (stacked columns as in ls25 and pdrx, shorter tracks) is the mend; not
+  done yet. The same wiring puts IN's load at about 10.4 fF (6.7 fF drawn, 3.7 fF of gates) against
+  the 10 fF budget.
+- **pdrx: hysteresis is the row, the delay is printed.** The slow sweeps see no wiring (232.5 mV
+  extracted against 229.6 mV on the schematic at tt), while the delay from PD to PD_INT into the fan-out
+  (the top's 15 fF of wire and 5.7 fF of gates) shows it: 419 / 325 ps (rise / fall) extracted against
+  306 / 215 ps. The hysteresis carries the specification's limit, so it is the row; over the corners
+  128.5-359.1 mV, with the thresholds at 0.54-0.64 and 0.42-0.47 of VDDL.
+
+The pa bench at tt with the chain drawn is compared with the schematic chain (the sign-off run of the
+Results) in the following table.
+
+| figure | schematic chain | chain extracted |
+|---|---|---|
+| output power (dBm) | 1.098 | 1.068 |
+| drain efficiency (%) | 69.31 | 69.05 |
+| overall efficiency (%) | 39.77 | 38.27 |
+| turn-on voltage (% of peak) | 0.04 | 1.02 |
+| peak drain-source voltage (V) | 3.239 | 3.224 |
+| total DC power (mW) | 3.238 | 3.341 |
+| gate rail / logic (mW) | 1.275 / 0.104 | 1.320 / 0.169 |
+| duty (%) | 52.11 | 51.18 |
+
 ## Load network and trim (benches/board.spice, benches/trim_code.spice)
 
 - **On transistors the trim optimum fell off the bottom of the bank.** With the 560 nH choke of the first sizing,
