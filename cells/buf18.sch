@@ -80,8 +80,8 @@ C {lab_pin.sym} 870 100 0 1 {name=l32 lab=VSS}
 T {M9/M10: AB. The hvt pfet is 4x the
 nfet so that AB rises with A's fall
 through the TG (skew under 10 ps)} 810 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -100 0 0 {name=M12 L=0.15 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M11 L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -100 0 0 {name=M12 L=0.15 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M11 L=0.15 W=0.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -100 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 1080 100 0 0 {name=l34 lab=VDDL}
 C {lab_pin.sym} 1120 -130 0 1 {name=l35 lab=N2}
@@ -92,12 +92,13 @@ C {lab_pin.sym} 1120 130 0 1 {name=l39 lab=N2}
 C {lab_pin.sym} 1120 100 0 1 {name=l40 lab=VSS}
 T {M11/M12: always-on transmission gate,
 A = N2 delayed by one inverter's delay,
-matching the AB path. n 0.65, p 3.2 um: with
-1.5/1.5 A fell 19 ps ahead of AB's rise at tt
-(N2's slow fall through M7 reaches AB only
-past the inverter's threshold). Set on the
-drawn cell, whose N2 wiring slows that fall
-further: skew 8.5 ps at tt into ls25} 1060 170 0 0 0.2 0.2 {}
+matching the AB path. n 0.52, p 4.4 um, set on
+the drawn cell: with 1.5/1.5 A fell 19 ps ahead
+of AB's rise at tt (N2's slow fall through M7
+reaches AB only past the inverter's threshold).
+A's and AB's tracks are kept apart: their
+coupling counts twice on opposite edges and
+slowed the weak TG's A most at fs_cold} 1060 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=M14 L=0.15 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 0 {name=lt1 lab=TRIP}
 C {lab_pin.sym} 620 -330 0 1 {name=lt2 lab=VDDL}
@@ -113,7 +114,7 @@ C {lab_pin.sym} 1380 -100 0 0 {name=lt9 lab=N1}
 C {lab_pin.sym} 1420 -130 0 1 {name=lt10 lab=VDDL}
 C {lab_pin.sym} 1420 -70 0 1 {name=lt11 lab=r1}
 C {lab_pin.sym} 1420 -100 0 1 {name=lt12 lab=VDDL}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 30 0 0 {name=M22 L=1.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 30 0 0 {name=M22 L=1.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 0 0 1 {name=lt13 lab=r1}
 C {lab_pin.sym} 1420 60 0 1 {name=lt14 lab=T}
 C {lab_pin.sym} 1380 30 0 0 {name=lt15 lab=VSS}
@@ -156,14 +157,14 @@ the sense inverter's gates; when T passes M18/M19's threshold, TRIP
 rises and N2 = NOR(N1, TRIP) takes A low. TRIP holds for as long as N1
 stays low: one gate pulse per stuck period, never a re-armed train.
 N1's rise empties T through M16 (0.42 um, under 0.2 ns).
-M22: pfet_01v8_hvt 0.42/1.2 um, gate at VSS, the timing resistor.
-1.2 um, not the 2.8 um of the first circuit: the drawn T net
-carries about 7 fF of wiring (mostly to VSS), as much as the
+M22: pfet_01v8_hvt 0.42/1.3 um, gate at VSS, the timing resistor.
+1.3 um, not the 2.8 um of the first circuit: the drawn T net
+carries about 6 fF of wiring (mostly to VSS), as much as the
 timing capacitance it was sized for, and doubled the trip on the
-extracted cell (5.4 against 2.8 ns of A pulse at tt). At 1.2 um
-the drawn cell's A pulse is within 0.1-0.2 ns of the first circuit's
-schematic at tt, ff_hot, ff -40 C and ss_hot; the trip times below
-are the first circuit's.
+extracted cell (5.4 against 2.8 ns of A pulse at tt). At 1.3 um
+the drawn cell's A pulse is 2.78 / 1.73 / 4.55 ns at tt / ff -40 C /
+ss_hot, within 0.1-0.2 ns of the first circuit's schematic; the trip
+times below are the first circuit's.
 A MOS channel, so the models carry its temperature behaviour, and it
 is fastest where the drain is most at risk (ff, -40 C, 1.98 V). 2.8 um:
 the gate pulse ends after 1.65 ns at ff, -40 C (the drain then stays

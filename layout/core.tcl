@@ -813,6 +813,9 @@ proc chain {cols ins outs {match {}} {stack {}}} {
                 foreach tp $term($o) {
                     if {abs([lindex $tn 1] - [lindex $tp 1]) < 0.45 && [lindex $tn 2] ne [lindex $tp 2] &&
                         $ytr([lindex $tn 2]) >= $ytr([lindex $tp 2])} {error "chain: $c and $o cross at [lindex $tn 1]"}
+                    if {abs([lindex $tn 1] - [lindex $tp 1]) < 0.45 && [lindex $tn 2] eq [lindex $tp 2]} {
+                        lappend bridges [list [lindex $tn 1] [lindex $tp 1] [lindex $tn 2]]
+                    }
                 }
             }
         }
@@ -871,6 +874,12 @@ proc chain {cols ins outs {match {}} {stack {}}} {
         }
     }
 
+    # stacked straps of one net that land close together: one m2 patch over both at the track
+    foreach b [expr {[info exists bridges] ? $bridges : {}}] {
+        lassign $b x1 x2 net
+        rect m2 [expr {min($x1, $x2) - 0.15}] [expr {$ytr($net) - 0.2}] [expr {max($x1, $x2) + 0.15}] [expr {$ytr($net) + 0.2}]
+    }
+
     # ---- LV n-wells that lie closer than their spacing are joined
     set pl {}
     foreach c $devs {if {[lindex $col($c) 0] eq "p" && ![string match *g5v0d10v5 [model $c]]} {lappend pl $c}}
@@ -912,13 +921,15 @@ proc chain {cols ins outs {match {}} {stack {}}} {
     return [dict create xl $xl xe $xe ypt $ypt yc0 $yc0 yc1 $yc1 ytr [array get ytr] span [array get span]]
 }
 
-# ---- buf18: PD gating, the NAND, the on-time limit, the NOR, then the AB inverter and A's
-# transmission gate as a mirrored pair at the right end, their output tracks drawn at one length
+# ---- buf18: each nfet under the pfet that shares its gate, in signal order: PD gating, the NAND, the
+# on-time limit, the NOR, then the AB inverter and A's transmission gate at the right end, their
+# output tracks drawn at one length. M18 sits under the timing device M22 and the timing capacitor
+# M17 under M19. The nets a stacked pfet takes above its nfet's net go on the top tracks.
 proc draw_buf18 {} {
     readnet buf18
     newcell buf18
-    chain {M24 M2 M25 M1 M6 M5 M4 M3 M15 M22 M16 M17 M19 M18 M21 M20 M14 M8 M7 M13 M10 M9 M11 M12} \
-        {IN PD PDG} {A AB} {{A AB}}
+    chain {{M25 M24} {M1 M2} {M3 M5} {M4 M6} {M16 M15} {M18 M22} {M17 M19} {M20 M21} {M13 M14}
+        {M7 M8} {M9 M10} M11 M12} {IN PD PDG} {A AB} {{A AB}} {pdm r1 n8 N1}
     finish buf18
 }
 
