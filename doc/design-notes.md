@@ -1160,3 +1160,73 @@ side by side (`ngspice -b` on copies of the sign-off's run folders, or `signoff 
   logic range's top, 0.0285 mW against 0.03 mW: 1.5 uW of margin. The transistor bench seq_power (about
   12 minutes a corner, and four times low because the synthesis netlist has no clock tree or wires) left
   the sign-off and is `make seq-power`.
+
+## buf18 redrawn compact, and ls25's duty error (layout/core.tcl, cells/buf18.sch)
+
+buf18 is now drawn as ls25 and pdrx are, each nfet under the pfet that shares its gate, in 13 columns
+instead of 24: PD gating, the NAND, the on-time limit (M18 under the timing device M22, the timing
+capacitor M17 under M19), the NOR, the AB inverter and A's transmission gate. The chain procedure
+joins two straps of one net that land closer than the m2 spacing (M17's and M19's gates); ls25's and
+pdrx's GDS are unchanged by it. The figures come from `signoff sim` with the chain extracted (runs in
+/work/runs/budgets, folders c2, c3 and c4), hand decks on the extracted cells where named, and
+`signoff run signoff/autern_core.toml --only drc,lvs` (all seven cells clean and matched, buf18
+1326 um² against 2050 um²).
+
+The wiring of buf18's busiest nets before and after the redraw (extracted, capacitance only) is listed
+in the following table.
+
+| net | one column a device (fF) | stacked columns (fF) |
+|---|---|---|
+| N1 | 16.0 | 11.9 |
+| N2 | 14.7 | 14.7 |
+| IN | 6.7 | 3.9 |
+| T | 6.3 | 6.0 |
+| A | 5.2 | 5.4 |
+| AB | 7.1 | 6.6 |
+
+- **A rose 18 ps after AB fell at fs_cold.** Cause: A's and AB's tracks, drawn at one length, ran on
+  neighbouring tracks with 1.15 fF between them. The two nets swing in opposite directions, so the
+  coupling counts twice, and it slows the transmission gate's A more than the inverter's AB. At fs_cold
+  the gate's small nfet is weakest (slow n, -40 C, 1.62 V). The redraw put N2's track between them
+  (0.2 fF): 4.8 ps at fs_cold with the old gate sizes, and 16.8 ps again with the 1.15 fF put back into
+  the new extraction by hand (/work/runs/budgets/trace). Fix: the tracks kept apart, and the gate set
+  again on the drawn cell, n 0.65 -> 0.52 um and p 3.2 -> 4.4 um (hand sweep of both widths over the four
+  corners, /work/runs/budgets/tg).
+- **The on-time limit tripped 6-9 % sooner with T's shorter wiring** (A's pulse with IN held high, hand
+  deck on the extracted cell: 2.63 / 1.64 / 4.29 ns at tt / ff, -40 C / ss_hot). Fix: M22 from 1.2 to
+  1.3 um: 2.78 / 1.73 / 4.55 ns. The stuck bench at ff_hot and -40 C gives a drain peak of 4.37 V
+  (row stuck_vds_peak_ff_cold, at most 5.0 V) with one gate pulse.
+- **buf18's logic power stays over its 0.10 mW budget.** The pa bench at tt reads 0.162 mW (0.169 mW
+  before). In the core_buf18 deck at tt buf18 draws 160 uW extracted and 123 uW with the extracted
+  wiring taken out, against 119 uW for the schematic (/work/runs/budgets/pw). The redraw took off
+  about 7 uW of wiring, and the rest is in the sizes: the NOR's two 7 um series pfets, the AB
+  inverter's 8 um pfet and the thick-oxide M7, and the drawn stripes and straps of those wide devices.
+  Meeting 0.10 mW needs buf18 sized again, which was not done. IN's load is about 7.6 fF (3.9 fF
+  drawn, 3.7 fF of gates), inside its 10 fF budget.
+
+The rows before and after the redraw are compared in the following table (core rows on the extracted
+cells; pa, duty and stuck with the whole chain extracted and mod from its schematic).
+
+| figure | corner | before | after |
+|---|---|---|---|
+| buf18_skew (ps) | tt / ss_hot / ff_hot / fs_cold | 8.5 / 8.0 / 8.8 / 18.3 | 8.3 / 3.9 / 2.6 / 8.2 |
+| ls25_duty_error (points) | tt / ss_hot / ff_hot / fs_cold | -17.3 / -24.2 / -14.6 / -15.6 | -17.2 / -24.2 / -14.9 / -15.8 |
+| output power (dBm) | tt | 1.068 | 1.056 |
+| overall efficiency (%) | tt / ss_hot | 38.27 / - | 38.29 / 31.70 |
+| turn-on voltage (% of peak) | tt / ss_hot | 1.02 / - | 1.39 / 7.61 |
+| logic power (mW) | tt | 0.169 | 0.162 |
+| switch duty (%) | tt / fs_cold | 51.18 / - | 50.88 / 53.92 |
+| stuck drain peak (V) | ff_hot, -40 C | - | 4.37 |
+
+- **ls25's duty error is unchanged; three attempts are recorded** (hand decks of core_ls25 on the
+  extracted cells, /work/runs/budgets/ls). Y's rise waits on YB's fall (M1 against M3) and then on the
+  1.0 um pull-up M4, which the pull-down ratio at fs_cold holds small. A pull-up that is off at Y's
+  fall is needed. A pfet gated by AB is not off there (VDDG less VDDL is up to 1.08 V at fs_cold), so
+  the attempts used an nfet follower from VDDG gated by A, which lifts Y with A and turns off with it.
+  The follower alone gave -11.1 / -16.5 / -9.1 / -12.8 points (it stops a threshold under A, below
+  VDDG/2), and a stronger pair at the same ratio -10.1 / -15.2 / -8.5 / -12.0 points. The follower with
+  a two-inverter output buffer, whose first inverter has a low threshold, gave +1.0 / +1.3 / +1.4 /
+  -1.3 points at tt / ss_hot / ff_hot / fs_cold, with 22 uW more from VDDG at tt. It was not built.
+  Y's duty would rise by about 17 points, and the chain centres the switch's duty on ls25's present
+  error (buf18's thick-oxide M7 and drv_pre's skewed stages), so buf18, drv_pre and the amplifier's
+  rows at every corner would have to be done again with it. The row stays in signoff/pending.
