@@ -1,6 +1,8 @@
-* AUTERN board: the off-chip network and bench sources, shared by every bench and by the model.
-* Element values come from the sizing report (model/sizing_report.md, made by model/sizing.py);
-* change them there first, then here.
+* AUTERN board
+* ------------------------------------------------------------------
+* board.spice: off-chip network and bench sources
+* ------------------------------------------------------------------
+* Element values come from the sizing report; change them there first, then here.
 
 .param f0 = 400e6
 .param tper = '1/f0'

@@ -1,13 +1,9 @@
-* AUTERN core_bank bench: the shunt trim bank alone, loaded as on the chip, at every code.
-* Each of 16 copies holds the bank at one code, its drain node with the 100 fF pad, the top's
-* 10 fF drain-bus estimate and the switch held off (a kit nfet_g5v0d10v5 of the sw cell's W and L,
-* 10 fingers, gate at 0 V); its TRIM pins through 10 kohm from VDDL or VSS. The drain is biased at
-* 0.8 V (the drain supply's mean) by the source that measures it: one AC point at 400 MHz gives the
-* total shunt capacitance C(k) = Im(Y)/omega and its quality Im(Y)/Re(Y) at each code k.
-* Prints bank_step_min_ff (least step C(k+1) - C(k)), bank_step_max_pct (largest step over the
-* total at code 8, the budget's mid-code total), bank_step_local_max_pct (largest step over the
-* total at its own lower code), bank_range_lo_pct and bank_range_hi_pct (code 0 and code 15
-* against code 8), bank_c08_ff and bank_q_min (least Q over the codes).
+* AUTERN core_bank bench
+* ------------------------------------------------------------------
+* core_bank.spice: drawn bank at every code, total shunt
+* ------------------------------------------------------------------
+* The switch is held off beside each copy (a kit nfet_g5v0d10v5 of the sw cell's W and L), and
+* the drain is biased at 0.8 V, the drain supply's mean at tt, by the source that measures it.
 .include ../build/netlist/sw_size.spice
 
 .param vdrain = 0.8

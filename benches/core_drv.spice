@@ -1,10 +1,9 @@
-* core_drv: the drawn driver (drv_pre then drv_out) on their extracted netlists, driving the drawn
-* switch (sw, extracted too) whose drain sits on 300 ohm to {vdd}, about the Class-E load. The input
-* is a 400 MHz square wave from 0 to {vddg} with 100 ps edges through 1 kohm, about ls25's output.
-* signoff supplies the models, the temperature and the cells.
-*   fall_ps  gate fall 90-10 % of {vddg}: the switch's turn-off edge
-*   rise_ps  gate rise 10-90 %: the zero-voltage turn-on edge
-* Both on the third cycle, when the decoupling and the drain have settled.
+* AUTERN core_drv bench
+* ------------------------------------------------------------------
+* core_drv.spice: drawn driver into the drawn switch, gate edges
+* ------------------------------------------------------------------
+* The drain sits on 300 ohm to {vdd}, about the Class-E load, and the input comes through 1 kohm,
+* about ls25's output. Edges are read on the third cycle, once the decoupling has settled.
 
 .param tper = 2.5n
 Vsrc SRC 0 PULSE(0 {vddg} 0.5n 100p 100p {tper/2 - 100p} {tper})

@@ -1,12 +1,9 @@
-* core_sw: the drawn switch (sw) alone, on its extracted netlist: off-state drain capacitance and
-* on-resistance. Each copy's gate is held through 50 ohm, about drv_out's output resistance, from a
-* rail: 0 V for the off state, {vddg} (the corner's gate rail) for R_on. signoff supplies the models,
-* the temperature and the sw cell.
-*   cdrain_ff  C_dd at 400 MHz, drain biased at {vdd} (the drain supply, the drain's mean voltage;
-*              0.8 V at tt), gate at 0 V: C_db + C_gd, the switch's share of the shunt
-*   ron_ohm    R_on at V_DS = 20 mV, gate at {vddg}
-*   cdrain_avg_ff  the same capacitance as a charge average over the drain's 0-3 V swing, Q(3 V) / 3 V
-*              (the large-signal share of the shunt; printed, not a row)
+* AUTERN core_sw bench
+* ------------------------------------------------------------------
+* core_sw.spice: drawn switch alone, drain capacitance and R_on
+* ------------------------------------------------------------------
+* Each copy's gate is held through 50 ohm, about drv_out's output resistance.
+* cdrain_avg_ff is printed only: the charge average over the drain's 0-3 V swing.
 
 * off: drain from the drain supply with a 1 V AC part; C_dd = -Im(I_D) / (2 pi f)
 Xoff DOFF GOFF 0 sw

@@ -1,6 +1,7 @@
-* AUTERN duty bench: conduction duty of the switch, the share of the carrier period with the
-* gate above the switch's own threshold, with the drain on the board. Run with fixed-seed
-* mismatch at typical for the duty row, and at every corner.
+* AUTERN duty bench
+* ------------------------------------------------------------------
+* duty.spice: switch conduction duty on the board
+* ------------------------------------------------------------------
 .include ../cells/autern_pa.spice
 .include board.spice
 .include trim_code.spice

@@ -1,9 +1,8 @@
-* AUTERN model bench, block run of the trim bank: the bank cell alone (extracted where drawn), its
-* drain biased at the corner's drain supply (the drain's mean) by the source that measures it, its
-* TRIM pins through 10 kohm from VDDL or VSS and VDDL through the package as in every bench. AC at
-* 400 MHz and its harmonics up to the fifth, at each of the 16 codes, gives the bank's admittance
-* Y = G + jB there; run by benches/model.py, which includes the corner's header and cells and reads
-* bank_ac.txt (model/params.py: the bank's two R-C branches at each code).
+* AUTERN model bench, bank block run
+* ------------------------------------------------------------------
+* model_bank.spice: bank admittance at 400 MHz and harmonics, every code
+* ------------------------------------------------------------------
+* Writes bank_ac.txt for model/params.py.
 .include board.spice
 
 Vd    D DS dc 0 ac 0

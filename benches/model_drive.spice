@@ -1,10 +1,9 @@
-* AUTERN model bench, block run of the drive: the macro's chain (buf18, ls25, drv_pre, drv_out) into
-* the switch's gate, with the switch's drain held at 0 V, where a Class-E switch turns on and off.
-* The whole macro is instantiated (cells/autern_pa.spice, so the top's wire loads are the same) with
-* its pins driven as in every bench (benches/pins.spice). Run by benches/model.py, which includes the
-* corner's header and cells and reads drive_wave.txt (model/params.py): the gate, the carrier and the
-* supply currents over the last whole cycles, for the duty and edges at the switch's threshold and the
-* energy per cycle from each supply.
+* AUTERN model bench, drive block run
+* ------------------------------------------------------------------
+* model_drive.spice: driver chain into the switch gate, drain at 0 V
+* ------------------------------------------------------------------
+* The whole macro is instantiated so that the top's wire loads are the same as in every bench.
+* Writes drive_wave.txt for model/params.py.
 .include ../cells/autern_pa.spice
 .include board.spice
 .include trim_code.spice

@@ -1,16 +1,9 @@
-* AUTERN model bench, the model on the board: the Verilog-A switch, bank and drive (model/autern_pa.va)
-* in place of the macro, on the same board (benches/board.spice) and supplies as the transistor pa
-* bench, with the top level's drain wire estimate. benches/model.py writes model_params.spice into the
-* run folder beside this deck: the supplies and temperature, the .model cards with the parameters of
-* the block runs, the gate pulse (from the drive run's edges and duty) and the run's times:
-*   g_hi g_t0 g_tr g_tf g_pw   the gate: high level, first rise's start, full edges, top's width
-*   c_wire                     the top level's drain wire estimate (cells/autern_pa.spice)
-*   r_mod                      the modulator fully on and the top's wires to and from it, in series
-*   t_stop t_start t_end       run length (a period past the window), and the measured window
-* It writes pa_wave.txt and pa_scalars.txt as the pa deck does, for the same post script
-* (benches/pa_measure.py); the model has no bank bottom plate, so its bp column is 0 V. For the loss
-* budget it also writes model_nodes.txt: the board's inner nodes (after Ls, the L-match's shunt node),
-* the switch's drain current (through Vsd, 0 V) and the gate input's current.
+* AUTERN model bench, the model on the board
+* ------------------------------------------------------------------
+* model_pa.spice: Verilog-A switch, bank and drive on the board
+* ------------------------------------------------------------------
+* benches/model.py writes model_params.spice beside this deck (supplies, .model cards, gate pulse,
+* times). The model has no bank bottom plate, so the bp column of pa_wave.txt is 0 V.
 .include board.spice
 .include model_params.spice
 .include supplies.spice

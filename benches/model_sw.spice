@@ -1,14 +1,8 @@
-* AUTERN model bench, block run of the switch: the sw cell alone (extracted where drawn), body and
-* source at VSS, at the corner. Run by benches/model.py, which includes the corner's header and cells
-* and reads what this deck writes into its run folder (model/params.py fits the model's switch):
-*   sw_vth.txt    the threshold by the benches' criterion, I_D = 100 nA * W/L at V_DS = 0.1 V
-*   sw_iv_VDS     drain current against gate voltage (0 to 2.7 V) at each drain voltage VDS
-*   sw_rev.txt    drain current against drain voltage (-0.9 to 0 V), gate at 0 V: the reverse
-*                 conduction (junction and channel) when the drain swings below 0 V
-*   sw_ramp.txt   two charge ramps in one run: the drain driven from 0 to 4.5 V at 1 V/ns (1 to 5.5 ns)
-*                 with the gate at 0 V, whose drain and gate currents give C_dd(V) and C_gd(V); then,
-*                 the drain back at 0 V, the gate driven from 0 to 2.7 V at 2.7 V/ns (8 to 9 ns),
-*                 whose drain current gives the charge the gate moves through the drain
+* AUTERN model bench, switch block run
+* ------------------------------------------------------------------
+* model_sw.spice: the switch alone for the model's fit
+* ------------------------------------------------------------------
+* Writes sw_vth.txt, sw_iv_VDS, sw_rev.txt and sw_ramp.txt into the run folder for model/params.py.
 .include ../build/netlist/sw_size.spice
 
 Xsw D G 0 sw

@@ -1,9 +1,8 @@
-* AUTERN pa bench: the whole macro on the board, transient.
-* Starts powered down with the carrier idle low, releases PD while the carrier still rests low
-* (the gate must stay parked: no choke current builds up), starts the carrier, runs to steady
-* state, measures whole carrier cycles, then asserts PD once. Waveforms go to the run folder;
-* the post script benches/pa_measure.py prints pout_dbm, eta_drain_pct, eta_total_pct, von_pct,
-* vds_peak_v, vdg_peak_v, pdc_mw and the supporting figures.
+* AUTERN pa bench
+* ------------------------------------------------------------------
+* pa.spice: whole macro on the board, transient
+* ------------------------------------------------------------------
+* The carrier starts only after PD is released: the gate must stay parked while IN rests low.
 .include ../cells/autern_pa.spice
 .include board.spice
 .include trim_code.spice

@@ -1,12 +1,9 @@
-* AUTERN pd bench: power-down current of all supplies with the carrier still toggling.
-* Case 1: PD held high, carrier running, the sequencer (its synthesised gate netlist on the kit's
-* standard cells) behind the modulator's header with its clock running; the mean current of the
-* drain, gate-rail and logic supplies over whole carrier cycles late in the run gives ipd_na.
-* Taken from a transient after the circuit has been driven into its state, never from an
+* AUTERN pd bench
+* ------------------------------------------------------------------
+* pd.spice: power-down current and the VDDL-missing default
+* ------------------------------------------------------------------
+* ipd is taken from a transient after the circuit has been driven into its state, never from an
 * operating point.
-* Case 2 (no row; recorded in the review table): a second macro with VDDL missing (0 V) and
-* the drain supply up, while VDDG ramps from 0 to its corner value: the level shifter's
-* default state must keep the switch gate low; prints vg_vddl_off_max_v.
 .include ../cells/autern_pa.spice
 .include board.spice
 .include trim_code.spice

@@ -1,10 +1,9 @@
-* AUTERN bench pins: the supplies, the carrier, PD and the TRIM pins (architecture section 3), as every
-* bench drives the macro; included by benches/sources.spice and by the model bench's decks. A deck sets,
-* before including this file:
-*   t_car  carrier start (s): 400 MHz, 0 to VDDL, 100 ps edges, through 100 ohm; idle low before
-*   t_rel  PD release (s): PD starts high (powered down), falls in 1 ns at t_rel
-*   t_pd   PD assertion (s): PD rises again in 1 ns at t_pd (past the run's end: never)
-* and includes board.spice and trim_code.spice first. Nets: IN PD TRIM3..0 VDDL VDDG VPA.
+* AUTERN bench pins
+* ------------------------------------------------------------------
+* pins.spice: supplies, carrier, PD and TRIM as a board drives them
+* ------------------------------------------------------------------
+* Set t_car (carrier start), t_rel (PD release) and t_pd (PD assertion) and include board.spice
+* and trim_code.spice before this file.
 
 * ---- supplies: drain supply through the choke, VDDG and VDDL through bond wire and package
 .include supplies.spice

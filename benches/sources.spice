@@ -1,10 +1,8 @@
-* AUTERN bench sources, shared by the pa, pd, duty and stuck decks: the macro's pins (benches/pins.spice:
-* supplies, carrier, PD, TRIM), the macro and its board, and the replica of the switch that finds its
-* threshold at the corner. A deck sets, before including this file:
-*   t_car  carrier start (s): 400 MHz, 0 to VDDL, 100 ps edges, through 100 ohm; idle low before
-*   t_rel  PD release (s): PD starts high (powered down), falls in 1 ns at t_rel
-*   t_pd   PD assertion (s): PD rises again in 1 ns at t_pd (past the run's end: never)
-* and includes board.spice and trim_code.spice first. Nets: IN PD TRIM3..0 DRAIN VDDL VDDG OUT VPA.
+* AUTERN bench sources
+* ------------------------------------------------------------------
+* sources.spice: pins, macro and board, switch threshold replica
+* ------------------------------------------------------------------
+* Set t_car, t_rel and t_pd and include board.spice and trim_code.spice before this file.
 
 .include pins.spice
 

@@ -1,19 +1,7 @@
-* AUTERN stuck bench: a carrier that stops high while PD is low (design review L4, P2).
-* Five copies of the macro, each on its own board, supply wires and pins, run side by side:
-*   x185 the carrier rests high for 1.85 ns, then resumes: the worst length of the stuck-length
-*        sweep at ff, -40 C with the high supplies (design review E1)
-*   x2   the carrier rests high for 2 ns (past the on-time bound at ff, under it elsewhere), then resumes
-*   x5   it rests high for 5 ns, then falls and stays low (the carrier stops)
-*   x20  it rests high for 20 ns, then resumes at the next carrier edge
-*   xpd  it stops high for good, and PD is asserted 10 ns later while IN is still high
-* Each starts powered down, PD is released while IN idles low, the carrier starts at t_car and
-* runs 10 cycles before it sticks at the rising edge t_s. The on-time limit in buf18 must end the
-* gate pulse that started at t_s and hold the gate low for the rest of the stuck period: one gate
-* pulse per stuck period, and the choke's current at the trip must not lift the drain over 5.0 V.
-* Prints stuck_vds_peak_v (highest drain voltage of any copy over the whole run),
-* stuck_pulses (gate pulses in one stuck period: the largest count over x5, x20 and xpd if any
-* exceeds 1, otherwise the smallest), stuck_bp_max_v (highest bottom-plate voltage of any bank bit
-* that is off at the committed code, any copy, whole run) and the figures of each copy.
+* AUTERN stuck bench
+* ------------------------------------------------------------------
+* stuck.spice: carrier stuck high with PD low
+* ------------------------------------------------------------------
 .include ../cells/autern_pa.spice
 .include board.spice
 .include trim_code.spice
@@ -80,6 +68,12 @@ Xb   DRAIN OUT VMOD board
 .include on_state.spice
 .ends stuckcopy
 
+* ---- the five copies
+*   x185  high 1.85 ns, then resumes (the worst length at ff, -40 C; design review E1)
+*   x2    high 2 ns, then resumes
+*   x5    high 5 ns, then stays low
+*   x20   high 20 ns, then resumes at the next carrier edge
+*   xpd   high for good, PD asserted 10 ns later
 X185 IN185_S PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D185 stuckcopy
 X2   IN2_S  PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D2  stuckcopy
 X5   IN5_S  PD_S  T0_S T1_S T2_S T3_S VPA VDDG_S VDDL_S D5  stuckcopy
@@ -148,6 +142,7 @@ if bpkpd > stuck_bp_max_v
   let stuck_bp_max_v = bpkpd
 end
 * gate pulses in each stuck window: rising steps of the 0/1 gate-high flag inside the window
+* stuck_pulses is the largest count over x5, x20 and xpd if any exceeds 1, otherwise the smallest
 let n = length(time)
 let h5a = v(h5)[1,n-1]
 let h5b = v(h5)[0,n-2]

@@ -1,7 +1,8 @@
-* AUTERN bench supplies (architecture section 3): ideal sources, each through the bond wire and
-* package (the supply subcircuit of board.spice) to its pin: the drain supply to VPA, the gate rail
-* to VDDG and the logic supply to VDDL. Included by benches/pins.spice and by the model's deck;
-* include board.spice first.
+* AUTERN bench supplies
+* ------------------------------------------------------------------
+* supplies.spice: ideal sources through bond wire and package
+* ------------------------------------------------------------------
+* Include board.spice first.
 Vvdd  VPA_S 0 {vdd}
 Vvddg VDDG_S 0 {vddg}
 Vvddl VDDL_S 0 {vddl}

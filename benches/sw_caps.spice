@@ -1,14 +1,10 @@
-* sw_caps: block run of the Class-E switch (one nfet_g5v0d10v5, body at VSS) at tt, 27 C.
-* Gives what model/sizing.py needs, per switch of width w_sw (the script scales to per-um values):
-*   - off-state C_gd and C_ds (drain to source+body) against drain voltage, gate at 0 V, AC at 400 MHz
-*   - gate capacitance C_gg against gate voltage with the drain held at 0.8 V (the script integrates it)
-*   - R_on at V_GS = 2.5 V and V_DS = 20 mV
-*   - threshold by the constant-current criterion I_D = 0.1 uA * W/L at V_DS = 0.1 V
-*   - edge charge: the charge the gate pushes into the drain (held at 0 V) as it rises from 0 V to
-*     the threshold, a transient run. Near turn-on and turn-off the drain sits near 0 V and the
-*     switch is open while the gate is below threshold, so this charge lands on the drain node.
-* Every result is one line "KEY name=value ..." that the script parses strictly.
-* Run: ngspice -b benches/sw_caps.spice  (single-threaded; one run took about 6 s here)
+* AUTERN switch block run
+* ------------------------------------------------------------------
+* sw_caps.spice: switch capacitances, R_on, threshold, edge charge
+* ------------------------------------------------------------------
+* Every result is one line "KEY name=value ..." that model/sizing.py parses strictly.
+* The edge charge is taken with the drain held at 0 V, because near both edges the drain sits
+* near 0 V while the gate is below threshold.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

@@ -1,3 +1,5 @@
-* AUTERN: the committed trim code, chosen at typical and used by every bench and every corner.
-* TRIM[3:0] of the bank; the trim bench checks it against a search on transistors at typical.
+* AUTERN trim code
+* ------------------------------------------------------------------
+* trim_code.spice: the committed trim code
+* ------------------------------------------------------------------
 .param trim_code = 8
