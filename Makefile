@@ -186,7 +186,7 @@ feedthrough: netlists layout model
 	$(PYTHON) benches/feedthrough.py --render $(RECORDS)/feedthrough.log doc/feedthrough.md \
 	    --runs "signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) of $$(date -u +%Y-%m-%d)"
 
-CORE   := sw drv_out drv_pre bank
+CORE   := sw drv_out drv_pre bank mod
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CORE)))

@@ -24,7 +24,7 @@ Xsw   DRAIN G VSS sw
 Xbank DRAIN TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL bank
 Xmod  VPAM VMODM SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0
 + BLEED PD PD_INT VDDL VDDS VSS mod
-* Wire loads of the nets between blocks. The drawn blocks (sw, drv_pre, drv_out, bank; layout/core.tcl) are
+* Wire loads of the nets between blocks. The drawn blocks (sw, drv_pre, drv_out, bank, mod; layout/core.tcl) are
 * simulated from their extracted layouts, which carry their own wiring (the gate bus across the switch's
 * fingers, the bank's drain bus); what stays here are the nets of the top level, sized from the floorplan:
 * one row drv_pre | drv_out | sw under the bank, the switch under the bank's drain end (its D port), the
@@ -32,7 +32,8 @@ Xmod  VPAM VMODM SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SE
 * buf18 and ls25 are not drawn yet: short local nets inside the driver row, 10-30 um
 Cwa   A  VSS 2f
 Cwab  AB VSS 2f
-* PD_INT from the receiver beside the header to buf18 and to the sequencer's pin: about 150 um of met1
+* PD_INT from the receiver beside mod's header (mod's PD_INT pin is at its left end) to buf18 and to the
+* sequencer's pin: about 150 um of met1
 Cwpdi PD_INT VSS 15f
 Cwy   Y  VSS 3f
 * drv_pre's OUT to drv_out's IN: the two cells abut, about 10 um of met1
@@ -41,10 +42,12 @@ Cwyb  YB VSS 1f
 Cwg   G  VSS 1.5f
 * the switch's drain strap up to the bank's drain bus end and on to the pad: about 40 um of 10 um met4
 Cwd   DRAIN VSS 8f
-* mod is not drawn yet: VPA and VMOD from their pads to mod and back, about 60 um of 20 um met4 and met5
-* each, 0.15 ohm in series, 10 fF to the substrate
-Rwpa  VPA  VPAM  0.15
-Rwmod VMODM VMOD 0.15
-Cwpa  VPAM  VSS 10f
-Cwmod VMODM VSS 10f
+* VPA and VMOD from their pads to mod's pins (its right edge, 12 um of met4 each, one above the other):
+* about 60 um of 12 um met4 under met5 each, 0.09 ohm and 6 fF to the substrate. mod is simulated from
+* its layout with capacitance only, so each resistor also holds its drawn bus by squares, fully on
+* (0.10 ohm, printed by the layout script).
+Rwpa  VPA  VPAM  0.19
+Rwmod VMODM VMOD 0.19
+Cwpa  VPAM  VSS 6f
+Cwmod VMODM VSS 6f
 .ends autern_pa

@@ -6,7 +6,7 @@
 # CORE_CELLS (environment) limits the run to some cells.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set cells {sw drv_out drv_pre bank}
+set cells {sw drv_out drv_pre bank mod}
 if {[info exists env(CORE_CELLS)]} {set cells $env(CORE_CELLS)}
 file mkdir $root/build/gds
 
@@ -643,6 +643,433 @@ proc draw_bank {} {
     pin D m4 $xr $yd [expr {$xr + 2}] [expr {$yd + 0.8}]
     pin VSS m2 [expr {min(0, $x0)}] 1.0 [expr {$xv + 0.5}] 2.5
     finish bank
+}
+
+# ---- mod: the drain-supply modulator. The 16 segments (nfet_01v8_lvt, VPA to VMOD) in one row in code
+# order, each in its own guard ring (VSS, tied on m1 along the ring tops), with VPA's bus above the row and
+# VMOD's below it, each m3 under m4 and both pinned at the right end beside the last segment, which carries
+# most of the current. Under VMOD's bus, one column of gate logic a segment (the AND of SEGk and PD's
+# inverse: NAND pfets over nfets, then the inverter) on a VSS rail below and a VDDL rail above; each
+# column's output rises on m2 under the bus to its segment's gate strap. Left of the row: the bleeder with
+# its own column, the PDB inverter, the header pfet and its gate resistor.
+array set K {
+    nfet_01v8_lvt  {0.16 0.50 0.785 0.57 0.19}
+    pfet_01v8_hvt  {0.205 0.55 0.83 0.57 0.19}
+}
+# rows of the logic (y): VSS rail, ring bottoms of the nfets and pfets, the input jogs, PDB's m3 track, GB
+array set modrow {vss1 0 vss2 1.2 nring 1.8 seg 4.6 pdb 5.3 gb 6.0 pring 6.865}
+
+# the device of a model whose terminals (pairs: index net) are all as given
+proc mod_find {mod args} {
+    global order
+    foreach d $order {
+        if {![string match $mod [model $d]]} continue
+        set ok 1
+        foreach {i net} $args {if {[lindex [nodes $d] $i] ne $net} {set ok 0}}
+        if {$ok} {return $d}
+    }
+    error "mod: no $mod with $args"
+}
+# the generator's cell, as placed (out to the ring's well or implant), against the stripes' layout
+proc mod_check {name d} {
+    select cell $name
+    lassign [box values] a b c e
+    select clear
+    set w [magic::i2u [expr {$c - $a}]]
+    set want [expr {2 * [dict get $d rx] + 0.53}]
+    if {abs($w - $want) > 0.02} {error "mod: $name is [format %.3f $w] um wide, not [format %.3f $want]"}
+}
+# an m1 stripe over a S/D stripe, a via1 on it from y1 to y2, and an m2 strap on to y = to
+proc mod_strap {x ylo yhi y1 y2 to} {
+    rect m1 [expr {$x - 0.145}] $ylo [expr {$x + 0.145}] $yhi
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect m2 [expr {$x - 0.15}] [expr {min($y1 - 0.06, $to)}] [expr {$x + 0.15}] [expr {max($y2 + 0.06, $to)}]
+}
+# a small device's stripe i strapped to y = to (via1 over the whole stripe)
+proc mod_stripe {d i to} {
+    dict with d {
+        set x [lindex $xs $i]
+        mod_strap $x [expr {$cy - $h}] [expr {$cy + $h}] [expr {$cy - $h + 0.06}] [expr {$cy + $h - 0.06}] $to
+    }
+    return $x
+}
+proc mod_via2 {x y1 y2} {rect via2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2}
+# m1 pad, via1, m2 pad at (x, y)
+proc mod_via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+# a ring side's via strip, its m2 carried on to y = to, and a via2 there when to is on a rail
+proc mod_tie {d side to {v2 1}} {
+    ringvia $d $side
+    set y [expr {$side eq "top" ? [top $d] : [bot $d]}]
+    set cx [dict get $d cx]
+    set w [expr {[dict get $d rx] - 0.34}]
+    set e [expr {$to > $y ? 0.4 : -0.4}]
+    rect m2 [expr {$cx - $w}] [expr {min($y, $to + $e)}] [expr {$cx + $w}] [expr {max($y, $to + $e)}]
+    if {$v2} {rect via2 [expr {$cx - $w + 0.05}] [expr {$to - 0.3}] [expr {$cx + $w - 0.05}] [expr {$to + 0.3}]}
+}
+# an nfet (ring bottom on the nfet row) or a pfet (ring bottom on the pfet row) at x
+proc mod_n {name cx args} {
+    global modrow
+    set h [expr {double([P $name W]) / [P $name nf] / 2}]
+    return [mod_pitch $name [dev $name $cx [expr {$modrow(nring) + $h + 0.785}] {*}$args]]
+}
+proc mod_p {name cx args} {
+    global modrow
+    set h [expr {double([P $name W]) / [P $name nf] / 2}]
+    return [mod_pitch $name [dev $name $cx [expr {$modrow(pring) + $h + 0.83}] {*}$args]]
+}
+# The generator lays thin-oxide fingers of L = 0.15 um at a 0.48 um pitch, not the 0.475 that the
+# table above gives nfet_01v8: the stripes are placed again here, and the ring measured.
+proc mod_pitch {name d} {
+    set nf [P $name nf]
+    set p [expr {($nf > 1 ? max([P $name L], 0.19) : [P $name L]) + 0.29}]
+    set cx [dict get $d cx]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$cx + ($k - $nf / 2.0) * $p}]}
+    dict set d xs $xs
+    dict set d p $p
+    dict set d name $name
+    dict set d rx [expr {$nf / 2.0 * $p + 0.57}]
+    mod_check $name $d
+    return $d
+}
+# a small device's far gate pad (the one no strap reaches) lengthened to m1's least area
+proc mod_pads {d} {
+    dict with d {
+        if {[string match *pfet* [model $name]]} {
+            rect m1 [expr {$cx - 0.145}] [expr {$cy + $h + 0.205}] [expr {$cx + 0.145}] [expr {$cy + $h + 0.505}]
+        } else {
+            rect m1 [expr {$cx - 0.145}] [expr {$cy - $h - 0.16}] [expr {$cx + 0.145}] [expr {$cy - $h - 0.46}]
+        }
+    }
+}
+# the gate strap (m1) of a pfet over an nfet at the same x
+proc mod_gatestrap {dn dp} {
+    set x [dict get $dn cx]
+    rect m1 [expr {$x - 0.145}] [expr {[dict get $dn cy] + [dict get $dn h] + 0.16}] \
+        [expr {$x + 0.145}] [expr {[dict get $dp cy] - [dict get $dp h] - 0.205}]
+}
+# an input from the gate strap at x: via1 on the strap (or at xv, on an m1 stub), m2 jog to xs, down
+# to the bottom edge (the pin)
+proc mod_input {net x xs {xv ""}} {
+    global modrow
+    if {$xv ne ""} {
+        rect m1 [expr {min($x, $xv)}] [expr {$modrow(seg) - 0.15}] [expr {max($x, $xv)}] [expr {$modrow(seg) + 0.15}]
+        set x $xv
+    }
+    mod_via1 $x $modrow(seg)
+    rect m2 [expr {min($x, $xs) - 0.15}] [expr {$modrow(seg) - 0.2}] [expr {max($x, $xs) + 0.15}] [expr {$modrow(seg) + 0.2}]
+    rect m2 [expr {$xs - 0.15}] $modrow(vss1) [expr {$xs + 0.15}] $modrow(seg)
+    pin $net m2 [expr {$xs - 0.15}] $modrow(vss1) [expr {$xs + 0.15}] [expr {$modrow(vss1) + 0.6}]
+}
+
+# One AND column: pfets B (PDB), A (input), I (inverter) over nfets in the same order, rings 2.4 um
+# apart. Stripes: MPB VDDL|GB, MPA GB|VDDL, MPI VDDL|out, MNB GB|X, MNA X|VSS, MNI VSS|out. X is an m1
+# link, GB an m2 track to the inverter's gate strap, PDB an m3 track across every column. The rings of
+# MNA and MPI are crossed by the input and the output: they are tied through the substrate and the
+# well beside their neighbours' tied rings. Returns {x of the output's m2, the rail tops, y of the
+# output's top stripe}.
+proc mod_column {in cxb yv} {
+    global modrow
+    set ma [mod_find pfet_01v8_hvt 1 $in]
+    set gb [lindex [nodes $ma] 0]
+    set mb [mod_find pfet_01v8_hvt 0 $gb 1 PDB]
+    set mi [mod_find pfet_01v8_hvt 1 $gb]
+    set na [mod_find nfet_01v8 1 $in]
+    set nb [mod_find nfet_01v8 0 $gb 1 PDB]
+    set ni [mod_find nfet_01v8 1 $gb]
+    set cxa [expr {$cxb + 2.4}]
+    set cxi [expr {$cxb + 4.8}]
+    set pb [mod_p $mb $cxb viagt 100]
+    set pa [mod_p $ma $cxa viagt 100]
+    set pi [mod_p $mi $cxi]
+    set nb_ [mod_n $nb $cxb viagb 100]
+    set na_ [mod_n $na $cxa]
+    set ni_ [mod_n $ni $cxi viagb 100]
+    foreach {n p} [list $nb_ $pb $na_ $pa $ni_ $pi] {mod_gatestrap $n $p}
+    set vr [expr {($modrow(vss1) + $modrow(vss2)) / 2}]
+    # VSS and VDDL
+    mod_tie $nb_ bot $vr
+    mod_tie $ni_ bot $vr
+    mod_tie $pb top [expr {$yv + 0.6}]
+    mod_tie $pa top [expr {$yv + 0.6}]
+    foreach {d i} [list $na_ 1 $ni_ 0] {mod_via2 [mod_stripe $d $i [expr {$vr - 0.4}]] [expr {$vr - 0.3}] [expr {$vr + 0.3}]}
+    foreach {d i} [list $pb 0 $pa 1 $pi 0] {mod_via2 [mod_stripe $d $i [expr {$yv + 1.0}]] [expr {$yv + 0.2}] [expr {$yv + 0.8}]}
+    foreach d [list $pb $pa $pi $nb_ $na_ $ni_] {mod_pads $d}
+    # X
+    set cyx [dict get $nb_ cy]
+    if {[dict get $na_ cy] != $cyx} {error "mod: $nb and $na differ in width"}
+    rect m1 [lindex [dict get $nb_ xs] 1] [expr {$cyx - 0.15}] [lindex [dict get $na_ xs] 0] [expr {$cyx + 0.15}]
+    # GB: the track, its straps, and a via onto an m1 stub to the inverter's gate strap
+    set x1 [mod_stripe $nb_ 0 [expr {$modrow(gb) + 0.15}]]
+    mod_stripe $pb 1 [expr {$modrow(gb) - 0.15}]
+    mod_stripe $pa 0 [expr {$modrow(gb) - 0.15}]
+    rect m2 [expr {$x1 - 0.15}] [expr {$modrow(gb) - 0.15}] [expr {$cxi - 0.6}] [expr {$modrow(gb) + 0.15}]
+    mod_via1 [expr {$cxi - 0.6}] $modrow(gb)
+    rect m1 [expr {$cxi - 0.6}] [expr {$modrow(gb) - 0.15}] $cxi [expr {$modrow(gb) + 0.15}]
+    # PDB: an m1 stub from the B gate strap, via1 and via2 onto the m3 track
+    set xp [expr {$cxb - 0.75}]
+    rect m1 $xp [expr {$modrow(pdb) - 0.15}] $cxb [expr {$modrow(pdb) + 0.15}]
+    mod_via1 $xp $modrow(pdb)
+    rect via2 [expr {$xp - 0.15}] [expr {$modrow(pdb) - 0.15}] [expr {$xp + 0.15}] [expr {$modrow(pdb) + 0.15}]
+    # the input, between the B and A rings
+    mod_input $in $cxa [expr {$cxb + 1.2}]
+    # the output: both inverter drains on one m2 strap
+    set xo [mod_stripe $ni_ 1 [expr {[dict get $pi cy] + [dict get $pi h]}]]
+    mod_stripe $pi 1 [expr {[dict get $ni_ cy] - [dict get $ni_ h]}]
+    return [list $xo [dict get $ni_ cy] [expr {[dict get $pi cy] + [dict get $pi h]}]]
+}
+
+# the height of a pfet's ring top above the pfet row
+proc mod_ptop {name} {
+    global modrow
+    return [expr {$modrow(pring) + 2 * (double([P $name W]) / [P $name nf] / 2 + 0.83)}]
+}
+
+proc draw_mod {} {
+    global modrow order
+    readnet mod
+    newcell mod
+    set segs {}
+    for {set k 0} {$k < 16} {incr k} {lappend segs [mod_find nfet_01v8_lvt 0 VPA 2 VMOD 1 G$k]}
+    set mbl [mod_find nfet_01v8 0 VMOD 2 VSS]
+    set mh [mod_find pfet_01v8_hvt 0 VDDS]
+    set rh [mod_find res_high_po_* 1 PD]
+    set pdn [mod_find nfet_01v8 0 PDB 1 PD_INT]
+    set pdp [mod_find pfet_01v8_hvt 0 PDB 1 PD_INT]
+
+    # ---- the VDDL rail sits over the tallest pfet ring of the logic and under the header's ring top
+    set ptop 0
+    foreach d $order {if {[model $d] eq "pfet_01v8_hvt" && $d ne $mh} {set ptop [expr {max($ptop, [mod_ptop $d])}]}}
+    set yv [expr {$ptop + 0.45}]
+    set yv2 [expr {$yv + 1.2}]
+
+    # ---- header gate resistor: segments in series, both ends at the top
+    set mod [model $rh]
+    set w [string map {p .} [string range $mod end-3 end]]
+    set ns 4
+    set lseg [expr {double([P $rh L]) / $ns}]
+    set pr [expr {$w + 0.48}]
+    set rxr [expr {$ns * $w / 2 + ($ns - 1) * 0.24 + 0.565}]
+    set cr [expr {$rxr + 0.3}]
+    set ypdh [expr {$yv2 + 1.5}]
+    set cyr [expr {$ypdh - 0.5 - $lseg / 2}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$mod $rh l $lseg nx $ns viagb 100
+    centre $rh $cr $cyr
+    set rxs {}
+    for {set j 0} {$j < $ns} {incr j} {lappend rxs [expr {$cr + ($j - ($ns - 1) / 2.0) * $pr}]}
+    for {set j 0} {$j < $ns - 1} {incr j} {
+        set y [expr {$j % 2 ? $cyr + $lseg / 2 + 0.2 : $cyr - $lseg / 2 - 0.2}]
+        rect m1 [lindex $rxs $j] $y [lindex $rxs [expr {$j + 1}]] [expr {$j % 2 ? $y + 0.6 : $y - 0.6}]
+    }
+    set rd [dict create cx $cr cy $cyr rx $rxr ry [expr {$lseg / 2 + 2.645}]]
+    mod_tie $rd bot [expr {($modrow(vss1) + $modrow(vss2)) / 2}]
+    # PD: the first segment's free end, out to the left edge on m2
+    set ye [expr {$cyr + $lseg / 2 + 0.5}]
+    via12 [lindex $rxs 0] $ye
+    pin PD m2 0 [expr {$ye - 0.3}] [expr {[lindex $rxs 0] + 0.2}] [expr {$ye + 0.3}]
+
+    # ---- header: sources up to the VDDL rail and the ring top, drains down to VDDS, gate strap on the left
+    set wh [expr {double([P $mh W]) / [P $mh nf]}]
+    set rxh [expr {[P $mh nf] / 2.0 * 0.48 + 0.57}]
+    set xlh [expr {$cr + $rxr + 0.085 + 1.5 + 0.3}]
+    set cxh [expr {$xlh + 0.35 + $rxh}]
+    set dh [mod_pitch $mh [dev $mh $cxh [expr {$modrow(nring) + $wh / 2 + 0.83}] viagt 100]]
+    gates $dh $xlh
+    rect m1 [expr {$xlh - 0.3}] [expr {[bot $dh] + 0.35}] $xlh $ypdh
+    rect m1 [lindex $rxs end] [expr {$ye - 0.3}] $xlh [expr {$ye + 0.3}]
+    set ydd [expr {$modrow(vss1) + 0.6}]
+    dict with dh {
+        set k 0
+        foreach x $xs {
+            if {$k % 2} {
+                mod_strap $x [expr {$cy - $h}] [expr {$cy + $h}] [expr {$cy - $h + 0.06}] [expr {$cy - 0.2}] $ydd
+            } else {
+                mod_strap $x [expr {$cy - $h}] [expr {$cy + $h}] [expr {$cy + 0.2}] [expr {$cy + $h - 0.06}] [top $dh]
+                mod_via2 $x [expr {$yv + 0.1}] [expr {min($yv2, $cy + $h) - 0.1}]
+            }
+            incr k
+        }
+    }
+    ringvia $dh top
+    pin VDDS m2 [expr {[lindex [dict get $dh xs] 1] - 0.15}] $modrow(vss1) [expr {[lindex [dict get $dh xs] end-1] + 0.15}] [expr {$ydd + 0.3}]
+    set xnw [expr {$cxh + $rxh + 0.265}]
+
+    # ---- PDB inverter, then the bleeder's column and the bleeder
+    set cxp [expr {$xnw + 1.5 + 1.055}]
+    set pp [mod_p $pdp $cxp viagt 100]
+    set pn [mod_n $pdn $cxp viagb 100]
+    mod_gatestrap $pn $pp
+    set vr [expr {($modrow(vss1) + $modrow(vss2)) / 2}]
+    mod_tie $pn bot $vr
+    mod_tie $pp top [expr {$yv + 0.6}]
+    mod_via2 [mod_stripe $pn 0 [expr {$vr - 0.4}]] [expr {$vr - 0.3}] [expr {$vr + 0.3}]
+    mod_via2 [mod_stripe $pp 0 [expr {$yv + 1.0}]] [expr {$yv + 0.2}] [expr {$yv + 0.8}]
+    mod_pads $pn
+    mod_pads $pp
+    set xq [mod_stripe $pn 1 [expr {[dict get $pp cy] + [dict get $pp h]}]]
+    mod_stripe $pp 1 [expr {[dict get $pn cy] - [dict get $pn h]}]
+    rect m2 [expr {$xq - 0.2}] [expr {$modrow(pdb) - 0.2}] [expr {$xq + 0.2}] [expr {$modrow(pdb) + 0.2}]
+    rect via2 [expr {$xq - 0.15}] [expr {$modrow(pdb) - 0.15}] [expr {$xq + 0.15}] [expr {$modrow(pdb) + 0.15}]
+    mod_input PD_INT $cxp [expr {$cxp - 1.2}] [expr {$cxp - 0.6}]
+    set nw1 [expr {$cxp - 1.055}]
+
+    set cxb [expr {$cxp + 2.4}]
+    lassign [mod_column BLEED $cxb $yv] xo yo
+    set nw2 [expr {$cxb + 4.8 + 1.055}]
+    set wb [expr {double([P $mbl W]) / [P $mbl nf]}]
+    set rxb [expr {[P $mbl nf] / 2.0 * 0.48 + 0.57}]
+    set cxl [expr {$nw2 + 1.0 + $rxb + 0.21}]
+    set db [mod_n $mbl $cxl viagb 100]
+    set xlb [expr {$cxl - $rxb - 0.35}]
+    gates $db $xlb
+    rect m1 [expr {$xlb - 0.3}] [expr {[dict get $db cy] - [dict get $db h] - 0.39}] $xlb \
+        [expr {[dict get $db cy] + [dict get $db h] + 0.39}]
+    rect m2 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xlb - 0.15}] [expr {$yo + 0.15}]
+    mod_via1 [expr {$xlb - 0.15}] $yo
+    mod_tie $db bot $vr
+    set ym1 [expr {$yv2 + 0.5}]
+    dict with db {
+        set k 0
+        foreach x $xs {
+            if {$k % 2} {
+                mod_strap $x [expr {$cy - $h}] [expr {$cy + $h}] [expr {$cy + 0.2}] [expr {$cy + $h - 0.06}] [expr {$cy + $h}]
+                rect m2 [expr {$x - 0.4}] [expr {$cy + $h}] [expr {$x + 0.4}] [expr {$ym1 + 1.0}]
+                rect via2 [expr {$x - 0.3}] [expr {$ym1 + 0.1}] [expr {$x + 0.3}] [expr {$ym1 + 0.9}]
+            } else {
+                mod_strap $x [expr {$cy - $h}] [expr {$cy + $h}] [expr {$cy - $h + 0.06}] [expr {$cy - 0.2}] [expr {$vr - 0.4}]
+                mod_via2 $x [expr {$vr - 0.3}] [expr {$vr + 0.3}]
+            }
+            incr k
+        }
+    }
+    mod_nwell $nw1 $nw2 $yv
+
+    # ---- the segment row and its columns: each column under its segment, the output on the strap's x
+    set hmax 0
+    foreach m $segs {set hmax [expr {max($hmax, double([P $m W]) / [P $m nf] / 2)}]}
+    set cys [expr {$ym1 + 12.0 + 0.15}]
+    set yrt [expr {$cys + $hmax + 0.785}]
+    set ygv [expr {$cys - $hmax - 0.785 - 0.6}]
+    set cxb [expr {$cxl + $rxb + 0.21 + 1.0 + 1.055}]
+    set xb0 [expr {$cxb - 1.055}]
+    set xseg0 ""
+    set fingers {}
+    for {set k 0} {$k < 16} {incr k} {
+        set m [lindex $segs $k]
+        lassign [mod_column SEG$k $cxb $yv] xo - yo
+        set xl [expr {$xo + 0.15}]
+        set nf [P $m nf]
+        set L [P $m L]
+        set p [expr {($nf > 1 ? max($L, 0.19) : $L) + 0.29}]
+        set rx [expr {$nf / 2.0 * $p + 0.57}]
+        set d [mod_pitch $m [dev $m [expr {$xl + 0.35 + $rx}] $cys viagt 100]]
+        if {$xseg0 eq ""} {set xseg0 [expr {$xl - 0.5}]}
+        gates $d $xl
+        rect m1 [expr {$xl - 0.3}] $ygv $xl [expr {$cys + [dict get $d h] + 0.39}]
+        rect m2 [expr {$xo - 0.15}] $yo $xl $ygv
+        mod_via1 [expr {$xl - 0.15}] $ygv
+        # drains up into VPA's bus, sources down into VMOD's, a via2 along each strap under its bus
+        dict with d {
+            set j 0
+            foreach x $xs {
+                set up [expr {$j % 2}]
+                if {$h > 0.6} {
+                    set y1 [expr {$up ? $cy + 0.2 : $cy - $h + 0.06}]
+                    set y2 [expr {$up ? $cy + $h - 0.06 : $cy - 0.2}]
+                } else {
+                    set y1 [expr {$cy - $h + 0.06}]
+                    set y2 [expr {$cy + $h - 0.06}]
+                }
+                if {$up} {
+                    mod_strap $x [expr {$cy - $h}] [expr {$cy + $h}] $y1 $y2 [expr {$cys + $hmax + 1.0}]
+                    mod_via2 $x [expr {$cys + 0.35}] [expr {$cys + $hmax + 0.9}]
+                } else {
+                    mod_strap $x [expr {$cy - $h}] [expr {$cy + $h}] $y1 $y2 [expr {$cys - $hmax - 1.0}]
+                    mod_via2 $x [expr {$cys - $hmax - 0.9}] [expr {$cys - 0.35}]
+                }
+                incr j
+            }
+        }
+        # fingers and their share of the current fully on (W/L), for the buses' resistance below
+        for {set j 0} {$j < $nf} {incr j} {
+            lappend fingers [expr {([lindex [dict get $d xs] $j] + [lindex [dict get $d xs] $j+1]) / 2}] \
+                [expr {double([P $m W]) / $nf / $L}]
+        }
+        # the ring's VSS: its top side up to the m1 line along the row
+        rect m1 [expr {[dict get $d cx] - $rx + 0.025}] [expr {[top $d] - 0.115}] [expr {[dict get $d cx] + $rx - 0.025}] $yrt
+        set right [expr {[dict get $d cx] + $rx + 0.085}]
+        puts "MOD segment $k ($m): strap at [format %.2f $xl], ring to [format %.2f $right], column from [format %.2f [expr {$cxb - 1.055}]]"
+        set cxb [expr {max($cxb + 7.2, $right + 0.75 - 5.02)}]
+        set lastcol [expr {$cxb - 7.2}]
+    }
+    set nw3 [expr {$lastcol + 4.8 + 1.055}]
+    mod_nwell $xb0 $nw3 $yv
+    # VSS: the ring tops' line, down at the right end to the VSS rail
+    set xv [expr {$right + 0.8}]
+    rect m1 $xseg0 [expr {$yrt - 0.15}] [expr {$xv + 0.16}] [expr {$yrt + 0.15}]
+    mod_via1 $xv $yrt
+    rect m2 [expr {$xv - 0.2}] [expr {$vr - 0.4}] [expr {$xv + 0.2}] $yrt
+    rect via2 [expr {$xv - 0.15}] [expr {$vr - 0.3}] [expr {$xv + 0.15}] [expr {$vr + 0.3}]
+    set xe [expr {$xv + 3.0}]
+
+    # ---- rails and tracks
+    rect m3 0 $modrow(vss1) $xe $modrow(vss2)
+    rect m3 $xlh $yv $nw3 $yv2
+    rect m3 [expr {$xq - 0.3}] [expr {$modrow(pdb) - 0.2}] [expr {$lastcol - 0.55}] [expr {$modrow(pdb) + 0.2}]
+    pin VSS m3 0 $modrow(vss1) 2.0 $modrow(vss2)
+    pin VDDL m3 $xlh $yv [expr {$xlh + 2.0}] $yv2
+
+    # ---- VMOD's bus (from the bleeder's drain) and VPA's, m3 under m4, via3 strips clear of the via2s
+    set xm0 [expr {$cxl - 1.0}]
+    set ym2 [expr {$cys - 0.2}]
+    set yp1 [expr {$cys + 0.2}]
+    set yp2 [expr {$yp1 + 12.0}]
+    foreach {a b} [list $ym1 $ym2 $yp1 $yp2] {
+        rect m3 $xm0 $a $xe $b
+        rect m4 $xm0 $a $xe $b
+    }
+    for {set y [expr {$ym1 + 1.4}]} {$y < $cys - $hmax - 1.5} {set y [expr {$y + 1.2}]} {
+        rect via3 [expr {$xm0 + 0.2}] $y [expr {$xe - 0.2}] [expr {$y + 0.4}]
+    }
+    for {set y [expr {$yp2 - 0.6}]} {$y > $cys + $hmax + 1.5} {set y [expr {$y - 1.2}]} {
+        rect via3 [expr {$xseg0 + 0.2}] $y [expr {$xe - 0.2}] [expr {$y + 0.4}]
+    }
+    pin VMOD m4 [expr {$xe - 2.0}] $ym1 $xe $ym2
+    pin VPA m4 [expr {$xe - 2.0}] $yp1 $xe $yp2
+    # The buses' resistance fully on, by squares: m3 and m4 in parallel (47 mohm/sq each), each
+    # finger's current entering at its x and leaving at the pins' centre, weighted by its share
+    set total 0.0
+    foreach {x w} $fingers {set total [expr {$total + $w}]}
+    set xpin [expr {$xe - 1.0}]
+    set sorted [lsort -real -stride 2 -index 0 $fingers]
+    set cum 0.0
+    set drop 0.0
+    set xprev [lindex $sorted 0]
+    set vs {}
+    foreach {x w} $sorted {
+        set drop [expr {$drop + $cum * ($x - $xprev)}]
+        set cum [expr {$cum + $w / $total}]
+        set xprev $x
+        lappend vs $x $drop $w
+    }
+    set drop [expr {$drop + $cum * ($xpin - $xprev)}]
+    set rb 0.0
+    foreach {x v w} $vs {set rb [expr {$rb + $w / $total * ($drop - $v)}]}
+    foreach {name wb} [list VMOD [expr {$ym2 - $ym1}] VPA [expr {$yp2 - $yp1}]] {
+        set r($name) [expr {$rb * 0.0235 / $wb}]
+    }
+    puts "MOD buses: [format %.1f [expr {$xe - $xm0}]] um long, VMOD [format %.2f [expr {$ym2 - $ym1}]] um and VPA [format %.2f [expr {$yp2 - $yp1}]] um wide (m3 under m4); fully on by squares VPA [format %.3f $r(VPA)] ohm, VMOD [format %.3f $r(VMOD)] ohm"
+    finish mod
+}
+# one n-well over a run of pfet rings, from the pfet row to above the tallest ring
+proc mod_nwell {x1 x2 yv} {
+    global modrow
+    rect nwell $x1 [expr {$modrow(pring) - 0.265}] $x2 [expr {$yv - 0.45 + 0.265}]
 }
 
 if {[catch {foreach c $cells {draw_$c}} err]} {puts "LAYOUT ERROR: $err\n$errorInfo"}

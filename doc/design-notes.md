@@ -717,6 +717,67 @@ of the bench), inside one 64 MHz clock.
   not by finger width (4.99 um here). signoff's runs set that mode; a stand-alone deck needs
   `set ngbehavior=hsa` in its .spiceinit.
 
+### The modulator drawn and extracted (layout/core.tcl)
+
+The 16 segments lie in one row in code order, each nfet_01v8_lvt in its own VSS guard ring, the rings tied
+on an m1 line along their tops and down to the VSS rail at the right end. VPA's bus lies above the row and
+VMOD's below it, each 12 um of m3 under 12 um of m4 (via3 strips every 1.2 um), and both are pinned on m4 at
+the right end, beside segment 15, which carries about 83 % of the current fully on. Every drain stripe
+rises on m2 into VPA's bus and every source stripe falls into VMOD's, with a via2 along each strap. Under
+VMOD's bus lies one column of gate logic a segment (the NAND's pfets over its nfets, then the inverter),
+between a VSS rail (m3) at the bottom edge and a VDDL rail (m3) above the pfets, with PDB on an m3 track
+through every column. Each column's output rises on m2 under VMOD's bus to its segment's gate strap, so the
+small segments sit 7.2 um apart, at the column pitch. Left of the row are the bleeder (8/0.15 um, its
+drain up into VMOD's bus) with its own column, the PDB inverter, the 200 um header and its 50 um gate
+resistor in four 12.5 um segments. The SEG, BLEED and PD_INT pins are on m2 at the bottom edge, PD on m2
+at the left edge, VDDS on m2 under the header. The cell is 275 x 39 um (10762 um² in the lvs check).
+
+Fully on, the buses come to 0.096 ohm each by squares (m3 and m4 in parallel, each finger's current
+weighted by its W/L from its own x to the pins; the layout script prints it), 0.19 ohm from the VPA pin
+to the VMOD pin. The amplifier's configuration extracts mod with capacitance only, so the top holds this
+resistance in its VPA and VMOD wire estimates (0.19 ohm each with the pad routes, about 60 um of 12 um m4
+under m5). The core configuration extracts mod with resistance (`parasitics = "rc"`), and its row
+mod_ron_drawn (core_mod bench: all 16 segments on, VDDL at the corner, the stage as its DC input
+resistance and 47 pF on VMOD through the bond wire) reads the table's first line.
+
+| figure (tt / ss_hot / ff_hot / fs_cold) | schematic | extracted, C | extracted, RC |
+|---|---|---|---|
+| resistance fully on, VPA pin to VMOD pin (ohm) | 1.51 / 2.76 / 1.21 / 2.50 | 1.42 / - / 1.11 / - | 1.95 / 3.24 / 1.65 / 3.01 |
+| drop fully on (% of VPA) | 0.44 / 0.69 / 0.37 / 0.78 | 0.41 / - / 0.34 / - | 0.56 / 0.80 / 0.50 / 0.94 |
+
+The schematic column is the mod_dc bench of the sign-off run, the C column the mod_dc bench with mod
+extracted (`signoff sim signoff/autern.toml mod_dc --corner C`), the RC column the core_mod bench
+(`signoff sim signoff/autern_core.toml core_mod --corner C`); a dash was not run. The other mod_dc figures
+with mod extracted (C), against the schematic: at tt the 50 % point at code 7.94 (8.08), the least step
+15.3 mV (15.3), the bleed 28.2 ns (31.5), the segment gates 1.53 pF (1.32), the header's drop at 1 mA
+19.1 mV (21.3); at ff_hot VPA's off-bit current 0.157 uA (0.147), the bleed 28.1 ns (31.6), the least step
+14.5 mV (15.8). The extracted segments carry no nrd or nrs, so their source and drain diffusion is lighter
+than the schematic's, which is why the C column reads below the schematic.
+
+- **The RC extraction reads 0.54 ohm above the C extraction at tt, against 0.19 ohm of buses by squares.**
+  Cause: Magic ties each finger's source and drain terminal to its m1 stripe through its own model of the
+  access (185 ohm a diffusion contact, 120 ohm/sq of diffusion from a point terminal, 47 to 3000 ohm a
+  terminal here), which the device model already holds in part. A linear solve of the extracted VPA and
+  VMOD networks with each finger's current set by its W/L gives 0.27 and 0.28 ohm. Not changed: the row
+  reads high by up to about 0.35 ohm and still holds 4 ohm at every corner (3.24 ohm at ss_hot).
+- **The generator lays thin-oxide fingers of L = 0.15 um at a 0.48 um pitch**, not the 0.475 um that the
+  layout script's table gave nfet_01v8, so the straps of the 236-finger segment would have drifted 0.6 um off
+  its last stripes. Fix: the modulator's devices are laid out again at 0.48 um, and each generated cell's
+  width is checked against its stripes (the script stops on a mismatch).
+- **The first drawing had 312 Magic DRC errors of m1 area.** Cause: on the single-finger logic devices the
+  gate pad at the end that no strap reaches is 0.29 x 0.23 um of m1, under the 0.083 um² least area. Fix:
+  those pads lengthened to 0.3 um.
+- **VPA's and VMOD's planes 0.3 um apart broke the wide-metal spacing** (0.4 um beside m3 or m4 wider than
+  3 um). Fix: 0.4 um between them.
+- **The first LVS had PD_INT shorted to PDB and every segment gate open.** Causes: the PDB inverter's input
+  jog crossed its own output strap, and each column's output rose to its segment only from the VDDL rail,
+  not from the inverter's drains. Fix: the inverter's input via moved onto an m1 stub left of its gate strap,
+  and the output strap run from the pfet's drain.
+
+With mod extracted (C) and the rest as signed off, the pa bench at tt gives +1.098 dBm (schematic +1.098),
+drain efficiency 69.30 % (69.31), overall 39.77 % (39.77), turn-on voltage 0.042 % of peak (0.041) and
+3.238 mW (3.238) (`signoff sim signoff/autern.toml pa --corner tt`).
+
 ## Sequencer (rtl/ook_seq.sv, flow/)
 
 The sequencer keeps the segment code as a 16-bit thermometer shift register, so a clock can move the code by one
