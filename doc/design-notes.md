@@ -776,7 +776,15 @@ than the schematic's, which is why the C column reads below the schematic.
 
 With mod extracted (C) and the rest as signed off, the pa bench at tt gives +1.098 dBm (schematic +1.098),
 drain efficiency 69.30 % (69.31), overall 39.77 % (39.77), turn-on voltage 0.042 % of peak (0.041) and
-3.238 mW (3.238) (`signoff sim signoff/autern.toml pa --corner tt`).
+3.238 mW (3.238) (`signoff sim signoff/autern.toml pa --corner tt`). The ook bench at tt gives +1.098 dBm
+on the plateau (+1.099), drain peak 2.958 V (2.957), 10-90 % rise and fall 143.8 and 176.2 ns (143.9 and
+176.0), largest step 3.87 % during a ramp (3.86) and 3.03 % at the reversal (3.12), the park step 6.80 %
+(6.80, still out of reach), VMOD at release 0.011 mV (0.003), the modulator's drop 0.41 % of VPA (0.44),
+VPA's off-bit current 0.020 uA (-0.001) and the off bit at -73.0 dBc (-73.8)
+(`signoff sim signoff/autern.toml ook --corner tt`). Every row of the two benches moves by less than its
+margin. The extracted modulator holds 426 devices against 123 in its schematic (one a finger: segment 15
+alone is 236), so the amplifier's runs slow down: the pa bench at tt took 2.0 minutes against 0.9, the ook
+bench 22 minutes against 6.6 (wall clock, one thread, on a machine shared with other runs).
 
 ## Sequencer (rtl/ook_seq.sv, flow/)
 
