@@ -1278,7 +1278,9 @@ proc draw_mod {} {
     # ---- the segment row and its columns: each column under its segment, the output on the strap's x
     set hmax 0
     foreach m $segs {set hmax [expr {max($hmax, double([P $m W]) / [P $m nf] / 2)}]}
-    set cys [expr {$ym1 + 12.0 + 0.15}]
+    # each bus at least 12 um wide, and wider than the fingers that it covers by 9.5 um
+    set wbus [expr {max(12.0, $hmax + 9.5)}]
+    set cys [expr {$ym1 + $wbus + 0.15}]
     set yrt [expr {$cys + $hmax + 0.785}]
     set ygv [expr {$cys - $hmax - 0.785 - 0.6}]
     set cxb [expr {$cxl + $rxb + 0.21 + 1.0 + 1.055}]
@@ -1354,7 +1356,7 @@ proc draw_mod {} {
     set xm0 [expr {$cxl - 1.0}]
     set ym2 [expr {$cys - 0.2}]
     set yp1 [expr {$cys + 0.2}]
-    set yp2 [expr {$yp1 + 12.0}]
+    set yp2 [expr {$yp1 + $wbus}]
     foreach {a b} [list $ym1 $ym2 $yp1 $yp2] {
         rect m3 $xm0 $a $xe $b
         rect m4 $xm0 $a $xe $b
