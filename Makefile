@@ -23,6 +23,7 @@
 #   make spectra             the output's 2nd to 5th harmonics, model and transistors
 #   make loss-budget         where the drain supply's power goes, at tt and the worst corner
 #   make feedthrough         the gate's feedthrough at a drain supply near 0 V, on transistors
+#   make spectra-keyed       the keyed output's spectra by the envelope model, its ramp against the ook bench's
 
 CELLS   := buf18 ls25 drv_pre drv_out sw bank mod pdrx
 NETDIR  := build/netlist
@@ -185,6 +186,21 @@ feedthrough: netlists layout model
 	    > $(RECORDS)/feedthrough.log
 	$(PYTHON) benches/feedthrough.py --render $(RECORDS)/feedthrough.log doc/feedthrough.md \
 	    --runs "signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) of $$(date -u +%Y-%m-%d)"
+
+# The keyed output's spectra by the envelope model (benches/spectra_keyed.py) at every corner, one
+# corner at a time with at most two ngspice, about 10 minutes; the model's ramp is set against the ook
+# bench's of a finished sign-off run, OOK_RUN, which must be there first.
+OOK_RUN ?= build/signoff/autern/spec/ook
+.PHONY: spectra-keyed
+spectra-keyed: netlists layout model
+	@for c in tt ss_hot ff_hot fs_cold; do test -s $(OOK_RUN)/$$c/post.log && test -s $(OOK_RUN)/$$c/ook_wave.txt || \
+	    { echo "no ook run at $$c in $(OOK_RUN): run the sign-off first, or give OOK_RUN=DIR"; exit 1; }; done
+	rm -rf $(RECORDS)/spectra-keyed
+	signoff sim benches/spectra_keyed.toml spectra_keyed --corner $(ALL_CORNERS) --samples 0 -j 1 \
+	    --out $(RECORDS)/spectra-keyed
+	$(PYTHON) benches/spectra_keyed.py --render $(RECORDS)/spectra-keyed --ook $(OOK_RUN) \
+	    --doc doc/spectra-keyed.md --png doc/spectra-keyed.png \
+	    --command "signoff sim benches/spectra_keyed.toml spectra_keyed --corner $(ALL_CORNERS) --samples 0 -j 1"
 
 CORE   := sw drv_out drv_pre bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

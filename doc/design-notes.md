@@ -870,6 +870,63 @@ The keyed bench's figures at the four corners are in the following table.
   (sign-off run of 2026-12-24, 02:05 UTC): within 0.22 points at every corner. These phasors are what the keyed
   spectra's envelope model needs for its release and park steps; that model is not built yet.
 
+## The keyed output's spectra (model/envelope.py, benches/spectra_keyed.py)
+
+The transistors cannot run a long keyed sequence in CI's time, so the keyed stage has an envelope model.
+VMOD at the choke's end is the charge on Cmod: the modulator's current at the present code flows in, and the
+stage's DC input current flows out while the gate runs (the bleeder's in the hold-off). The output against
+the plateau's is phi + (1 - phi) c(V), with c the Class-E part of the output against VMOD and phi the gate's
+feedthrough, so both the release and the park step the envelope. Every parameter comes from runs that the
+bench makes at the corner: the modulator's current at codes 0-16 with VMOD swept (benches/mod_codes.spice,
+mod alone with its wires and bond wires), R_dc and c(V) from a supply sweep of the Verilog-A model on the
+board (its Class-E part is its output less its own output at 1 mV), and phi from the pa deck at a 1 mV drain
+supply against the corner's own. The codes follow the sequencer's state table written once in the model,
+and a test runs rtl/ook_seq.sv in Icarus beside it at every RAMP and compares the two clock by clock.
+`make spectra-keyed` runs the bench at the four corners (`signoff sim benches/spectra_keyed.toml`, at most two
+ngspice, about 10 minutes) and writes doc/spectra-keyed.md and doc/spectra-keyed.png.
+
+- **The first model parked at 0 V; the transistors park at 25 mV.** The stage's input current was taken as
+  resistive below the sweep's lowest point. The Verilog-A model at a 1 mV drain supply draws -0.08 mA at tt:
+  the running gate, through the switch's C_gd, drives current out of the supply input near 0 V, so in the
+  settle state the stage charges Cmod up instead of emptying it. The ook bench on transistors shows the same
+  (VMOD 25.4 mV at tt and 27.0 mV at ss_hot when the gate parks). Fix: the 1 mV point stays in the stage's
+  current; the model's settle level is 29 / 30 / 29 / 29 mV (tt / ss_hot / ff_hot / fs_cold) and the park then
+  reads 6.93 % at tt against the transistors' 6.80 %.
+- **An explicit integration rang at code 16.** There Cmod charges through about 2 ohm, a 0.1 ns time constant
+  against ramps of microseconds, and RK4 at 2 ns steps overshot the stable point. Fix: the rate is taken as
+  linear between the points of the modulator's sweep, where VMOD moves exponentially, so the solution is exact
+  for any step (envelope.Flow), checked against a fine integration and against an RC step in the tests.
+- **mod_codes took about a second a DC point** with ngspice's default solver on its 18 legs of mod; with KLU
+  the 401-point sweep takes about 30 s.
+
+The model's ramp against the ook bench's is given in the following table (model: `make spectra-keyed` of
+2026-12-24; transistors: the ook bench of the sign-off run of 2026-12-24, 02:05 UTC; both with sw, drv_pre,
+drv_out and bank extracted and buf18, ls25, mod and pdrx schematic). Every figure is within 4.1 % of the
+transistors' (the rise at ss_hot), against the 10 % asked of the model.
+
+| figure, model / transistors | tt | ss_hot | ff_hot | fs_cold |
+|---|---|---|---|---|
+| rise, 10-90 % (ns) | 147.9 / 143.9 | 164.2 / 157.9 | 144.0 / 141.7 | 166.7 / 163.8 |
+| fall, 90-10 % (ns) | 174.6 / 176.0 | 197.1 / 196.5 | 171.3 / 172.4 | 191.8 / 191.8 |
+| envelope at the park (% of plateau) | 6.93 / 6.80 | 8.59 / 8.42 | 6.17 / 6.09 | 7.91 / 7.80 |
+| envelope after the release (% of plateau) | 6.97 / 6.95 | 8.64 / 8.47 | 6.20 / 6.12 | 7.99 / 7.87 |
+
+What the spectra show (doc/spectra-keyed.md, 256 bits of PRBS-9, model):
+- At 100 kbit/s and tt, RAMP 0 at 64 MHz (0.25 us ramps) is barely better than hard keying in the adjacent
+  channel (1 MHz spacing and width): -24.8 against -24.4 dB, 99 % bandwidth 852 against 1089 kHz. RAMP 3
+  (2 us) gives -40.1 dB and 344 kHz. RAMP 0 at 16 MHz matches RAMP 2 at 64 MHz, since only the ramp's
+  length counts.
+- The feedthrough's steps cost little near the carrier and more further out: at RAMP 3 and 64 MHz the
+  adjacent channel reads -40.1 dB with them and -41.8 dB without (phi = 0), the alternate channel -53.6 and
+  -60.0 dB. The floor near -68 dBc in 100 kHz beyond 1.5 MHz in the plot is theirs.
+- RAMP 3 at 16 MHz steps the code every 0.5 us, and the staircase puts its own line at 2 MHz: the alternate
+  channel (-39.2 dB at 100 kbit/s) then reads higher than the adjacent one (-46.7 dB).
+- The corners move the adjacent channel by at most 3.3 dB (RAMP 2 and 3 at 16 MHz, where the feedthrough's
+  steps dominate, 6.2-8.6 % of the plateau) and the bandwidths by a few percent: the ramp's shape is the
+  modulator's code curve, which moves little with the corner.
+- The model's steps are instantaneous, where the output network (loaded Q about 2) spreads them over about
+  four carrier cycles on the ook bench, so the model reads high tens of MHz from the carrier.
+
 ## PD receiver and the wake (cells/pdrx.sch, benches/pdrx_dc.spice, benches/wake.spice)
 
 The sequencer sits on VDDS behind mod's header. PD used to open the header and reset the sequencer
