@@ -47,12 +47,12 @@ Cwyb  YB VSS 1f
 Cwg   G  VSS 1.5f
 * the switch's drain strap up to the bank's drain bus end and on to the pad: about 40 um of 10 um met4
 Cwd   DRAIN VSS 8f
-* VPA and VMOD from their pads to mod's pins (its right edge, 12 um of met4 each, one above the other):
-* about 60 um of 12 um met4 under met5 each, 0.09 ohm and 6 fF to the substrate. mod is simulated from
-* its layout with capacitance only, so each resistor also holds its drawn bus by squares, fully on
-* (0.10 ohm, printed by the layout script).
-Rwpa  VPA  VPAM  0.19
-Rwmod VMODM VMOD 0.19
+* VPA and VMOD from their pads to mod's pins (its right edge, one above the other): about 60 um of
+* 12 um met4 under met5 each, 0.09 ohm and 6 fF to the substrate. mod is simulated from its layout
+* with capacitance only, so each resistor also holds its drawn bus by squares, fully on (0.016 ohm,
+* printed by the layout script).
+Rwpa  VPA  VPAM  0.11
+Rwmod VMODM VMOD 0.11
 Cwpa  VPAM  VSS 6f
 Cwmod VMODM VSS 6f
 .ends autern_pa
