@@ -859,6 +859,16 @@ margin. The extracted modulator holds 426 devices against 123 in its schematic (
 alone is 236), so the amplifier's runs slow down: the pa bench at tt took 2.0 minutes against 0.9, the ook
 bench 22 minutes against 6.6 (wall clock, one thread, on a machine shared with other runs).
 
+- **The extracted modulator made every amplifier run two to three times longer.** Cause: Magic extracts
+  one device a finger, and the widest segments were drawn in fingers of about 5 um (segment 15 in 236,
+  segment 14 in 28, segment 13 in 10), so the amplifier's runs carried 426 of mod's devices and their
+  coupling capacitors. CI would have run past its time on a small machine. Fix: segments 13 to 15 in fingers
+  of about 20 um (nf 2, 7 and 59, the same W), which the switching of a supply segment once a ramp does not
+  mind, and the buses as wide as the taller row (21.8 um each), so the bus resistance by squares fell to
+  0.016 ohm each. mod now extracts to 220 devices, passes DRC and LVS (10639 um²), and the top's VPA and
+  VMOD estimates hold 0.11 ohm each. A pa run at tt of the extracted macro takes 91 s with mod drawn
+  against 64 s with mod's schematic in its place (the same deck, by hand, on a shared machine).
+
 ## Sequencer (rtl/ook_seq.sv, flow/)
 
 The sequencer keeps the segment code as a 16-bit thermometer shift register, so a clock can move the code by one
