@@ -2,18 +2,18 @@
 * ------------------------------------------------------------------
 * core_bank.spice: drawn bank at every code, total shunt
 * ------------------------------------------------------------------
-* The switch is held off beside each copy (a kit nfet_g5v0d10v5 of the sw cell's W and L), and
-* the drain is biased at 0.8 V, the drain supply's mean at tt, by the source that measures it.
 .include ../build/netlist/sw_size.spice
 
+* drain supply's mean at tt
 .param vdrain = 0.8
 
-* one copy at one code
+* ---- one copy at one code
 .subckt bank_at D VDDL code=0
 Vd   D DS dc 0 ac 0
 Vdc  DS 0 dc {vdrain} ac 1
 Cpad D 0 100f
 Cwd  D 0 10f
+* switch held off, a kit device of the sw cell's size
 Xoff D 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L={sw_l_um} W={sw_w_um} nf=10 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
@@ -28,10 +28,12 @@ Vt3 T3S 0 {vddl*(floor(code/8) - 2*floor(code/16))}
 Xbank D TRIM3 TRIM2 TRIM1 TRIM0 0 VDDL bank
 .ends bank_at
 
-* VDDL through the package, as in the other benches
+* ---- VDDL through the package
 Vvddl VDDL_S 0 {vddl}
-Lb VDDL_S VDDL_M 1n
-Rb VDDL_M VDDL 0.2
+Lb    VDDL_S VDDL_M 1n
+Rb    VDDL_M VDDL 0.2
+
+* ---- codes 0 to 15
 X0  D0  VDDL bank_at code=0
 X1  D1  VDDL bank_at code=1
 X2  D2  VDDL bank_at code=2
@@ -87,6 +89,8 @@ let c[14] = imag(-i(v.x14.vd))/w
 let q[14] = imag(-i(v.x14.vd))/real(-i(v.x14.vd))
 let c[15] = imag(-i(v.x15.vd))/w
 let q[15] = imag(-i(v.x15.vd))/real(-i(v.x15.vd))
+
+* ---- steps, range and Q
 let s = vector(15)
 let sl = vector(15)
 let k = 0

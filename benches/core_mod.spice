@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------
 .include board.spice
 
-* The stage's DC input resistance at the corner, picked by the rails as in the mod_dc bench
+* The stage's DC input resistance is picked by the rails as in the mod_dc bench
 * (tt 344, ss_hot 399, ff_hot 325, fs_cold 318 ohm).
 .param rstage = 'vddg < 2.4 ? 399 : (vddl > 1.9 ? 325 : (vddg > 2.6 ? 318 : 344))'
 .param rcell  = 1.5k
@@ -12,9 +12,7 @@
 .param tseg   = 10n
 .param tedge  = 2n
 
-* ==================================================================
-* Supplies, pins and load
-* ==================================================================
+* ---- supplies, pins and load
 Vvpa   VPA_S 0 {vdd}
 Xsvpa  VPA_S VPA supply
 Vvdl   VDDL_S 0 {vddl}
@@ -27,7 +25,7 @@ XbwM   VMOD VCH supply
 Rstage VCH 0 {rstage}
 Cmod   VCH 0 {cmod}
 
-* SEG from a standard cell's level and source resistance; BLEED, PD low
+* ---- SEG as a standard cell drives it, BLEED and PD low
 Vseg   SEGDRV 0 PWL(0 0 {tseg} 0 {tseg + tedge} {vddl})
 Rseg   SEGDRV SEGON {rcell}
 Rbl    BLEED 0 {rcell}
@@ -38,7 +36,7 @@ set num_threads=1
 save v(VPA) v(VMOD) v(VCH) i(Vvpa)
 tran 0.5n 300n 0 1n
 
-* ---- fully on, after Cmod has settled (about 17 ns time constant)
+* fully on, after Cmod's 17 ns settling
 meas tran vpa_on find v(VPA) at=295n
 meas tran vmod_on find v(VMOD) at=295n
 meas tran ipa_on find i(Vvpa) at=295n

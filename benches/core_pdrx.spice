@@ -1,22 +1,21 @@
-* core_pdrx: the PD receiver on its extracted netlist, hysteresis and delay into its fan-out
-* ------------------------------------------------------------------------------------------------
-* Two copies, each loaded as PD_INT is in the macro. The first sees PD ramped up and down over 9 us
-* a sweep (as the pdrx_dc bench does), the second a fast PD edge, 100 ps through 200 ohm.
-*   hyst_mv           rising threshold less the falling one, VDDS up
-*   vt_rise_share, vt_fall_share  the thresholds as shares of VDDL
-*   delay_rise_ps, delay_fall_ps  PD at VDDL/2 to PD_INT at VDDL/2, each edge
+* AUTERN core_pdrx bench
+* ------------------------------------------------------------------
+* core_pdrx.spice: drawn PD receiver, hysteresis and delay
+* ------------------------------------------------------------------
 
 * ---- supplies and pins
 Vvddl VDDL 0 {vddl}
 Vvdds VDDS 0 {vddl}
+* slow copy, 9 us a sweep as in the pdrx_dc bench
 Vpd   PD_S 0 PWL(0 0 1u 0 10u {vddl} 11u {vddl} 20u 0)
 Rpd   PD_S PD 200
+* fast copy, 100 ps edges
 Vpdf  PDF_S 0 PWL(0 0 10n 0 10.1n {vddl} 30n {vddl} 30.1n 0)
 Rpdf  PDF_S PDF 200
 
-* ---- the receiver and its fan-out: the wire to buf18 and the sequencer (the top's estimate),
-* buf18's PD gates (0.84 um hvt pfet, 0.42 um nfet), mod's PD_INT inverter (0.42 um each),
-* the sequencer's nor2b_1 input
+* ---- receivers and their fan-out
+* The load is the top's wire estimate to buf18 and the sequencer, buf18's PD gates (0.84 um hvt
+* pfet, 0.42 um nfet), mod's PD_INT inverter (0.42 um each) and the sequencer's nor2b_1 input.
 Xrx   PD VDDS PD_INT VDDL 0 pdrx
 Cwire PD_INT 0 15f
 Cbuf  PD_INT 0 2f
@@ -30,7 +29,7 @@ Csf   PDI_F 0 2.4f
 
 .control
 set num_threads=1
-* delay on the fast edge
+* ---- delay on the fast edge, VDDL/2 to VDDL/2
 tran 1p 50n
 let half = 0.5 * v(vddl)[0]
 meas tran tpr when v(pdf)=half rise=1
@@ -42,7 +41,7 @@ let delay_fall_ps = (tif - tpf) * 1e12
 echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 
-* thresholds on the slow sweeps
+* ---- thresholds on the slow sweeps
 save v(pd) v(pd_int) v(vddl)
 tran 1n 21u 0 2n
 let half = 0.5 * v(vddl)[0]

@@ -6,6 +6,7 @@
 .include board.spice
 .include trim_code.spice
 
+* ---- timeline (s)
 .param t_car = 2n
 .param t_rel = 1n
 .param t_pd  = 1
@@ -18,9 +19,10 @@ dc vrg 0.3 1.5 5m
 let icrit = v(icrit)[0]
 meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"
+
 save v(xpa.g)
 tran 2p 40n 0 10p
-* mean over 4 whole cycles, the 10th to the 13th rising crossing of the threshold
+* mean of cycles 10 to 13 at the threshold
 meas tran tr1 when v(xpa.g)=$vthv rise=10
 meas tran tr5 when v(xpa.g)=$vthv rise=14
 let k = 10

@@ -3,11 +3,9 @@
 * mod_codes.spice: modulator current against VMOD at every code
 * ------------------------------------------------------------------
 .include board.spice
-* benches/spectra_keyed.py places '.param rwpa = R rwmod = R' here: the top level's supply wires
+* benches/spectra_keyed.py writes '.param rwpa = R rwmod = R' (the top's supply wires) on this line.
 
-* ==================================================================
-* One leg: VPA's bond wire, the top's wires, mod, VMOD's bond wire
-* ==================================================================
+* ---- one leg, bond wires, top wires and mod
 .subckt leg VPA_S VCH SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3
 + SEG2 SEG1 SEG0 BLEED VDDL
 Xsp   VPA_S VPA supply
@@ -19,21 +17,16 @@ Xsm   VMOD VCH supply
 Rpd   PDL 0 10k
 .ends leg
 
-* ==================================================================
-* Supplies and segment levels
-* ==================================================================
+* ---- supplies and segment levels
 Vvpa  VPA_S 0 {vdd}
 Vvdl  VDDL_S 0 {vddl}
 Xsl   VDDL_S VDDL supply
-* a standard cell's output levels through its 1.5 kohm
+* standard cell's output levels
 Rhi   VDDL HI 1.5k
 Rlo   LO 0 1.5k
 
-* ==================================================================
-* Codes 0 to 16, then code 0 with BLEED on
-* ==================================================================
-* VCH, the choke's end of VMOD's bond wire, is forced by one source and swept; each leg's
-* current is read through its own 0 V source.
+* ---- codes 0 to 16, then code 0 with BLEED on
+* VCH is swept by one source, and each leg's current is read through its own 0 V source.
 Vch   VCH 0 0
 Xleg0   VPA_S VCH_0   LO LO LO LO LO LO LO LO
 +                     LO LO LO LO LO LO LO LO LO VDDL leg
@@ -90,7 +83,7 @@ Xlegbl  VPA_S VCH_bl  LO LO LO LO LO LO LO LO
 +                     LO LO LO LO LO LO LO LO HI VDDL leg
 Vibl    VCH   VCH_bl  0
 
-* KLU, because the default solver takes about a second a point on these 18 legs
+* KLU is used because the default solver takes about a second a point on these 18 legs.
 .option klu
 .csparam vsweep = {vdd}
 

@@ -4,13 +4,10 @@
 * ------------------------------------------------------------------
 .include board.spice
 
-* ==================================================================
-* Stage, sources and times
-* ==================================================================
-* The Class-E stage seen from VMOD is a resistor: its DC input resistance V/I from the pa bench's
-* drain power at each corner (tt 344, ss_hot 399, ff_hot 325, fs_cold 318 ohm). The deck sees no
-* corner name or temperature, so the value is picked by the corner's rails; a run of a corner at
-* another temperature keeps that corner's value.
+* ---- stage, sources and times
+* The stage is its DC input resistance from the pa bench (tt 344, ss_hot 399, ff_hot 325,
+* fs_cold 318 ohm). The deck sees no corner name or temperature, so the value is picked by the
+* rails, and a corner run at another temperature keeps its corner's value.
 .param rstage = 'vddg < 2.4 ? 399 : (vddl > 1.9 ? 325 : (vddg > 2.6 ? 318 : 344))'
 .param rcell  = 1.5k
 .param cmod   = 47p
@@ -20,12 +17,12 @@
 .param tclk   = 15.625n
 .param tpd    = 400n
 
-* the times again as node voltages, for the control block (it does not evaluate braces)
+* the times as node voltages, because .control does not evaluate braces
 Vtcode NCODE 0 {tcode}
 Vtfall NFALL 0 {tfall}
 Vtpd   NPD   0 {tpd}
 
-* SEG and BLEED drive: a standard cell's output, 1.5 kohm from VDDL's level with 2 ns edges
+* SEG and BLEED as a standard cell drives them
 .subckt rise OUT t=1
 Vs DRV 0 PWL(0 0 {t} 0 {t+tedge} {vddl})
 Rs DRV OUT {rcell}
@@ -35,9 +32,7 @@ Vs DRV 0 PWL(0 {vddl} {t} {vddl} {t+tedge} 0)
 Rs DRV OUT {rcell}
 .ends fall
 
-* ==================================================================
-* Case A: every code, SEG0 first, one code each tcode
-* ==================================================================
+* ---- case A, every code, one each tcode
 VvpaA  VPA_SA 0 {vdd}
 XsvA   VPA_SA VPA_A supply
 VvdlA  VDDL_SA 0 {vddl}
@@ -46,7 +41,7 @@ XmodA  VPA_A VMOD_A
 +      SEGA15 SEGA14 SEGA13 SEGA12 SEGA11 SEGA10 SEGA9 SEGA8
 +      SEGA7 SEGA6 SEGA5 SEGA4 SEGA3 SEGA2 SEGA1 SEGA0
 +      BLEED_A PD_A PD_A VDDL_A VDDS_A 0 mod
-* VMOD's pad and bond wire, as the supplies', then the stage
+* VMOD's bond wire and the stage
 XbwA   VMOD_A VCH_A supply
 RstA   VCH_A 0 {rstage}
 XdA0   SEGA0  rise t={1*tcode}
@@ -68,9 +63,7 @@ XdA15  SEGA15 rise t={16*tcode}
 RblA   BLEED_A 0 {rcell}
 RpdA   PD_A 0 10k
 
-* ==================================================================
-* Case B: off bit, segments off and BLEED on
-* ==================================================================
+* ---- case B, off bit
 * The stage is parked in an off bit, so VMOD carries Cmod only.
 VvpaB  VPA_SB 0 {vdd}
 XsvB   VPA_SB VPA_B supply
@@ -86,11 +79,8 @@ RsgB   SEGB 0 {rcell}
 XdBl   BLEED_B rise t=5n
 RpdB   PD_B 0 10k
 
-* ==================================================================
-* Case C: bleed, Cmod from the full supply
-* ==================================================================
-* Code 16 charges Cmod with no stage load; the segments fall at tfall and BLEED rises one
-* 64 MHz clock later.
+* ---- case C, bleed from the full supply
+* Code 16 charges Cmod with no stage load. BLEED rises one clock after the segments fall.
 VvpaC  VPA_SC 0 {vdd}
 XsvC   VPA_SC VPA_C supply
 XmodC  VPA_C VMOD_C
@@ -103,11 +93,8 @@ XdCs   SEGC fall t={tfall}
 XdCb   BLEED_C rise t={tfall+tclk}
 RpdC   PD_C 0 10k
 
-* ==================================================================
-* Case D: header at 1 mA, then PD with every SEG still high
-* ==================================================================
-* VDDS is loaded by the sequencer's peak current, 1 mA at VDDL. PD rises at tpd with SEG high
-* and BLEED low: every segment must turn off and VDDS must fall.
+* ---- case D, header at 1 mA, then PD
+* PD rises with every SEG still high, and every segment must still turn off.
 VvpaD  VPA_SD 0 {vdd}
 XsvD   VPA_SD VPA_D supply
 VvdlD  VDDL_SD 0 {vddl}
@@ -118,6 +105,7 @@ XmodD  VPA_D VMOD_D
 +      BLEED_D PD_D PD_D VDDL_D VDDS_D 0 mod
 XbwD   VMOD_D VCH_D supply
 RstD   VCH_D 0 {rstage}
+* sequencer's peak current
 RdsD   VDDS_D 0 {vddl/1m}
 XdDs   SEGD rise t=5n
 RblD   BLEED_D 0 {rcell}
@@ -172,13 +160,13 @@ while k < 16
 end
 let code1_pct = vm[1] / vsup * 100
 
-* fully on: the modulator alone, VPA pad to VMOD pad
+* fully on, VPA pad to VMOD pad
 meas tran vpa16 find v(VPA_A) at=$&tlast
 meas tran ipa16 find i(VvpaA) at=$&tlast
 let ron_full_ohm = (vpa16 - vm[16]) / (-ipa16)
 let drop_full_pct = (vpa16 - vm[16]) / vpa16 * 100
 
-* gate charge of the whole staircase, as a capacitance at VDDL
+* staircase gate charge at VDDL
 meas tran qgate integ i(VvdlA) from=20n to=$&tlast
 let seg_gate_pf = -qgate / v(VDDL_SA)[0] * 1e12
 
@@ -188,7 +176,7 @@ let ivpa_off_ua = -qoff / twin * 1e6
 meas tran vmod_off avg v(VCH_B) from=$&t_pd to=$&t_stop
 let vmod_off_mv = vmod_off * 1e3
 
-* ---- case C: bleed time from BLEED's mid-rail to VMOD at 5 mV
+* ---- case C: BLEED at mid-rail to VMOD at 5 mV
 let tstart = t_fall + 10n
 meas tran vbleed_start_v find v(VCH_C) at=$&tstart
 let vhalf = v(VDDL_D)[0] / 2

@@ -2,26 +2,26 @@
 * ------------------------------------------------------------------
 * model_bank.spice: bank admittance at 400 MHz and harmonics, every code
 * ------------------------------------------------------------------
-* Writes bank_ac.txt for model/params.py.
 .include board.spice
 
 Vd    D DS dc 0 ac 0
 Vdc   DS 0 dc {vdd} ac 1
 Vvddl VDDL_S 0 {vddl}
 Xsl   VDDL_S VDDL supply
-Vt0 T0S 0 0
-Vt1 T1S 0 0
-Vt2 T2S 0 0
-Vt3 T3S 0 0
-Rt0 T0S TRIM0 10k
-Rt1 T1S TRIM1 10k
-Rt2 T2S TRIM2 10k
-Rt3 T3S TRIM3 10k
+Vt0   T0S 0 0
+Vt1   T1S 0 0
+Vt2   T2S 0 0
+Vt3   T3S 0 0
+Rt0   T0S TRIM0 10k
+Rt1   T1S TRIM1 10k
+Rt2   T2S TRIM2 10k
+Rt3   T3S TRIM3 10k
 Xbank D TRIM3 TRIM2 TRIM1 TRIM0 0 VDDL bank
 .csparam vl = {vddl}
 
 .control
 set num_threads=1
+* read by model/params.py
 echo "code f_hz g_s b_s" > bank_ac.txt
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
@@ -37,7 +37,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt2 dc = $&v2
   let v3 = vl*b3
   alter vt3 dc = $&v3
-  * the off plates' loss moves with frequency: a series R-C at 400 MHz alone puts it all in series
+  * The harmonics are swept too, because the off plates' loss moves with frequency and a
+  * series R-C fitted at 400 MHz alone would put it all in series.
   ac lin 5 400meg 2g
   let y = -i(vd)
   let fr = real(frequency)

@@ -9,7 +9,7 @@
 Rpd   PD 0 10k
 Xmod  VPA VMOD SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0
 +     BLEED PD PD VDDL VDDS 0 mod
-* the stage's DC input resistance at tt on the 275-ohm board (as mod_dc.spice)
+* stage's DC input resistance at tt
 Rdc   VMOD 0 344
 
 .control

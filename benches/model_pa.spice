@@ -2,22 +2,22 @@
 * ------------------------------------------------------------------
 * model_pa.spice: Verilog-A switch, bank and drive on the board
 * ------------------------------------------------------------------
-* benches/model.py writes model_params.spice beside this deck (supplies, .model cards, gate pulse,
-* times). The model has no bank bottom plate, so the bp column of pa_wave.txt is 0 V.
 .include board.spice
+* written beside this deck by benches/model.py
 .include model_params.spice
 .include supplies.spice
 
-* the gate: an input voltage, the drive run's trapezoid, repeated every carrier period
+* ---- gate, the drive run's trapezoid
 Vg  G 0 PULSE(0 {g_hi} {g_t0} {g_tr} {g_tf} {g_pw} {tper})
-* the switch, the bank at this code, the drive's supply power
+
+* ---- switch, bank and drive models
 Vsd   DRAIN DSW 0
 Nsw   DSW G 0 sw_model
 Nbank DRAIN 0 bank_model
 Ndrv  VDDG VDDL 0 drive_model
 Cwd   DRAIN 0 {c_wire}
 Xb    DRAIN OUT VMOD board
-* the modulator fully on: its block run's series resistance and the top's supply wires
+* modulator fully on, with the top's supply wires
 Rmod  VPA VMOD {r_mod}
 .csparam tstop = {t_stop}
 .csparam tstart = {t_start}
@@ -40,6 +40,7 @@ let i_vddl = -vvddl#branch
 let v_vdd = v(vpa_s)
 let v_vddg = v(vddg_s)
 let v_vddl = v(vddl_s)
+* no bottom plate in the model
 let bp = 0*d
 wrdata pa_wave.txt d g out i_vdd i_vddg i_vddl v_vdd v_vddg v_vddl bp
 let ns = v(xb.ns)

@@ -2,11 +2,10 @@
 * ------------------------------------------------------------------
 * model_sw.spice: the switch alone for the model's fit
 * ------------------------------------------------------------------
-* Writes sw_vth.txt, sw_iv_VDS, sw_rev.txt and sw_ramp.txt into the run folder for model/params.py.
 .include ../build/netlist/sw_size.spice
 
 Xsw D G 0 sw
-* the drain and the gate: a DC source for the sweeps, each in series with its ramp (0 V until it starts)
+* DC source for the sweeps, in series with a ramp that rests at 0 V
 Vd   D DR 0
 Vrmp DR 0 PWL(0 0 1n 0 5.5n 4.5 6n 4.5 7.5n 0)
 Vg   G GR 0
@@ -17,14 +16,16 @@ Vgr  GR 0 PWL(0 0 8n 0 9n 2.7)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* threshold by the criterion of every bench
+
+* ---- threshold, 100 nA * W/L
 alter vd dc = 0.1
 dc vg 0 2.7 2m
 let icrit = 100n*wl
 let idn = -i(vd)
 meas dc vth find v(g) when idn=$&icrit
 echo "vth_v $&vth" > sw_vth.txt
-* forward I-V: gate swept at each drain voltage (triode to saturation, for the channel's fit)
+
+* ---- forward I-V, triode to saturation
 foreach vdv 0.025 0.1 0.3 0.6 1.2 2.4
   alter vd dc = $vdv
   dc vg 0 2.7 10m
@@ -33,13 +34,16 @@ foreach vdv 0.025 0.1 0.3 0.6 1.2 2.4
   let vds = v(d)
   wrdata sw_iv_$vdv vg vds id
 end
-* reverse conduction with the gate low
+
+* ---- reverse conduction, gate low
 alter vd dc = 0
 dc vd -0.9 0 5m
 let vds = v(d)
 let id = -i(vd)
 wrdata sw_rev.txt vds id
-* charge ramps: the drain's (i_d = C_dd dV/dt, i_g = -C_gd dV/dt), then the gate's
+
+* ---- charge ramps, drain then gate
+* i_d = C_dd dV/dt and i_g = -C_gd dV/dt on the drain's ramp
 alter vd dc = 0
 tran 2p 10n 0 5p
 let vds = v(d)

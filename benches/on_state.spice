@@ -3,7 +3,7 @@
 * on_state.spice: the sequencer's on state, from pins
 * ------------------------------------------------------------------
 
-* segments all on
+* ---- segments all on
 Vseg  SEG_S 0 {vddl}
 Rs15  SEG_S SEG15 10k
 Rs14  SEG_S SEG14 10k
@@ -22,6 +22,6 @@ Rs2   SEG_S SEG2  10k
 Rs1   SEG_S SEG1  10k
 Rs0   SEG_S SEG0  10k
 
-* bleeder off, gate not held by the sequencer
+* ---- bleeder off, gate free
 Rbl   BLEED 0 10k
 Rpdg  PDG   0 10k

@@ -33,8 +33,8 @@ Rrmp1 RAMP1 0 10k
 Rrmp0 RAMP0 0 10k
 
 * ------------------------------------------------------------------ sequencer (Icarus)
-* Equal thresholds: an input between in_low and in_high is unknown, which Icarus would take as an
-* edge.
+* The thresholds are equal, because an input between in_low and in_high is unknown and Icarus
+* would take it as an edge.
 Ain   [CLK PD_INT DATA RAMP1 RAMP0] [dclk dpd ddata dramp1 dramp0] seq_in
 .model seq_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
 Aseq  [dclk dpd ddata dramp1 dramp0]
@@ -42,7 +42,7 @@ Aseq  [dclk dpd ddata dramp1 dramp0]
 +      dseg1 dseg0 dpdg dbleed] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/ook_cosim"]
 
-* outputs like a standard cell's: 100 ps edges into 2 kohm
+* outputs as a standard cell drives them
 Aout  [dseg15 dseg14 dseg13 dseg12 dseg11 dseg10 dseg9 dseg8 dseg7 dseg6 dseg5 dseg4 dseg3 dseg2
 +      dseg1 dseg0 dpdg dbleed]
 +     [QSEG15 QSEG14 QSEG13 QSEG12 QSEG11 QSEG10 QSEG9 QSEG8 QSEG7 QSEG6 QSEG5 QSEG4 QSEG3 QSEG2

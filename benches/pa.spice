@@ -2,12 +2,12 @@
 * ------------------------------------------------------------------
 * pa.spice: whole macro on the board, transient
 * ------------------------------------------------------------------
-* The carrier starts only after PD is released: the gate must stay parked while IN rests low.
 .include ../cells/autern_pa.spice
 .include board.spice
 .include trim_code.spice
 
 * ---- timeline (s)
+* The carrier starts well after PD's release, so that the gate is seen parked while IN rests low.
 .param t_rel  = 3n
 .param t_car  = 35n
 .param t_win  = 77n
@@ -18,7 +18,7 @@
 .include sources.spice
 .include on_state.spice
 
-* ---- probe (measurement only): the bottom plate of the lowest bank bit that is off at this code
+* ---- probe, lowest off bit's bottom plate
 .param wb0 = '1 - tb0'
 .param wb1 = 'tb0*(1 - tb1)'
 .param wb2 = 'tb0*tb1*(1 - tb2)'
@@ -31,16 +31,21 @@ dc vrg 0.3 1.5 5m
 let icrit = v(icrit)[0]
 meas dc vth find v(rg) when i(vrd)=-$&icrit
 set vthv = "$&vth"
+
 save v(drain) v(xpa.g) v(out) v(vpa_s) v(vddg_s) v(vddl_s) vvdd#branch vvddg#branch vvddl#branch v(bpoff) v(pd_int)
-* braces are not evaluated here: 97 ns = t_pd + 9 ns, and the window below is t_win to t_stop
+* Times are written out, because braces are not evaluated here (97 ns is t_pd + 9 ns, and the
+* window below is t_win to t_stop).
 tran 2p 97n 0 5p
-* PD released while the carrier still rests low (until 35 ns): the gate must stay parked. PD_INT
-* follows PD once VDDS is up, 16-24 ns after the release, so the check starts at 30 ns.
+
+* ---- gate parked while IN idles
+* PD_INT follows PD only once VDDS is up, 16-24 ns after the release, so the check starts at 30 ns.
 meas tran g_idle_max_v max v(xpa.g) from=30n to=35n
 meas tran pd_int_idle_max_v max v(pd_int) from=30n to=35n
 meas tran idle_ivdd avg vvdd#branch from=34n to=35n
 let ivdd_idle_na = -idle_ivdd*1e9
 print ivdd_idle_na
+
+* ---- waveforms and scalars
 let d = v(drain)
 let g = v(xpa.g)
 let out = v(out)

@@ -2,19 +2,20 @@
 * ------------------------------------------------------------------
 * pins.spice: supplies, carrier, PD and TRIM as a board drives them
 * ------------------------------------------------------------------
-* Set t_car (carrier start), t_rel (PD release) and t_pd (PD assertion) and include board.spice
-* and trim_code.spice before this file.
+* t_car, t_rel and t_pd must be set, and board.spice and trim_code.spice included, before this file.
 
-* ---- supplies: drain supply through the choke, VDDG and VDDL through bond wire and package
+* ---- supplies
 .include supplies.spice
 
-* ---- carrier: 50 % at mid-swing, 100 ps edges, through 100 ohm; idle low until t_car
+* ---- carrier, low until t_car
 Vin  IN_S 0 PULSE(0 {vddl} {t_car} 100p 100p {tper/2-100p} {tper})
 Rin  IN_S IN 100
-* ---- PD through 10 kohm, 1 ns edges: high at start, released at t_rel, asserted at t_pd
+
+* ---- PD, released at t_rel, asserted at t_pd
 Vpd  PD_S 0 PWL(0 {vddl} {t_rel} {vddl} {t_rel+1n} 0 {t_pd} 0 {t_pd+1n} {vddl})
 Rpd  PD_S PD 10k
-* ---- TRIM pins through 10 kohm from VDDL or VSS, from the committed code
+
+* ---- TRIM pins from the committed code
 .param tb0 = 'trim_code - 2*floor(trim_code/2)'
 .param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
 .param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'

@@ -2,23 +2,23 @@
 * ------------------------------------------------------------------
 * seq_power.spice: ook_seq gate netlist, power by state at 64 MHz
 * ------------------------------------------------------------------
-* The kit's standard cells are included after the netlist by benches/seq_power.py.
 .include board.spice
+* benches/seq_power.py includes the kit's standard cells after this netlist.
 .include ../build/netlist/ook_seq.spice
 
 .param tclk = 15.625n
 .param tedge = 200p
 
-* ---- supplies: the logic through the bond wire; the loads on their own
+* ---- supplies, loads on their own
 Vvdds VDDS_S 0 {vddl}
 Xsup  VDDS_S VDDS supply
 Vload VLOAD 0 {vddl}
 
-* ---- clock, rising at every whole tclk
+* ---- clock
 Vclk CLK_S 0 PULSE(0 {vddl} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rclk CLK_S CLK 100
 
-* ---- PD released at 11.5 clocks, DATA high, RAMP = 0
+* ---- PD, DATA high, RAMP = 0
 Vpd   PD_S 0 PWL(0 {vddl} {11.5*tclk} {vddl} {11.5*tclk+1n} 0)
 Rpd   PD_S PD 10k
 Vdata DATA_S 0 {vddl}
@@ -26,11 +26,11 @@ Rdata DATA_S DATA 10k
 Rr1   RAMP1 0 10k
 Rr0   RAMP0 0 10k
 
-* ---- the sequencer
+* ---- sequencer
 Xseq CLK PD DATA RAMP1 RAMP0 SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4
 + SEG3 SEG2 SEG1 SEG0 PDG BLEED VDDS 0 ook_seq
 
-* ---- loads: one inverter's input a pin, as the modulator's segment gates
+* ---- loads, one inverter a pin
 XL15 SEG15 0 0 VLOAD VLOAD Y15 sky130_fd_sc_hd__inv_1
 XL14 SEG14 0 0 VLOAD VLOAD Y14 sky130_fd_sc_hd__inv_1
 XL13 SEG13 0 0 VLOAD VLOAD Y13 sky130_fd_sc_hd__inv_1
@@ -50,9 +50,9 @@ XL0  SEG0  0 0 VLOAD VLOAD Y0  sky130_fd_sc_hd__inv_1
 XLP  PDG   0 0 VLOAD VLOAD YP  sky130_fd_sc_hd__inv_1
 XLB  BLEED 0 0 VLOAD VLOAD YB  sky130_fd_sc_hd__inv_1
 
-* ---- windows, each from mid-clock to mid-clock
-* PD is released at 11.5 clocks, the reset at edge 13. Hold-off from edge 14, key at edge 22, code 1
-* at edge 23 to code 16 at edge 38, the control clock stopped from edge 46.
+* ---- power windows, mid-clock to mid-clock
+* PD is released at 11.5 clocks and the reset at edge 13. The hold-off starts at edge 14, the key at
+* edge 22, codes 1 to 16 at edges 23 to 38, and the control clock is stopped from edge 46.
 .meas tran q_pd   integ i(Vvdds) from='2.5*tclk'  to='10.5*tclk'
 .meas tran q_ramp integ i(Vvdds) from='22.5*tclk' to='38.5*tclk'
 .meas tran q_on   integ i(Vvdds) from='46.5*tclk' to='62.5*tclk'
@@ -60,7 +60,7 @@ XLB  BLEED 0 0 VLOAD VLOAD YB  sky130_fd_sc_hd__inv_1
 .meas tran p_ramp_mw param='-q_ramp*vddl/(16*tclk)*1e3'
 .meas tran p_on_mw   param='-q_on*vddl/(16*tclk)*1e3'
 
-* ---- states at mid-clock, for the script's check of the sequence
+* ---- states at mid-clock
 .meas tran pd_pdg_v       find v(PDG)   at='10.5*tclk'
 .meas tran pd_seg0_v      find v(SEG0)  at='10.5*tclk'
 .meas tran hold_bleed_v   find v(BLEED) at='21.5*tclk'

@@ -6,7 +6,8 @@
 .include board.spice
 .include trim_code.spice
 
-* ---- stuck length (ns), set by benches/stuck_sweep.py through --at
+* ---- stuck length (ns)
+* benches/stuck_sweep.py sets stuck_ns through --at.
 .param stuck_ns = 2.5
 .param t_len    = 'stuck_ns*1n'
 
@@ -14,8 +15,8 @@
 .param t_rel = 3n
 .param t_car = 8n
 .param t_s   = 't_car + 10*tper'
-* The carrier resumes at its first rising edge at least half a period after the release, never
-* sooner than one skipped period, so every length ends with IN low for at least 1.25 ns.
+* The carrier resumes at its first rising edge at least half a period after the release and skips
+* at least one period, so every length ends with IN low for at least 1.25 ns.
 .param k_res = 'max(2, ceil((t_len + tper/2)/tper - 1e-6))'
 .param t_res = 't_s + k_res*tper'
 .param t_end = 't_res + 12n'
@@ -29,6 +30,7 @@ Bin   IN_S 0 V = {vddl}*max(v(CAR)*v(GATE), v(HOLD))
 Rin   IN_S IN 100
 Vpd   PD_S 0 PWL(0 {vddl} {t_rel} {vddl} {t_rel+1n} 0)
 Rpd   PD_S PD 10k
+
 .param tb0 = 'trim_code - 2*floor(trim_code/2)'
 .param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
 .param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'
@@ -54,7 +56,7 @@ Bhigh HIGH 0 V = v(xpa.g) > {vddg/2} ? 1 : 0
 * The stuck window runs from the stuck edge to the carrier's return: the gate can rise in it only
 * for the stuck pulse and for a limit that re-arms, whatever the chain's delay at the corner.
 Vwin  WIN  0 PWL(0 0 {t_s} 0 {t_s+10p} 1 {t_res} 1 {t_res+10p} 0)
-* Run length and stuck start for the control block, which cannot read parameters.
+* times as node voltages, because .control cannot read parameters
 Vtend TEND 0 {t_end}
 Vtsta TSTA 0 {t_s}
 
@@ -72,7 +74,7 @@ meas tran vds_peak_v max v(drain)
 meas tran t_peak max_at v(drain)
 let peak_after_ns = (t_peak - $tstav)*1e9
 
-* stuck pulse: the gate's first rise after the stuck edge and its fall
+* stuck pulse
 meas tran ton_r when v(high)=0.5 rise=1 td=$tstav
 let tfall = ton_r + 10p
 set tfallv = "$&tfall"

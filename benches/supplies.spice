@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * supplies.spice: ideal sources through bond wire and package
 * ------------------------------------------------------------------
-* Include board.spice first.
+* board.spice must be included first.
 Vvdd  VPA_S 0 {vdd}
 Vvddg VDDG_S 0 {vddg}
 Vvddl VDDL_S 0 {vddl}

@@ -2,30 +2,27 @@
 * ------------------------------------------------------------------
 * sw_caps.spice: switch capacitances, R_on, threshold, edge charge
 * ------------------------------------------------------------------
-* Every result is one line "KEY name=value ..." that model/sizing.py parses strictly.
-* The edge charge is taken with the drain held at 0 V, because near both edges the drain sits
-* near 0 V while the gate is below threshold.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
-* the sized switch (model/sizing.py: conduction loss <= 8 % at tt); 18 um fingers. The script runs
-* this deck at the width it chooses by rewriting this one line in a temporary copy.
+* ---- switch size, conduction loss <= 8 % at tt
+* model/sizing.py rewrites this one line in a temporary copy to run the deck at its chosen width.
 .param w_sw=180 nf_sw=10 l_sw=0.5
 .param f_ac=400e6
-* the same values as vectors for the control block (braces are not evaluated there)
+* the values as vectors, because .control does not evaluate braces
 .csparam wv = {w_sw}
 .csparam nfv = {nf_sw}
 .csparam lv = {l_sw}
 .csparam fac = {f_ac}
 
-* one source per terminal so each terminal current is read separately
+* ---- one source a terminal
 Vd d 0 dc 0 ac 1
 Vg g 0 dc 0 ac 0
 Vs s 0 dc 0
 Vb b 0 dc 0
 
-* the switch: L = 0.5 um (g5v0d10v5 minimum), even finger count, junctions as the kit's xschem symbol writes them
+* ---- switch, junctions as the kit's xschem symbol writes them
 XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 L=l_sw W=w_sw nf=nf_sw
 + ad='int((nf_sw+1)/2) * w_sw/nf_sw * 0.29' as='int((nf_sw+2)/2) * w_sw/nf_sw * 0.29'
 + pd='2*int((nf_sw+1)/2) * (w_sw/nf_sw + 0.29)' ps='2*int((nf_sw+2)/2) * (w_sw/nf_sw + 0.29)'
@@ -35,9 +32,10 @@ XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 L=l_sw W=w_sw nf=nf_sw
 set num_threads=1
 set noaskquit
 let w2pi = 2*pi*fac
+* Every result is one line "KEY name=value ..." that model/sizing.py parses strictly.
 echo "SWDEV w_um=$&wv nf=$&nfv l_um=$&lv f_ac=$&fac"
 
-* off state: gate at 0 V, small signal on the drain
+* ---- off state, AC on the drain
 foreach vdv 0 0.25 0.5 0.75 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5
   alter vd dc = $vdv
   alter vd acmag = 1
@@ -49,7 +47,7 @@ foreach vdv 0 0.25 0.5 0.75 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5
   echo "SWOFF vd=$vdv cgd=$&cgd cds=$&cds cdd=$&cdd"
 end
 
-* gate capacitance, drain at 0.8 V, small signal on the gate
+* ---- gate capacitance, drain at 0.8 V
 alter vd dc = 0.8
 alter vd acmag = 0
 alter vg acmag = 1
@@ -60,7 +58,7 @@ foreach vgv 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1.0 1.125 1.25 1.375 1.5 1.6
   echo "SWGATE vg=$vgv cgg=$&cgg"
 end
 
-* on resistance at 2.5 V gate, 20 mV drain
+* ---- on resistance, 2.5 V gate, 20 mV drain
 alter vg acmag = 0
 alter vg dc = 2.5
 alter vd dc = 0.02
@@ -68,7 +66,7 @@ op
 let ron = 0.02 / (-i(vd))
 echo "SWRON vgs=2.5 vds=0.02 ron=$&ron"
 
-* threshold: constant current 0.1 uA * W/L at V_DS = 0.1 V
+* ---- threshold, 0.1 uA * W/L at 0.1 V
 alter vd dc = 0.1
 dc vg 0 1.5 0.002
 let idn = -i(vd)
@@ -77,8 +75,9 @@ meas dc vth find v(g) when idn=icr
 echo "SWVTH vds=0.1 icrit=$&icr vth=$&vth"
 set vths = "$&vth"
 
-* edge charge: drain held at 0 V, gate ramped 0 -> 2.5 V in 1 ns (slow against the device's own
-* time constants, so the charge is quasi-static); integrate the drain current to the threshold
+* ---- edge charge to the threshold
+* The drain is held at 0 V, because near both edges it sits near 0 V while the gate is below
+* threshold. The 1 ns gate ramp is slow enough for the charge to be quasi-static.
 alter vd dc = 0
 alter vg pwl = [ 0 0 0.2n 0 1.2n 2.5 ]
 tran 1p 1.3n

@@ -9,9 +9,9 @@
 .include ../build/netlist/ook_seq.spice
 
 * ------------------------------------------------------------------ timeline (s)
-* PD falls 6.9 ns after a rising edge of CLK. PD_INT follows 10-22 ns later (ff_hot to ss_hot), between
-* the edges at 16.7 and 32.4 ns and at least 1.6 ns from either, so the reset is released at the edge at
-* 48.0 ns at every corner.
+* PD falls 6.9 ns after a rising edge of CLK, and PD_INT follows 10-22 ns later (ff_hot to ss_hot).
+* That lands at least 1.6 ns from the edges at 16.7 and 32.4 ns, so the reset is released at the
+* edge at 48.0 ns at every corner.
 .param tclk   = 15.625n
 .param t_clk  = 1.1n
 .param t_car  = 2n
@@ -22,9 +22,10 @@
 .include supplies.spice
 Vin   IN_S 0 PULSE(0 {vddl} {t_car} 100p 100p {tper/2-100p} {tper})
 Rin   IN_S IN 100
-* PD as a standard cell drives it: 100 ps edge through 200 ohm
+* PD as a standard cell drives it
 Vpd   PD_S 0 PWL(0 {vddl} {t_rel} {vddl} {t_rel+100p} 0)
 Rpd   PD_S PD 200
+
 .param tb0 = 'trim_code - 2*floor(trim_code/2)'
 .param tb1 = 'floor(trim_code/2) - 2*floor(trim_code/4)'
 .param tb2 = 'floor(trim_code/4) - 2*floor(trim_code/8)'
@@ -64,10 +65,10 @@ Bseg  SEGG_MAX 0 V = max(max(max(max(v(xpa.xmod.g0), v(xpa.xmod.g1)), max(v(xpa.
 .control
 set num_threads=1
 save v(vdds) v(vddl) v(pd) v(pd_int) v(resetb_max) v(segg_max) v(xpa.g) v(xseq.xcells.reset_n)
-* braces are not evaluated here: 51 ns is t_stop, 8 ns t_rel
+* Times are written out, because braces are not evaluated here (51 ns is t_stop, 8 ns t_rel).
 tran 10p 51n 0 20p
 
-* window: VDDS from 0.3 V until 0.9 VDDL
+* ---- reset held while VDDS rises, 0.3 V to 0.9 VDDL
 let vdds_share = v(vdds)/v(vddl)
 meas tran t_vdds_low_s when v(vdds)=0.3 rise=1
 meas tran t_vdds_up_s when vdds_share=0.9 rise=1
@@ -75,7 +76,7 @@ let resetb_share = v(resetb_max)/v(vdds)
 meas tran resetb_share_max max resetb_share from=$&t_vdds_low_s to=$&t_vdds_up_s
 meas tran vdds_start_v find v(vdds) at=7n
 
-* gate and segments from PD's release until after the reset's
+* ---- gate and segments until the reset's release
 meas tran t_reset_release_s when v(xseq.xcells.reset_n)=0.5*v(vdds) rise=1 from=$&t_vdds_up_s
 meas tran g_wake_max_v max v(xpa.g) from=8n to=51n
 meas tran seg_wake_max_v max v(segg_max) from=8n to=51n
