@@ -1,36 +1,13 @@
-# AUTERN: build, simulate and test.
-#   make netlists    xschem schematics (cells/*.sch) -> build/netlist/*.spice
-#   make sim         the whole amplifier at typical (pa bench, core extracted), its results printed
-#   make test        the project's tests (sizing, measurement) and netlists
-#   make sizing      regenerate model/sizing_report.md from the Class-E equations and a switch run
-#   make sweep-trim  all 16 trim codes on transistors at typical -> doc/trim-sweep.md
-#   make plots       doc/pa_tt.png: drain and gate at typical (pa bench, core extracted)
-#   make crossings   each bench once at the crossings beyond the four corners -> doc/crossings.md
-#   make sweep-stuck drain peak against the stuck carrier's length at six corners -> doc/stuck-sweep.md
-#   make signoff     the whole sign-off run (what CI runs)
-#   make model       the Verilog-A model (model/autern_pa.va) -> build/osdi/autern_pa.osdi (OpenVAF)
-#   make layout      the drawn core (layout/core.tcl) -> build/gds/{sw,drv_out,drv_pre,bank}.gds
-#   make layout-plot doc/layout.png: the four drawn cells from their GDS
-#   make datasheet   doc/datasheet.md's results section from a finished sign-off run in build/signoff/
-#   make seq         the sequencer's self-checking bench in Icarus (benches/ook_seq_tb.sv)
-#   make flow        the sequencer through the stock OpenROAD flow (flow/run.sh) -> build/flow/:
-#                    violations, slack, and the routed design's on-state power by Liberty
-#   make seq-power   the gate netlist's power by state on transistors at every corner (seq_power bench)
-#   make wake-long   the wake from power-down through the first key-on at tt (about 7 minutes)
-# Records too long for CI, by the model bench at every corner (benches/records.py renders them):
-#   make sweep-supply        drain supply 0.6-1.0 V x gate rail 2.3-2.7 V, points on transistors at tt
-#   make sweep-trim-corners  all 16 codes at every corner, the committed code marked, tt's transistors beside
-#   make spectra             the output's 2nd to 5th harmonics, model and transistors
-#   make loss-budget         where the drain supply's power goes, at tt and the worst corner
-#   make feedthrough         the gate's feedthrough at a drain supply near 0 V, on transistors
-#   make spectra-keyed       the keyed output's spectra by the envelope model, its ramp against the ook bench's
+# ------------------------------------------------------------------
+# Makefile: netlists, benches, layout and sign-off of AUTERN
+# ------------------------------------------------------------------
 
-CELLS   := buf18 ls25 drv_pre drv_out sw bank mod pdrx
-NETDIR  := build/netlist
+CELLS    := buf18 ls25 drv_pre drv_out sw bank mod pdrx
+NETDIR   := build/netlist
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
-PYTHON  ?= python3
-# one thread for numpy's and scipy's libraries in every recipe: ngspice and the tests share the cores
+PYTHON   ?= python3
+# One thread for numpy's and scipy's libraries, because ngspice and the tests share the cores.
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
@@ -38,9 +15,9 @@ export MKL_NUM_THREADS = 1
 .PHONY: feedthrough all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
 	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow seq-power wake-long
 
-# sequencer
+# ---- sequencer
 SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-# Icarus: the RTL, with the kit's functional models (its clock gate) as libraries
+# Icarus takes the kit's functional models (its clock gate) as libraries.
 SEQ_SOURCES := rtl/ook_seq.sv
 SEQ_IVFLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY= \
 	-l $(SC_HD)/verilog/primitives.v -l $(SC_HD)/verilog/sky130_fd_sc_hd.v
@@ -48,11 +25,13 @@ SEQ_IMAGE   ?= build/sim/ook_seq_tb.vvp
 
 all: netlists
 
+# ---- netlists
+# xschem schematics, the sequencer's gate netlist and its probes
 netlists: $(NETLISTS) $(NETDIR)/sw_size.spice $(NETDIR)/ook_seq.spice $(NETDIR)/ook_seq_resets.spice \
 	$(NETDIR)/sc_hd.spice build/sim/ook_cosim
 
-# The switch's W and L for the benches' threshold criterion (100 nA x W/L), read from its netlist:
-# the size is set in one place, cells/sw.sch. Generated; never edited by hand.
+# The switch's W and L for the benches' threshold criterion are read from its netlist, so that
+# the size is set only in cells/sw.sch. The file is generated and never edited by hand.
 $(NETDIR)/sw_size.spice: $(NETDIR)/sw.spice
 	@awk '/^XM1 /{for(i=1;i<=NF;i++){if($$i~/^W=/)w=substr($$i,3);if($$i~/^L=/)l=substr($$i,3)}} \
 	    END{if(w==""||l==""){print "sw netlist: no W or L on XM1" > "/dev/stderr"; exit 1}; \
@@ -65,95 +44,108 @@ $(NETDIR)/%.spice: cells/%.sch
 	    -o $(CURDIR)/$(NETDIR) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-# The sequencer's gate netlist on the kit's standard cells, from Yosys' own synthesis (no clock tree)
+# sequencer's gate netlist by Yosys, no clock tree
 $(NETDIR)/ook_seq.spice: $(SEQ_SOURCES) flow/netlist.tcl
 	@mkdir -p $(NETDIR) && rm -f $@
 	yosys -q -l $(NETDIR)/ook_seq_yosys.log -c flow/netlist.tcl
 	@grep -q '^\.subckt ook_seq CLK PD DATA RAMP1 RAMP0 SEG15 ' $@ || { echo "$@: no .subckt ook_seq"; exit 1; }
 	@grep -q 'sky130_fd_sc_hd__dlclkp_' $@ || { echo "$@: the clock gates are gone"; exit 1; }
 
-# The wake bench's probe: the highest reset or set pin of every flop of the gate netlist, as one
-# measurement-only source. Generated, so that a new flop is never left out.
+# The wake bench's probe of every flop's reset or set pin is generated, so that a new flop is
+# never left out.
 $(NETDIR)/ook_seq_resets.spice: $(NETDIR)/ook_seq.spice benches/seq_resets.py
 	$(PYTHON) benches/seq_resets.py $< > $@.tmp && mv $@.tmp $@
 
-# The kit's standard-cell SPICE for the decks that hold the gate netlist: ngspice reads no
-# environment variables in .include, so the path is written out here. Generated.
+# The kit's standard-cell SPICE path is written into a generated file, because ngspice reads no
+# environment variables in .include.
 $(NETDIR)/sc_hd.spice:
 	@mkdir -p $(NETDIR)
 	@test -f $(SC_HD)/spice/sky130_fd_sc_hd.spice || { echo "no $(SC_HD)/spice/sky130_fd_sc_hd.spice"; exit 1; }
 	@printf '* generated by make netlists: the standard cells of the kit\n.include %s\n' \
 	    $(SC_HD)/spice/sky130_fd_sc_hd.spice > $@
 
-# The sequencer's Icarus image for the keyed bench (d_cosim in ngspice)
+# sequencer image for the ook bench's d_cosim
 build/sim/ook_cosim: $(SEQ_SOURCES) benches/ook_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog $(SEQ_IVFLAGS) -o $@ $(SEQ_SOURCES) benches/ook_cosim.sv
 
+# ---- sequencer benches and flow
 seq-image: $(SEQ_SOURCES) benches/ook_seq_tb.sv
 	@mkdir -p $(dir $(SEQ_IMAGE))
 	iverilog $(SEQ_IVFLAGS) -o $(SEQ_IMAGE) $(SEQ_SOURCES) benches/ook_seq_tb.sv
 
+# self-checking bench in Icarus
 seq:
 	$(PYTHON) benches/seq.py build/seq
 
+# stock OpenROAD flow into build/flow/
 flow:
 	flow/run.sh
 
+# gate netlist's power by state at every corner
 seq-power: netlists
 	signoff sim signoff/autern.toml seq_power --corner $(ALL_CORNERS) --out build/records/seq-power
 
-# The wake bench's deck at tt, run on through the hold-off, the key and the first ramp steps
+# wake through the first key-on at tt, about 7 minutes
 wake-long: netlists layout model
 	rm -rf build/wake-long
 	signoff sim signoff/autern.toml wake --corner tt --samples 0 --out build/wake-long
 	$(PYTHON) benches/wake_long.py build/wake-long/spec/wake/tt
 
-# The behavioural model, compiled by OpenVAF; signoff's [spice] osdi loads it into every run.
+# ---- behavioural model
+# The compiled model is loaded into every run by signoff's [spice] osdi.
 model: build/osdi/autern_pa.osdi
 
 build/osdi/autern_pa.osdi: model/autern_pa.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
 
+# ---- simulations
+# pa bench at typical, core extracted
 sim: netlists layout model
 	signoff sim signoff/autern.toml pa --corner tt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# Class-E equations and a switch run into model/sizing_report.md
 sizing:
 	$(PYTHON) model/sizing.py --report model/sizing_report.md
 
+# all 16 trim codes at typical into doc/trim-sweep.md
 sweep-trim: netlists layout model
 	signoff sim signoff/autern.toml trim --corner tt -D trim_args="--all --table $(CURDIR)/doc/trim-sweep.md"
 
+# doc/pa_tt.png
 plots: netlists layout model
 	signoff sim signoff/autern.toml pa --corner tt --out build/plots
 	$(PYTHON) benches/plot_pa.py build/plots/spec/pa/tt doc/pa_tt.png \
 	    --label "AUTERN at tt (0.8 V drain, 27 C), core extracted, pa bench: last 3 cycles"
 
+# every bench beyond the four corners into doc/crossings.md
 crossings: netlists layout model
 	$(PYTHON) benches/crossings.py --table doc/crossings.md
 
-# one signoff sim a corner, at most two one-thread runs at once; about 40 minutes with two
+# drain peak against the stuck length, about 40 minutes with two jobs
 STUCK_JOBS ?= 2
 sweep-stuck: netlists layout model
 	$(PYTHON) benches/stuck_sweep.py --jobs $(STUCK_JOBS) --table doc/stuck-sweep.md --plot doc/stuck-sweep.png
 
-RECORDS := build/records
+# ---- records too long for CI
+RECORDS     := build/records
 ALL_CORNERS := tt,ss_hot,ff_hot,fs_cold
-# the model bench at every corner with one record: $(call record,KIND). signoff sim judges the
-# rows at every corner it is given, model_trim_code too (a row of tt alone in the sign-off), so its
-# verdict is printed and not used here; the bench writes a corner's record only after every run of it
-# succeeded, and benches/records.py fails unless all four corners' records are there.
+# The model bench at every corner with one record, $(call record,KIND). Its signoff sim verdict is
+# printed and not used, because it judges model_trim_code at every corner given although the
+# sign-off judges it at tt alone. benches/records.py fails unless all four corners' records exist.
 record = rm -rf $(RECORDS)/$(1) $(RECORDS)/run-$(1) && \
 	{ signoff sim signoff/autern.toml model --corner $(ALL_CORNERS) --out $(RECORDS)/run-$(1) \
 	    -D model_args="--record $(1) --record-dir $(CURDIR)/$(RECORDS)/$(1)" || \
 	  echo "signoff sim: a row missed at a corner where the sign-off does not judge it, or a run failed (see above)"; }
 
+# the four model-bench records
 records: sweep-supply sweep-trim-corners spectra loss-budget
 
+# drain supply against gate rail
 sweep-supply: netlists layout model
 	$(call record,supply)
 	rm -rf $(RECORDS)/pa-vdd $(RECORDS)/pa-vddg
@@ -166,20 +158,24 @@ sweep-supply: netlists layout model
 	    $(RECORDS)/pa-vdd/spec/pa/tt_vdd_0.6 $(RECORDS)/pa-vdd/spec/pa/tt_vdd_1.0 \
 	    $(RECORDS)/pa-vddg/spec/pa/tt_vddg_2.3 $(RECORDS)/pa-vddg/spec/pa/tt_vddg_2.7
 
+# all 16 codes at every corner
 sweep-trim-corners: netlists layout model
 	$(call record,trim)
 	rm -rf $(RECORDS)/trim-pa
 	signoff sim signoff/autern.toml trim --corner tt --samples 0 --out $(RECORDS)/trim-pa -D trim_args="--all"
 	$(PYTHON) benches/records.py trim $(RECORDS)/trim --trim-pa $(RECORDS)/trim-pa/spec/trim/tt
 
+# 2nd to 5th harmonics
 spectra: netlists layout model
 	$(call record,spectra)
 	$(PYTHON) benches/records.py spectra $(RECORDS)/spectra
 
+# drain supply's power by loss
 loss-budget: netlists layout model
 	$(call record,loss)
 	$(PYTHON) benches/records.py loss $(RECORDS)/loss
 
+# gate feedthrough at a drain supply near 0 V
 feedthrough: netlists layout model
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) --out $(RECORDS)/feedthrough \
@@ -187,9 +183,8 @@ feedthrough: netlists layout model
 	$(PYTHON) benches/feedthrough.py --render $(RECORDS)/feedthrough.log doc/feedthrough.md \
 	    --runs "signoff sim signoff/autern.toml feedthrough --corner $(ALL_CORNERS) of $$(date -u +%Y-%m-%d)"
 
-# The keyed output's spectra by the envelope model (benches/spectra_keyed.py) at every corner, one
-# corner at a time with at most two ngspice, about 10 minutes; the model's ramp is set against the ook
-# bench's of a finished sign-off run, OOK_RUN, which must be there first.
+# Keyed spectra by the envelope model, about 10 minutes. A finished sign-off run's ook bench,
+# OOK_RUN, must exist first, because the model's ramp is set against it.
 OOK_RUN ?= build/signoff/autern/spec/ook
 .PHONY: spectra-keyed
 spectra-keyed: netlists layout model
@@ -202,7 +197,8 @@ spectra-keyed: netlists layout model
 	    --doc doc/spectra-keyed.md --png doc/spectra-keyed.png \
 	    --command "signoff sim benches/spectra_keyed.toml spectra_keyed --corner $(ALL_CORNERS) --samples 0 -j 1"
 
-CORE   := sw drv_out drv_pre bank buf18 ls25 pdrx mod
+# ---- layout
+CORE    := sw drv_out drv_pre bank buf18 ls25 pdrx mod
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CORE)))
@@ -212,15 +208,16 @@ layout: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CORE)))
 	@grep '^CELL ' build/layout.log
 	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds"; exit 1; }; done
 
+# doc/layout.png from the GDS
 layout-plot:
 	@for c in $(CORE); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds: make layout first"; exit 1; }; done
 	$${PYTHON_EXE:-python3} layout/plot.py doc/layout.png $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
 
+# ---- sign-off and datasheet
 signoff: netlists layout model
 	signoff run signoff/autern.toml
 
-# The datasheet's results table from build/signoff/{autern,autern_core}/ (report.json, spec/values.csv),
-# the rows' limits and signoff/pending; it starts no run, and stops if a run is missing or incomplete.
+# The datasheet's results are read from finished runs in build/signoff/, and no run is started.
 datasheet:
 	$(PYTHON) benches/datasheet.py --signoff build/signoff --out doc/datasheet.md
 
