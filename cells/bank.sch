@@ -4,18 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {bank: binary shunt trim bank on the switch drain (D TRIM3 TRIM2 TRIM1 TRIM0 VSS VDDL).} -600 -560 0 0 0.3 0.3 {}
-T {Unit: cap_mim_m3_1 W = L = 3.25 um, 23.1 fF at tt, every MIM here the same unit (bit k = 2^k units as MF, fixed part MF units).} -600 -530 0 0 0.2 0.2 {}
-T {Unit size from the step on the drawn bank (core_bank, extracted): steps 15.2-15.6 fF at tt, at most 3.24 % of the 483 fF total} -600 -510 0 0 0.2 0.2 {}
-T {at code 8 (limit 4 %), 3.63 % at ss_hot, where the MIM is +16 % and the step +22 %; range -25.7 / +22.3 % at tt. A larger unit} -600 -490 0 0 0.2 0.2 {}
-T {widens the range, but the step must still meet 4 % at ss_hot with one fixed unit less (a re-centring): 3.90 % here, 3.99 % at 3.3 um.} -600 -470 0 0 0.2 0.2 {}
-T {Every part of bit k scales with its 2^k units, so that the steps stay binary: switch 13 um per unit on bit 0 (nf = 2 x units);} -600 -450 0 0 0.2 0.2 {}
-T {bits 1-3 31.5, 72, 152 um: each bit's drawn drop and bus add about 2 fF whatever its size (a unit's share falls from bit 0 to bit 3)} -600 -430 0 0 0.2 0.2 {}
-T {and the wide resistors have less edge per unit; the extra drain junction evens the off-state C per unit on the extracted bank.} -600 -410 0 0 0.2 0.2 {}
-T {Bias resistor 4 widths of one length (res_xhigh_po 0p35, 0p69, 1p41, 2p85: area x1, 2, 4, 8), pass pfet W x units.} -600 -390 0 0 0.2 0.2 {}
-T {Off bit: BPk follows about 0.8 of the drain swing; Rk holds its mean at VL (about 1.0-1.3 V), low enough that the plate stays} -600 -370 0 0 0.2 0.2 {}
-T {under 5.0 V with a 5 V drain and high enough that it never goes below 0 V. On bit: Mk grounds BPk and the pfet is off:} -600 -350 0 0 0.2 0.2 {}
-T {TBk falls to 0 V through Rk. No static current in either state: VL is loaded by junction leakage only.} -600 -330 0 0 0.2 0.2 {}
+T {bank.sch: binary MIM trim bank on the switch drain} -600 -560 0 0 0.3 0.3 {}
+T {MIM unit 3.25 x 3.25 um, 23.1 fF at tt, for every MIM here (bit k has 2^k units as MF). Sized on the extracted bank (core_bank):} -600 -530 0 0 0.2 0.2 {}
+T {steps 15.2-15.6 fF at tt, at most 3.24 % of the 483 fF total at code 8 (limit 4 %), 3.63 % at ss_hot, where the MIM is +16 %} -600 -510 0 0 0.2 0.2 {}
+T {and the step +22 %. Range -25.7 / +22.3 % at tt. A larger unit widens the range, but the step must still meet 4 % at ss_hot} -600 -490 0 0 0.2 0.2 {}
+T {with one fixed unit less after re-centring (3.90 % here, 3.99 % at 3.3 um).} -600 -470 0 0 0.2 0.2 {}
+T {Switches 13 um per unit on bit 0 (nf = 2 x units), then 31.5, 72 and 152 um: each bit's drawn drop and bus add about 2 fF} -600 -450 0 0 0.2 0.2 {}
+T {whatever its size, and the wide resistors have less edge per unit, so the extra drain junction evens the off-state C per unit.} -600 -430 0 0 0.2 0.2 {}
+T {Bias resistors are 4 widths of one length (res_xhigh_po 0p35, 0p69, 1p41, 2p85, area x1, 2, 4, 8), and the pass pfet's W scales with the units.} -600 -410 0 0 0.2 0.2 {}
+T {An off bit's BPk follows about 0.8 of the drain swing, and Rk holds its mean at VL (about 1.0-1.3 V), low enough that the plate} -600 -370 0 0 0.2 0.2 {}
+T {stays under 5.0 V with a 5 V drain and high enough that it never goes below 0 V. An on bit's Mk grounds BPk, its pfet is off} -600 -350 0 0 0.2 0.2 {}
+T {and TBk falls to 0 V through Rk. No static current flows in either state, so VL is loaded by junction leakage only.} -600 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=D}
 C {ipin.sym} -600 -140 0 0 {name=p2 lab=TRIM3}
 C {ipin.sym} -600 -110 0 0 {name=p3 lab=TRIM2}

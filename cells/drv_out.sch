@@ -4,13 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {drv_out: last inverter, asymmetric, into the switch gate G (about 266 fF with the drain at 0 V, 242 fF at 0.8 V).
-Fan-out 5.5 into G: the gate rail's power is mostly C V^2 f of G and of this stage's input, so this stage is as small
-as overall efficiency allows. G fall 10-90 % is about 250 ps at tt, 320 ps at ss_hot (drain Miller current included);
-rise about 460 ps at tt, the zero-voltage turn-on, where the switch current is still small. p/n = 23/22 with
-drv_pre's skew sets conduction duty (G above the switch's threshold) to about 52 % at tt. Fingers 5.5 um (n), 5.75 um (p).
-The 160 um switch, drawn and extracted (core_drv): G fall 244 ps at tt, 316 ps at ss_hot, rise 505 / 660 ps;
-a 14 um n (520 ps at ss_hot) cost ss_hot's turn-on voltage; p 20 gave a 746 ps rise at ss_hot (row 700).} -200 -470 0 0 0.3 0.3 {}
+T {drv_out.sch: asymmetric last inverter into the switch gate} -200 -470 0 0 0.3 0.3 {}
+T {Fan-out 5.5 into G (266 fF at 0 V drain, 242 fF at 0.8 V): the gate rail's power is mostly
+C V^2 f of G and of this stage's input, so the stage is as small as overall efficiency allows.
+Drawn and extracted (core_drv): G fall 244 ps at tt, 316 ps at ss_hot, rise 505 / 660 ps.
+p/n = 23/22 with drv_pre's skew sets conduction duty to about 52 % at tt.} -200 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} -120 -300 0 0 {name=p2 lab=G}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=VDDG}
@@ -28,15 +26,16 @@ C {lab_pin.sym} 20 100 0 1 {name=l6 lab=VSS}
 T {M1 n 22 um (4 x 5.5): turn-off, fed by
 drv_pre's p 8. 56 um gave a 178 ps fall
 at ss_hot but cost 0.35 mW more on VDDG
-than it saved at the drain. Totals of
+than it saved at the drain. 14 um cost
+ss_hot's turn-on voltage. Totals of
 15-20 um avoided (model bin)} -40 170 0 0 0.2 0.2 {}
 T {M2 p 23 um (4 x 5.75): zero-voltage
-turn-on, slow rise allowed; sets duty} -40 -230 0 0 0.2 0.2 {}
+turn-on, slow rise allowed, sets duty.
+20 um rose in 746 ps at ss_hot (limit 700)} -40 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l7 lab=VDDG}
 C {lab_pin.sym} 300 30 0 1 {name=l8 lab=VSS}
-T {C1: local VDDG decoupling, 5 x 30x30 um
-cap_mim_m3_1 (about 9 pF by the kit's 2 fF/um2,
-23 pC at 2.5 V)
-over the driver; drv_out draws about 0.81 pC
-a cycle at tt (0.81 mW, extracted): 28 x (>= 20 x)} 330 -20 0 0 0.2 0.2 {}
+T {C1: VDDG decoupling over the driver,
+5 x 30x30 um, about 9 pF (23 pC at 2.5 V),
+28 x the 0.81 pC drv_out draws a cycle
+at tt (at least 20 x)} 330 -20 0 0 0.2 0.2 {}

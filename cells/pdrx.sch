@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pdrx: PD receiver on VDDL. PD_INT = PD or VDDS not yet up.} -560 -680 0 0 0.3 0.3 {}
+T {pdrx.sch: PD receiver and VDDS detector on VDDL} -560 -680 0 0 0.3 0.3 {}
 C {ipin.sym} -560 -560 0 0 {name=p1 lab=PD}
 C {ipin.sym} -560 -530 0 0 {name=p2 lab=VDDS}
 C {opin.sym} -480 -500 0 0 {name=p3 lab=PD_INT}

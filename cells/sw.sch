@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {sw: the Class-E switch (D G VSS). One nfet_g5v0d10v5 with its body at VSS.} -240 -220 0 0 0.3 0.3 {}
-T {L = 0.5 um: the g5v0d10v5 minimum, least R_on for a 5 V drain rating (drain peaks 2.85-3.3 V).} -240 -190 0 0 0.2 0.2 {}
-T {W = 160 um: the design point of model/sizing.py (best overall efficiency with +1 dBm at tt): R_on*W = 2.81 kohm*um} 100 -60 0 0 0.2 0.2 {}
-T {at tt, V_GS 2.5 V, so R_on = 17.6 ohm; a wider switch loses more on the gate rail than it saves in conduction.} 100 -40 0 0 0.2 0.2 {}
-T {nf = 10 (16 um fingers, even count: drains shared between finger pairs, sources outside).} 100 -20 0 0 0.2 0.2 {}
-T {Change W and nf here only, with the sizing script; the benches' threshold criterion uses W/L.} 100 0 0 0 0.2 0.2 {}
+T {sw.sch: Class-E switch, one 5 V nfet} -240 -220 0 0 0.3 0.3 {}
+T {L = 0.5 um: the g5v0d10v5 minimum, least R_on for a 5 V drain rating (drain peaks 2.85-3.3 V)} 100 -80 0 0 0.2 0.2 {}
+T {W = 160 um: model/sizing.py's design point, best overall efficiency with +1 dBm at tt} 100 -60 0 0 0.2 0.2 {}
+T {R_on = 17.6 ohm at tt and V_GS 2.5 V. A wider switch loses more on the gate rail than it saves in conduction.} 100 -40 0 0 0.2 0.2 {}
+T {nf = 10: 16 um fingers, even count, drains shared between finger pairs, sources outside} 100 -20 0 0 0.2 0.2 {}
+T {W and nf are changed here only, with model/sizing.py, because the benches' threshold criterion reads W/L from this netlist.} 100 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=160 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {iopin.sym} 20 -120 0 0 {name=p1 lab=D}
 C {ipin.sym} -120 0 0 0 {name=p2 lab=G}
