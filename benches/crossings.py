@@ -12,10 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "autern.toml"
 BENCHES = ("pa", "duty", "pd", "stuck", "pdrx_dc", "wake")
-# the keyed bench takes minutes a run: only at the crossings that bound the modulator and the drain peak
+# Run the keyed bench only at the crossings that bound the modulator and the drain peak, because it
+# takes minutes a run.
 KEYED = {"ss_cold_vdd09": ("pa", "ook"), "ff_cold": BENCHES + ("ook",)}
 
-# name, what it crosses, and either (sign-off corner, --at settings) or an extra corner's TOML fields
+# ---- crossings
+# name, conditions, then (sign-off corner, --at settings) or an extra corner's fields
 CROSSINGS = [
     ("ss_cold", "ss, -40 C, low supplies (0.7 / 2.3 / 1.62 V), passives high",
      ("ss_hot", "temp=-40"), None),
@@ -41,7 +43,8 @@ CROSSINGS = [
       "params": "{vddg = 2.3, vddl = 1.62}"}),
 ]
 
-FIGURES = {  # bench: figures shown in the table
+# ---- table columns
+FIGURES = {
     "pa": ("pout_dbm", "eta_drain_pct", "eta_total_pct", "von_pct", "vds_peak_v", "pdc_mw", "bp_max_v"),
     "duty": ("duty_pct",),
     "pd": ("ipd_na",),
@@ -55,6 +58,8 @@ COLUMN_BENCHES = BENCHES + ("ook",)
 # signoff refuses to run, so the table names the corner instead.
 BLIND = {"pdrx_dc": {"vdd", "vddg"}}
 
+
+# ---- runs
 
 def blind(bench, at):
     keys = {a.partition("=")[0] for a in at.split()}
@@ -83,7 +88,8 @@ def run(job):
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{name}_{bench}.log").write_text(p.stdout + p.stderr)
     m = re.search(rf"^{bench} [^:]*: (.*)$", p.stdout, re.M)
-    if not m:                       # a missed row exits non-zero too: only figures that were printed count
+    # signoff exits non-zero on a missed row too, so only a run without printed figures has failed
+    if not m:
         return name, bench, None, " ".join(cmd).replace(f"{ROOT}/", "")
     figs = {}
     for item in m.group(1).split(", "):
@@ -94,6 +100,8 @@ def run(job):
             pass
     return name, bench, figs, " ".join(cmd).replace(f"{ROOT}/", "")
 
+
+# ---- table
 
 def main():
     ap = argparse.ArgumentParser(description="every bench once at the crossings beyond the sign-off corners")

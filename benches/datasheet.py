@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------------------------
 # datasheet.py: the datasheet's results from a finished sign-off
 # ----------------------------------------------------------------------------------------------
-# Only the lines between the two marker lines of --out are rewritten; it starts no run. Any input
-# it cannot read in full stops it with exit status 1 and writes nothing.
 import argparse
 import csv
 import datetime
@@ -21,8 +19,8 @@ TITLES = {"autern": "The amplifier on its board", "autern_core": "The drawn bloc
 OTHER = "mismatch, crossings"
 
 # ---------------------------------------------------------------------------------- row groups
-# Rows are grouped by the bench of their figure, normal operation first; a row with an `at`
-# condition goes to the crossings, and a bench not named here to the last group.
+# A row goes to the group of its figure's bench. A row with an `at` condition goes to the
+# crossings instead, and a bench not named here to the last group.
 GROUPS = {
     "autern": [
         ("pa duty trim model", "Continuous wave", "the amplifier running with DATA high and every "
@@ -41,6 +39,9 @@ CROSSINGS = ("Crossings kept as rows", "cases beyond the four corners that misse
 OTHERS = ("Other rows", "rows of benches not grouped above")
 
 
+# ---------------------------------------------------------------------------------- inputs
+
+# Any input that cannot be read in full stops the run before anything is written.
 class Stop(Exception):
     pass
 
@@ -99,6 +100,8 @@ def covers(key, name, row):
     config, check, item = (key.split(":", 2) + ["", ""])[:3]
     return check == "spec" and glob(config, name) and any(glob(item or "*", i) for i in (row, row + "/schematic"))
 
+
+# ---------------------------------------------------------------------------------- tables
 
 def fmt(value):
     """Three significant figures, whole numbers as they are."""
@@ -210,6 +213,8 @@ def section(root, signoff, name, open_rows, notes, number):
                                            "so values.csv names this view \"schematic\"" if seen else "") + ".", ""]
     return out
 
+
+# ---------------------------------------------------------------------------------- main
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's results from a finished sign-off")

@@ -37,8 +37,8 @@ def phasor(folder):
 
 
 def figures(plateau, low):
-    """Each low run's amplitude in % of the plateau and its phase from it (degrees); the feedthrough F
-    is the lowest supply's phasor, and its angle is taken from the plateau's Class-E part P - F."""
+    """Each low run's share of the plateau and phase from it, the feedthrough's share and angle."""
+    # the feedthrough F is the lowest supply's phasor, its angle taken from the Class-E part P - F
     if abs(plateau) == 0:
         raise RunError("no output on the plateau")
     if not low:

@@ -22,14 +22,13 @@ from classe import k_peak  # noqa: E402
 
 F0 = 400e6
 CODES = runs.CODES
-# the switch's parameters on its .model card (model/autern_pa.va, module autern_switch)
+# parameters of the autern_switch .model card
 SWITCH_CARD = ("kp", "vth", "vsm", "theta", "ecl", "sigma", "isd", "nd", "cds0", "cj0", "pb", "mj",
                "cgd0", "cgj", "pbg", "mg", "cch", "vch", "sch")
 
 
 def top_element(name, a, b, unit=""):
-    """A wire estimate of the top level, the value of the line 'NAME A B <value>[unit]' of
-    cells/autern_pa.spice."""
+    """Value of the top level's line 'NAME A B <value>[unit]' in cells/autern_pa.spice."""
     text = (runs.ROOT / "cells" / "autern_pa.spice").read_text()
     m = re.search(rf"^{name}\s+{a}\s+{b}\s+([\d.]+){unit}\s*$", text, re.M | re.I)
     if not m:
@@ -38,12 +37,11 @@ def top_element(name, a, b, unit=""):
 
 
 def top_wire_load():
-    """The top level's drain wire estimate (line Cwd)."""
     return top_element("Cwd", "DRAIN", "VSS", "f")
 
 
 def top_supply_wires():
-    """The top level's series wire estimates of the drain supply, to and from the modulator."""
+    """Series wire estimates of the drain supply, to and from the modulator."""
     return top_element("Rwpa", "VPA", "VPAM") + top_element("Rwmod", "VMODM", "VMOD")
 
 
@@ -60,7 +58,7 @@ def block_runs(header, netlist, base):
         for job in done.values():
             job.result()
     try:
-        # the drive first, for the duty that sets the peak drain voltage of the switch's Miller weight
+        # drive first: its duty sets the peak drain voltage of the switch's Miller weight
         vth_crit = P.read_values(base / "sw" / "sw_vth.txt", ["vth_v"])["vth_v"]
         drive = P.drive_from_files(base / "drive", F0, vth_crit, vddl / 2)
         vds_max = k_peak(drive["duty"]) * vdd
@@ -73,8 +71,9 @@ def block_runs(header, netlist, base):
     except P.ParamError as err:
         raise RunError(f"parameters: {err}") from None
     sw["vds_max"] = vds_max
-    # Choi and Long, equation 8: the gate falls V_in,max (1 + cos pi D) below V_th while the switch is
-    # open; the square drive parks it at 0 V, V_th below
+    # The gate falls V_in,max (1 + cos pi D) below V_th while the switch is open (Choi and Long, "The
+    # Effect of Transistor Feedback Capacitance in Class-E Power Amplifiers", equation 8). The square
+    # drive parks it at 0 V, which is V_th below.
     sw["vinmax"] = sw["vth_crit"] / (1.0 + math.cos(math.pi * drive["duty"]))
     sw["miller_weight"] = 1.0 + sw["vinmax"] * (1.0 + math.cos(math.pi * drive["duty"])) / vds_max
     return {"sw": sw, "drive": drive, "bank": bank, "r_mod": r_mod, "vdd": vdd, "vddg": vddg, "vddl": vddl, "temp": temp}
@@ -85,7 +84,6 @@ def block_runs(header, netlist, base):
 def gate_pulse(p, vddg, t_car):
     """The gate input's trapezoid at gate rail vddg: g_hi, g_t0 (first rise), g_tr, g_tf, g_pw."""
     sw, dr = p["sw"], p["drive"]
-    # the gate's high level follows the rail
     g_hi = dr["v_hi"] * vddg / dr["v_gate_rail"]
     tr, tf, width, t_th = P.gate_pulse(sw["vth_crit"], g_hi, dr["duty"], dr["t_rise"], dr["t_fall"], 1.0 / F0)
     return {"g_hi": g_hi, "g_t0": t_car + dr["delay"] - t_th, "g_tr": tr, "g_tf": tf, "g_pw": width}
@@ -97,7 +95,7 @@ def model_params_text(p, code, vdd=None, vddg=None, t_car=8e-9, window=(50e-9, 6
     vdd = p["vdd"] if vdd is None else vdd
     vddg = p["vddg"] if vddg is None else vddg
     period = 1.0 / F0
-    # the drive's energy per cycle from the gate rail scales with the rail's square
+    # gate energy with the rail's square
     e_gate = dr["e_gate"] * (vddg / dr["v_gate_rail"]) ** 2
     g = gate_pulse(p, vddg, t_car)
     t_start, t_end = window
@@ -109,7 +107,7 @@ def model_params_text(p, code, vdd=None, vddg=None, t_car=8e-9, window=(50e-9, 6
         f".param vth_crit = {sw['vth_crit']:.6g}",
         f".param c_wire = {top_wire_load():.6g}",
         f".param r_mod = {p['r_mod'] + top_supply_wires():.6g}",
-        # the run goes one period past the window, so the window's last gate edges are whole
+        # one period past the window, so the window's last gate edges are whole
         f".param t_stop = {t_end + period:.6g} t_start = {t_start:.6g} t_end = {t_end:.6g}",
         ".model sw_model autern_switch " + " ".join(f"{k}={sw[k]:.6g}" for k in SWITCH_CARD),
         f".model bank_model autern_bank cb={bk['cb']:.6g} rb={bk['rb']:.6g} cx={bk['cx']:.6g} rx={bk['rx']:.6g}",
@@ -120,7 +118,6 @@ def model_params_text(p, code, vdd=None, vddg=None, t_car=8e-9, window=(50e-9, 6
 
 
 def run_model(p, code, folder, **kw):
-    """The model on the board at one code; the pa post script's figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_params.spice").write_text(model_params_text(p, code, **kw))
@@ -132,7 +129,6 @@ def run_model(p, code, folder, **kw):
 
 
 def run_transistors(header, netlist, code, folder):
-    """The transistor pa deck at this corner and code; the pa post script's figures."""
     text = runs.deck_text("pa.spice", header, netlist, after={"trim_code.spice": [f".param trim_code = {code}"]})
     runs.ngspice(folder, "pa", text)
     return runs.pa_figures(folder)

@@ -6,9 +6,9 @@
 module ook_seq_tb;
 
   // 64 MHz; the half periods differ by 1 ps because 7.8125 ns is off the time grid
-  localparam real HIGH_NS   = 7.812;
-  localparam real LOW_NS    = 7.813;
-  localparam int  PHASES    = 16;
+  localparam real HIGH_NS    = 7.812;
+  localparam real LOW_NS     = 7.813;
+  localparam int  PHASES     = 16;
   localparam int  MAX_CLOCKS = 2_000_000;
 
   logic        CLK = 1'b0;
@@ -21,12 +21,12 @@ module ook_seq_tb;
 
   ook_seq dut (.CLK(CLK), .PD(PD), .DATA(DATA), .RAMP(RAMP), .SEG(SEG), .PDG(PDG), .BLEED(BLEED));
 
-  int seed = 7;
-  int clocks = 0;
-  int checks = 0;
-  int failures = 0;
+  int seed           = 7;
+  int clocks         = 0;
+  int checks         = 0;
+  int failures       = 0;
   int reset_unknowns = 0;
-  bit clock_on = 1'b0;
+  bit clock_on       = 1'b0;
 
   // clock
   initial forever begin
@@ -48,21 +48,19 @@ module ook_seq_tb;
     end
   end
 
-  // ==================================================================
-  // Reference model
-  // ==================================================================
-  // Phases of the sequence as the architecture names them; code is the number of segments on.
-  // Every count is "clocks the present value has lasted", which the hardware keeps as a timer.
+  // ---- reference model
+  // phases as the architecture names them; code is the number of segments on
+  // every count is clocks the present value has lasted (the hardware's timer)
 
   localparam int P_DOWN = 0, P_HOLD_OFF = 1, P_KEY = 2, P_RAMP = 3, P_SETTLE = 4;
 
-  int  phase = P_DOWN;
-  int  code = 0;
-  int  held = 0;
-  int  last_step = 0;          // +1, -1, 0 before the first step
+  int  phase      = P_DOWN;
+  int  code       = 0;
+  int  held       = 0;
+  int  last_step  = 0;         // +1, -1, 0 before the first step
   int  free_edges = 0;         // edges seen with PD low since PD last rose
-  bit  sample[0:1];           // the two newest DATA samples
-  bit  sample_live[0:1];      // taken with the synchroniser out of reset
+  bit  sample[0:1];            // the two newest DATA samples
+  bit  sample_live[0:1];       // taken with the synchroniser out of reset
 
   // reversals seen: [RAMP][code], up then down, down then up
   bit  turned_down[0:3][0:16];
@@ -162,9 +160,7 @@ module ook_seq_tb;
     return phase == P_HOLD_OFF;
   endfunction
 
-  // ==================================================================
-  // Checks
-  // ==================================================================
+  // ---- checks
   int reported = 0;
   logic [15:0] seg_before = 16'h0000;
   logic        bleed_before = 1'b0;
@@ -219,9 +215,7 @@ module ook_seq_tb;
     compare("PD", 1'b0);
   end
 
-  // ==================================================================
-  // Stimulus
-  // ==================================================================
+  // ---- stimulus
   function automatic real clock_ns();
     return HIGH_NS + LOW_NS;
   endfunction
@@ -339,9 +333,8 @@ module ook_seq_tb;
     end
   endtask
 
-  // ==================================================================
-  // Reset test: every output known once PD has been asserted
-  // ==================================================================
+  // ---- reset test
+  // every output known once PD has been asserted
   logic [17:0] unknown_bits = '0;
 
   task automatic look_for_unknowns();
@@ -382,9 +375,7 @@ module ook_seq_tb;
     for (int i = 0; i < 18; i++) reset_unknowns += unknown_bits[i];
   endtask
 
-  // ==================================================================
-  // Run
-  // ==================================================================
+  // ---- run
   int missing = 0;
 
   initial begin

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-import params  # noqa: E402  (the readers of wrdata and 'name value' files, shared with the model)
+import params  # noqa: E402  (wrdata and 'name value' readers)
 
 # wrdata columns, found by name; supply currents positive when the supply delivers power
 COLUMNS = ("time", "d", "g", "out", "i_vdd", "i_vddg", "i_vddl",
@@ -23,7 +23,6 @@ class MeasureError(Exception):
 # ---------------------------------------------------------------- reading
 
 def read_wave(path):
-    """Columns of pa_wave.txt as a dict of float arrays, keyed by name."""
     wave = params.read_columns(path, COLUMNS, error=MeasureError)
     if np.any(np.diff(wave["time"]) < 0):
         raise MeasureError(f"{path}: time is not increasing")
@@ -31,7 +30,6 @@ def read_wave(path):
 
 
 def read_scalars(path):
-    """Required scalars of pa_scalars.txt as a dict of floats."""
     found = params.read_values(path, SCALARS, error=MeasureError, what="scalar")
     if found["f0_hz"] <= 0 or found["rload_ohm"] <= 0:
         raise MeasureError(f"{path}: f0_hz and rload_ohm must be positive")
@@ -53,7 +51,6 @@ def clip(t, y, a, b):
 
 
 def mean(t, y, a, b):
-    """Time average of y over [a, b]."""
     tc, yc = clip(t, y, a, b)
     return integral(tc, yc) / (b - a)
 
@@ -142,7 +139,6 @@ def time_above(t, y, level, a, b):
 
 
 def measure(wave, sc):
-    """All figures of one pa run, as an ordered dict name -> value."""
     starts, period = cycles(wave, sc)
     a, b = starts[0], starts[-1] + period
     t, vth = wave["time"], sc["vth_v"]
@@ -192,8 +188,7 @@ def run_dir(argv, env):
 
 
 def post(script, stem, read_wave, read_scalars, measure, argv=None, env=None):
-    """A post script's run: STEM_wave.txt and STEM_scalars.txt of the run folder measured and printed
-    as 'name = number'; 1 with a message on stderr, and no figures, on any MeasureError."""
+    """Measure STEM_wave.txt and STEM_scalars.txt and print 'name = number'; 1 and no figures on error."""
     argv = sys.argv if argv is None else argv
     env = os.environ if env is None else env
     try:

@@ -26,8 +26,6 @@ VDDG_GRID = (2.3, 2.5, 2.7)                  # gate rail, V
 HARMONICS = range(2, 6)
 SPECTRA_CYCLES = 100                         # whole carrier cycles of the model's long run
 K_BOLTZ_Q = 8.617333262e-5                   # k/q, V/K
-
-
 LOSS_PARTS = ("output", "harmonics", "conduction", "turn_on", "turn_off", "off", "charge", "choke", "ls", "lm",
               "bank_r")
 
@@ -111,9 +109,7 @@ def channel(vg, vd, sw, temp):
 
 
 def loss_budget(folder, p, code, gate):
-    """The drain supply's power split into where it goes, from one model run on the board.
-
-    gate: the gate pulse of that run (g_t0, g_tr, g_pw, g_tf). Returns powers in mW."""
+    """Drain supply power split by where it goes (mW), from one model run and its gate pulse."""
     folder = Path(folder)
     wave = pa_measure.read_wave(folder / "pa_wave.txt")
     sc = pa_measure.read_scalars(folder / "pa_scalars.txt")
@@ -134,8 +130,7 @@ def loss_budget(folder, p, code, gate):
     c_out = fourier(tw, w["out"], f0, 20)
     res["output"] = mw * abs(c_out[1]) ** 2 / 2 / sc["rload_ohm"]
     res["harmonics"] = mw * mean(tw, w["out"] ** 2) / sc["rload_ohm"] - res["output"]
-    # the switch's channel by the gate's phase: rising edge (discharge of what is left on the drain at
-    # turn-on), top (conduction), falling edge (turn-off), low (off)
+    # switch channel by gate phase: rising edge, top, falling edge, low
     p_ch = w["d"] * channel(w["g"], w["d"], sw, p["temp"])
     ph = np.mod(tw - gate["g_t0"], 1.0 / f0)
     rise, top = gate["g_tr"], gate["g_tr"] + gate["g_pw"]
@@ -144,13 +139,13 @@ def loss_budget(folder, p, code, gate):
                       ("turn_off", (ph >= top) & (ph < fall)), ("off", ph >= fall)):
         res[name] = mw * np.trapezoid(np.where(sel, p_ch, 0.0), tw) / (tw[-1] - tw[0])
     res["switch_terminals"] = mw * mean(tw, w["d"] * w["i_sw"] + w["g"] * w["i_g"])
-    # what the switch's terminals take beyond its channel and junction currents: the channel's charge
-    # drawn from the drain and given back at other drain voltages, and C_gd's at the edges
+    # The switch terminals take more than the channel and junction currents: the channel charge is
+    # drawn from the drain and given back at other drain voltages, and C_gd's charge moves at the edges.
     res["charge"] = res["switch_terminals"] - sum(res[k] for k in ("turn_on", "conduction", "turn_off", "off"))
     res["choke"] = mw * mean(tw, (w["v_vdd"] - w["d"]) ** 2) / coil_rp(coils["lch"], cp, q, f0)
     res["ls"] = mw * mean(tw, (w["d"] - w["ns"]) ** 2) / coil_rp(coils["ls"], cp, q, f0)
     res["lm"] = mw * mean(tw, (w["m"] - w["out"]) ** 2) / coil_rp(coils["lm"], cp, q, f0)
-    # the bank's two branches, by harmonic: i_k = v_k Y(k w)
+    # bank branches by harmonic, i_k = v_k Y(k w)
     c_d = fourier(tw, w["d"], f0, 20)
     res["bank_r"] = mw * sum(abs(c_d[k]) ** 2 / 2 * P.branch_admittance(
         2 * math.pi * k * f0, bank["rb"], bank["cb"], bank["rx"], bank["cx"]).real for k in range(1, 21))
@@ -373,6 +368,8 @@ def plot(kind, recs, pa_runs, png):
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 
+
+# ------------------------------------------------------------------------------ transistor runs
 
 def pa_point(run_dir):
     """A transistor pa run of `signoff sim ... pa --at`: its supplies (from its deck) and figures."""

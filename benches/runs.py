@@ -10,7 +10,7 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
-# one thread for numpy's and scipy's libraries too: the corners' benches run side by side on shared cores
+# Hold numpy's and scipy's libraries to one thread, because the corners' benches share the cores.
 for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_var, "1")
 
@@ -18,8 +18,6 @@ import pa_measure  # noqa: E402
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open", re.M)
-
-
 CODES = range(16)
 
 
@@ -28,7 +26,7 @@ class RunError(Exception):
 
 
 def committed_code():
-    """The committed trim code, '.param trim_code = N' of benches/trim_code.spice."""
+    """The trim code of benches/trim_code.spice."""
     text = (BENCHES / "trim_code.spice").read_text()
     m = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, re.M)
     if not m or int(m.group(1)) not in CODES:
@@ -56,8 +54,7 @@ def corner_value(name):
 
 
 def deck_text(deck, header=None, netlist=None, after=None):
-    """The deck benches/DECK with its includes made absolute, the header and the cells included after
-    the title, and after[name] (a list of lines) placed after the include of that file name."""
+    """benches/DECK with absolute includes, header and cells after the title, after[name] lines added."""
     after = after or {}
     lines = []
     for line in (BENCHES / deck).read_text().splitlines():
@@ -72,7 +69,7 @@ def deck_text(deck, header=None, netlist=None, after=None):
 
 
 def ngspice(folder, name, text):
-    """Write folder/name.sp and run it there; the log is folder/name.log. RunError on any failure."""
+    """Run folder/name.sp there, log in folder/name.log; RunError on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)

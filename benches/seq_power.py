@@ -17,7 +17,7 @@ from runs import RunError  # noqa: E402
 NETLIST = "../build/netlist/ook_seq.spice"
 POWERS = ("p_on_mw", "p_ramp_mw", "p_pd_mw")
 
-# outputs at mid-clock in each state of the run: name, high
+# outputs at mid-clock in each state, and whether high
 STATES = (
     ("pd_pdg_v", True), ("pd_seg0_v", False), ("hold_bleed_v", True),
     ("key_pdg_v", False), ("key_bleed_v", False), ("key_seg0_v", False),
@@ -27,8 +27,8 @@ STATES = (
 
 
 def measures(log):
-    # ngspice prints the measures again once the control block ends, the parameter ones then as
-    # "failed": the first value of each name is the run's.
+    # Keep the first value of each name. ngspice prints the measures again after the control block,
+    # the parameter ones then as "failed".
     values = {}
     for name, text in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", log, re.M):
         name = name.lower()

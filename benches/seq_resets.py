@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-# sky130_fd_sc_hd__dfrtp_N CLK D RESET_B VGND VNB VPB VPWR Q, and dfstp_N with SET_B in the same place
+# dfrtp_N: CLK D RESET_B VGND VNB VPB VPWR Q; dfstp_N has SET_B in the same place
 FLOP_CELLS = ("sky130_fd_sc_hd__dfrtp_", "sky130_fd_sc_hd__dfstp_")
 FLOP_FIELDS = 10
 RESET_FIELD = 3

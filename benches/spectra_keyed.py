@@ -60,9 +60,7 @@ OOK_OFF      = 80
 TOLERANCE    = 10.0         # %, model against transistors
 OOK_FIGURES  = ("rise_ns", "fall_ns", "park_pct", "release_pct")
 
-# ==================================================================
-# Board and top-level values
-# ==================================================================
+# ---- board and top-level values
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -82,6 +80,7 @@ def cmod():
 
 def bond_wire():
     return board_value(r"^Rb\s+MID\s+OUT\s+([\d.]+)([munpf]?)\s*$", "bond wire line 'Rb MID OUT <value>'")
+
 
 def views(folder):
     """The cells of a signoff run folder (its cells.spice), as extracted and schematic names."""
@@ -106,9 +105,7 @@ def view_text(extracted, schematic):
         parts.append(", ".join(schematic) + " schematic")
     return " and ".join(parts)
 
-# ==================================================================
-# Block runs at the corner
-# ==================================================================
+# ---- block runs at the corner
 
 
 def run_mod_codes(header, netlist, folder):
@@ -146,8 +143,7 @@ def run_model_point(p, code, folder, vdd):
 
 
 def block_runs(header, netlist, base):
-    """Every run of the corner, at most two ngspice at once: the model's block runs, then the
-    modulator's codes, the model's supply sweep and the pa deck on the plateau and near 0 V."""
+    """Model block runs, modulator codes, model supply sweep and pa deck at plateau and near 0 V."""
     vdd = runs.corner_value("vdd")
     p = model_bench.block_runs(header, netlist, base)
     code = runs.committed_code()
@@ -161,9 +157,7 @@ def block_runs(header, netlist, base):
         v_mod, i_codes, i_bleed = mod.result()
     return p, code, sweep, points, phasors, (v_mod, i_codes, i_bleed)
 
-# ==================================================================
-# The envelope model's parameters
-# ==================================================================
+# ---- envelope model parameters
 
 
 def keyed_stage(p, sweep, points, phasors, mod_table):
@@ -200,9 +194,7 @@ def keyed_stage(p, sweep, points, phasors, mod_table):
                               "amplitude_pct": 100 * float(abs(stage.output(v, True)))})
     return stage, info
 
-# ==================================================================
-# Spectra
-# ==================================================================
+# ---- spectra
 
 
 def bit_data(rate, clock):
@@ -228,10 +220,10 @@ def plot_curve(f, p):
 
 
 def spectra(stage):
-    """Spectra figures for every clock, RAMP and rate, and hard keying at every rate. At the first
-    clock the same sequences run once more without the gate's feedthrough (phi = 0), which shows
-    what the release and park steps cost."""
+    """Spectra figures for every clock, RAMP and rate, and hard keying at every rate."""
     out = {"hard": {}, "keyed": {}, "bare": {}, "plot": {}}
+    # At the first clock the sequences run again without the feedthrough (phi = 0), to show what the
+    # release and park steps cost.
     bare = copy.copy(stage)
     bare.phi = 0j
     for clock in CLOCKS:
@@ -259,8 +251,7 @@ def spectra(stage):
 
 
 def ook_like(stage):
-    """The ook bench's ramp figures on the model: RAMP 0 at 64 MHz, DATA high from the hold-off,
-    then low until the park."""
+    """The ook bench's ramp figures on the model (RAMP 0, 64 MHz, one bit high then low)."""
     clock = CLOCKS[0]
     h = 1.0 / clock / OOK_SAMPLES
     data = np.concatenate((np.ones(OOK_ON, int), np.zeros(OOK_OFF, int)))
@@ -279,9 +270,7 @@ def ook_like(stage):
     return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9, "park_pct": 100 * amp[park] / plateau,
             "release_pct": 100 * np.max(amp[release:release + OOK_SAMPLES]) / plateau}
 
-# ==================================================================
-# The command bench at one corner
-# ==================================================================
+# ---- command bench at one corner
 
 
 def bench():
@@ -306,9 +295,7 @@ def bench():
     print(f"hard_obw_khz = {record['hard']['100']['obw_khz']:.4g}")
     print(f"hard_acp_db = {record['hard']['100']['acp_db']:.4g}")
 
-# ==================================================================
-# The record
-# ==================================================================
+# ---- record
 
 
 def transistor_figures(folder):

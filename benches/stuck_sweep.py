@@ -15,7 +15,7 @@ BENCH = "stuck_sweep"
 LIMIT_V = 5.0
 FIGURES = ("vds_peak_v", "peak_after_ns", "gate_on_ns", "pulses")
 
-# sign-off corners run as they stand; the cold fast crossings get corners of their own
+# sign-off corners, and two cold fast crossings as corners of their own
 CORNERS = {
     "ff_cold":      ("ff, -40 C, 0.9 / 2.7 / 1.98 V, passives low",
                      {"process": "ff", "vdd": 0.9, "temp": -40, "res": "low", "cap": "low"}),
@@ -32,6 +32,8 @@ HIGH_RAILS = "{vddg = 2.7, vddl = 1.98}"
 class SweepError(Exception):
     pass
 
+
+# ---- runs
 
 def lengths(start, stop, step):
     count = int(round((stop - start) / step))
@@ -83,13 +85,15 @@ def run_corner(config, corner, steps, out, jobs):
     return {s: runs.get(s) for s in steps}, command
 
 
+# ---- record
+
 def worst(runs):
     good = [(r["vds_peak_v"], s) for s, r in runs.items() if r is not None]
     return max(good) if good else None
 
 
 def trip_ns(runs):
-    """The limit's trip: the gate pulse at the longest length, where the limit must have ended it."""
+    """The gate pulse at the longest length, where the on-time limit must have ended it."""
     longest = max(runs)
     return None if runs[longest] is None else runs[longest]["gate_on_ns"]
 

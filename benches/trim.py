@@ -17,7 +17,6 @@ CODES = runs.CODES
 
 
 def run_code(code, header, netlist, base):
-    """The pa deck at one code in its own folder; the pa post script's figures."""
     text = runs.deck_text("pa.spice", header, netlist, after={"trim_code.spice": [f".param trim_code = {code}"]})
     folder = base / f"code_{code:02d}"
     runs.ngspice(folder, "pa", text)
@@ -34,7 +33,7 @@ def main():
         header, netlist, base = runs.signoff_env()
         code = runs.committed_code()
         codes = list(CODES) if args.all else [c for c in (code - 1, code, code + 1) if c in CODES]
-        # two at a time on all 16 codes: the cores are shared with the other benches
+        # only two at a time on all 16 codes, because the other benches share the cores
         workers = args.jobs or (3 if not args.all else 2)
         with ThreadPoolExecutor(max_workers=workers) as pool:
             results = dict(pool.map(lambda c: run_code(c, header, netlist, Path(base)), codes))

@@ -8,9 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-# The wake bench's own run (signoff sim ... wake --corner tt) supplies the assembled deck, its models
-# and cells. Only its control block is replaced: the run goes on through the hold-off, the key and the
-# first ramp steps, which the sign-off leaves to the seq bench because they take 240 ns of transistors.
+# The run goes on through the hold-off, the key and the first ramp steps. The sign-off leaves these to
+# the seq bench, because 240 ns of transistors takes long.
 CONTROL = """.control
 set num_threads=1
 save v(vdds) v(vddl) v(pd_int) v(resetb_max) v(segg_max) v(xpa.g) v(vmod) v(pdg) v(bleed) v(seg0) v(seg1) v(xseq.xcells.reset_n)
@@ -51,6 +50,7 @@ class DeckError(Exception):
     pass
 
 
+# the wake run's deck with its control block replaced
 def long_deck(text):
     start = text.find(".control")
     end = text.find(".endc", start)
