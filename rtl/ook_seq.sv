@@ -26,8 +26,9 @@ module ook_seq (
   logic        pdg_next, bleed_next;
   logic        step;
 
-  // reset synchroniser: PD clears it at once, release takes two clocks
-  // Its clock runs only until the release, because it then holds still.
+  // ---- reset synchroniser
+  // PD clears it at once, and the release takes two clocks. Its clock runs only until the release,
+  // because it then holds still.
   logic [1:0]  reset_sync;
   logic        reset_n, reset_clock;
 
@@ -42,7 +43,7 @@ module ook_seq (
   // whose pull-up is turned off from VDDS. A high PD turns this gate's pull-up off and its pull-down on.
   sky130_fd_sc_hd__nor2b_1 reset_hold (.A(PD), .B_N(reset_sync[1]), .Y(reset_n));
 
-  // data synchroniser
+  // ---- data synchroniser
   logic [1:0]  data_sync;
   logic        data_now;
 
@@ -52,7 +53,7 @@ module ook_seq (
 
   assign data_now = data_sync[1];
 
-  // step timer
+  // ---- step timer
   // The timer saturates at 7 rather than wrapping, so the on and hold-off states come to rest and
   // their clock can stop. A step is due once the code has been held 2^RAMP clocks.
   logic [2:0]  period_last;
@@ -64,7 +65,7 @@ module ook_seq (
   assign code_full   = SEG[15];
   assign code_low    = !SEG[1];
 
-  // next state
+  // ---- next state
   always_comb begin
     state_next = state;
     timer_next = timer_full ? timer : timer + 3'd1;
@@ -119,7 +120,7 @@ module ook_seq (
   assign pdg_next   = state_next == OFF || state_next == HOLD;
   assign bleed_next = state_next == HOLD;
 
-  // clock gates
+  // ---- clock gates
   // Enables are low in reset, so the gated registers see no clock in power-down and none at the
   // clock edge that releases their reset.
   logic control_enable, segment_enable;
@@ -131,7 +132,7 @@ module ook_seq (
   sky130_fd_sc_hd__dlclkp_1 control_gate (.CLK(CLK), .GATE(control_enable), .GCLK(control_clock));
   sky130_fd_sc_hd__dlclkp_1 segment_gate (.CLK(CLK), .GATE(segment_enable), .GCLK(segment_clock));
 
-  // control registers
+  // ---- control registers
   always_ff @(posedge control_clock or negedge reset_n)
     if (!reset_n) begin
       state <= OFF;
@@ -145,8 +146,8 @@ module ook_seq (
       BLEED <= bleed_next;
     end
 
-  // segments
-  // A thermometer shift register: one clock moves the code by one step at most.
+  // ---- segments
+  // thermometer shift register, at most one step a clock
   always_ff @(posedge segment_clock or negedge reset_n)
     if (!reset_n)      SEG <= 16'h0000;
     else if (data_now) SEG <= {SEG[14:0], 1'b1};
