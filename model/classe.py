@@ -6,8 +6,9 @@ import math
 D_NOM = 0.5           # conduction duty
 
 
+# ---- input checks
+
 def _positive(name, value):
-    """A physical input that must be a finite number > 0; anything else is a clear error."""
     if value is None:
         raise ValueError(f"{name} is missing")
     try:
@@ -26,10 +27,11 @@ def _duty(D):
     return d
 
 
-# ---------------------------------------------------------------------------------------------
-# 1. Class-E closed form (Choi and Long, section III, equations 12-14; alpha from equation 4)
-#    y = pi (1 - D) is half the non-conduction angle (their equation 1).
-# ---------------------------------------------------------------------------------------------
+# ---- closed form
+# Choi and Long, "The Effect of Transistor Feedback Capacitance in Class-E Power Amplifiers",
+# section III, equations 12-14, alpha from equation 4
+
+# y = pi (1 - D), half the non-conduction angle (their equation 1)
 def _y(D):
     return math.pi * (1.0 - _duty(D))
 
@@ -93,9 +95,9 @@ def raab_sokal_conduction(r_on, r_load):
     return (math.pi ** 2 + 28) / (2 * (math.pi ** 2 + 4)) * _positive("R_on", r_on) / _positive("R_L", r_load)
 
 
-# ---------------------------------------------------------------------------------------------
-# 2. Miller correction (Choi and Long, section II.B, equations 9 and 10)
-# ---------------------------------------------------------------------------------------------
+# ---- Miller correction
+# Choi and Long, section II.B, equations 9 and 10
+
 def miller_weight(v_in_max, vds_max, D=D_NOM):
     """Equation 9 over C_gd: 1 + V_in,max (1 + cos pi D) / v_DS,max."""
     return 1.0 + (_positive("V_in,max", v_in_max) * (1.0 + math.cos(math.pi * _duty(D)))

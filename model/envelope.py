@@ -13,9 +13,7 @@ class EnvelopeError(Exception):
     """Parameters or inputs that cannot give a trustworthy envelope."""
 
 
-# ==================================================================
-# Bit sequence and sequencer
-# ==================================================================
+# ---- bit sequence and sequencer
 
 def prbs9(count, seed=0x1FF):
     """PRBS-9 (x^9 + x^5 + 1) from a non-zero 9-bit seed."""
@@ -37,10 +35,9 @@ def data_at_clocks(bits, clocks_per_bit):
 
 
 def sequence(data, ramp):
-    """Code, gate parked and bleeder on during each clock, from DATA at each edge.
-
-    The state table of ook_seq from hold-off with VMOD bled: DATA passes two flops, so an edge acts
-    on DATA of two edges before; every step waits 2^RAMP clocks."""
+    """Code, gate parked and bleeder on during each clock, from DATA at each edge."""
+    # ook_seq's state table from the hold-off with VMOD bled. DATA passes two flops, so an edge acts
+    # on DATA of two edges before.
     if ramp not in range(4):
         raise EnvelopeError(f"RAMP {ramp} outside 0..3")
     period = 1 << ramp
@@ -87,10 +84,8 @@ def hard_keying(data, samples_per_clock):
     plateau and nothing."""
     return np.repeat(np.asarray(data, int) > 0, samples_per_clock).astype(complex)
 
-# ==================================================================
-# The stage on Cmod
-# ==================================================================
 
+# ---- stage on Cmod
 
 class KeyedStage:
     """VMOD's charge balance on Cmod and the output phasor against VMOD.
@@ -138,7 +133,7 @@ class KeyedStage:
         if full[0] <= 0:
             raise EnvelopeError("the modulator delivers no current at code 16: swapped sign?")
 
-    # ---- currents (A) and output against V
+    # currents (A) and output against V
 
     def modulator(self, code, v):
         return np.interp(v, self.v_mod, self.i_codes[code])
@@ -181,10 +176,8 @@ class KeyedStage:
         k = k[0]
         return float(v[k] + net[k] * (v[k + 1] - v[k]) / (net[k] - net[k + 1]))
 
-# ==================================================================
-# VMOD in time
-# ==================================================================
 
+# ---- VMOD in time
 
 class Flow:
     """V(t) under dV/dt = f(V), f linear between the points of a grid and falling through zero once.
@@ -283,10 +276,8 @@ def envelope(stage, trajectories, code, parked, samples_per_clock):
     running = np.repeat(~np.asarray(parked, bool), samples_per_clock)
     return stage.output(v, running), v
 
-# ==================================================================
-# Spectra and ramp figures
-# ==================================================================
 
+# ---- spectra and ramp figures
 
 def spectrum(a, fs):
     """Two-sided power density (1/Hz) of a complex envelope that starts and ends at 0, against the

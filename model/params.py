@@ -1,22 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # params.py: Verilog-A model parameters from block runs
 # ----------------------------------------------------------------------------------------------
-# Every function checks sign and size: a negative capacitance or resistance, a missing or garbled
-# file, a missing column or a fit that does not reproduce its data raises ParamError. SI units.
-
-# ------------------------------------------------------------------------------ equations fitted
-# channel   I = kp / (1 + theta V_ov) (V_ov - V_de / 2) V_de / (1 + V_de / ecl),
-#           V_ov = vsm ln(1 + e^((V_GS - vth + sigma V_DS)/vsm)),  V_sat = V_ov ecl / (V_ov + ecl),
-#           V_de = V_DS V_sat / (V_DS^4 + V_sat^4)^(1/4)
-# junction  I = isd (e^(-V_DS / (nd V_T)) - 1), drain below the body
-# C_ds(V)   cds0 + cj0 / (1 + V/pb)^mj, gate held low
-# C_gd(V)   cgd0 + cgj / (1 + V/pbg)^mg against V_DG, gate held low; its charge average over
-#           0..v_DS,max is the one C_gd of Choi and Long, "The Effect of Transistor Feedback
-#           Capacitance in Class-E Power Amplifiers", section II.B
-# q_ch      cch sch ln(1 + e^((V_GS - vch)/sch)), the charge the drain gives the forming channel as
-#           the gate rises with the drain at 0 V, beyond C_gd's own
-# bank      two series R-C branches at each code, fitted to its admittance at 400 MHz and harmonics
-
 import glob
 import math
 import os
@@ -28,7 +12,7 @@ K_B_OVER_Q = 8.617333262e-5   # V/K
 
 
 class ParamError(Exception):
-    """A block run's output that cannot give a trustworthy parameter."""
+    """A block run's output that cannot give a trustworthy parameter (a sign, size, file or fit)."""
 
 
 # ------------------------------------------------------------------------------------------ reading
@@ -105,7 +89,7 @@ def read_values(path, names, error=ParamError, what="value"):
 # ------------------------------------------------------------------------------------------ switch
 
 def ron_from_iv(v, i):
-    """The resistance of an I-V through the origin: R = sum(v^2) / sum(v i), least squares."""
+    """Least-squares resistance of an I-V through the origin, sum(v^2) / sum(v i)."""
     v, i = np.asarray(v, float), np.asarray(i, float)
     if v.size < 2 or np.any(v <= 0):
         raise ParamError("R_on needs at least two points at positive voltage")
@@ -118,8 +102,12 @@ def ron_from_iv(v, i):
     return 1.0 / g
 
 
+# I     = kp / (1 + theta V_ov) (V_ov - V_de / 2) V_de / (1 + V_de / ecl)
+# V_ov  = vsm ln(1 + e^((V_GS - vth + sigma V_DS)/vsm))
+# V_sat = V_ov ecl / (V_ov + ecl)
+# V_de  = V_DS V_sat / (V_DS^4 + V_sat^4)^(1/4)
 def channel_current(vgs, vds, kp, vth, vsm, theta, ecl, sigma):
-    """The model's channel current for V_DS >= 0 (model/autern_pa.va, module autern_switch)."""
+    """The autern_switch channel current for V_DS >= 0."""
     vov = vsm * np.logaddexp(0.0, (vgs - vth + sigma * vds) / vsm)
     vdsat = vov * ecl / (vov + ecl)
     vde = vds * vdsat / (vds ** 4 + vdsat ** 4 + 1e-24) ** 0.25
@@ -130,12 +118,9 @@ CHANNEL = ("kp", "vth", "vsm", "theta", "ecl", "sigma")
 
 
 def fit_channel(vgs, vds, ids, vth0, vg_on):
-    """kp, vth, vsm, theta, ecl, sigma of the channel, fitted to forward I-V points (V_DS > 0).
-
-    The fit weighs each point by its own size with a floor of 1 % of the largest current at its
-    V_DS, so the turn-on and the fully-on resistance both count, and the points at V_DS <= 0.3 V
-    (where the Class-E switch conducts) twice. vth0 (the criterion's threshold) and the current at
-    vg_on start it."""
+    """kp, vth, vsm, theta, ecl, sigma of the channel, fitted to forward I-V points (V_DS > 0)."""
+    # Each point is weighed by its own size with a floor of 1 % of the largest current at its V_DS,
+    # so the turn-on and the fully-on resistance both count.
     vgs, vds, ids = (np.asarray(a, float) for a in (vgs, vds, ids))
     if np.any(vds <= 0):
         raise ParamError("channel fit: forward points need V_DS > 0")
@@ -151,6 +136,7 @@ def fit_channel(vgs, vds, ids, vth0, vg_on):
     sel_on = (vds == lowest) & (np.abs(vgs - vg_on) == np.min(np.abs(vgs - vg_on)))
     kp0 = ids[sel_on][0] / lowest / max(vg_on - vth0, 0.1)
 
+    # points at V_DS <= 0.3 V count twice, because the Class-E switch conducts there
     weight = np.where(y <= 0.31, 2.0, 1.0)
 
     def unpack(p):
@@ -172,9 +158,9 @@ def fit_channel(vgs, vds, ids, vth0, vg_on):
     return {**ch, "fit_rms_on": rms_on}
 
 
+# I = isd (e^(-V_DS / (nd V_T)) - 1), drain below the body
 def fit_junction(vds, ids, channel, temp_c):
-    """isd and nd of the drain-body junction from the reverse sweep (V_DS < 0, gate at 0 V):
-    what the channel (fitted, source and drain swapped) does not carry, as e^(-V_DS / (nd V_T))."""
+    """isd and nd from the reverse sweep, the current the fitted channel does not carry."""
     vds, ids = np.asarray(vds, float), np.asarray(ids, float)
     if np.any(vds > 1e-6):
         raise ParamError("junction fit: reverse points need V_DS <= 0")
@@ -195,10 +181,8 @@ def fit_junction(vds, ids, channel, temp_c):
 
 
 def c_from_ramp(t, v, i, window=None, dv=0.05):
-    """Capacitance against voltage from a charge ramp, on the rising part of the run (within window, a
-    (start, stop) pair of times): the charge Q = integral of i dt, read at steps of dv along the ramp,
-    gives C = dQ/dV at each step's middle (charge steps, so the simulator's time-step noise in i
-    averages out). Returns (v, C) sorted by v."""
+    """(v, C) from a charge ramp's rising part within window, C = dQ/dV at steps of dv."""
+    # Steps of charge rather than of current, so the simulator's time-step noise in i averages out.
     t, v, i = (np.asarray(a, float) for a in (t, v, i))
     if t.size < 10 or np.any(np.diff(t) <= 0):
         raise ParamError("charge ramp: too few points or time not increasing")
@@ -236,6 +220,8 @@ def charge_moved(t, v, i, window):
     return vs, q
 
 
+# The charge average of C_gd over 0..v_DS,max is the one C_gd of Choi and Long, "The Effect of
+# Transistor Feedback Capacitance in Class-E Power Amplifiers", section II.B.
 def charge_average(v, c, v_max):
     """Q(v_max) / v_max: the capacitance that holds the same charge at v_max (trapezoid from 0 V)."""
     v, c = np.asarray(v, float), np.asarray(c, float)
@@ -246,6 +232,7 @@ def charge_average(v, c, v_max):
     return float(np.sum(0.5 * (cc[1:] + cc[:-1]) * np.diff(vv)) / v_max)
 
 
+# law of C_ds(V), and of C_gd(V) against V_DG, both with the gate held low
 def cap_law(v, c0, cj, pb, m):
     """The junction law of the model's capacitances: C(V) = c0 + cj / (1 + V/pb)^m."""
     return c0 + cj / (1.0 + np.asarray(v, float) / pb) ** m
@@ -274,8 +261,9 @@ def fit_cap_law(v, c, what):
     return p[0] * 1e-15, p[1] * 1e-15, p[2], p[3]
 
 
+# charge the drain gives the forming channel, gate rising, drain at 0 V, beyond C_gd's own
 def channel_charge(v, cch, vch, sch):
-    """The channel's charge that the drain gives as the gate rises: cch sch ln(1 + e^((V - vch)/sch))."""
+    """q_ch(V) = cch sch ln(1 + e^((V - vch)/sch))."""
     return cch * sch * np.logaddexp(0.0, (np.asarray(v, float) - vch) / sch)
 
 
@@ -346,6 +334,7 @@ def series_rc(g, b, f):
     return g / mag2, mag2 / (w * b)
 
 
+# bank: two series R-C branches at each code, fitted to its admittance at 400 MHz and harmonics
 def branch_admittance(w, rb, cb, rx, cx):
     """The bank's two branches at angular frequency w: rb in series with cb, rx in series with cx."""
     w = np.asarray(w, float)
@@ -356,11 +345,9 @@ def branch_admittance(w, rb, cb, rx, cx):
 
 
 def fit_bank_branches(f, g, b):
-    """rb, cb, rx, cx of the bank's two branches, fitted to its admittance g + jb at the frequencies f.
-
-    The main branch is the capacitance behind the on bits' switches; the loss branch holds the off
-    bits' plates, whose conductance rises with frequency and levels off, so it is kept at or above
-    10 kohm, apart from the switches. Each point's conductance and susceptance count by their own size."""
+    """rb, cb, rx, cx of the bank's two branches, fitted to its admittance g + jb at the frequencies f."""
+    # The loss branch holds the off bits' plates, whose conductance rises with frequency and levels
+    # off. It is kept at or above 10 kohm, apart from the switches.
     f, g, b = (np.asarray(a, float) for a in (f, g, b))
     if f.size < 3:
         raise ParamError("bank fit: fewer than 3 frequencies")
@@ -398,8 +385,7 @@ def fit_bank_branches(f, g, b):
 
 
 def bank_params(folder, f0):
-    """The bank's two branches at each of the 16 codes, from its admittance at f0 and its harmonics, and
-    the series-equivalent capacitance and resistance at f0 (c_f0, r_f0)."""
+    """The two branches of every code, and the series-equivalent c_f0 and r_f0 at f0."""
     path = os.path.join(folder, "bank_ac.txt")
     col = read_columns(path, ["code", "f_hz", "g_s", "b_s"])
     out = {}
@@ -488,9 +474,7 @@ def drive_from_files(folder, f0, vth, v_in_mid):
 
 
 def gate_pulse(vth, v_hi, duty, t_rise, t_fall, period):
-    """A trapezoid 0 -> v_hi with straight edges whose 10-90 % times are t_rise and t_fall and that
-    stays above vth for duty * period. Returns (t_r, t_f, width, t_th): the full edge times, the top's
-    width, and the time from the rise's start to its vth crossing."""
+    """Full edges, top width and rise-to-vth time of a trapezoid 0 -> v_hi above vth for duty."""
     if not 0 < vth < v_hi:
         raise ParamError(f"gate pulse: threshold {vth:.3g} V outside 0..{v_hi:.3g} V")
     tr, tf = t_rise / 0.8, t_fall / 0.8

@@ -23,61 +23,62 @@ from steady_state import (  # noqa: E402
     C_SERIES, COIL_CP, COIL_Q, F0, L_MAX, R_LOAD, GateEdges, SteadyState, board_network, coil_rp,
     ideal_classe_constants, l_match, tune_zvs)
 
-# ---------------------------------------------------------------------------------------------
-# Design constants (architecture sections 3-5); the carrier, the 50 ohm port, the coils and the
-# DC block are the board's (model/steady_state.py), the nominal duty D_NOM the closed form's
-# (model/classe.py)
-# ---------------------------------------------------------------------------------------------
-V_SIZING = 0.7        # drain supply the load is sized at (minimum supply), V
-P_SIZING = 1.0e-3     # output power at the sizing supply, W (0 dBm)
-V_TYP = 0.8           # typical drain supply, V
-C_PAD = 100e-15       # drain pad, ESD and package, F (fixed in every bench)
-C_WIRE = 10e-15       # drain wiring estimate, F
-FINGER_MAX_UM = 16.0  # longest switch finger, um: short fingers, each gate contacted at both ends (gate resistance)
-# The design point (section 6): switch width and choke chosen together for the best overall
-# efficiency with the headline output at tt, on these grids.
-W_GRID_UM = tuple(range(100, 230, 10))               # switch width, um
-L_GRID = tuple(n * 1e-9 for n in range(200, 430, 10))  # choke, H
-P_HEADLINE = 10 ** 0.1 * 1e-3  # +1 dBm into 50 ohm at tt, W
-HEADLINE_MARGIN_DB = 0.05      # kept above the headline for the drawn core's buses
-# What the transistors give against the steady state on the same board, from the pa bench at tt on the
-# first circuit (420 nH, 180 um, code 8): output +0.49 dBm against +0.59 dBm, drain supply 1.531
-# against 1.472 mW. The design point applies both to the steady state's figures.
+# ---- design constants (architecture sections 3 to 5)
+# The carrier, the 50 ohm port, the coils and the DC block are the board's (steady_state.py).
+V_SIZING      = 0.7        # drain supply the load is sized at (minimum supply), V
+P_SIZING      = 1.0e-3     # output power at the sizing supply, W (0 dBm)
+V_TYP         = 0.8        # typical drain supply, V
+C_PAD         = 100e-15    # drain pad, ESD and package, F (fixed in every bench)
+C_WIRE        = 10e-15     # drain wiring estimate, F
+# Fingers are kept short and each gate is contacted at both ends, to hold the gate resistance down.
+FINGER_MAX_UM = 16.0       # longest switch finger, um
+
+# design point grids: best overall efficiency with the headline output at tt
+W_GRID_UM          = tuple(range(100, 230, 10))                    # switch width, um
+L_GRID             = tuple(n * 1e-9 for n in range(200, 430, 10))  # choke, H
+P_HEADLINE         = 10 ** 0.1 * 1e-3   # +1 dBm into 50 ohm at tt, W
+HEADLINE_MARGIN_DB = 0.05               # kept above the headline for the drawn core's buses
+
+# Transistors against the steady state on the same board, from the pa bench at tt on the first
+# circuit (420 nH, 180 um, code 8): output +0.49 dBm against +0.59 dBm, drain supply 1.531 against
+# 1.472 mW. The design point applies both to the steady state's figures.
 SS_POUT_OFFSET_DB = 0.10
-SS_PDRAIN_FACTOR = 1.040
-# The gate rail: the switch's own gate charge Q_g VDDG f (block run) times (1 + DRIVER_OVERHEAD) for
-# the driver stages that scale with it, plus the level shifter; and the logic supply. Measured on
-# transistors by the pa bench at tt with the drive sized for the 160 um switch (schematic, sense
-# sources on each block): ls25 0.09 mW, drv_pre 0.32 mW, drv_out 0.75 mW, of which the switch's gate
-# 0.57 mW; logic 0.104 mW.
+SS_PDRAIN_FACTOR  = 1.040
+
+# The gate rail is the switch's gate charge Q_g VDDG f times (1 + DRIVER_OVERHEAD) for the driver
+# stages that scale with it, plus the level shifter. Measured by the pa bench at tt with the drive
+# sized for the 160 um switch (schematic, sense sources on each block): ls25 0.09 mW, drv_pre
+# 0.32 mW, drv_out 0.75 mW (of which the switch's gate 0.57 mW), logic 0.104 mW.
 DRIVER_OVERHEAD = 0.88
-P_SHIFTER = 0.09e-3   # W
-P_LOGIC = 0.104e-3    # W
-MIM_SPREAD = 0.17     # cap_mim_m3_1 between the kit's capacitance corners (about +-17 %)
-# Turn-on voltage that the bank's corner spread may cost at one code, of the peak: the 10 % row less
-# what the duty and drive moved between corners on the first circuit (ss_hot: 6.6 % in all, 4.0 % of it
-# the bank's spread by this steady state, so 2.6 points besides) and 1.4 points of margin.
+P_SHIFTER       = 0.09e-3    # W
+P_LOGIC         = 0.104e-3   # W
+
+# trim bank
+MIM_SPREAD     = 0.17     # cap_mim_m3_1 between the kit's capacitance corners (about +-17 %)
+# Turn-on voltage that the bank's corner spread may cost at one code, of the peak. It is the 10 %
+# row less what the duty and drive moved between corners on the first circuit (ss_hot: 6.6 % in all,
+# 4.0 % of it the bank's spread by this steady state, so 2.6 points besides) and 1.4 points of margin.
 SPREAD_VON_MAX = 0.06
-BANK_BITS = 4
-BANK_RANGE = 0.25     # bank range wanted, each side of mid-code, fraction of the total shunt
-BANK_LSB_MAX = 0.04   # LSB, fraction of the total shunt
-# The bank cell alone at tt (benches/core_bank.spice, AC at 400 MHz, drain at 0.8 V): code 0 (its fixed part
-# and the off bits' series capacitance) and the mean step per code, F
-BANK_CODE0 = 176e-15
-BANK_LSB = 18.4e-15
-# The gate as the switch sees it, measured on transistors by the pa bench at tt, 0.8 V (benches/pa.spice,
-# figures duty_pct, gate_rise_ps, gate_fall_ps of benches/pa_measure.py): the driver cells on the 2.5 V rail,
-# drv_pre, drv_out and sw drawn and extracted (sign-off run of 2026-12-23).
-VDDG = 2.5            # gate rail, V
-D_GATE = 0.519        # conduction duty, the gate above V_th
-T_RISE = 456e-12      # gate rise 10-90 %, s
-T_FALL = 254e-12      # gate fall 90-10 %, s
+BANK_BITS      = 4
+BANK_RANGE     = 0.25     # bank range wanted, each side of mid-code, fraction of the total shunt
+BANK_LSB_MAX   = 0.04     # LSB, fraction of the total shunt
+# bank cell alone at tt (benches/core_bank.spice, AC at 400 MHz, drain at 0.8 V): code 0 (its fixed
+# part and the off bits' series capacitance) and the mean step per code, F
+BANK_CODE0     = 176e-15
+BANK_LSB       = 18.4e-15
+
+# The gate as the switch sees it, measured by the pa bench at tt and 0.8 V (figures duty_pct,
+# gate_rise_ps, gate_fall_ps): the driver cells on the 2.5 V rail, drv_pre, drv_out and sw drawn and
+# extracted (sign-off run of 2026-12-23).
+VDDG   = 2.5         # gate rail, V
+D_GATE = 0.519       # conduction duty, the gate above V_th
+T_RISE = 456e-12     # gate rise 10-90 %, s
+T_FALL = 254e-12     # gate fall 90-10 %, s
 SW_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "sw_caps.spice")
 
 
-# ---------------------------------------------------------------------------------------------
-# 4. The switch: ngspice block run and its strict parser
-# ---------------------------------------------------------------------------------------------
+# ---- switch block run and its parser
+
 _NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 _LINES = {
     "SWDEV": re.compile(rf"^SWDEV w_um={_NUM} nf={_NUM} l_um={_NUM} f_ac={_NUM}$"),
@@ -91,8 +92,7 @@ _LINES = {
 
 
 def parse_sw_lines(text):
-    """Parse the deck's printed lines. Any line starting with a key that does not match its pattern,
-    a missing key, a short sweep or a non-physical value is an error."""
+    """The switch deck's printed lines; a garbled line, missing key, short sweep or odd value is an error."""
     rec = {k: [] for k in _LINES}
     for raw in text.splitlines():
         line = raw.strip()
@@ -167,13 +167,11 @@ def fingers(w_um):
     return max(nf, 2)
 
 
-# ---------------------------------------------------------------------------------------------
-# The whole sizing
-# ---------------------------------------------------------------------------------------------
+# ---- sizing
+
 def gate_edges(sw, w_um):
-    """Section 2b: the gate's edge charge at width w_um (the block run's Q_k scaled by width) and the
-    times the gate spends below V_th on its fall and rise, on straight edges of the measured 10-90 %
-    rise and 90-10 % fall times: t = V_th / (0.8 VDDG / t_10-90)."""
+    """The gate's edge charge at width w_um and its times below V_th on the fall and the rise."""
+    # Q_k scales with width; the times are on straight edges, t = V_th / (0.8 VDDG / t_10-90).
     vth = sw["vth"]
     return GateEdges(sw["qk"] * _positive("switch width", w_um) / sw["w_um"],
                      vth * T_FALL / (0.8 * VDDG), vth * T_RISE / (0.8 * VDDG))
@@ -198,8 +196,7 @@ def board_values(path=BOARD):
 
 
 def gate_rail_power(sw, w_um, vddg=VDDG, f=F0):
-    """The gate rail at width w_um: the switch's gate charge Q_g VDDG f, the driver stages that scale
-    with it (DRIVER_OVERHEAD) and the level shifter (P_SHIFTER)."""
+    """Gate rail power at width w_um."""
     return gate_charge_um(sw, vddg) * _positive("switch width", w_um) * vddg * f * (1.0 + DRIVER_OVERHEAD) \
         + P_SHIFTER
 
@@ -274,9 +271,7 @@ class Designer:
 
 
 def design_point(designer, widths=W_GRID_UM, chokes=L_GRID):
-    """Section 6: the switch width and choke chosen together, for the best overall efficiency subject
-    to the headline output at tt and the bank's corner spread costing at most SPREAD_VON_MAX of turn-on
-    voltage. Returns (the chosen point, every point of the grid)."""
+    """(point, grid): best overall efficiency over width and choke, headline and bank spread met."""
     grid = []
     for w_um in widths:
         for lch in sorted(chokes, reverse=True):        # large to small: warm starts follow the shunt
@@ -377,6 +372,8 @@ def size(sw, f=F0, l_choke=None, board=None):
     out["ideal"] = (ideal_c, ideal_k)
     return out
 
+
+# ---- report
 
 def report(res, source):
     cf, m, sw, e = res["cf"], res["match"], res["sw"], res["edges"]
@@ -516,6 +513,8 @@ def report(res, source):
       "|v_on| about 3 codes below the code reported here, on the committed board and on this design.")
     return "\n".join(L) + "\n"
 
+
+# ---- command line
 
 def main(argv=None):
     ap = argparse.ArgumentParser(

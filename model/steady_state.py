@@ -14,9 +14,7 @@ import scipy.optimize  # noqa: E402
 
 from classe import D_NOM, _duty, _positive, excess_inductance, shunt_capacitance  # noqa: E402
 
-# ---------------------------------------------------------------------------------------------
-# The board's fixed elements (architecture section 3)
-# ---------------------------------------------------------------------------------------------
+# ---- board's fixed elements (architecture section 3)
 F0 = 400e6            # carrier, Hz
 R_LOAD = 50.0         # antenna port, ohm
 COIL_CP = 120e-15     # self-capacitance of every chip coil, F
@@ -25,25 +23,12 @@ L_MAX = 560e-9        # largest chip coil, H
 C_SERIES = 10e-12     # series DC block (C0G, ideal); 40 ohm at 400 MHz, so Ls stays near L_X
 
 
-# ---------------------------------------------------------------------------------------------
-# 2b. The gate's edge charge (replaces the Miller weight for a square gate; see GateEdges below).
-#    Choi and Long's equation 9 weights C_gd by the gate's sinusoidal swing. A square gate is quiet
-#    while the switch is open, so C_gd counts once, and the gate's swing reaches the drain only on
-#    its edges: below V_th (switch open, drain near 0 V) the gate moves Q_k out of the drain after
-#    turn-off and into it just before turn-on. A zero turn-on voltage then needs a drain that falls
-#    below 0 V by about Q_k / C before the rising edge: less shunt capacitance than ideal switching.
-#    Q_k is measured (benches/sw_caps.spice, gate 0 -> V_th with the drain held at 0 V).
-# ---------------------------------------------------------------------------------------------
+# ---- periodic steady state of a piecewise-linear network
+# states: free node voltages v and inductor currents i
+#   C dv/dt = -G v - A_L i + s_v        (KCL at each free node)
+#   L di/dt =  A_L^T v - R_s i + s_i     (each inductor, optional series resistance)
+# Fixed nodes ("0" and the supply) enter as sources. The switch adds G_on to ground only while on.
 
-
-# ---------------------------------------------------------------------------------------------
-# 3. Periodic steady state of a piecewise-linear network
-#    States: the voltages of the free nodes and the inductor currents.
-#      C dv/dt = -G v - A_L i + s_v        (KCL at each free node)
-#      L di/dt =  A_L^T v - R_s i + s_i     (each inductor, with an optional series resistance)
-#    Fixed nodes ("0" and the supply) enter as sources. The switch adds G_on from its node to
-#    ground during the conduction phase only.
-# ---------------------------------------------------------------------------------------------
 class Network:
     def __init__(self, fixed):
         self.fixed = dict(fixed)          # node -> fixed voltage
@@ -135,8 +120,14 @@ def coil_rp(l, f=F0, q=COIL_Q, cp=COIL_CP):
     return q * w * l / den
 
 
+# The gate's edge charge replaces the Miller weight of Choi and Long's equation 9 for a square gate.
+# A square gate is quiet while the switch is open, so C_gd counts once, and the gate's swing reaches
+# the drain only on its edges. Below V_th (switch open, drain near 0 V) the gate moves Q_k out of the
+# drain after turn-off and into it just before turn-on. A zero turn-on voltage then needs a drain
+# that falls below 0 V by about Q_k / C before the rising edge, which is less shunt capacitance than
+# ideal switching needs. Q_k is measured by benches/sw_caps.spice (gate 0 -> V_th, drain at 0 V).
 class GateEdges:
-    """The gate's edges as the drain sees them while the switch is open (section 2b).
+    """The gate's edges as the drain sees them while the switch is open.
 
     q: the charge the gate pushes into the drain (held near 0 V) as it rises from 0 V to V_th,
     C; t_fall: the time the gate takes to fall from V_th to 0 V after turn-off; t_rise: the time it
@@ -315,12 +306,9 @@ class SteadyState:
         return out
 
 
-# ---------------------------------------------------------------------------------------------
-# The two networks: the ideal Class-E circuit of Choi and Long's Fig. 1 (test of the solver) and
-# the board (architecture section 3).
-# The board's DC feed is a finite choke, which the closed form leaves out (Grebennikov and Sokal,
-# "Switchmode RF Power Amplifiers", section 6.2).
-# ---------------------------------------------------------------------------------------------
+# ---- networks
+
+# the ideal Class-E circuit of Choi and Long's Fig. 1, a check of the solver
 def ideal_network(vdd, r_load, c_shunt, l_x, f=F0, r_on=0.05, l_choke=1e-3, q_loaded=1000.0):
     """Very large choke, shunt C, switch, series L_X + resonator L = Q_L R_L / omega (equation 15),
     C = 1 / (omega^2 L) (equation 16), load R_L; all lossless but a small R_on."""
@@ -335,6 +323,8 @@ def ideal_network(vdd, r_load, c_shunt, l_x, f=F0, r_on=0.05, l_choke=1e-3, q_lo
     return net
 
 
+# The board's DC feed is a finite choke, which the closed form leaves out (Grebennikov and Sokal,
+# "Switchmode RF Power Amplifiers", section 6.2). Board as in architecture section 3.
 def board_network(vdd, c_shunt, l_s, l_m, c_m, r_on, f=F0, l_choke=L_MAX, c_s=C_SERIES):
     """Choke (coil) to DRAIN; DRAIN: on-chip shunt C (pad + switch + wiring + bank) and the switch;
     series coil Ls and Cs to M; shunt Cm at M; series coil Lm to OUT; 50 ohm load."""
@@ -392,7 +382,7 @@ def tune_zvs(build, guess, vdd, f=F0, D=D_NOM, edges=None):
 
 
 def ideal_classe_constants(vdd=1.0, r_load=100.0, f=F0, D=D_NOM):
-    """omega R_L C and omega L_X / R_L from the steady state of the ideal network (R6 test)."""
+    """omega R_L C and omega L_X / R_L from the steady state of the ideal network."""
     w = 2 * math.pi * f
     c, l = tune_zvs(lambda c, l: ideal_network(vdd, r_load, c, l, f),
                     (shunt_capacitance(f, r_load, D) * 1.05, excess_inductance(f, r_load, D) * 0.95),
