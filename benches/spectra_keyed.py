@@ -105,8 +105,8 @@ def view_text(extracted, schematic):
         parts.append(", ".join(schematic) + " schematic")
     return " and ".join(parts)
 
-# ---- block runs at the corner
 
+# ---- block runs at the corner
 
 def run_mod_codes(header, netlist, folder):
     """The modulator alone at every code with VCH swept: its current into VCH (A)."""
@@ -157,8 +157,8 @@ def block_runs(header, netlist, base):
         v_mod, i_codes, i_bleed = mod.result()
     return p, code, sweep, points, phasors, (v_mod, i_codes, i_bleed)
 
-# ---- envelope model parameters
 
+# ---- envelope model parameters
 
 def keyed_stage(p, sweep, points, phasors, mod_table):
     """The KeyedStage of the corner and the figures that went into it."""
@@ -194,8 +194,8 @@ def keyed_stage(p, sweep, points, phasors, mod_table):
                               "amplitude_pct": 100 * float(abs(stage.output(v, True)))})
     return stage, info
 
-# ---- spectra
 
+# ---- spectra
 
 def bit_data(rate, clock):
     clocks = clock / rate
@@ -270,8 +270,8 @@ def ook_like(stage):
     return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9, "park_pct": 100 * amp[park] / plateau,
             "release_pct": 100 * np.max(amp[release:release + OOK_SAMPLES]) / plateau}
 
-# ---- command bench at one corner
 
+# ---- command bench at one corner
 
 def bench():
     header, netlist, base = runs.signoff_env()
@@ -295,8 +295,8 @@ def bench():
     print(f"hard_obw_khz = {record['hard']['100']['obw_khz']:.4g}")
     print(f"hard_acp_db = {record['hard']['100']['acp_db']:.4g}")
 
-# ---- record
 
+# ---- record
 
 def transistor_figures(folder):
     """The ook bench's rise, fall and park from its post.log, and its release step from its waveform."""
