@@ -22,6 +22,8 @@ class FlowError(Exception):
     pass
 
 
+# ---- reports
+
 def metric(path, name):
     try:
         values = json.loads(path.read_text())
@@ -122,6 +124,8 @@ def figures(work):
     return result
 
 
+# ---- command line
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("work", help="the flow's WORK_HOME")
@@ -134,14 +138,12 @@ def main():
     print(f"antenna_violations = {values['antenna_violations']}")
     print(f"setup_slack_slow_ns = {values['setup_slack_slow_ns']:.4f}")
     print(f"hold_slack_slow_ns = {values['hold_slack_slow_ns']:.4f}")
-    # the fast corner's Liberty is at 1.95 V, under the 1.98 V top of the logic supply
     print(f"note: {FAST_NOTE}")
     print(f"setup_slack_fast_ns = {values['setup_slack_fast_ns']:.4f}")
     print(f"hold_slack_fast_ns = {values['hold_slack_fast_ns']:.4f}")
     for name, _ in POWER_CORNERS.values():
         print(f"p_on_{name}_mw = {values[f'p_on_{name}_mw']:.5f}")
-    # Dynamic power goes with the square of the supply: the highest corner is scaled from the fast
-    # Liberty's 1.95 V to the logic range's top.
+    # dynamic power scales with the supply's square
     print("note: p_on_mw is the highest corner scaled by (1.98 / 1.95)^2")
     print(f"p_on_mw = {values['p_on_mw']:.5f}")
 

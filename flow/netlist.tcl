@@ -21,7 +21,7 @@ proc spill {path text} {
   close $file
 }
 
-# synthesis, or the routed netlist of the flow when SEQ_ROUTED names it
+# ---- synthesis, or the flow's routed netlist when SEQ_ROUTED names it
 if {[info exists ::env(SEQ_ROUTED)]} {
   set stem    ook_seq_routed
   set netlist $::env(SEQ_ROUTED)
@@ -40,7 +40,7 @@ if {[info exists ::env(SEQ_ROUTED)]} {
   write_verilog -noattr -noexpr $netlist
 }
 
-# the kit's cells in their SPICE pin order
+# ---- the kit's cells in their SPICE pin order
 # write_spice lists a cell's pins in the order of its module, so each cell gets an empty module with
 # the pins of its .subckt line.
 set ports ""
@@ -55,7 +55,7 @@ foreach line $lines {
 }
 spill $out/sky130_fd_sc_hd_ports.v $ports
 
-# supplies on every cell, and on the netlist's own ports
+# ---- supplies on every cell, and on the netlist's own ports
 set gates [slurp $netlist]
 set supplies ".VPWR(VDDS), .VGND(VSS), .VPB(VDDS), .VNB(VSS), "
 regsub -all -line {^(\s*sky130_fd_sc_hd__\S+\s+\S+\s*\()} $gates "\\1$supplies" gates
@@ -65,6 +65,7 @@ if {![regsub {module ook_seq\s*\(} $gates "module ook_seq_cells (VDDS, VSS, " ga
 regsub {\);\n} $gates ");\n  inout VDDS;\n  inout VSS;\n" gates
 spill $out/${stem}_supplied.v $gates
 
+# ---- SPICE netlist
 design -reset
 read_verilog -lib $out/sky130_fd_sc_hd_ports.v
 read_verilog $out/${stem}_supplied.v
@@ -72,7 +73,8 @@ hierarchy -top ook_seq_cells
 setattr -mod -unset top ook_seq_cells
 write_spice -big_endian -pos VDDS -neg VSS $out/${stem}_cells.spice
 
-# SPICE folds case, so two nets whose names differ only in case would be one node
+# ---- case check
+# SPICE folds case, so two nets whose names differ only in case would be one node.
 set spice [slurp $out/${stem}_cells.spice]
 set seen [dict create]
 foreach line [split $spice "\n"] {
@@ -86,7 +88,7 @@ foreach line [split $spice "\n"] {
   }
 }
 
-# the ports in the order the benches use
+# ---- ports in the order the benches use
 if {![regexp -line {^\.SUBCKT ook_seq_cells (.*)$} $spice -> inner]} {
   error "write_spice gave no .SUBCKT ook_seq_cells"
 }

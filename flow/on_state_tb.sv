@@ -7,8 +7,8 @@ module on_state_tb;
 
   localparam real CLOCK_NS = 15.625;
 
-  logic        CLK = 1'b0;
-  logic        PD = 1'b1;
+  logic        CLK  = 1'b0;
+  logic        PD   = 1'b1;
   logic        DATA = 1'b1;
   logic [1:0]  RAMP = 2'd0;
   logic [15:0] SEG;
