@@ -1,23 +1,23 @@
-"""doc/layout.png: the drawn core cells from their GDS, side by side at one scale, in the kit's colours.
-
-    $PYTHON_EXE layout/plot.py OUT.png build/gds/sw.gds build/gds/drv_out.gds ...
-
-Reads each GDS into one layout (each top cell copied with its hierarchy), places the cells in a row
-with 20 um between them and their names above, and renders it with KLayout's layout view.
-"""
+# ----------------------------------------------------------------------------------------------
+# plot.py: the drawn core cells side by side, kit colours
+# ----------------------------------------------------------------------------------------------
 import os
 import sys
 
+# KLayout's Python modules, so run with the Python that holds them ($PYTHON_EXE)
 import klayout.db as db
 import klayout.lay as lay
 
-out, gds = sys.argv[1], sys.argv[2:]
+out, gds = sys.argv[1], sys.argv[2:]    # OUT.png, then one GDS a cell
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
+# ---- layout
 ly = db.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("autern_core")
 text = ly.layer(235, 4)        # names on the boundary layer, which the kit's colours show
+
+# cells in a row, 20 um apart, names above
 x = 0.0
 for path in gds:
     src = db.Layout()
@@ -31,6 +31,7 @@ for path in gds:
                                      db.DTrans(x, box.height() + 4)))
     x += box.width() + 20.0
 
+# ---- render
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("text-font", "1")
