@@ -14,7 +14,8 @@ import classe  # noqa: E402
 pF, fF = 1e-12, 1e-15
 
 
-# --- step 2: Choi and Long's hand case (equations 9 and 10, Table I) -------------------------------
+# ---- Choi and Long's hand case (equations 9 and 10, Table I)
+
 def test_hand_case_miller_weighted_cgd():
     assert classe.cgd_equivalent(0.251 * pF, 20.0, 32.60, 0.5) == pytest.approx(0.405 * pF, abs=1 * fF)
 
@@ -38,7 +39,8 @@ def test_square_drive_weight():
     assert w < classe.miller_weight(20.0, 32.6)                               # not the paper's 1.61
 
 
-# --- step 1: closed form --------------------------------------------------------------------------
+# ---- closed form
+
 def test_constants_at_half_duty():
     assert classe.alpha(0.5) == pytest.approx(-1.0, abs=1e-12)
     assert classe.k_load() == pytest.approx(0.5768, abs=1e-4)
@@ -58,7 +60,8 @@ def test_load_283ohm_at_0v7_1mW():
     assert cf["vds_max"] == pytest.approx(3.562 * 0.7, abs=0.01)
 
 
-# --- bad inputs -----------------------------------------------------------------------------------
+# ---- bad inputs
+
 def test_negative_supply_raises():
     with pytest.raises(ValueError, match="supply"):
         classe.load_resistance(-0.7, 1e-3)

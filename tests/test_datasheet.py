@@ -79,17 +79,17 @@ def edit(path, old, new):
 
 
 @pytest.mark.parametrize("fault", [
-    ("runs/autern/spec/values.csv", "pdc,tt,5.3,mW,schematic\n", ""),             # a row missing
+    ("runs/autern/spec/values.csv", "pdc,tt,5.3,mW,schematic\n", ""),                 # a row missing
     ("runs/autern/spec/values.csv", "pout,ss_hot,-1.0349,", "pout,ss_hot,-1.O349,"),  # garbled value
-    ("runs/autern/spec/values.csv", "pout,ss_hot,-1.0349,", "pout,ss_hot,nan,"),     # not finite
-    ("runs/autern/spec/values.csv", "pout,ss_hot,-1.0349,dBm,schematic\n", ""),   # a corner missing
-    ("runs/autern/spec/values.csv", "tt sample 3", "tt sample 2"),                # a sample missing
-    ("runs/autern/spec/values.csv", "eta_typ,tt,40.02,%", "eta_typ,tt,40.02,mW"),  # another unit
+    ("runs/autern/spec/values.csv", "pout,ss_hot,-1.0349,", "pout,ss_hot,nan,"),      # not finite
+    ("runs/autern/spec/values.csv", "pout,ss_hot,-1.0349,dBm,schematic\n", ""),       # a corner missing
+    ("runs/autern/spec/values.csv", "tt sample 3", "tt sample 2"),                    # a sample missing
+    ("runs/autern/spec/values.csv", "eta_typ,tt,40.02,%", "eta_typ,tt,40.02,mW"),     # another unit
     ("runs/autern/report.json", '"name": "pout", "status": "pass"',
-     '"name": "pout", "status": "fail"'),                                                   # disagreeing report
-    ("runs/autern/report.json", '"verdict": "OPEN",', ""),                         # no verdict
-    ("doc/datasheet.md", "<!-- end of results -->\n", ""),                                 # a marker missing
-    ("doc/datasheet.md", "## 4. Results\n", "## Results\n"),                              # no numbered section
+     '"name": "pout", "status": "fail"'),                                             # disagreeing report
+    ("runs/autern/report.json", '"verdict": "OPEN",', ""),                            # no verdict
+    ("doc/datasheet.md", "<!-- end of results -->\n", ""),                            # a marker missing
+    ("doc/datasheet.md", "## 4. Results\n", "## Results\n"),                          # no numbered section
 ])
 def test_fails_on_bad_input(case, fault, capsys):
     edit(case / fault[0], fault[1], fault[2])

@@ -24,9 +24,7 @@ R_STAGE = 344.0
 G_FULL = 1 / 1.5
 
 
-# ==================================================================
-# Hand stage: ideal conductances on a resistor
-# ==================================================================
+# ---- hand stage: ideal conductances on a resistor
 
 def hand_stage(phi=0.07 * np.exp(-1.85j), codes=None):
     v = np.linspace(0, VPA, 401)
@@ -95,10 +93,8 @@ def test_output_carries_the_feedthrough():
     # the Class-E part at 106 degrees from the feedthrough first lowers the envelope
     assert abs(stage.output(0.02 * VPA, True)) < 0.07
 
-# ==================================================================
-# Sequencer
-# ==================================================================
 
+# ---- sequencer
 
 def runs_of(values):
     out, last = [], None
@@ -154,6 +150,7 @@ def test_prbs9():
     with pytest.raises(E.EnvelopeError):
         E.prbs9(4, 0)
 
+
 @pytest.fixture(scope="module")
 def trace_image(tmp_path_factory):
     """The sequencer's RTL with a bench that prints its code, PDG and BLEED every clock (Icarus)."""
@@ -184,10 +181,7 @@ def test_sequence_matches_the_rtl(trace_image, tmp_path, ramp):
     assert len(set(code)) == 17 and np.count_nonzero(np.diff(parked.astype(int)) == 1) > 3
 
 
-# ==================================================================
-# Spectra and ramp figures
-# ==================================================================
-
+# ---- spectra and ramp figures
 
 def test_hard_keying_is_a_sinc():
     # one bit of T in a long quiet sequence: |A|^2 ~ sinc^2(f T), nulls at k / T
@@ -248,10 +242,8 @@ def test_ramp_times_of_a_trapezoid():
     with pytest.raises(E.EnvelopeError):
         E.ramp_times(t, 0.5 * amp, 1.0)
 
-# ==================================================================
-# The record's transistor inputs
-# ==================================================================
 
+# ---- the record's transistor inputs
 
 def synthetic_ook(folder, release_share=0.07):
     """An ook run's waveform: the gate released at 100 ns onto the feedthrough, a ramp from 200 ns."""

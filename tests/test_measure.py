@@ -12,15 +12,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pa_measure as measure  # noqa: E402
 
-F0 = 400e6
-T = 1 / F0
-PS = 1e-12
-VDDG, VTH = 2.5, 0.75
-NCYC = 12                  # cycles 0-3 wake-up, 4-9 window, 10-11 power-down
+F0              = 400e6
+T               = 1 / F0
+PS              = 1e-12
+VDDG, VTH       = 2.5, 0.75
+NCYC            = 12                     # cycles 0-3 wake-up, 4-9 window, 10-11 power-down
 T_START, T_STOP = 4 * T, 10 * T
-VP = 2.0                   # drain peak of every cycle
-G_UP, G_DN = 125 * PS, 1375 * PS   # start of gate rise and fall within a cycle
-D_PEAK = 2000 * PS                 # drain peak within a cycle
+VP              = 2.0                    # drain peak of every cycle
+G_UP, G_DN      = 125 * PS, 1375 * PS    # start of gate rise and fall within a cycle
+D_PEAK          = 2000 * PS              # drain peak within a cycle
 
 
 def gate_times(tr, tf):

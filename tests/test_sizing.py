@@ -19,7 +19,8 @@ SW_LINES = os.path.join(HERE, "cases", "sizing", "sw_caps_tt_w180.txt")
 pF, fF = 1e-12, 1e-15
 
 
-# --- the switch deck's output --------------------------------------------------------------------
+# ---- switch deck output
+
 def _lines():
     with open(SW_LINES) as fh:
         return fh.read()
@@ -80,7 +81,8 @@ def test_charge_average_of_known_curve():
         sizing.charge_average(v, c, 3.5)
 
 
-# --- the whole sizing from the committed switch numbers ------------------------------------------
+# ---- whole sizing from the committed switch numbers
+
 @pytest.fixture(scope="module")
 def sized():
     return sizing.size(sizing.parse_sw_lines(_lines()))
@@ -177,7 +179,8 @@ def test_report_first_line_and_source(sized):
     assert "test numbers" in text
 
 
-# --- the gate's edge charge (section 2b) ------------------------------------------------------------
+# ---- gate edge charge
+
 def test_edge_charge_lowers_the_zero_voltage_shunt(sized):
     # the earlier method (no edge charge, D = 0.5) needs more shunt capacitance at the same choke
     assert sized["no_edges"]["c_sh"] > sized["c_sh"] + 25 * fF
@@ -195,7 +198,8 @@ def test_board_values_parse_and_reject(tmp_path):
         sizing.board_values(str(bad))
 
 
-# --- bad inputs -----------------------------------------------------------------------------------
+# ---- bad inputs
+
 def test_cli_fails_on_garbled_input(tmp_path):
     bad = tmp_path / "bad.txt"
     bad.write_text(_lines().replace("SWRON vgs=2.5", "SWRON vgs=2..5"))

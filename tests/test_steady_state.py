@@ -18,7 +18,8 @@ import steady_state  # noqa: E402
 pF, fF = 1e-12, 1e-15
 
 
-# --- step 3: the steady-state solver against the closed form (R6) ----------------------------------
+# ---- solver against the closed form
+
 def test_steady_state_ideal_network_gives_classe_constants():
     c, l = steady_state.ideal_classe_constants(vdd=0.7, r_load=283.0)
     assert c == pytest.approx(0.1836, rel=0.01)
@@ -52,7 +53,8 @@ def test_steady_state_of_a_known_network():
     assert losses["R"] > 1.0 ** 2 / 1e3
 
 
-# --- the gate's edge charge (section 2b) ------------------------------------------------------------
+# ---- gate edge charge
+
 def test_edge_charge_known_answer_on_a_clamped_capacitor():
     # a capacitor that the switch clamps to 0 V while on: after turn-off the gate pulls q out (drain
     # at -q/C), before turn-on it pushes q back (drain at 0 V again); no net power from the gate
@@ -77,7 +79,8 @@ def test_edges_longer_than_the_open_interval_raise():
         steady_state.SteadyState(net, 400e6, 0.5, edges=steady_state.GateEdges(1 * fF, 1e-9, 1e-9))
 
 
-# --- bad inputs -----------------------------------------------------------------------------------
+# ---- bad inputs
+
 @pytest.mark.parametrize("f", [0.0, -400e6])
 def test_bad_frequency_raises(f):
     with pytest.raises(ValueError, match="frequency"):
