@@ -1,17 +1,6 @@
-* AUTERN top: a 0 dBm Class-E power amplifier macro at 400 MHz.
-* The leaf cells (xschem schematics in cells/) and estimated wire loads. A block's wire loads
-* are removed here once that block is drawn and extracted.
-*
-* IN        carrier, 1.8 V CMOS; must idle low (an idle-low carrier parks the gate low)
-* PD        1 = power down: the header turns the sequencer's supply off; through PD_INT the switch gate
-*           is parked low and the modulator is off
-* PD_INT    out: PD, or VDDS not yet up (pdrx on VDDL); to the sequencer's PD input, its reset
-* PDG       1 = gate parked (from the sequencer); PD_INT parks it too
-* TRIM3..0  static shunt-bank code, 1.8 V levels
-* DRAIN     the switch's drain and the pad
-* VPA       drain supply in; VMOD the modulated drain supply out, to the off-chip choke
-* SEG15..0  modulator segments, thermometer code; BLEED empties the choke's supply decoupling
-* VDDL 1.8 V logic, VDDG 2.5 V gate rail, VDDS the sequencer's supply (switched), VSS ground and substrate
+* ----------------------------------------------------------------------------------------------
+* autern_pa.spice: the macro, its leaf cells and top-level wires
+* ----------------------------------------------------------------------------------------------
 .subckt autern_pa IN PD PDG TRIM3 TRIM2 TRIM1 TRIM0 DRAIN VPA VMOD
 + SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 SEG0 BLEED PD_INT
 + VDDL VDDG VDDS VSS

@@ -1,9 +1,8 @@
-# AUTERN core layout: the switch (sw), the final driver stages (drv_pre, drv_out) and the shunt bank
-# (bank), each a leaf cell of the kit's own Magic device generators, wired here by hand.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Every device size (W, L, nf, m, MF, a resistor's L) is read from build/netlist/CELL.spice, the
-# netlist of cells/CELL.sch, so a size is set in one place. Units are um. Writes build/gds/CELL.gds.
-# CORE_CELLS (environment) limits the run to some cells.
+# ----------------------------------------------------------------------------------------------
+# core.tcl: the drawn cells from the kit's device generators
+# ----------------------------------------------------------------------------------------------
+# Every device size is read from build/netlist/CELL.spice, so a size is set in the schematic only.
+# Units are um. CORE_CELLS in the environment limits the run to some cells.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cells {sw drv_out drv_pre bank buf18 ls25 pdrx mod}
