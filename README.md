@@ -167,7 +167,8 @@ compiled by OpenVAF). Records too long for CI, by the model bench at the four co
 `make sweep-supply` (drain supply 0.6-1.0 V by gate rail 2.3-2.7 V, four points on transistors at tt),
 `make sweep-trim-corners` (all 16 codes), `make spectra` (2nd to 5th harmonics, model and transistors),
 `make loss-budget` (where the drain supply's power goes, at tt and the worst corner); `make records` runs all
-four. On transistors: `make feedthrough` (the pa deck at five drain supplies near 0 V at every corner, the gate's
+four. `make spectra-keyed` (about 10 minutes) gives the keyed output's spectra by the envelope model at every
+corner and sets its ramp against the ook bench of a finished sign-off run. On transistors: `make feedthrough` (the pa deck at five drain supplies near 0 V at every corner, the gate's
 feedthrough as a phasor, into doc/feedthrough.md), `make wake-long` (the wake through the first key-on at tt) and
 `make seq-power` (the sequencer's gate netlist by state at every corner). `.ci/run` installs what it uses, builds the netlists, the layout and the model, runs `make test` and
 `signoff run` on each configuration.
@@ -176,9 +177,9 @@ feedthrough as a phasor, into doc/feedthrough.md), `make wake-long` (the wake th
 
 | path | what |
 |---|---|
-| cells/*.sch | the leaf cells in xschem (buf18, ls25, drv_pre, drv_out, sw, bank), sizes explained beside each device |
+| cells/*.sch | the leaf cells in xschem (buf18, ls25, drv_pre, drv_out, sw, bank, mod, pdrx), sizes explained beside each device |
 | cells/autern_pa.spice | the SPICE top; wire loads of the nets between blocks, sized from the floorplan |
-| layout/core.tcl, layout/plot.py | the drawn core: one Magic script that places the kit's devices and wires sw, drv_pre, drv_out and bank, every size read from the schematics' netlists; the layout picture |
+| layout/core.tcl, layout/plot.py | the drawn cells: one Magic script that places the kit's devices and wires sw, drv_pre, drv_out, bank, buf18, ls25, pdrx and mod, every size read from the schematics' netlists; the layout picture |
 | benches/board.spice | off-chip network, coils (L ‖ C_p ‖ R_p, Q = 30), supplies' bond wires |
 | benches/sources.spice | the transistor decks' shared part: the pins (benches/pins.spice), the macro on its board, the switch replica for its threshold |
 | benches/trim_code.spice | the committed trim code, used by every bench |
@@ -198,6 +199,8 @@ feedthrough as a phasor, into doc/feedthrough.md), `make wake-long` (the wake th
 | doc/attempts/ | one record a recorded attempt of each row kept out of reach (its run, conditions, figure) |
 | benches/datasheet.py | the datasheet's results section (doc/datasheet.md) from build/signoff/, the limits and signoff/pending (`make datasheet`) |
 | benches/sw_caps.spice | block run of the switch for the sizing script |
+| benches/core_mod.spice, core_buf18.spice, core_ls25.spice, core_pdrx.spice | block benches of the drawn mod, buf18, ls25 and pdrx, each loaded by its next stage |
+| model/envelope.py, benches/spectra_keyed.py, mod_codes.spice, spectra_keyed.toml | the envelope model of the keyed stage, its bench and record (`make spectra-keyed`), mod's current at every code |
 | model/classe.py | the Class-E equations: closed form for any duty, feedback-capacitance (Miller) correction, conduction loss |
 | model/steady_state.py | periodic steady state of the board with an ideal switch and the gate's edge charge; the board and the ideal networks, the L-match, the zero-voltage tune |
 | model/sizing.py, sizing_report.md | Class-E sizing (switch block run, design point of width and choke, bank code), its generated report and command line |
@@ -209,7 +212,7 @@ feedthrough as a phasor, into doc/feedthrough.md), `make wake-long` (the wake th
 | benches/records.py | the records too long for CI (supply sweep, trim sweep at every corner, spectra, loss budget): analysis of the model's runs and their tables and plots in doc/ |
 | benches/pins.spice, supplies.spice | the benches' pins (carrier, PD, TRIM) and supplies, shared by the transistor decks and the model's |
 | signoff/ | sign-off configurations (autern: the amplifier; autern_core: the drawn blocks), the locked limits, the pending list |
-| doc/ | the datasheet, design notes (failures, causes, fixes, attempts), the design-review table, trim sweep, crossings, the model's records (sweep-supply, sweep-trim-corners, spectra, loss-budget), plots |
+| doc/ | the datasheet, design notes (failures, causes, fixes, attempts), the design-review table (design_review.rst), trim sweep, crossings, the model's records (sweep-supply, sweep-trim-corners, spectra, loss-budget, spectra-keyed), plots |
 | tests/ | pytest tests; tests/cases/ holds the project's own test inputs and planted faults (two in circuits, one in the layout) |
 
 ## Status
