@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {buf18: carrier buffer on VDDL. A = IN AND NOT (PD OR PDG), AB its complement.
-PD = 1 or PDG = 1 holds N1 high through M6, so A low and G parked low; an idle-low IN does the same.
-IN drives the bottom nfet of the NAND (M3, next to VSS), PDB the top one (M4, next to N1):
-in power-down a toggling IN moves only node x1, which has no path to VDDL.
-pfets are hvt for leakage at ff 85 C; L = 0.15 um except M7 (0.5), M17 (1) and M22 (1.2).} -200 -460 0 0 0.3 0.3 {}
+T {buf18.sch: carrier buffer, PD gating and on-time limit} -200 -520 0 0 0.3 0.3 {}
+T {IN drives the bottom nfet of the NAND (M3, next to VSS), PDB the top one (M4, next to N1),
+so in power-down a toggling IN moves only node x1, which has no path to VDDL.
+pfets hvt for leakage at ff 85 C. L = 0.15 um except M7 (0.5), M17 (1) and M22 (1.3).} -200 -460 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -200 -260 0 0 {name=p2 lab=PD}
 C {ipin.sym} -300 -260 0 0 {name=p7 lab=PDG}

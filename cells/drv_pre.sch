@@ -4,12 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {drv_pre: three tapered inverters on VDDG (OUT = NOT IN), g5v0d10v5, L = 0.5 um, fan-out 2-4 a stage,
-largest where the capacitance is: VDDG power is mostly C V^2 f of the last nodes.
-With drv_out's one inversion, G is in phase with Y, so G is high when A is high.
+T {drv_pre.sch: tapered inverters on the gate rail} -200 -530 0 0 0.3 0.3 {}
+T {g5v0d10v5, L = 0.5 um, fan-out 2-4 a stage, largest where the capacitance is.
 The first two stages are skewed to speed G's slow rising path (Y rise in ls25, the small output pfet)
-and delay the falling one, which centres conduction duty at 50 % with the threshold crossing
-(0.1 uA x W/L at Vds = 0.1 V, 0.79 V at tt). Nfet totals avoid 15-20 um (model bin with negative pclm).} -200 -470 0 0 0.3 0.3 {}
+and delay the falling one, which centres conduction duty at 50 % at the switch threshold.
+Nfet totals avoid 15-20 um (model bin with negative pclm).} -200 -470 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} -120 -300 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=VDDG}

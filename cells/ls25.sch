@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ls25: level shifter VDDL -> VDDG. Y follows A (A high: M1 pulls YB low, M4 lifts Y).
-Cross-coupled pfet_g5v0d10v5 pull-ups, nfet_g5v0d10v5 pull-downs driven at 1.8 V; all L = 0.5 um except M5.
-Pull-down to pull-up strength at fs (slow n, fast p), -40 C, 1.62 V in, 2.7 V rail, Vds = 1.35 V:
-nfet 61 uA/um at Vgs 1.62 V, pfet 108 uA/um at Vsg 2.7 V, so 4 um against 1.0 um gives 2.3 (>= 2).} -200 -460 0 0 0.3 0.3 {}
+T {ls25.sch: cross-coupled level shifter, VDDL to VDDG} -200 -520 0 0 0.3 0.3 {}
+T {All L = 0.5 um except M5. Pull-down to pull-up strength at fs, -40 C, 1.62 V in, 2.7 V rail, Vds = 1.35 V:
+nfet 61 uA/um at Vgs 1.62 V, pfet 108 uA/um at Vsg 2.7 V, so 4 um against 1.0 um gives 2.3 (at least 2).} -200 -460 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=A}
 C {ipin.sym} -200 -260 0 0 {name=p2 lab=AB}
 C {opin.sym} -120 -300 0 0 {name=p3 lab=Y}
