@@ -1303,8 +1303,8 @@ buf18 is now drawn as ls25 and pdrx are, each nfet under the pfet that shares it
 instead of 24: PD gating, the NAND, the on-time limit (M18 under the timing device M22, the timing
 capacitor M17 under M19), the NOR, the AB inverter and A's transmission gate. The chain procedure
 joins two straps of one net that land closer than the m2 spacing (M17's and M19's gates); ls25's and
-pdrx's GDS are unchanged by it. The figures come from `signoff sim` with the chain extracted (runs in
-/work/runs/budgets, folders c2, c3 and c4), hand decks on the extracted cells where named, and
+pdrx's GDS are unchanged by it. The figures come from `signoff sim` with the chain extracted (runs in a
+scratch folder), hand decks on the extracted cells where named, and
 `signoff run signoff/autern_core.toml --only drc,lvs` (all seven cells clean and matched, buf18
 1326 um² against 2050 um²).
 
@@ -1325,16 +1325,16 @@ in the following table.
   coupling counts twice, and it slows the transmission gate's A more than the inverter's AB. At fs_cold
   the gate's small nfet is weakest (slow n, -40 C, 1.62 V). The redraw put N2's track between them
   (0.2 fF): 4.8 ps at fs_cold with the old gate sizes, and 16.8 ps again with the 1.15 fF put back into
-  the new extraction by hand (/work/runs/budgets/trace). Fix: the tracks kept apart, and the gate set
+  the new extraction by hand. Fix: the tracks kept apart, and the gate set
   again on the drawn cell, n 0.65 -> 0.52 um and p 3.2 -> 4.4 um (hand sweep of both widths over the four
-  corners, /work/runs/budgets/tg).
+  corners).
 - **The on-time limit tripped 6-9 % sooner with T's shorter wiring** (A's pulse with IN held high, hand
   deck on the extracted cell: 2.63 / 1.64 / 4.29 ns at tt / ff, -40 C / ss_hot). Fix: M22 from 1.2 to
   1.3 um: 2.78 / 1.73 / 4.55 ns. The stuck bench at ff_hot and -40 C gives a drain peak of 4.37 V
   (row stuck_vds_peak_ff_cold, at most 5.0 V) with one gate pulse.
 - **buf18's logic power stays over its 0.10 mW budget.** The pa bench at tt reads 0.162 mW (0.169 mW
   before). In the core_buf18 deck at tt buf18 draws 160 uW extracted and 123 uW with the extracted
-  wiring taken out, against 119 uW for the schematic (/work/runs/budgets/pw). The redraw took off
+  wiring taken out, against 119 uW for the schematic. The redraw took off
   about 7 uW of wiring, and the rest is in the sizes: the NOR's two 7 um series pfets, the AB
   inverter's 8 um pfet and the thick-oxide M7, and the drawn stripes and straps of those wide devices.
   Meeting 0.10 mW needs buf18 sized again, which was not done. IN's load is about 7.6 fF (3.9 fF
@@ -1355,7 +1355,7 @@ cells; pa, duty and stuck with the whole chain extracted and mod from its schema
 | stuck drain peak (V) | ff_hot, -40 C | - | 4.37 |
 
 - **ls25's duty error is unchanged; three attempts are recorded** (hand decks of core_ls25 on the
-  extracted cells, /work/runs/budgets/ls). Y's rise waits on YB's fall (M1 against M3) and then on the
+  extracted cells). Y's rise waits on YB's fall (M1 against M3) and then on the
   1.0 um pull-up M4, which the pull-down ratio at fs_cold holds small. A pull-up that is off at Y's
   fall is needed. A pfet gated by AB is not off there (VDDG less VDDL is up to 1.08 V at fs_cold), so
   the attempts used an nfet follower from VDDG gated by A, which lifts Y with A and turns off with it.
@@ -1366,3 +1366,28 @@ cells; pa, duty and stuck with the whole chain extracted and mod from its schema
   Y's duty would rise by about 17 points, and the chain centres the switch's duty on ls25's present
   error (buf18's thick-oxide M7 and drv_pre's skewed stages), so buf18, drv_pre and the amplifier's
   rows at every corner would have to be done again with it. The row stays in signoff/pending.
+
+### ls25's output buffer built with the chain re-centred: not kept (2026-12-24)
+
+The third ls25 attempt was built (follower M6 from VDDG gated by A, a low-threshold inverter and a second
+inverter on Y), and the chain's compensation was taken out with it: buf18's M7 a thin nfet_01v8 of
+1.2/0.15 um, the NOR's series pfets M8 and M14 from 7 to 4 um, the AB inverter from 2/8 to 1.35/6 um, and
+drv_pre's first stage from p 0.6 / n 1.2 to p 1.2 / n 0.6 um. `signoff sim` runs on a scratch branch,
+with every block extracted, gave the figures below. Nothing of it is in the design.
+
+- **The switch's duty lost its temperature tracking.** Cause: with the thick-oxide M7 gone, A's rise
+  runs through the two hvt series pfets M8 and M14, which slow down at -40 C. The duty fell from hot to
+  cold by about 6 points (ff 51.3 to 44.7 %, ss 53.4 to 47.5 %), against almost none in the chain as
+  built. Of the ff loss about 3.5 points came from buf18 (A high 45.7 % of the period, rising 41 ps behind
+  AB's fall), about 2 points from ls25 and about 1 point from drv_pre and drv_out. With M8/M14 at 4 um
+  the turn-on voltage at ss, -40 C read 11.17 % (row von_ss_cold, at most 10 %). At 4.5 um and drv_pre's
+  first nfet at 0.55 um it read 7.18 %, but the duty at ff, -40 C was 44.67 %, ls25's error at ss_hot
+  +2.03 points, buf18's skew at ss_hot 11.6 ps and the power-down current at ff_hot 199.9 nA (146.9 nA as
+  built). No size of drv_pre's first stage holds both 1.5 points of duty margin at tt and 45 % at ff,
+  -40 C, because every point taken off at tt costs about 1.2 points at the cold corners.
+- What held there: ls25's error +1.35 / +2.03 / +0.24 / -0.94 points at tt / ss_hot / ff_hot / fs_cold,
+  overall efficiency 38.24 % at tt and 32.31 % at ss_hot, turn-on voltage 0.57 % at tt, logic power
+  0.138 mW at tt (0.162 mW as built), the stuck drain at ff, -40 C 4.28 V with one pulse.
+
+The fix belongs in buf18: A's rise must not depend on the temperature of an hvt stack. Until that is
+done, ls25's row stays in signoff/pending with this build as its way forward.

@@ -1,6 +1,6 @@
 # ls25_duty_error, attempt 1: a source-follower boost on Y
 
-Run: hand decks of the core_ls25 bench in /work/runs/budgets/ls (mk.py, tag boost2 and boost4) at tt,
+Run: hand decks of the core_ls25 bench (scratch copies, not committed) at tt,
 ss_hot, ff_hot and fs_cold, on the extracted buf18, ls25 and drv_pre with one device added to the
 extracted ls25: an nfet_g5v0d10v5 from VDDG to Y, gate A, 2 um and 4 um by 0.5 um.
 

@@ -1,6 +1,6 @@
 # ls25_duty_error, attempt 2: the follower with a stronger pair
 
-Run: hand decks of the core_ls25 bench in /work/runs/budgets/ls (att.py scale) at tt, ss_hot, ff_hot
+Run: hand decks of the core_ls25 bench (scratch copies, not committed) at tt, ss_hot, ff_hot
 and fs_cold, on the extracted cells as in attempt 1, the extracted ls25's M1 and M2 widened from 4 to
 6 um and M3 and M4 from 1.0 to 1.5 um (the same strength ratio, 2.3 at fs, -40 C), with attempt 1's
 2 um follower.

@@ -1,6 +1,6 @@
 # ls25_duty_error, attempt 3: the follower and a two-inverter output buffer
 
-Run: hand decks of the core_ls25 bench in /work/runs/budgets/ls (att.py buffer) at tt, ss_hot, ff_hot
+Run: hand decks of the core_ls25 bench (scratch copies, not committed) at tt, ss_hot, ff_hot
 and fs_cold. The extracted ls25's old output node becomes an inner node X with its wiring, with
 attempt 1's 2 um follower on X; X drives an inverter with a low threshold (nfet 2 um, pfet 0.42 um,
 both g5v0d10v5 at L = 0.5 um), which drives a second inverter (nfet 1 um, pfet 2 um) onto Y. The new
