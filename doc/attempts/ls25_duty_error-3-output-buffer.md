@@ -21,3 +21,8 @@ duty on ls25's error: buf18's thick-oxide N2 pull-down (A at 57-61 %) and drv_pr
 stages compensate it over the corners. The switch's duty would leave its 45-55 % row unless buf18's
 and drv_pre's compensation is taken out with it, and that redesign, its drawing (six more devices in
 ls25) and the amplifier's rows at every corner were not done.
+
+Built afterwards on a scratch branch with the chain re-centred (buf18's M7 a thin nfet, its series
+pfets at 4-4.5 um, drv_pre's first stage re-sized): the row held at three corners, but the switch's
+duty fell about 6 points from hot to cold (44.7 % at ff, -40 C) because A's rise then rides on two hvt
+pfets, so it was not kept (design notes, the re-centred chain).
