@@ -103,6 +103,7 @@ Vwpd WPD 0 PWL(0 0 {t_s-200p} 0 {t_s-190p} 1)
 .control
 set num_threads=1
 save d185 d2 d5 d20 dpd bpx185 bpx2 bpx5 bpx20 bpxpd h5 h20 hpd w5 w20 wpd x5.xpa.g x20.xpa.g xpd.xpa.g
++ x5.xpa.a x20.xpa.a xpd.xpa.a VDDL_S
 * The stop time is written out, because braces are not evaluated here (t_s 33 ns + 20 ns + 22 ns).
 tran 2p 75n 0 10p
 
@@ -146,16 +147,24 @@ end
 
 * ---- gate pulses in each stuck window
 * stuck_pulses is the largest count over x5, x20 and xpd if any exceeds 1, otherwise the smallest.
+* Each window opens when buf18's A answers the stuck edge. The chain from A to G takes up to about a
+* carrier period at ss_hot, so a window opened at the edge itself would count the last normal pulse.
+meas tran vlogic find v(VDDL_S) at=30n
+let alevel = vlogic/2
+meas tran ta5  when v(x5.xpa.a)=$&alevel rise=1 td=32.9n
+meas tran ta20 when v(x20.xpa.a)=$&alevel rise=1 td=32.9n
+meas tran tapd when v(xpd.xpa.a)=$&alevel rise=1 td=32.9n
 let n = length(time)
+let tn = time[1,n-1]
 let h5a = v(h5)[1,n-1]
 let h5b = v(h5)[0,n-2]
-let p5 = mean(((h5a - h5b) gt 0.5)*v(w5)[1,n-1])*(n-1)
+let p5 = mean(((h5a - h5b) gt 0.5)*v(w5)[1,n-1]*(tn gt ta5))*(n-1)
 let h20a = v(h20)[1,n-1]
 let h20b = v(h20)[0,n-2]
-let p20 = mean(((h20a - h20b) gt 0.5)*v(w20)[1,n-1])*(n-1)
+let p20 = mean(((h20a - h20b) gt 0.5)*v(w20)[1,n-1]*(tn gt ta20))*(n-1)
 let hpda = v(hpd)[1,n-1]
 let hpdb = v(hpd)[0,n-2]
-let ppd = mean(((hpda - hpdb) gt 0.5)*v(wpd)[1,n-1])*(n-1)
+let ppd = mean(((hpda - hpdb) gt 0.5)*v(wpd)[1,n-1]*(tn gt tapd))*(n-1)
 let pmax = p5
 let pmin = p5
 if p20 > pmax

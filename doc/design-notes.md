@@ -1391,3 +1391,23 @@ with every block extracted, gave the figures below. Nothing of it is in the desi
 
 The fix belongs in buf18: A's rise must not depend on the temperature of an hvt stack. Until that is
 done, ls25's row stays in signoff/pending with this build as its way forward.
+
+## Every analog block extracted: the trim code and the stuck-carrier count (2026-12-24)
+
+The amplifier's sign-off with all eight blocks drawn and extracted (`signoff run signoff/autern.toml`,
+work tree, 06:02-06:37 UTC) failed three rows besides ook_park. Each was traced before anything changed.
+
+- **trim_at_typical and model_trim_code read 1 code.** Cause: with the chain extracted the switch's duty
+  at tt moved from 52.1 to 50.9 %, and the least turn-on voltage moved with it. The trim bench gave
+  1.14 / 1.39 / 1.83 % of peak at codes 7 / 8 / 9, and the Verilog-A model's own search picked 7 too.
+  Fix: the committed code is 7 (benches/trim_code.spice). The pa bench at the four corners with code 7
+  (`signoff sim ... pa --corner tt,ss_hot,ff_hot,fs_cold --samples 0`) gives +1.131 / -1.085 / +2.330 /
+  +0.443 dBm, overall efficiency 39.35 % at ff_hot and 31.72 % at ss_hot, turn-on voltage 1.14 / 7.25 /
+  2.20 % at tt / ss_hot / ff_hot, eta_total_ff_vdd07 30.94 % and von_ss_cold 3.88 %.
+- **stuck_pulses read 2 at ss_hot.** The on-time limit was right: a probe of the ss_hot run shows buf18's A
+  high without a break from the stuck edge until the trip, and one gate pulse for it. Cause: the bench
+  counted the gate's rising edges from 200 ps before the stuck edge, and with ls25 and the driver
+  extracted the gate follows A by about 2.0 ns at ss_hot (IN to G about 2.45 ns of the 2.5 ns period),
+  so the last normal pulse's rise fell inside the window. Fix: each copy's window now opens when its A
+  answers the stuck edge, measured in the deck. The count still reads the gate, so a split or re-armed
+  pulse is still caught.
