@@ -1400,7 +1400,12 @@ work tree, 06:02-06:37 UTC) failed three rows besides ook_park. Each was traced 
 - **trim_at_typical and model_trim_code read 1 code.** Cause: with the chain extracted the switch's duty
   at tt moved from 52.1 to 50.9 %, and the least turn-on voltage moved with it. The trim bench gave
   1.14 / 1.39 / 1.83 % of peak at codes 7 / 8 / 9, and the Verilog-A model's own search picked 7 too.
-  Fix: the committed code is 7 (benches/trim_code.spice). The pa bench at the four corners with code 7
+  The committed code went to 7 first. The sign-off run with code 7 (work tree, 07:06-07:32 UTC) then had
+  the transistors prefer 6 (0.96 % against 1.14 % at 7), and `make sweep-trim` of all 16 codes shows a flat
+  floor: 1.03 / 0.97 / 0.96 / 1.14 / 1.39 % at codes 4 to 8. The Verilog-A model's search kept 7 (1.92 %
+  at 7, 1.93 % at 8, 2.08 % at 6). Fix: the committed code is 6, the transistors' least, which the locked
+  row trim_at_typical needs. The model's row model_trim_code then misses by one code and stands in
+  signoff/pending with the model fault that aims at it. The pa bench at the four corners with code 7
   (`signoff sim ... pa --corner tt,ss_hot,ff_hot,fs_cold --samples 0`) gives +1.131 / -1.085 / +2.330 /
   +0.443 dBm, overall efficiency 39.35 % at ff_hot and 31.72 % at ss_hot, turn-on voltage 1.14 / 7.25 /
   2.20 % at tt / ss_hot / ff_hot, eta_total_ff_vdd07 30.94 % and von_ss_cold 3.88 %.
