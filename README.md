@@ -1,9 +1,8 @@
 # AUTERN — a 0 dBm Class-E power amplifier macro at 400 MHz on SKY130
 
 AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a switching (Class-E) power
-amplifier macro on SKY130 that delivers about +1 dBm into 50 ohms at typical from 3.2 mW in total, gate drive
-included (+0.98 dBm from 3.18 mW at tt with the core drawn and extracted, in the sign-off run of the Results
-below), and keys on and off along a shaped ramp of its drain supply. A 1.8 V
+amplifier macro on SKY130 that delivers +1.20 dBm into 50 ohms at typical from 3.42 mW in total, gate drive
+included, with every analog block drawn and extracted (Results below), and keys on and off along a shaped ramp of its drain supply. A 1.8 V
 carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives one gate pulse
 of 1.8-4.1 ns, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it to a 2.5 V
 gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch, and a
@@ -54,96 +53,68 @@ registers still in the on state behind the kit's clock gates. DATA held high is 
 
 ## Results
 
-Every figure below is from transistors in ngspice with the **core drawn and extracted**: sw, drv_pre, drv_out and
-bank are simulated from their layouts (layout/core.tcl, Magic, capacitance only); buf18, ls25, mod and pdrx stay
-schematic (signoff labels such a mixed run "schematic"). The two model rows compare the Verilog-A model, with its
-parameters from block runs on the same cells, with them. From `signoff run signoff/autern.toml` of 2026-12-24
-(work tree, 02:05 UTC; the clean-clone CI run named under Status gave the same verdicts), committed trim code 8 at
-every corner, the L-match at 275 ohm with Ls 109 nH, the drain supply through the modulator fully on. The corners:
-tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic, 27 C), ss_hot (0.7/2.3/1.62 V, 85 C, passives high), ff_hot
-(0.9/2.7/1.98 V, 85 C, passives low), fs_cold (slow n, fast p; 0.7/2.7/1.62 V, -40 C, passives low). Margin: the
-worst corner's distance to the limit.
+The table below gives the specification's rows and the main project rows from `signoff run
+signoff/autern.toml` in the clean-clone CI run named under Status, at the committed trim code 6, the L-match at
+275 ohm with Ls 109 nH and the drain supply through the modulator fully on. The view column says where each
+figure comes from. "Extracted" means all eight analog blocks (sw, drv_pre, drv_out, bank, buf18, ls25, pdrx,
+mod) simulated from their layouts, drawn by layout/core.tcl and extracted by Magic with capacitance only, with
+the nets between blocks as wire estimates. The corners are tt (0.8 V drain, 2.5 V gate rail, 1.8 V logic,
+27 C), ss_hot (0.7 / 2.3 / 1.62 V, 85 C, passives high), ff_hot (0.9 / 2.7 / 1.98 V, 85 C, passives low) and
+fs_cold (slow n, fast p, 0.7 / 2.7 / 1.62 V, -40 C, passives low).
 
-| row | limit | tt | ss_hot | ff_hot | fs_cold | status, margin at the worst corner |
-|---|---|---|---|---|---|---|
-| output power into 50 ohm (dBm) | ≥ -3; ≥ 0 at tt | **1.10** | -1.02 | 2.28 | 0.40 | met; 1.98 dB (ss_hot), 1.10 dB at tt |
-| drain efficiency (%) | ≥ 50 | 69.3 | 64.5 | 67.8 | 71.2 | met; 14.5 points (ss_hot) |
-| overall efficiency (%) | ≥ 30 | 39.8 | 33.3 | 40.6 | 35.4 | met; 3.3 points (ss_hot) |
-| turn-on voltage, % of peak | ≤ 10 | 0.04 | 6.29 | 3.25 | 2.73 | met; 3.71 points (ss_hot) |
-| peak drain-source voltage (V) | ≤ 5.0 | 3.24 | 2.48 | 3.82 | 3.05 | met; 1.18 V (ff_hot) |
-| peak drain-gate voltage (V) | ≤ 5.0 | 3.23 | 2.47 | 3.81 | 3.05 | met; 1.19 V (ff_hot) |
-| total DC power (mW) | ≤ 5 at tt | 3.24 | | | | met; 1.76 mW |
-| power-down current, all supplies, sequencer in (nA) | ≤ 200 at ff_hot | 137 | 120 | **147** | 111 | met; 53 nA |
-| conduction duty, 30 mismatch samples at tt (%) | 45-55 | 50.8-53.1 | | | | met; 1.9 points |
-| trim: committed code against a search at tt (codes) | 0 | 0 | | | | met |
-| keyed: output power on the plateau (dBm) | ≥ -3; ≥ 0 at tt | **1.10** | -1.02 | 2.28 | 0.40 | met; 1.98 dB (ss_hot) |
-| keyed: peak drain-source voltage over the run (V) | ≤ 5.0 | 2.96 | 2.30 | 3.48 | 2.78 | met; 1.52 V |
-| sequencer: mismatches against its reference model | 0 | 0 | | | | met |
-| sequencer: unknown outputs after reset | 0 | 0 | | | | met |
-| sequencer's flow: routing and antenna violations | 0 | 0 and 0 | | | | met |
-| sequencer's flow: setup slack, slow and fast (ns) | ≥ 0 | 9.11 and 11.20 | | | | met |
-| sequencer's flow: hold slack, slow and fast (ns) | ≥ 0 | 0.81 and 0.09 | | | | met; the fast Liberty is at 1.95 V, 0.03 V under the logic range's 1.98 V |
-| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.04 | 0.11 | 0.04 | 0.01 | met; 0.39 dB (ss_hot) |
-| Verilog-A model's own trim search at tt against the committed code (codes) | 0 | 0 | | | | met |
-| stretch: overall efficiency at tt (%) | ≥ 45 | 39.8 | | | | missed (three attempts, doc/design-notes.md) |
-| stretch: turn-on voltage at tt (% of peak) | ≤ 5 | 0.04 | | | | met |
-| stretch: output power at tt (dBm) | ≥ +1 | 1.098 | | | | met; 0.098 dB |
+| row | limit | tt | ss_hot | ff_hot | fs_cold | view | status |
+|---|---|---|---|---|---|---|---|
+| output power into 50 ohm (dBm) | ≥ -3, ≥ 0 at tt | 1.20 | -1.03 | 2.39 | 0.512 | extracted | met |
+| drain efficiency (%) | ≥ 50 | 67.8 | 62.3 | 66.6 | 70.6 | extracted | met |
+| overall efficiency (%) | ≥ 30 | 38.6 | 31.8 | 39.4 | 34.5 | extracted | met |
+| turn-on voltage (% of peak) | ≤ 10 | 0.961 | 6.86 | 2.35 | 4.44 | extracted | met |
+| peak drain-source voltage (V) | ≤ 5.0 | 3.33 | 2.55 | 3.92 | 3.15 | extracted | met |
+| peak drain-gate voltage (V) | ≤ 5.0 | 3.32 | 2.54 | 3.91 | 3.15 | extracted | met |
+| total DC power (mW) | ≤ 5 at tt | 3.42 | | | | extracted | met |
+| power-down current, all supplies (nA) | ≤ 200 at ff_hot | 183 | 165 | 191 | 149 | extracted, sequencer as gate netlist | met |
+| conduction duty, 30 mismatch samples (%) | 45-55 | 50.2-52.3 | | | | extracted | met |
+| trim: committed code against a search on transistors (codes) | 0 | 0 | | | | extracted | met |
+| +1 dBm at tt, stretch (dBm) | ≥ +1 | 1.20 | | | | extracted | met |
+| overall efficiency at tt, stretch (%) | ≥ 45 | 38.6 | | | | extracted | missed |
+| keyed: output power on the plateau (dBm) | ≥ -3, ≥ 0 at tt | 1.21 | -1.02 | 2.39 | 0.511 | extracted, sequencer RTL in Icarus | met |
+| keyed: drain peak over the run (V) | ≤ 5.0 | 3.07 | 2.38 | 3.60 | 2.87 | extracted, sequencer RTL in Icarus | met |
+| keyed: envelope when the gate parks (% of plateau) | ≤ 1 | 6.45 | 8.15 | 5.76 | 7.84 | extracted, sequencer RTL in Icarus | missed, out of reach |
+| sequencer: mismatches against its reference model | 0 | 0 | | | | RTL in Icarus | met |
+| sequencer: routed design's on-state power (mW) | ≤ 0.03 | 0.0285 | | | | routed netlist, OpenSTA | met |
+| sequencer's flow: hold slack, slow and fast (ns) | ≥ 0 | 0.811 and 0.0902 | | | | routed netlist, OpenROAD | met |
+| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.158 | 0.327 | 0.141 | 0.0113 | model against extracted | met |
+| Verilog-A model's own trim search against the committed code (codes) | 0 | 1 | | | | model | missed, open |
 
-The project's own rows, same run: duty at every corner 52.1 / 51.7 / 54.2 / 52.5 % (45-55 %); with the carrier
-stuck high (stuck bench: 1.85, 2, 5 and 20 ns, then released, resumed or followed by PD) the drain peaks at 3.95 /
-3.05 / 4.51 / 3.70 V (≤ 5.0 V) and at 4.62 V at ff, -40 C with the high supplies, with one gate pulse per stuck
-period at every corner; an off bank bit's bottom plate peaks at 2.94 / 2.39 / 3.20 / 2.53 V over the whole pa run
-and 3.42 / 2.80 / 3.64 / 2.95 V in the stuck bench (≤ 5.0 V); the gate stays parked while PD is released with the
-carrier idle (under 1 mV), and with VDDL missing while VDDG ramps it peaks at 0.20-0.22 V. The modulator alone
-(mod_dc) has 1.51 / 2.76 / 1.21 / 2.50 ohm fully on (≤ 4), rises at every code, bleeds Cmod in 31-42 ns (≤ 125) and
-leaks 0.15 uA from VPA in an off bit at ff_hot (≤ 20). The PD receiver (pdrx_dc) switches at 0.54-0.63 VDDL as PD
-rises and 0.42-0.48 VDDL as it falls, 127-344 mV of hysteresis (≥ 100 mV; schematic runs of 2026-12-24 after
-its fix for the cold crossings, 0.364 VDDL falling at ss, -40 C). The wake bench (the sequencer's gate
-netlist behind the header, PD released in 100 ps through 200 ohm) holds every flop's reset pin at 0.033 / 0.038 /
-0.038 / 0.031 of VDDS while VDDS rises from 0.3 V to 0.9 VDDL (≤ 0.1; 0.031-0.033 over 5 mismatch samples at tt),
-the gate under 1 uV and the segment gates under 1 mV. The keyed bench's own rows: VMOD at the gate's release 0-20 uV
-(≤ 5 mV), the modulator's drop 0.44 % of VPA at tt (≤ 1.5 %), VPA's off-bit current 0.14 uA at ff_hot (≤ 20 uA),
-and the envelope when the gate parks 6.8 / 8.4 / 6.1 / 7.8 % of the plateau against 1 %, **missed** and out of reach
-(signoff/pending, doc/attempts/): the running gate drives the output through the switch's C_gd even with VMOD at
-0 V. The sequencer's on-state power, routed design by OpenSTA with the flow's wires at the kit's four Liberty
-corners (flow bench), is 0.0216 / 0.0182 / 0.0248 / 0.0276 mW (tt; ss 100 C 1.60 V; ff -40 C 1.95 V; ff 100 C
-1.95 V), 0.0285 mW scaled to 1.98 V against 0.03 mW. Crossings kept as rows: ss at -40 C (ss_hot's supplies)
-turn-on voltage 3.62 % and duty 48.1-51.8 % over 30 mismatch samples; ff at 85 C with a 0.7 V drain overall
-efficiency 32.1 %. Every bench once at the crossings beyond the four corners: doc/crossings.md (`make crossings`).
+The rest of the amplifier's rows (stuck carrier, power-down and wake, the modulator alone, the PD receiver,
+the crossings kept as rows) are in the datasheet's section 5, every row at every corner, rendered from the same
+run.
 
-The keyed mode's power with the sequencer: the logic's power in the keyed mode comes from the seq_power bench
-(`make seq-power`, the synthesised gate netlist on the kit's standard-cell SPICE, no clock tree or wires, so it
-reads low) and from the flow bench above for the on state; it is not part of the overall-efficiency row, whose
-scope is the driver and the level shifter.
+The drawn blocks are listed in the table below with their areas from the core sign-off's LVS check and each
+block's own row on its extracted netlist, loaded by its next stage (`signoff run signoff/autern_core.toml`, same
+CI run; mod with wire resistance extracted too).
 
-The headline's product figure, "+1 dBm from about 2.6 mW", is met in output power (+1.10 dBm) and missed in power
-(3.24 mW: the gate rail is about 1.26 mW against the 0.9 mW it would need); the analysis and the three recorded
-attempts are in doc/design-notes.md.
+| block | area (um²) | own row | tt | ss_hot | ff_hot | fs_cold | status |
+|---|---|---|---|---|---|---|---|
+| sw | 256 | drain capacitance, off (fF, ≤ 85) | 93.9 | 96.2 | 92.4 | 98.6 | missed, out of reach |
+| sw | | on-resistance (ohm, ≤ 18 at tt) | 16.5 | | | | met |
+| drv_pre, drv_out | 308, 6146 | switch gate fall (ps, ≤ 350) | 244 | 316 | 253 | 190 | met |
+| bank | 7298 | largest code step (% of total, ≤ 4) | 3.24 | 3.63 | 2.89 | 2.75 | met |
+| buf18 | 1326 | A/AB skew (ps, ≤ 10) | 8.33 | 3.86 | 2.56 | 8.19 | met |
+| ls25 | 300 | duty error (points, ±2) | -17.2 | -24.2 | -14.9 | -15.8 | missed, open |
+| pdrx | 939 | hysteresis (mV, ≥ 100) | 233 | 229 | 129 | 359 | met |
+| mod | 10639 | resistance fully on, buses included (ohm, ≤ 4) | 1.78 | 3.04 | 1.56 | 2.52 | met |
 
-![drain and gate at tt](doc/pa_tt.png)
+Every block passes the kit's KLayout DRC deck and Magic's full rules with zero errors and matches its schematic.
+The layout picture below shows all eight (`make layout-plot`).
 
-The drain waveform at tt on the board with the 275-ohm match (`make plots`, pa bench, core extracted): the switch
-turns on at the bottom of the drain's swing, and the drain peaks at 2.95 V in steady state (3.7 times the 0.8 V
-supply; 3.47 V over the whole run).
+![the drawn blocks](doc/layout.png)
 
-The drawn core (`make layout-plot`, from the GDS of `make layout`; areas from the core sign-off run): sw 256 um²,
-drv_pre 308 um², drv_out 6146 um² (most of it its 9 pF VDDG decoupling MIM), bank 7298 um². Zero DRC errors (the
-kit's KLayout deck and Magic's full rules) and an LVS match for all four; the core's own rows on each block alone
-(extracted): switch R_on 16.5 ohm at tt (≤ 18), the drawn driver's gate fall 190-316 ps (≤ 350) and rise 363-660 ps
-(≤ 700) over the corners, the bank's steps 11.9-18.6 fF (> 0) and at most 3.63 % of the total at code 8 (≤ 4 %).
-Open: the switch's drain capacitance, 92-99 fF against the 85 fF first estimate (signoff/pending). The switch's
-gate resistance, which a capacitance-only extraction leaves out, is about 23 ohm by hand from the drawn geometry
-(fingers contacted at both ends): about 5.5 ps of RC against 254 ps edges.
+The keyed output's spectra come from an envelope model (`make spectra-keyed`, record in doc/spectra-keyed.md).
+Its ramp agrees with the ook bench's within 4.1 % at every corner. At 100 kbit/s at tt the 99 % bandwidth falls
+from 1089 kHz with hard keying to 344 kHz at RAMP 3, and the adjacent channel from -24.4 to -40.1 dB.
 
-![the drawn core](doc/layout.png)
-
-**Absolute maximum: the carrier.** IN must idle low. With PD low, IN may rest high for any length: the on-time
-limit, a MOS timer in buf18, ends the gate pulse after 1.79 ns (ff_hot) to 4.13 ns (ss_hot), 1.65 ns at ff, -40 C,
-and holds the gate low until IN falls (stuck bench, core extracted). Over every stuck length from 1.25 to 5.25 ns
-(`make sweep-stuck`, doc/stuck-sweep.md, rerun on 2026-12-24 through the modulator on the 275-ohm board) the
-drain peaks at most at 4.51 V at the sign-off corners (ff_hot) and at 4.63 V at ff, -40 C with the high supplies
-and low passives, under the 5.0 V limit (doc/datasheet.md, absolute
-maxima).
+The headline's "+1 dBm from about 2.6 mW" is met in output power and missed in power: the gate rail takes about
+1.3 mW against the 0.9 mW it would need, and three recorded attempts with the analysis are in the design notes.
 
 ## Using it
 
@@ -217,24 +188,26 @@ feedthrough as a phasor, into doc/feedthrough.md), `make wake-long` (the wake th
 
 ## Status
 
-Built: the whole circuit on transistors at every corner with sw, drv_pre, drv_out and bank drawn and extracted,
-the on-time limit timed by a MOS channel and its stuck-carrier bench and sweep, the sizing script with its design
-point, every bench, three planted faults in circuits and layout (buf18's gating, the bank's unit MIM caught on
-transistors and by the Verilog-A model, one switch finger's drain open in the layout) and one in the logic (a
-reversal that restarts from code 0), the Verilog-A model and its records, the datasheet, and on-off keying: the
-modulator, the sequencer with its self-checking bench, reset test, flow, gate netlist and routed power, the PD
-receiver with the wake bench, and the keyed amplifier on transistors at every corner with the RTL in the run.
-Open (signoff/pending): the envelope's step when the gate parks (6-8 % against 1 %, out of reach after three
-attempts), the switch's extracted drain capacitance (out of reach, three drawings), and later work (the keyed
-spectra by an envelope model, mod, buf18, ls25 and pdrx drawn, the documents restyled). Missed stretch row: overall
-efficiency at tt (39.8 % against 45 %).
+Built: every block of the specification on transistors at every corner, all eight analog blocks drawn by one
+layout script and simulated from their extractions, the sizing script with its design point, the Verilog-A
+model and its records, on-off keying (modulator, sequencer with its self-checking bench, reset test, flow,
+routed power, PD receiver, wake bench, the keyed amplifier with the RTL in the run), the keyed spectra by an
+envelope model, five planted faults (buf18's gating, the bank's unit MIM on transistors and in the model, a
+switch finger's drain open in the layout, a sequencer reversal that restarts from code 0), the datasheet and
+the design-review table.
 
-CI: `.ci/run` on a clean clone of commit b3a2d5b with an empty HOME (8 cores, two other one-thread runs beside
-it) was green in 1357 s: 201 tests passed, the amplifier's spec check took 1157 s and its faults 154 s, and
-both configurations ended SIGNOFF OPEN with only their out-of-reach rows failing (ook_park, sw_cdrain). A
-work-tree run of the amplifier's sign-off on the same tree took 14.6 minutes and about 84 CPU-minutes. A second clean-clone
-run, of commit cf0d45e (records and documents added), on an otherwise idle machine took 1042 s with the same
-results (spec check 883 s, faults 116 s).
+Open (signoff/pending, each with its figure and reason): the envelope's step when the gate parks (5.8-8.2 %
+against 1 %, out of reach after three attempts), the switch's extracted drain capacitance (92-99 fF against
+85 fF, out of reach, three drawings), ls25's duty error through the level shifter alone (-14.9 to -24.2 points
+against ±2; the chain centres the switch's duty downstream, and the built fix lost the duty's temperature
+tracking), the Verilog-A model's own trim search one code from the committed one (7 against 6) and the model
+fault aimed at that row, and buf18's logic power over its budget (0.162 mW against 0.10 mW). Missed stretch
+row: overall efficiency at tt (38.6 % against 45 %).
+
+CI: `.ci/run` on a clean clone of commit 04d5bc3 with an empty HOME (8 cores, one other sweep beside it for
+its first minutes) was green in 1543 s: 231 tests passed, the amplifier's spec check took 1277 s and its faults
+191 s, the core's sign-off about a minute. Both configurations ended SIGNOFF OPEN with only pending items
+failing. The commits after it change documents and records only.
 
 Design failures, their fixes and the recorded attempts are in
 doc/design-notes.md; the review findings, their fixes and the test or run that covers each are in doc/design_review.rst.

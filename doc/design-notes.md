@@ -1416,3 +1416,8 @@ work tree, 06:02-06:37 UTC) failed three rows besides ook_park. Each was traced 
   so the last normal pulse's rise fell inside the window. Fix: each copy's window now opens when its A
   answers the stuck edge, measured in the deck. The count still reads the gate, so a split or re-armed
   pulse is still caught.
+
+The clean-clone CI run of commit 04d5bc3 (trim code 6, every block extracted, 08:18 UTC) met every row but
+ook_park and model_trim_code. Two margins shrank against the runs with the chain schematic, and neither cause
+has been traced: the power-down current at ff_hot is 191 nA against its 200 nA (147 nA before), and the gate
+with VDDL missing peaks at 0.36 V at fs_cold against its 0.5 V (0.20-0.22 V before).
