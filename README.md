@@ -207,7 +207,9 @@ row: overall efficiency at tt (38.6 % against 45 %).
 CI: `.ci/run` on a clean clone of commit 04d5bc3 with an empty HOME (8 cores, one other sweep beside it for
 its first minutes) was green in 1543 s: 231 tests passed, the amplifier's spec check took 1277 s and its faults
 191 s, the core's sign-off about a minute. Both configurations ended SIGNOFF OPEN with only pending items
-failing. The commits after it change documents and records only.
+failing. A work-tree run of the amplifier's sign-off on the same design used 174 CPU-minutes (29 minutes on 8
+cores), so the whole of `.ci/run` is about 3 CPU-hours, roughly 95-100 minutes on 2 cores by that count (not
+run on a 2-core machine). The commits after it change documents and records only.
 
 Design failures, their fixes and the recorded attempts are in
 doc/design-notes.md; the review findings, their fixes and the test or run that covers each are in doc/design_review.rst.
