@@ -219,7 +219,9 @@ peaks at 3.06 V in steady state, 3.8 times the 0.8 V supply.
 
 ![drain and gate at tt](pa_tt.png)
 
-The records below come from the Verilog-A model of section 11 unless marked otherwise.
+The records below come from the Verilog-A model of section 11 unless marked otherwise. They were made with
+the core drawn and buf18, ls25, pdrx and mod from their schematics, at trim code 8, before the rest of the
+macro was drawn, and each record names its run. They have not been made again since.
 
 - Supply sweep: [record](sweep-supply.md), ![supply sweep](sweep-supply.png)
 - Trim sweep at every corner: [record](sweep-trim-corners.md), ![trim sweep at every corner](sweep-trim-corners.png)
@@ -333,6 +335,8 @@ The keyed output's spectrum comes from an envelope model of the keyed stage (mod
 spectra-keyed` of 2026-12-24, record *Keyed output spectra*). The model takes each code's modulator current
 from a block run of mod, the stage's input current and Class-E output against its supply from the Verilog-A
 model, and the gate's feedthrough from pa runs at a 1 mV drain supply on transistors, all at the same corner.
+The record was made with sw, drv_pre, drv_out and bank extracted and buf18, ls25, pdrx and mod from their
+schematics, at trim code 8, and it names its runs.
 Its rise and fall agree with the ook bench's within 4.1 % at every corner, and so do its steps at the release
 and the park.
 
