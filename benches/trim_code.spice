@@ -2,4 +2,4 @@
 * ------------------------------------------------------------------
 * trim_code.spice: the committed trim code
 * ------------------------------------------------------------------
-.param trim_code = 6
+.param trim_code = 4

@@ -7,7 +7,8 @@ E {}
 T {buf18.sch: carrier buffer, PD gating and on-time limit} -200 -520 0 0 0.3 0.3 {}
 T {IN drives the bottom nfet of the NAND (M3, next to VSS), PDB the top one (M4, next to N1),
 so in power-down a toggling IN moves only node x1, which has no path to VDDL.
-pfets hvt for leakage at ff 85 C. L = 0.15 um except M7 (0.5), M17 (1) and M22 (1.3).} -200 -460 0 0 0.3 0.3 {}
+pfets hvt for leakage at ff 85 C, except M10 and M12, which are on or carry no voltage in power-down.
+L = 0.15 um except M7 (0.5), M17 (1) and M22 (1.3).} -200 -460 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -200 -260 0 0 {name=p2 lab=PD}
 C {ipin.sym} -300 -260 0 0 {name=p7 lab=PDG}
@@ -62,12 +63,12 @@ C {lab_pin.sym} 620 130 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l26 lab=VSS}
 T {M7/M8 with M13/M14: N2 = NOR(N1, TRIP), drives the TG
 and the AB inverter. M7 is a thick-oxide nfet_g5v0d10v5
-(4.7/0.5) driven at VDDL: A's fall waits on it as Y's rise in
-ls25 waits on M1 there, so both slow alike at low VDDL and
--40 C (conduction duty 45.7 -> 49.7 % at ss, -40 C).
+(4.7/0.5) driven at VDDL, with the thin M23 beside it:
+A's fall slows at low VDDL and -40 C as ls25's Y rise
+does, which holds the switch's duty from hot to cold.
 M8/M14 hvt 7 um each in series (strength of one 3.5 um).} 540 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 850 -100 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -100 0 0 {name=M10 L=0.15 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=M9 L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 830 -100 830 100 {lab=N2}
 N 870 -70 870 70 {lab=AB}
 C {lab_pin.sym} 830 100 0 0 {name=l27 lab=N2}
@@ -76,10 +77,13 @@ C {lab_pin.sym} 870 -130 0 1 {name=l29 lab=VDDL}
 C {lab_pin.sym} 870 -100 0 1 {name=l30 lab=VDDL}
 C {lab_pin.sym} 870 130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 870 100 0 1 {name=l32 lab=VSS}
-T {M9/M10: AB. The hvt pfet is 4x the
-nfet so that AB rises with A's fall
-through the TG (skew under 10 ps)} 810 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -100 0 0 {name=M12 L=0.15 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {M9/M10: AB. M10 standard-Vt 4.85 um:
+less load on N2 than an hvt of the same
+drive. On in power-down (AB high), so
+no leakage. M9 2.1 and M10 set AB's edges
+against A's through the TG: skew 9 ps at
+most on the drawn cell (10 ps allowed)} 810 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=M12 L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M11 L=0.15 W=0.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -100 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 1080 100 0 0 {name=l34 lab=VDDL}
@@ -91,8 +95,9 @@ C {lab_pin.sym} 1120 130 0 1 {name=l39 lab=N2}
 C {lab_pin.sym} 1120 100 0 1 {name=l40 lab=VSS}
 T {M11/M12: always-on transmission gate,
 A = N2 delayed by one inverter's delay,
-matching the AB path. n 0.52, p 4.4 um, set on
-the drawn cell: with 1.5/1.5 A fell 19 ps ahead
+matching the AB path. n 0.52, p 2.2 um standard-Vt
+(no drain-source voltage in power-down).
+Set on the drawn cell: with 1.5/1.5 A fell 19 ps ahead
 of AB's rise at tt (N2's slow fall through M7
 reaches AB only past the inverter's threshold).
 A's and AB's tracks are kept apart: their
@@ -104,6 +109,15 @@ C {lab_pin.sym} 620 -330 0 1 {name=lt2 lab=VDDL}
 C {lab_pin.sym} 620 -270 0 1 {name=lt3 lab=n8}
 C {lab_pin.sym} 620 -300 0 1 {name=lt4 lab=VDDL}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M23 L=0.3 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 260 0 0 {name=lt9 lab=N1}
+C {lab_pin.sym} 720 230 0 1 {name=lt10 lab=N2}
+C {lab_pin.sym} 720 290 0 1 {name=lt11 lab=VSS}
+C {lab_pin.sym} 720 260 0 1 {name=lt12 lab=VSS}
+T {M23 0.8/0.3, thin oxide, beside M7: sets
+how far A's fall slows at low VDDL and
+-40 C. M7 alone puts the duty over 55 %
+in a mismatch sample at ss, -40 C} 760 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 100 0 0 {name=lt5 lab=TRIP}
 C {lab_pin.sym} 720 70 0 1 {name=lt6 lab=N2}
 C {lab_pin.sym} 720 130 0 1 {name=lt7 lab=VSS}

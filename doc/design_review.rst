@@ -371,3 +371,25 @@ benches and the pending list, and its cases were run on scratch copies. The faul
      - moderate
      - Each attempt a short record file.
      - Both configurations' spec checks and ``signoff run --release``.
+
+6. Review of the crossings of both driver supplies
+==================================================
+
+The crossings of the drain supply, gate rail, logic supply and temperature beyond the four corners were
+read against the specification's ranges, with the pa bench on every block extracted. The table below lists
+the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - X1
+     - Overall efficiency 29.5 % at ss, 85 C, 0.7 V drain, 2.7 V gate rail, 1.98 V logic.
+     - serious
+     - ls25's Y pull-up gated by AB; buf18's AB inverter and transmission-gate pfet standard-Vt.
+     - Row eta_total_ss_rails_high. ``make crossings``.

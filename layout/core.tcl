@@ -928,16 +928,17 @@ proc draw_buf18 {} {
     readnet buf18
     newcell buf18
     chain {{M25 M24} {M1 M2} {M3 M5} {M4 M6} {M16 M15} {M18 M22} {M17 M19} {M20 M21} {M13 M14}
-        {M7 M8} {M9 M10} M11 M12} {IN PD PDG} {A AB} {{A AB}} {pdm r1 n8 N1}
+        {M7 M8} M23 {M9 M10} M11 M12} {IN PD PDG} {A AB} {{A AB}} {pdm r1 n8 N1}
     finish buf18
 }
 
-# ---- ls25: each pull-down under the pull-up that shares its drain, the cross-coupled pair side by
-# side, M5 at the Y end; A and AB on the lowest tracks, so that the stacked gates' straps never meet
+# ---- ls25: each pull-down under the pull-up that shares its drain, Y's side first after its gating
+# pfet M7 (AB and the stack's node PY stay short), M5 at the Y end; A and AB on the lowest tracks, so
+# that the stacked gates' straps never meet
 proc draw_ls25 {} {
     readnet ls25
     newcell ls25
-    chain {{M1 M3} {M2 M4} M5} {A AB} {Y} {} {A AB Y YB}
+    chain {M7 {M2 M4} {M1 M3} M5} {A AB} {Y} {} {A AB Y YB}
     finish ls25
 }
 

@@ -5,16 +5,17 @@ Each bench once at each crossing of process, supply and temperature beyond the f
 
 | crossing | conditions | pa.pout_dbm | pa.eta_drain_pct | pa.eta_total_pct | pa.von_pct | pa.vds_peak_v | pa.pdc_mw | pa.bp_max_v | duty.duty_pct | pd.ipd_na | stuck.stuck_vds_peak_v | stuck.stuck_pulses | pdrx_dc.hyst_mv | pdrx_dc.vt_rise_share | pdrx_dc.vt_fall_share | pdrx_dc.vdds_up_share | wake.resetb_share_max | wake.g_wake_max_v | wake.seg_wake_max_v | ook.pout_dbm | ook.vds_peak_v | ook.park_pct | ook.drop_pct | ook.rise_ns | ook.fall_ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, -40 C, low supplies (0.7 / 2.3 / 1.62 V), passives high | -0.262 | 70.68 | 38.19 | 3.618 | 2.684 | 2.465 | 2.56 | 50.09 | 124.1 | 3.333 | 1 | 469 | 0.6113 | 0.3218 | 0.5961 | 0.02461 | 8.021e-08 | 0.0003935 | not run | not run | not run | not run | not run | not run |
-| ss_cold_vdd09 | ss, -40 C, 0.9 V drain, gate rail 2.3 V, logic 1.62 V, passives high: the modulator's least overdrive | 1.349 | 65.91 | 42.56 | 2.696 | 3.196 | 3.205 | 2.847 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | 1.347 | 2.995 | 6.42 | 7.488 | 171.8 | 200.6 |
-| ff_hot_vdd07 | ff, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V | 0.08303 | 68.21 | 32.15 | 2.828 | 2.974 | 3.171 | 2.772 | 54.1 | 146.8 | 3.512 | 1 | as ff_hot | as ff_hot | as ff_hot | as ff_hot | 0.03755 | 2.563e-07 | 0.000863 | not run | not run | not run | not run | not run | not run |
-| ff_hot_vdd07_g23 | ff, 85 C, 0.7 V drain, low gate rail 2.3 V, logic 1.98 V | -0.2805 | 65.05 | 35.1 | 0.9247 | 2.85 | 2.671 | 2.697 | 52.54 | 146.2 | 3.387 | 1 | as ff_hot | as ff_hot | as ff_hot | as ff_hot | 0.03755 | 2.609e-07 | 0.0008649 | not run | not run | not run | not run | not run | not run |
-| ff_cold | ff, -40 C, high supplies (0.9 / 2.7 / 1.98 V), passives low | 2.793 | 72.34 | 44.91 | 3.783 | 4.049 | 4.236 | 3.409 | 52.16 | 143.1 | 4.625 | 1 | 288.6 | 0.5448 | 0.399 | 0.6221 | 0.02542 | 1.486e-07 | 0.0006519 | 2.789 | 3.659 | 5.561 | 0.2835 | 137.6 | 173.1 |
-| ss_hot_g27 | ss, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.62 V, passives high | -0.4986 | 68.41 | 30.83 | 4.121 | 2.619 | 2.892 | 2.481 | 53.99 | 120.2 | 3.204 | 1 | as ss_hot | as ss_hot | as ss_hot | as ss_hot | 0.03761 | 1.046e-07 | 0.0005075 | not run | not run | not run | not run | not run | not run |
-| sf_cold | sf (fast n, slow p), -40 C, typical supplies (0.8 / 2.5 / 1.8 V) | 1.47 | 72.48 | 42.48 | 2.385 | 3.389 | 3.302 | 3.066 | 52.62 | 153.1 | 4.143 | 1 | 367.1 | 0.5421 | 0.3382 | 0.5367 | 0.0244 | 7.943e-08 | 0.0003604 | not run | not run | not run | not run | not run | not run |
-| sf_hot | sf (fast n, slow p), 85 C, typical supplies | 0.9136 | 67.37 | 38.19 | 0.5576 | 3.184 | 3.232 | 2.822 | 53.96 | 158.7 | 3.86 | 1 | 212 | 0.5239 | 0.4062 | 0.6621 | 0.03526 | 1.706e-07 | 0.000595 | not run | not run | not run | not run | not run | not run |
-| ff_hot_pass_high | ff, 85 C, ff_hot's supplies, passives high | 1.915 | 70.09 | 39.67 | 1.889 | 3.473 | 3.917 | 3.256 | 54.04 | 147.8 | 4.158 | 1 | 170.8 | 0.5344 | 0.4481 | 0.7541 | 0.02961 | 2.951e-07 | 0.0008931 | not run | not run | not run | not run | not run | not run |
-| ss_hot_pass_low | ss, 85 C, ss_hot's supplies, passives low | -0.7497 | 61.7 | 33.69 | 3.895 | 2.696 | 2.498 | 2.325 | 52.08 | 119.2 | 3.26 | 1 | 264.4 | 0.5773 | 0.414 | 0.6721 | 0.04726 | 1.111e-07 | 0.0004947 | not run | not run | not run | not run | not run | not run |
+| ss_cold | ss, -40 C, low supplies (0.7 / 2.3 / 1.62 V), passives high | 0.1577 | 68.54 | 38.53 | 0.1263 | 2.989 | 2.691 | 2.784 | 51.7 | 169.9 | 3.728 | 1 | 427.3 | 0.6195 | 0.3557 | 0.6143 | 0.01961 | 1.093e-07 | 0.0006498 | not run | not run | not run | not run | not run | not run |
+| ss_cold_vdd09 | ss, -40 C, 0.9 V drain, gate rail 2.3 V, logic 1.62 V, passives high: the modulator's least overdrive | 1.769 | 63.78 | 42.52 | 0.7045 | 3.495 | 3.535 | 3.075 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | 1.768 | 3.301 | 6.191 | 7.539 | 169.8 | 192.6 |
+| ff_hot_vdd07 | ff, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V | 0.3323 | 65.95 | 31.87 | 3.477 | 3.165 | 3.387 | 2.874 | 53.8 | 198.3 | 3.536 | 1 | as ff_hot | as ff_hot | as ff_hot | as ff_hot | 0.03102 | 4.581e-07 | 0.001349 | not run | not run | not run | not run | not run | not run |
+| ff_hot_vdd07_g23 | ff, 85 C, 0.7 V drain, low gate rail 2.3 V, logic 1.98 V | -0.287 | 61.51 | 33.2 | 4.615 | 2.956 | 2.819 | 2.748 | 51.7 | 198.2 | 3.373 | 1 | as ff_hot | as ff_hot | as ff_hot | as ff_hot | 0.03102 | 4.733e-07 | 0.001349 | not run | not run | not run | not run | not run | not run |
+| ff_cold | ff, -40 C, high supplies (0.9 / 2.7 / 1.98 V), passives low | 3.112 | 70.51 | 44.74 | 3.427 | 4.335 | 4.576 | 3.604 | 52.15 | 205.5 | 4.727 | 1 | 239.9 | 0.5477 | 0.4265 | 0.624 | 0.01896 | 3.308e-07 | 0.001105 | 3.111 | 3.951 | 5.156 | 0.2686 | 134.4 | 160 |
+| ss_hot_g27 | ss, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.62 V, passives high | -0.1691 | 66.02 | 31.17 | 1.46 | 2.878 | 3.086 | 2.651 | 54.71 | 167.4 | 3.437 | 1 | as ss_hot | as ss_hot | as ss_hot | as ss_hot | 0.02805 | 1.884e-07 | 0.0008429 | not run | not run | not run | not run | not run | not run |
+| ss_hot_g27_l198 | ss, 85 C, 0.7 V drain, high gate rail 2.7 V, logic 1.98 V, passives high: the least output against the most driver power | -0.1708 | 66.04 | 30.66 | 0.2195 | 2.86 | 3.136 | 2.94 | 52.56 | 208.4 | 3.449 | 1 | 180.9 | 0.5472 | 0.4559 | 0.7061 | 0.02958 | 3.164e-07 | 0.001168 | not run | not run | not run | not run | not run | not run |
+| sf_cold | sf (fast n, slow p), -40 C, typical supplies (0.8 / 2.5 / 1.8 V) | 1.806 | 70.27 | 42.4 | 4.339 | 3.691 | 3.575 | 3.282 | 53.44 | 197.9 | 4.425 | 1 | 334.4 | 0.5475 | 0.3617 | 0.5465 | 0.0172 | 2.024e-07 | 0.0007855 | not run | not run | not run | not run | not run | not run |
+| sf_hot | sf (fast n, slow p), 85 C, typical supplies | 1.172 | 64.64 | 37.76 | 2.042 | 3.418 | 3.468 | 2.965 | 53.82 | 211.7 | 4.08 | 1 | 177.7 | 0.5283 | 0.4296 | 0.6681 | 0.02751 | 3.186e-07 | 0.0009874 | not run | not run | not run | not run | not run | not run |
+| ff_hot_pass_high | ff, 85 C, ff_hot's supplies, passives high | 2.257 | 67.34 | 39.48 | 2.36 | 3.798 | 4.259 | 3.458 | 53.55 | 201.6 | 4.266 | 1 | 128.5 | 0.539 | 0.4741 | 0.7561 | 0.0248 | 4.441e-07 | 0.001424 | not run | not run | not run | not run | not run | not run |
+| ss_hot_pass_low | ss, 85 C, ss_hot's supplies, passives low | -0.6361 | 59.1 | 32.84 | 4.154 | 2.836 | 2.63 | 2.409 | 52.63 | 165.3 | 3.378 | 1 | 229 | 0.5832 | 0.4418 | 0.6839 | 0.03581 | 2.229e-07 | 0.0009802 | not run | not run | not run | not run | not run | not run |
 
 Runs (each in build/crossings/):
 
@@ -48,6 +49,12 @@ Runs (each in build/crossings/):
 - `signoff sim signoff/autern.toml pd --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_pd --at vddg=2.7`
 - `signoff sim signoff/autern.toml stuck --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_stuck --at vddg=2.7`
 - `signoff sim signoff/autern.toml wake --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_wake --at vddg=2.7`
+- `signoff sim signoff/autern.toml pa --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_l198_pa --at vddg=2.7 --at vddl=1.98`
+- `signoff sim signoff/autern.toml duty --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_l198_duty --at vddg=2.7 --at vddl=1.98`
+- `signoff sim signoff/autern.toml pd --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_l198_pd --at vddg=2.7 --at vddl=1.98`
+- `signoff sim signoff/autern.toml stuck --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_l198_stuck --at vddg=2.7 --at vddl=1.98`
+- `signoff sim signoff/autern.toml pdrx_dc --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_l198_pdrx_dc --at vddl=1.98`
+- `signoff sim signoff/autern.toml wake --corner ss_hot --samples 0 --out build/crossings/ss_hot_g27_l198_wake --at vddg=2.7 --at vddl=1.98`
 - `signoff sim build/crossings/autern_x.toml pa --corner sf_cold --samples 0 --out build/crossings/sf_cold_pa`
 - `signoff sim build/crossings/autern_x.toml duty --corner sf_cold --samples 0 --out build/crossings/sf_cold_duty`
 - `signoff sim build/crossings/autern_x.toml pd --corner sf_cold --samples 0 --out build/crossings/sf_cold_pd`
