@@ -12,7 +12,7 @@ export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
-.PHONY: feedthrough all netlists model sim test sizing sweep-trim plots crossings sweep-stuck signoff layout layout-plot datasheet clean \
+.PHONY: feedthrough all netlists model sim test sizing sweep-trim plots crossings sweep-stuck sweep-stuck-ss-cold signoff layout layout-plot datasheet clean \
 	records sweep-supply sweep-trim-corners spectra loss-budget seq seq-image flow seq-power wake-long
 
 # ---- sequencer
@@ -130,6 +130,12 @@ crossings: netlists layout model
 STUCK_JOBS ?= 2
 sweep-stuck: netlists layout model
 	$(PYTHON) benches/stuck_sweep.py --jobs $(STUCK_JOBS) --table doc/stuck-sweep.md --plot doc/stuck-sweep.png
+
+# the same at ss, -40 C with both drain supplies, past the longer trip there, about 30 minutes with two jobs
+sweep-stuck-ss-cold: netlists layout model
+	$(PYTHON) benches/stuck_sweep.py --jobs $(STUCK_JOBS) --corners ss_cold,ss_cold_vdd09 --start 3.25 --stop 6.25 \
+	    --out build/stuck-sweep-ss-cold --table doc/stuck-sweep-ss-cold.md --target sweep-stuck-ss-cold \
+	    --title "Stuck-carrier sweep at ss, -40 C"
 
 # ---- records too long for CI
 RECORDS     := build/records
