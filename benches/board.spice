@@ -22,10 +22,10 @@ R1 a b {30*xeff}
 .subckt board DRAIN OUT VMOD
 .param lch = 240n
 .param ls  = 109n
-* Ls is set on the extracted core at tt with the 275 ohm match, so that the least |v_on| falls sharply
-* on code 8 (0.50 / 0.05 / 0.75 % at codes 7 / 8 / 9). A smaller Ls or a lower match resistance moves
-* that zero down by codes. Below the zero the switch's reverse conduction holds the drain at 0 V and
-* |v_on| goes flat over the lower codes (the 283 ohm match needed 111 nH, and 107 nH was flat).
+* Ls sets where the least |v_on| falls in the trim range, with the 275 ohm match. With every block
+* extracted the floor is flat and near zero at tt: 0.28 / 0.09 / 0.11 / 0.20 % of peak at codes 3 / 4 /
+* 5 / 6 (make sweep-trim), and the committed code is 4. A smaller Ls or a lower match resistance moves
+* the floor down by codes; below it the switch's reverse conduction holds the drain at 0 V.
 .param cs  = 10p
 * Cm and Lm match 275 ohm, not the sizing report's 283 ohm (model/steady_state.py, l_match). The
 * modulator's supply path (about 2.2 ohm with both bond wires) cost 0.08 dB of output, which no lower

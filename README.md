@@ -1,10 +1,12 @@
 # AUTERN — a 0 dBm Class-E power amplifier macro at 400 MHz on SKY130
 
 AUTERN is the output stage of a low-power 400 MHz sensor-node transmitter: a switching (Class-E) power
-amplifier macro on SKY130 that delivers +1.20 dBm into 50 ohms at typical from 3.42 mW in total, gate drive
+amplifier macro on SKY130 that delivers +1.37 dBm into 50 ohms at typical from 3.48 mW in total, gate drive
 included, with every analog block drawn and extracted (Results below), and keys on and off along a shaped ramp of its drain supply. A 1.8 V
-carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives one gate pulse
-of 1.8-4.1 ns, then the gate stays low until the carrier falls), a cross-coupled level shifter lifts it to a 2.5 V
+carrier enters a CMOS buffer with power-down gating and an on-time limit (a carrier stuck high gives one gate pulse,
+then the gate stays low until the carrier falls; with IN held 6.25 ns and every block extracted the pulse lasts
+1.5-4.1 ns at the four sign-off corners and at ff, -40 C, and longer at ss, -40 C with the low rails, 5.2 ns;
+datasheet section 4 gives the drain's peak after it), a cross-coupled level shifter lifts it to a 2.5 V
 gate rail, a tapered inverter driver in g5v0d10v5 devices drives a single multi-finger g5v0d10v5 switch, and a
 binary MIM bank with static trim pins sets the drain's shunt capacitance. The choke, the series branch and the
 L-match to 50 ohms are off-chip chip inductors (Q = 30). The elements are sized with the Class-E equations
@@ -54,7 +56,7 @@ registers still in the on state behind the kit's clock gates. DATA held high is 
 ## Results
 
 The table below gives the specification's rows and the main project rows from `signoff run
-signoff/autern.toml` in the clean-clone CI run named under Status, at the committed trim code 6, the L-match at
+signoff/autern.toml` in the clean-clone CI run named under Status, at the committed trim code 4, the L-match at
 275 ohm with Ls 109 nH and the drain supply through the modulator fully on. The view column says where each
 figure comes from. "Extracted" means all eight analog blocks (sw, drv_pre, drv_out, bank, buf18, ls25, pdrx,
 mod) simulated from their layouts, drawn by layout/core.tcl and extracted by Magic with capacitance only, with
@@ -64,26 +66,27 @@ fs_cold (slow n, fast p, 0.7 / 2.7 / 1.62 V, -40 C, passives low).
 
 | row | limit | tt | ss_hot | ff_hot | fs_cold | view | status |
 |---|---|---|---|---|---|---|---|
-| output power into 50 ohm (dBm) | ≥ -3, ≥ 0 at tt | 1.20 | -1.03 | 2.39 | 0.512 | extracted | met |
-| drain efficiency (%) | ≥ 50 | 67.8 | 62.3 | 66.6 | 70.6 | extracted | met |
-| overall efficiency (%) | ≥ 30 | 38.6 | 31.8 | 39.4 | 34.5 | extracted | met |
-| turn-on voltage (% of peak) | ≤ 10 | 0.961 | 6.86 | 2.35 | 4.44 | extracted | met |
-| peak drain-source voltage (V) | ≤ 5.0 | 3.33 | 2.55 | 3.92 | 3.15 | extracted | met |
-| peak drain-gate voltage (V) | ≤ 5.0 | 3.32 | 2.54 | 3.91 | 3.15 | extracted | met |
-| total DC power (mW) | ≤ 5 at tt | 3.42 | | | | extracted | met |
-| power-down current, all supplies (nA) | ≤ 200 at ff_hot | 183 | 165 | 191 | 149 | extracted, sequencer as gate netlist | met |
-| conduction duty, 30 mismatch samples (%) | 45-55 | 50.2-52.3 | | | | extracted | met |
+| output power into 50 ohm (dBm) | ≥ -3, ≥ 0 at tt | 1.37 | -0.772 | 2.52 | 0.717 | extracted | met |
+| drain efficiency (%) | ≥ 50 | 66.7 | 61.5 | 65.6 | 69.2 | extracted | met |
+| overall efficiency (%) | ≥ 30 | 39.4 | 32.9 | 40.0 | 35.8 | extracted | met |
+| overall efficiency at ss, 85 C, 0.7 V drain, 2.7 V gate rail, 1.98 V logic (%) | ≥ 30 | | 30.7 | | | extracted | met |
+| turn-on voltage (% of peak) | ≤ 10 | 0.0866 | 4.11 | 3.50 | 0.229 | extracted | met |
+| peak drain-source voltage (V) | ≤ 5.0 | 3.47 | 2.69 | 4.06 | 3.25 | extracted | met |
+| peak drain-gate voltage (V) | ≤ 5.0 | 3.46 | 2.67 | 4.05 | 3.25 | extracted | met |
+| total DC power (mW) | ≤ 5 at tt | 3.48 | | | | extracted | met |
+| power-down current, all supplies (nA) | ≤ 200 at ff_hot | 181 | 168 | 197 | 152 | extracted, sequencer as gate netlist | met |
+| conduction duty, 30 mismatch samples (%) | 45-55 | 50.4-52.9 | | | | extracted | met |
 | trim: committed code against a search on transistors (codes) | 0 | 0 | | | | extracted | met |
-| +1 dBm at tt, stretch (dBm) | ≥ +1 | 1.20 | | | | extracted | met |
-| overall efficiency at tt, stretch (%) | ≥ 45 | 38.6 | | | | extracted | missed |
-| keyed: output power on the plateau (dBm) | ≥ -3, ≥ 0 at tt | 1.21 | -1.02 | 2.39 | 0.511 | extracted, sequencer RTL in Icarus | met |
-| keyed: drain peak over the run (V) | ≤ 5.0 | 3.07 | 2.38 | 3.60 | 2.87 | extracted, sequencer RTL in Icarus | met |
-| keyed: envelope when the gate parks (% of plateau) | ≤ 1 | 6.45 | 8.15 | 5.76 | 7.84 | extracted, sequencer RTL in Icarus | missed, out of reach |
+| +1 dBm at tt, stretch (dBm) | ≥ +1 | 1.37 | | | | extracted | met |
+| overall efficiency at tt, stretch (%) | ≥ 45 | 39.4 | | | | extracted | missed |
+| keyed: output power on the plateau (dBm) | ≥ -3, ≥ 0 at tt | 1.37 | -0.769 | 2.52 | 0.715 | extracted, sequencer RTL in Icarus | met |
+| keyed: drain peak over the run (V) | ≤ 5.0 | 3.21 | 2.50 | 3.73 | 3.00 | extracted, sequencer RTL in Icarus | met |
+| keyed: envelope when the gate parks (% of plateau) | ≤ 1 | 6.27 | 8.04 | 5.68 | 6.99 | extracted, sequencer RTL in Icarus | missed, out of reach |
 | sequencer: mismatches against its reference model | 0 | 0 | | | | RTL in Icarus | met |
 | sequencer: routed design's on-state power (mW) | ≤ 0.03 | 0.0285 | | | | routed netlist, OpenSTA | met |
 | sequencer's flow: hold slack, slow and fast (ns) | ≥ 0 | 0.811 and 0.0902 | | | | routed netlist, OpenROAD | met |
-| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.158 | 0.327 | 0.141 | 0.0113 | model against extracted | met |
-| Verilog-A model's own trim search against the committed code (codes) | 0 | 1 | | | | model | missed, open |
+| Verilog-A model against transistors, output power (dB) | ≤ 0.5 | 0.202 | 0.297 | 0.138 | 0.0548 | model against extracted | met |
+| Verilog-A model's own trim search against the committed code (codes) | 0 | 2 | | | | model | missed, open |
 
 The rest of the amplifier's rows (stuck carrier, power-down and wake, the modulator alone, the PD receiver,
 the crossings kept as rows) are in the datasheet's section 5, every row at every corner, rendered from the same
@@ -99,8 +102,8 @@ CI run; mod with wire resistance extracted too).
 | sw | | on-resistance (ohm, ≤ 18 at tt) | 16.5 | | | | met |
 | drv_pre, drv_out | 308, 6146 | switch gate fall (ps, ≤ 350) | 244 | 316 | 253 | 190 | met |
 | bank | 7298 | largest code step (% of total, ≤ 4) | 3.24 | 3.63 | 2.89 | 2.75 | met |
-| buf18 | 1326 | A/AB skew (ps, ≤ 10) | 8.33 | 3.86 | 2.56 | 8.19 | met |
-| ls25 | 300 | duty error (points, ±2) | -17.2 | -24.2 | -14.9 | -15.8 | missed, open |
+| buf18 | 1364 | A/AB skew (ps, ≤ 10) | 8.94 | 3.34 | 8.98 | 6.10 | met |
+| ls25 | 397 | duty error (points, ±2) | -14.1 | -18.9 | -11.9 | -14.9 | missed, open |
 | pdrx | 939 | hysteresis (mV, ≥ 100) | 233 | 229 | 129 | 359 | met |
 | mod | 10639 | resistance fully on, buses included (ohm, ≤ 4) | 1.78 | 3.04 | 1.56 | 2.52 | met |
 
@@ -132,7 +135,8 @@ Further targets: `make signoff` (the whole sign-off, what CI runs), `make layout
 build/gds/), `make layout-plot`, `make sweep-trim` (all 16 trim codes on transistors at typical into
 doc/trim-sweep.md), `make crossings` (each bench once at the crossings beyond the four corners into
 doc/crossings.md), `make sweep-stuck` (the stuck carrier's length from 1.25 to 5.25 ns at ff, -40 C with both
-passive corners and at the four corners into doc/stuck-sweep.md, about 40 minutes), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
+passive corners and at the four corners into doc/stuck-sweep.md, about 40 minutes), `make sweep-stuck-ss-cold`
+(the same from 3.25 to 6.25 ns at ss, -40 C with both drain supplies into doc/stuck-sweep-ss-cold.md), `make sizing` (regenerates model/sizing_report.md), `make plots`, `make datasheet` (the
 datasheet's results section from a finished sign-off run; it starts none), `make model` (the Verilog-A model
 compiled by OpenVAF). Records too long for CI, by the model bench at the four corners (a few minutes each):
 `make sweep-supply` (drain supply 0.6-1.0 V by gate rail 2.3-2.7 V, four points on transistors at tt),
@@ -157,7 +161,7 @@ feedthrough as a phasor, into doc/feedthrough.md), `make wake-long` (the wake th
 | benches/pa.spice, pd.spice, duty.spice, stuck.spice | ngspice benches: whole amplifier, power-down, conduction duty, carrier stuck high |
 | benches/core_sw.spice, core_drv.spice, core_bank.spice | block benches of the drawn cells, each loaded by its next stage |
 | benches/trim.py, benches/crossings.py | trim bench (committed code and its neighbours, in parallel); the crossing runs |
-| benches/stuck_sweep.spice, benches/stuck_sweep.py | one stuck length a run; the sweep of lengths at six corners and its record |
+| benches/stuck_sweep.spice, benches/stuck_sweep.py | one stuck length a run; the sweep of lengths at six corners, and at ss, -40 C, and their records |
 | cells/mod.sch | the drain-supply modulator: 16 thermometer segments, bleeder, the sequencer's supply header |
 | cells/pdrx.sch | the PD receiver on VDDL: a Schmitt inverter on PD and a VDDS detector, PD_INT = PD or VDDS not yet up |
 | benches/wake.spice, pdrx_dc.spice, seq_resets.py | the wake from power-down with the sequencer's gate netlist behind the header (its flops' reset pins, the gate, the segment gates); the receiver's thresholds; the wake bench's probe on every flop's reset pin |
@@ -196,13 +200,15 @@ envelope model, five planted faults (buf18's gating, the bank's unit MIM on tran
 switch finger's drain open in the layout, a sequencer reversal that restarts from code 0), the datasheet and
 the design-review table.
 
-Open (signoff/pending, each with its figure and reason): the envelope's step when the gate parks (5.8-8.2 %
+Open (signoff/pending, each with its figure and reason): the envelope's step when the gate parks (5.7-8.0 %
 against 1 %, out of reach after three attempts), the switch's extracted drain capacitance (92-99 fF against
-85 fF, out of reach, three drawings), ls25's duty error through the level shifter alone (-14.9 to -24.2 points
+85 fF, out of reach, three drawings), ls25's duty error through the level shifter alone (-11.9 to -18.9 points
 against ±2; the chain centres the switch's duty downstream, and the built fix lost the duty's temperature
-tracking), the Verilog-A model's own trim search one code from the committed one (7 against 6) and the model
-fault aimed at that row, and buf18's logic power over its budget (0.162 mW against 0.10 mW). Missed stretch
-row: overall efficiency at tt (38.6 % against 45 %).
+tracking), the Verilog-A model's own trim search two codes from the committed one (6 against 4) and the model
+fault aimed at that row, buf18's logic power over its budget (0.157 mW against 0.10 mW), the pd bench's
+window, where the state has not settled while the power-down current reads 197 nA at ff_hot against 200 nA
+(170-212 nA at the crossings), and a carrier stuck at ss, -40 C, which takes the drain to 5.09-5.88 V.
+Missed stretch row: overall efficiency at tt (39.4 % against 45 %).
 
 CI: `.ci/run` on a clean clone of commit 04d5bc3 with an empty HOME (8 cores, one other sweep beside it for
 its first minutes) was green in 1543 s: 231 tests passed, the amplifier's spec check took 1277 s and its faults

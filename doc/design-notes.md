@@ -1421,3 +1421,74 @@ The clean-clone CI run of commit 04d5bc3 (trim code 6, every block extracted, 08
 ook_park and model_trim_code. Two margins shrank against the runs with the chain schematic, and neither cause
 has been traced: the power-down current at ff_hot is 191 nA against its 200 nA (147 nA before), and the gate
 with VDDL missing peaks at 0.36 V at fs_cold against its 0.5 V (0.20-0.22 V before).
+
+## Overall efficiency at ss, 85 C with both driver supplies high (cells/ls25.sch, buf18.sch, drv_pre.sch, 2026-12-25)
+
+The pa bench at ss_hot with the gate rail at 2.7 V and the logic supply at 1.98 V (passives high, 0.7 V
+drain, every block extracted, code 6) gave 29.50 % overall against 30 % (work-tree run of row
+eta_total_ss_rails_high on the design before this entry; design review X1). The other rows held. Runs named
+"scratch" below are `signoff sim` runs and hand decks on the extracted cells in a scratch folder; the
+figures of the design as built come from `signoff run signoff/autern.toml` and `signoff/autern_core.toml` in
+the work tree (2026-12-25, 00:03-01:01 UTC, committed code 4).
+
+- **Overall efficiency 29.50 % at ss, 85 C with 2.7 V and 1.98 V rails.** Cause: the driver supplies. A split
+  of that run's supply currents by block gave ls25 0.175 mW, drv_pre 0.439 mW and drv_out 0.915 mW from VDDG
+  and buf18 0.200 mW from VDDL, against about 0.9 mW out. ls25's 1.0 um pull-up was on while its 4 um
+  pull-down took Y low, a fight of about 0.3 ns a cycle, and buf18's AB inverter and transmission gate had
+  hvt pfets of 8 and 4.4 um on N2. The duty was not the cause: the switch's duty from 51.1 to 55.0 % moved the figure
+  only from 29.50 to 29.90 % (scratch). Fix: Y's pull-up in ls25 is a stack of M4 (gate YB) under M7 (gate
+  AB), 2.2 um each, which is nearly open while M2 pulls Y down and fully on once AB falls; M1 and M2 2.5 um
+  and the ungated M3 0.7 um at a strength ratio of 2.0 at fs_cold; buf18's M10 and M12 standard-Vt at 4.85
+  and 2.2 um, M9 2.1 um; drv_pre's first nfet 1.05 um (from 1.2) to centre the duty again, because Y now
+  rises sooner. ls25 draws 0.13 mW from VDDG at the crossing (scratch). The pa bench reads 30.65 % there
+  (-0.17 dBm out, 1.48 mW from VDDG, 0.196 mW from VDDL), and 30.15 % with the same chain at code 7 (scratch).
+- **The switch's duty in a mismatch sample at ss, -40 C read 55.04 %** (row duty_mismatch_ss_cold, 45-55 %,
+  work-tree sign-off of the chain above without M23, with drv_pre's first nfet at 0.85 um and code 7). Cause: buf18's
+  thick-oxide M7 slows A's fall at low VDDL and -40 C to match ls25's Y rise, and with the gated stack Y's
+  rise slows less there, so M7 over-corrected. Fix: a thin nfet M23 of 0.8/0.3 um beside M7, and drv_pre's
+  first nfet at 1.05 um: 49.4-53.7 % over the 30 samples.
+- **The gate with VDDL missing was held low by a 1 fF wire estimate.** In a scratch copy of the pd bench's
+  second case (VDDL at 0, VDDG ramped) without the top level's 1 fF wire load on Y, G of the design before
+  this entry rose to the rail at every corner: with A and AB both at 0 both pull-ups conduct, and M5 takes Y
+  down only if Y lags YB. The chain as built parks G at 0.28-0.39 V with the wire load (row
+  gate_parked_vddl_off, at most 0.5 V) and at 0.34-0.54 V without it (scratch), so the default state still
+  leans on Y's wiring. Not fixed here; the row holds with the drawn wiring.
+- **Three changes were tried and left out** (scratch runs). A gated stack on YB's side as well, gated by A:
+  with VDDL missing A's pfet gate coupled up with the VDDG ramp and G rose to 0.505 V (at most 0.5 V). drv_pre's
+  first two pfets made weaker to take the duty back instead of its first nfet: the switch's gate fall at
+  ss_hot read 368 ps (at most 350 ps). buf18's M7 as a thin nfet: the duty at fs_cold fell about 6 points, the
+  loss of its temperature tracking seen before in this file.
+- **The trim code went from 6 to 4.** With Y rising sooner the duty at tt moved to 51.8 % and the transistors'
+  turn-on floor moved two codes down: 0.28 / 0.09 / 0.11 / 0.20 % of peak at codes 3 / 4 / 5 / 6 (`make
+  sweep-trim`). The locked row trim_at_typical needs the least, so the committed code is 4. The Verilog-A
+  model's own search still picks 6 (1.57 / 1.08 / 0.79 / 0.82 % at codes 4 / 5 / 6 / 7), so the open row
+  model_trim_code reads 2 codes instead of 1.
+- **A carrier stuck at ss, -40 C takes the drain over 5.0 V, more than before.** At ss, -40 C with passives
+  high and the low rails the on-time limit trips after 5.18 ns, and IN held about that long and then resumed
+  puts up to 5.09 V on the drain with a 0.7 V drain supply and 5.88 V with 0.9 V (`make sweep-stuck-ss-cold`).
+  The design before this entry gave 4.89 and 5.66 V at lengths of 4.85, 5.05 and 5.25 ns (the same sweep on a
+  checkout of it, scratch). The lower code's smaller shunt is the likely cause, as at ff, -40 C (stuck row 4.51
+  to 4.73 V); it was not traced further. No row of the specification holds that corner; the datasheet's
+  section 4 gives the case as failing, and it stands in signoff/pending.
+
+The rows that moved are compared in the following table (before: the clean-clone CI run of the design with
+code 6; after: the work-tree runs named above; core rows on the extracted cells).
+
+| figure | corner | before | after |
+|---|---|---|---|
+| overall efficiency (%) | ss, 85 C, 2.7 V and 1.98 V rails | 29.50 | 30.65 |
+| overall efficiency (%) | tt / ss_hot / ff_hot / fs_cold | 38.6 / 31.8 / 39.4 / 34.5 | 39.4 / 32.9 / 40.0 / 35.8 |
+| output power (dBm) | tt | 1.20 | 1.37 |
+| turn-on voltage (% of peak) | tt / ss_hot / ff_hot / fs_cold | 0.96 / 6.86 / 2.35 / 4.44 | 0.09 / 4.11 / 3.50 / 0.23 |
+| logic power (mW) | tt | 0.162 | 0.157 |
+| ls25_duty_error (points) | tt / ss_hot / ff_hot / fs_cold | -17.2 / -24.2 / -14.9 / -15.8 | -14.1 / -18.9 / -11.9 / -14.9 |
+| buf18_skew (ps) | tt / ss_hot / ff_hot / fs_cold | 8.3 / 3.9 / 2.6 / 8.2 | 8.9 / 3.3 / 9.0 / 6.1 |
+| envelope when the gate parks (% of plateau) | tt / ss_hot / ff_hot / fs_cold | 6.45 / 8.15 / 5.76 / 7.84 | 6.27 / 8.04 / 5.68 / 6.99 |
+| switch duty, 30 mismatch samples (%) | ss, -40 C | - | 49.4-53.7 |
+| power-down current (nA) | ff_hot | 191 | 197 |
+| gate with VDDL missing (V) | worst corner | 0.36 | 0.39 |
+| stuck drain peak (V) | ff, -40 C | 4.51 | 4.73 |
+
+Two margins shrank and neither was traced further: the power-down current at ff_hot (197 nA against 200 nA,
+whose window the pending list questions) and the stuck drain at ff, -40 C (4.73 V against 5.0 V, with the
+lower trim code's smaller shunt). ls25 grew from 300 to 397 um² and buf18 from 1326 to 1364 um².
