@@ -210,12 +210,13 @@ window, where the state has not settled while the power-down current reads 197 n
 (170-212 nA at the crossings), and a carrier stuck at ss, -40 C, which takes the drain to 5.09-5.88 V.
 Missed stretch row: overall efficiency at tt (39.4 % against 45 %).
 
-CI: `.ci/run` on a clean clone of commit 04d5bc3 with an empty HOME (8 cores, one other sweep beside it for
-its first minutes) was green in 1543 s: 231 tests passed, the amplifier's spec check took 1277 s and its faults
-191 s, the core's sign-off about a minute. Both configurations ended SIGNOFF OPEN with only pending items
-failing. A work-tree run of the amplifier's sign-off on the same design used 174 CPU-minutes (29 minutes on 8
-cores), so the whole of `.ci/run` is about 3 CPU-hours, roughly 95-100 minutes on 2 cores by that count (not
-run on a 2-core machine). The commits after it change documents and records only.
+CI: `.ci/run` on a clean clone of commit 6054d78 with an empty HOME (8 cores, nothing else running) was green
+in 1695 s: 231 tests passed, the amplifier's spec check took 1432 s and its faults 178 s, the core's sign-off
+about a minute. Both configurations ended SIGNOFF OPEN with only pending items failing, and every figure equals
+the work-tree run's. Its CPU time was not measured. An earlier work-tree run of the amplifier's sign-off used
+174 CPU-minutes when its spec check took 1277 s, so by the same ratio the whole of `.ci/run` is about 3.3
+CPU-hours, roughly 100-110 minutes on 2 cores (not run on a 2-core machine). The longest runs are the ook
+bench's four corners, 22-27 minutes each. The commit after it changes documents only.
 
 Design failures, their fixes and the recorded attempts are in
 doc/design-notes.md; the review findings, their fixes and the test or run that covers each are in doc/design_review.rst.
