@@ -63,14 +63,13 @@ BLIND = {"pdrx_dc": {"vdd", "vddg"}}
 
 # ---- runs
 
-def blind(bench, at):
-    keys = {a.partition("=")[0] for a in at.split()}
-    return bool(keys) and keys <= BLIND.get(bench, set())
-
-
 def seen(bench, at):
     """The settings of a crossing that the bench sees; signoff refuses a setting its deck never uses."""
     return " ".join(a for a in at.split() if a.partition("=")[0] not in BLIND.get(bench, set()))
+
+
+def blind(bench, at):
+    return bool(at.split()) and not seen(bench, at)
 
 
 def extra_config(path):

@@ -15,25 +15,30 @@ BENCH = "stuck_sweep"
 LIMIT_V = 5.0
 FIGURES = ("vds_peak_v", "peak_after_ns", "gate_on_ns", "pulses")
 
-# sign-off corners, and two cold fast crossings as corners of their own
+HIGH_RAILS = "{vddg = 2.7, vddl = 1.98}"
+LOW_RAILS = "{vddg = 2.3, vddl = 1.62}"
+
+# sign-off corners, and four cold crossings as corners of their own, each with its rails
 CORNERS = {
     "ff_cold":      ("ff, -40 C, 0.9 / 2.7 / 1.98 V, passives low",
-                     {"process": "ff", "vdd": 0.9, "temp": -40, "res": "low", "cap": "low"}),
+                     {"process": "ff", "vdd": 0.9, "temp": -40, "res": "low", "cap": "low",
+                      "params": HIGH_RAILS}),
     "ff_cold_high": ("ff, -40 C, 0.9 / 2.7 / 1.98 V, passives high",
-                     {"process": "ff", "vdd": 0.9, "temp": -40, "res": "high", "cap": "high"}),
+                     {"process": "ff", "vdd": 0.9, "temp": -40, "res": "high", "cap": "high",
+                      "params": HIGH_RAILS}),
     "tt":           ("tt, 27 C, 0.8 / 2.5 / 1.8 V", None),
     "ss_hot":       ("ss, 85 C, 0.7 / 2.3 / 1.62 V, passives high", None),
     "ff_hot":       ("ff, 85 C, 0.9 / 2.7 / 1.98 V, passives low", None),
     "fs_cold":      ("fs, -40 C, 0.7 / 2.7 / 1.62 V, passives low", None),
     "ss_cold":      ("ss, -40 C, 0.7 / 2.3 / 1.62 V, passives high",
-                     {"process": "ss", "vdd": 0.7, "temp": -40, "res": "high", "cap": "high"}),
+                     {"process": "ss", "vdd": 0.7, "temp": -40, "res": "high", "cap": "high",
+                      "params": LOW_RAILS}),
     "ss_cold_vdd09": ("ss, -40 C, 0.9 / 2.3 / 1.62 V, passives high",
-                      {"process": "ss", "vdd": 0.9, "temp": -40, "res": "high", "cap": "high"}),
+                      {"process": "ss", "vdd": 0.9, "temp": -40, "res": "high", "cap": "high",
+                       "params": LOW_RAILS}),
 }
 # make sweep-stuck runs the first six; the two at ss, -40 C run on their own, past their longer trip
 DEFAULT_CORNERS = ("ff_cold", "ff_cold_high", "tt", "ss_hot", "ff_hot", "fs_cold")
-HIGH_RAILS = "{vddg = 2.7, vddl = 1.98}"
-LOW_RAILS = "{vddg = 2.3, vddl = 1.62}"
 
 
 class SweepError(Exception):
@@ -57,8 +62,9 @@ def sweep_config(path):
         if fields is None:
             continue
         lines += ["[[corner]]", f'name = "{name}"']
-        lines += [f'{k} = "{v}"' if isinstance(v, str) else f"{k} = {v}" for k, v in fields.items()]
-        lines += [f"params = {LOW_RAILS if fields['process'] == 'ss' else HIGH_RAILS}", ""]
+        lines += [f"{k} = {v}" if not isinstance(v, str) or v.startswith("{") else f'{k} = "{v}"'
+                  for k, v in fields.items()]
+        lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -212,8 +218,7 @@ def main():
     if args.plot:
         plot(results, args.plot)
         plot_name = os.path.relpath(args.plot, Path(args.table).parent if args.table else ROOT)
-    folder = os.path.relpath(out.resolve(), ROOT) if out.resolve().is_relative_to(ROOT) else str(out)
-    text = render(results, steps, commands, plot_name, args.target, folder, args.title)
+    text = render(results, steps, commands, plot_name, args.target, os.path.relpath(out, ROOT), args.title)
     if args.table:
         Path(args.table).write_text(text)
     else:
