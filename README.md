@@ -210,13 +210,14 @@ window, where the state has not settled while the power-down current reads 197 n
 (170-212 nA at the crossings), and a carrier stuck at ss, -40 C, which takes the drain to 5.09-5.88 V.
 Missed stretch row: overall efficiency at tt (39.4 % against 45 %).
 
-CI: `.ci/run` on a clean clone of commit 6054d78 with an empty HOME (8 cores, nothing else running) was green
-in 1695 s: 231 tests passed, the amplifier's spec check took 1432 s and its faults 178 s, the core's sign-off
-about a minute. Both configurations ended SIGNOFF OPEN with only pending items failing, and every figure equals
-the work-tree run's. Its CPU time was not measured. An earlier work-tree run of the amplifier's sign-off used
-174 CPU-minutes when its spec check took 1277 s, so by the same ratio the whole of `.ci/run` is about 3.3
-CPU-hours, roughly 100-110 minutes on 2 cores (not run on a 2-core machine). The longest runs are the ook
-bench's four corners, 22-27 minutes each. The commit after it changes documents only.
+CI: `.ci/run` on clean clones with an empty HOME was green each time, both configurations SIGNOFF OPEN with
+only pending items failing and every figure equal to the work-tree run's: commit b0c3ab5 on 8 idle cores in
+1563 s (spec check 1318 s, faults 167 s), and commit 7a7f402 on 6 cores in 2084 s. Commit b0c3ab5 on 2 cores
+(`taskset -c 0,1`, so `nproc` read 2; the other six cores ran the 6-core run for its first 35 minutes) took
+5271 s, 88 minutes: spec check 4827 s, faults 315 s, the core's sign-off about two minutes. That is under the
+120 minutes allowed on the smallest machine, and the 8-core run is inside CI's 30-minute aim. The longest
+runs are the ook bench's four corners (about 11 minutes each on an idle core), then the 60 duty samples and
+the stuck bench. The commit after it changes documents only.
 
 Design failures, their fixes and the recorded attempts are in
 doc/design-notes.md; the review findings, their fixes and the test or run that covers each are in doc/design_review.rst.

@@ -388,7 +388,7 @@ is PD or VDDS not yet up. buf18 gates the carrier with it, mod's segments and bl
 sequencer's reset takes it, so every block leaves power-down at one threshold after VDDS is up. The on-time
 limit draws only leakage while PD is high. The pd bench holds PD high with the carrier toggling and CLK running
 and counts every supply (row ipd). Its 20 ns window is not a settled state: in a copy of the pd deck at ff_hot
-run longer, VDDL's mean current over three whole CLK periods read -24, -341 and +28 nA, and the reading at
+(every block extracted, code 4) run to 73 ns, VDDL's mean current over three whole CLK periods read -24, -341 and +28 nA, and the reading at
 ff, -40 C (206 nA in the crossing runs) is as high as at 85 C, where leakage would be far larger. The row's
 figure is therefore not yet the macro's leakage, and the window stands open in the project's list. The wake bench releases PD with a fast edge and reads the sequencer's reset
 pins while VDDS rises (rows wake_reset_held, wake_gate_parked and wake_segments_off). The pdrx_dc bench sweeps
